@@ -1,0 +1,45 @@
+# ============================================================================
+# rings.py                guard ring closure in diffusion and Metal1
+# ============================================================================
+import klayout.db as db
+
+from matchcells.tech import get_tech
+
+LAYERS = ("Activ", "Metal1")
+
+
+class RingError(RuntimeError):
+    pass
+
+
+def load(path, cell_name):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingError(f"{path}: unreadable GDS ({error})") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RingError(f"{path}: no cell {cell_name}")
+    return layout, cell
+
+
+def loops(layout, cell, name, tech=None):
+    """Merged polygons of a layer that hold exactly one hole, drawn in the top cell."""
+    tech = tech or get_tech()
+    layer, datatype = tech.layer(name)
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    region = db.Region(cell.shapes(index)).merged()
+    return [polygon for polygon in region.each() if polygon.holes() == 1]
+
+
+def ring_problems(path, cell_name):
+    """Empty when Activ and Metal1 each close at least one loop in the top cell."""
+    layout, cell = load(path, cell_name)
+    problems = []
+    for name in LAYERS:
+        if not loops(layout, cell, name):
+            problems.append(f"{cell_name}: {name} closes no loop")
+    return problems

@@ -1,0 +1,127 @@
+# ============================================================================
+# cell.py                 Cell base and parameter checks
+# ============================================================================
+from pathlib import Path
+
+import klayout.db as db
+
+from matchcells.tech import GRID_NM, get_tech, nm
+from matchcells.views import lef as lef_view
+from matchcells.views import spice
+from matchcells.views.gds import Canvas
+
+
+# parameter checks
+def check_number(name, value, minimum=None, maximum=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name}={value!r} is not a number")
+    if minimum is not None and value < minimum:
+        raise ValueError(f"{name}={value} is under its minimum {minimum}")
+    if maximum is not None and value > maximum:
+        raise ValueError(f"{name}={value} is over its maximum {maximum}")
+    return value
+
+
+def check_integer(name, value, minimum=None, maximum=None):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name}={value!r} is not an integer")
+    return check_number(name, value, minimum, maximum)
+
+
+def check_length(name, value_um, minimum_um, grid_nm=GRID_NM):
+    """A length in um: at least minimum_um and on the grid; returns nm."""
+    check_number(name, value_um)
+    if value_um < minimum_um - 1e-9:
+        raise ValueError(f"{name}={value_um}u is under the kit minimum {minimum_um}u")
+    value_nm = value_um * 1000
+    if abs(value_nm - round(value_nm / grid_nm) * grid_nm) > 1e-6:
+        raise ValueError(f"{name}={value_um}u is off the {grid_nm} nm grid")
+    return int(round(value_nm))
+
+
+def check_finger_width(name, value_um, minimum_um):
+    """Kit PCells draw fingers under 0.3 um without contacts unless they sit on 10 nm."""
+    value_nm = check_length(name, value_um, minimum_um)
+    if value_nm < 300 and value_nm % 10:
+        raise ValueError(f"{name}={value_um}u is under 0.3u and not a multiple of 10 nm")
+    return value_nm
+
+
+def check_choice(name, value, choices):
+    if value not in choices:
+        raise ValueError(f"{name}={value!r} is not one of {sorted(choices)}")
+    return value
+
+
+def check_kit(kit):
+    return get_tech(kit)
+
+
+# views
+class Cell:
+    """A primitive or block: one description, every view."""
+
+    generator = "matchcells"
+
+    @property
+    def name(self):
+        raise NotImplementedError
+
+    @property
+    def ports(self):
+        raise NotImplementedError
+
+    def devices(self):
+        raise NotImplementedError
+
+    def draw(self, canvas):
+        """Draw into canvas.top and return {port: (metal, box)}."""
+        raise NotImplementedError
+
+    @property
+    def tech(self):
+        return get_tech(getattr(self, "kit", "ihp-sg13g2"))
+
+    def netlist(self):
+        return spice.subcircuit(self.name, self.ports, self.devices(), self.generator)
+
+    def layout(self):
+        canvas = Canvas(self.tech, self.name)
+        pins = self.draw(canvas)
+        corner = canvas.top.bbox().p1
+        if corner.x or corner.y:
+            shift = db.Trans(-corner.x, -corner.y)
+            canvas.top.transform(shift)
+            pins = {port: (metal, box.transformed(shift)) for port, (metal, box) in pins.items()}
+        missing = [port for port in self.ports if port not in pins]
+        if missing:
+            raise RuntimeError(f"{self.name}: ports {missing} were not drawn")
+        for port, (metal, box) in pins.items():
+            canvas.label(metal, box, port)
+        object.__setattr__(self, "_pins", pins)
+        return canvas
+
+    def lef(self, canvas=None):
+        canvas = canvas or self.layout()
+        return lef_view.abstract(canvas, self._pins, self.generator)
+
+    def write(self, build):
+        """Write gds/, netlist/ and lef/ under build; nothing is written if a view fails."""
+        build = Path(build)
+        netlist = self.netlist()
+        canvas = self.layout()
+        lef = self.lef(canvas)
+        for folder in ("gds", "netlist", "lef"):
+            (build / folder).mkdir(parents=True, exist_ok=True)
+        canvas.write(build / "gds" / f"{self.name}.gds")
+        (build / "netlist" / f"{self.name}.spice").write_text(netlist)
+        (build / "lef" / f"{self.name}.lef").write_text(lef)
+        return build
+
+
+def snap(value_nm):
+    return int(round(value_nm / GRID_NM)) * GRID_NM
+
+
+__all__ = ["Cell", "check_number", "check_integer", "check_length", "check_finger_width",
+           "check_choice", "check_kit", "nm", "snap"]

@@ -1,0 +1,112 @@
+# ============================================================================
+# cascode_mirror.py       interdigitated cascoded current mirror
+# ============================================================================
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from matchcells.cell import Cell, check_choice, check_finger_width, check_integer, check_kit, check_length
+from matchcells.primitives.cc_pair import RING_MARGIN, check_common_centroid
+from matchcells.primitives.guard_ring import _tag, draw_ring, ring_minimum_nm
+from matchcells.tech import MOS_MODELS
+from matchcells.views import spice
+from matchcells.views.mosrow import MosRows, Row, Unit
+
+MAX_RATIO = 16
+
+
+def interleave(ratios):
+    """Half sequence spreading branch i ratios[i] times, mirrored into a palindrome."""
+    total = sum(ratios)
+    placed = [0] * len(ratios)
+    half = []
+    for k in range(total):
+        deficit = [ratio * (k + 1) / total - count for ratio, count in zip(ratios, placed)]
+        branch = max(range(len(ratios)), key=lambda i: (deficit[i], -i))
+        placed[branch] += 1
+        half.append(branch)
+    return half + half[::-1]
+
+
+@dataclass(frozen=True)
+class CascodeMirror(Cell):
+    """Mirror row and cascode row, each branch i holding 2*ratios[i] two-finger units."""
+
+    kind: str = "nmos"
+    w: float = 2.0
+    l: float = 2.0
+    w_cascode: float = 2.0
+    l_cascode: float = 0.5
+    ratios: tuple = (1, 1)
+    dummies: int = 1
+    ring_width: float = 0.6
+    kit: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        tech = check_kit(self.kit)
+        check_choice("kind", self.kind, set(MOS_MODELS))
+        minimum_w = tech.limit_um(f"{self.kind}_minW")
+        minimum_l = tech.limit_um(f"{self.kind}_minL")
+        check_finger_width("w", self.w, minimum_w)
+        check_length("l", self.l, minimum_l)
+        check_finger_width("w_cascode", self.w_cascode, minimum_w)
+        check_length("l_cascode", self.l_cascode, minimum_l)
+        if not isinstance(self.ratios, (tuple, list)) or len(self.ratios) < 2:
+            raise ValueError(f"ratios={self.ratios!r} must list at least two branches")
+        for index, ratio in enumerate(self.ratios):
+            check_integer(f"ratios[{index}]", ratio, minimum=1, maximum=MAX_RATIO)
+        object.__setattr__(self, "ratios", tuple(self.ratios))
+        check_integer("dummies", self.dummies, minimum=1)
+        ring = "ntap" if self.kind == "pmos" else "ptap"
+        check_length("ring_width", self.ring_width, ring_minimum_nm(tech, ring) / 1000)
+        letters = [chr(ord("A") + i) for i in range(len(self.ratios))]
+        check_common_centroid("ratios", ["".join(letters[i] for i in self.order())], letters)
+
+    def order(self):
+        return interleave(self.ratios)
+
+    @property
+    def name(self):
+        ratio = "_".join(str(r) for r in self.ratios)
+        return (f"cascode_mirror_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
+                f"_wc{_tag(self.w_cascode)}_lc{_tag(self.l_cascode)}_r{ratio}")
+
+    @property
+    def ports(self):
+        return ["G", "GC", "S", *[f"D{i}" for i in range(len(self.ratios))], "B"]
+
+    def unit_rows(self):
+        dummy = (Unit("B", "B", "B", "dummy"),) * self.dummies
+        order = self.order()
+        mirror = tuple(Unit("G", f"N{i}", "S", f"M{i}") for i in order)
+        cascode = tuple(Unit("GC", f"D{i}", f"N{i}", f"C{i}") for i in order)
+        return [dummy + mirror + dummy, dummy + cascode + dummy]
+
+    def sizes(self):
+        return [(self.w, self.l), (self.w_cascode, self.l_cascode)]
+
+    def devices(self):
+        model = MOS_MODELS[self.kind]
+        lines = []
+        count = {}
+        for row, (units, (w, l)) in enumerate(zip(self.unit_rows(), self.sizes())):
+            for unit in units:
+                tag = unit.role if unit.role != "dummy" else ("DM", "DC")[row]
+                count[tag] = count.get(tag, 0) + 1
+                lines.append(spice.mos_line(f"M{tag}_{count[tag]}", unit.drain, unit.gate, unit.source,
+                                            "B", model, 2 * w, l, 2))
+        return lines
+
+    def draw(self, canvas):
+        ring = int(round(self.ring_width * 1000))
+        start = ring + RING_MARGIN
+        rows = [Row(int(round(w * 1000)), int(round(l * 1000)), units)
+                for units, (w, l) in zip(self.unit_rows(), self.sizes())]
+        router = MosRows(canvas, self.kind, rows, ring_net="B")
+        router.build(start, start)
+        router.finish(ring_x=ring // 2)
+        inner = db.Box(ring, ring, router.x_right + RING_MARGIN, router.y_top + RING_MARGIN)
+        side = draw_ring(canvas, "ntap" if self.kind == "pmos" else "ptap", inner, ring)
+        pins = {net: ("Metal3", router.port_box(net)) for net in self.ports if net != "B"}
+        pins["B"] = ("Metal1", side)
+        return pins
