@@ -1,6 +1,8 @@
 # ============================================================================
 # cell.py                 Cell base and parameter checks
 # ============================================================================
+import math
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -15,6 +17,8 @@ from matchcells.views.gds import Canvas
 def check_number(name, value, minimum=None, maximum=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{name}={value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{name}={value!r} is not a finite number")
     if minimum is not None and value < minimum:
         raise ValueError(f"{name}={value} is under its minimum {minimum}")
     if maximum is not None and value > maximum:
@@ -28,32 +32,36 @@ def check_integer(name, value, minimum=None, maximum=None):
     return check_number(name, value, minimum, maximum)
 
 
-def check_length(name, value_um, minimum_um, grid_nm=GRID_NM):
+def check_length(name, value_um, minimum_um, grid_nm=GRID_NM, maximum_um=None, bound="the kit minimum"):
     """A length in um: at least minimum_um and on the grid; returns nm."""
     check_number(name, value_um)
     if value_um < minimum_um - 1e-9:
-        raise ValueError(f"{name}={value_um}u is under the kit minimum {minimum_um}u")
+        raise ValueError(f"{name}={value_um}u is under {bound} {minimum_um:g}u")
+    if maximum_um is not None and value_um > maximum_um + 1e-9:
+        raise ValueError(f"{name}={value_um}u is over the kit maximum {maximum_um:g}u")
     value_nm = value_um * 1000
     if abs(value_nm - round(value_nm / grid_nm) * grid_nm) > 1e-6:
         raise ValueError(f"{name}={value_um}u is off the {grid_nm} nm grid")
     return int(round(value_nm))
 
 
-def check_finger_width(name, value_um, minimum_um):
+def check_finger_width(name, value_um, minimum_um, maximum_um=None):
     """Kit PCells draw fingers under 0.3 um without contacts unless they sit on 10 nm."""
-    value_nm = check_length(name, value_um, minimum_um)
+    value_nm = check_length(name, value_um, minimum_um, maximum_um=maximum_um)
     if value_nm < 300 and value_nm % 10:
         raise ValueError(f"{name}={value_um}u is under 0.3u and not a multiple of 10 nm")
     return value_nm
 
 
 def check_choice(name, value, choices):
-    if value not in choices:
+    if not isinstance(value, str) or value not in choices:
         raise ValueError(f"{name}={value!r} is not one of {sorted(choices)}")
     return value
 
 
 def check_kit(kit):
+    if not isinstance(kit, str):
+        raise ValueError(f"kit={kit!r} is not a kit name")
     return get_tech(kit)
 
 
@@ -106,16 +114,27 @@ class Cell:
         return lef_view.abstract(canvas, self._pins, self.generator)
 
     def write(self, build):
-        """Write gds/, netlist/ and lef/ under build; nothing is written if a view fails."""
+        """Write gds/, netlist/ and lef/ under build; a failure leaves none of the three."""
         build = Path(build)
         netlist = self.netlist()
         canvas = self.layout()
         lef = self.lef(canvas)
-        for folder in ("gds", "netlist", "lef"):
-            (build / folder).mkdir(parents=True, exist_ok=True)
-        canvas.write(build / "gds" / f"{self.name}.gds")
-        (build / "netlist" / f"{self.name}.spice").write_text(netlist)
-        (build / "lef" / f"{self.name}.lef").write_text(lef)
+        targets = [build / "gds" / f"{self.name}.gds", build / "netlist" / f"{self.name}.spice",
+                   build / "lef" / f"{self.name}.lef"]
+        staged = [target.with_name(f".part-{target.name}") for target in targets]
+        try:
+            for target in targets:
+                target.parent.mkdir(parents=True, exist_ok=True)
+            canvas.write(staged[0])
+            staged[1].write_text(netlist)
+            staged[2].write_text(lef)
+            for part, target in zip(staged, targets):
+                os.replace(part, target)
+        except BaseException:
+            for path in staged + targets:
+                if path.is_file():
+                    path.unlink()
+            raise
         return build
 
 

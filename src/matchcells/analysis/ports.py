@@ -52,6 +52,8 @@ def compare(netlist, gds, lef, cell_name):
     problems = []
     if len(set(spice_ports)) != len(spice_ports):
         problems.append(f"netlist repeats a port: {spice_ports}")
+    if len(set(lef_pins)) != len(lef_pins):
+        problems.append(f"LEF repeats a pin: {lef_pins}")
     for name, found in (("GDS labels", labels), ("LEF pins", set(lef_pins))):
         missing = sorted(set(spice_ports) - found)
         extra = sorted(found - set(spice_ports))

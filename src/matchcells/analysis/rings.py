@@ -38,6 +38,8 @@ def loops(layout, cell, name, tech=None):
 def ring_problems(path, cell_name):
     """Empty when Activ and Metal1 each close at least one loop in the top cell."""
     layout, cell = load(path, cell_name)
+    if cell.bbox().empty():
+        raise RingError(f"{path}: cell {cell_name} holds no shapes")
     problems = []
     for name in LAYERS:
         if not loops(layout, cell, name):

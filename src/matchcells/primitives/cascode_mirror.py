@@ -7,7 +7,7 @@ import klayout.db as db
 
 from matchcells.cell import Cell, check_choice, check_finger_width, check_integer, check_kit, check_length
 from matchcells.primitives.cc_pair import RING_MARGIN, check_common_centroid
-from matchcells.primitives.guard_ring import _tag, draw_ring, ring_minimum_nm
+from matchcells.primitives.guard_ring import _tag, draw_ring, dummy_suffix, ring_minimum_nm, ring_suffix
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
@@ -45,18 +45,18 @@ class CascodeMirror(Cell):
     def __post_init__(self):
         tech = check_kit(self.kit)
         check_choice("kind", self.kind, set(MOS_MODELS))
-        minimum_w = tech.limit_um(f"{self.kind}_minW")
-        minimum_l = tech.limit_um(f"{self.kind}_minL")
-        check_finger_width("w", self.w, minimum_w)
-        check_length("l", self.l, minimum_l)
-        check_finger_width("w_cascode", self.w_cascode, minimum_w)
-        check_length("l_cascode", self.l_cascode, minimum_l)
+        width = (tech.limit_um(f"{self.kind}_minW"), tech.limit_um(f"{self.kind}_maxW"))
+        length = (tech.limit_um(f"{self.kind}_minL"), tech.limit_um(f"{self.kind}_maxL"))
+        check_finger_width("w", self.w, *width)
+        check_length("l", self.l, length[0], maximum_um=length[1])
+        check_finger_width("w_cascode", self.w_cascode, *width)
+        check_length("l_cascode", self.l_cascode, length[0], maximum_um=length[1])
         if not isinstance(self.ratios, (tuple, list)) or len(self.ratios) < 2:
             raise ValueError(f"ratios={self.ratios!r} must list at least two branches")
         for index, ratio in enumerate(self.ratios):
             check_integer(f"ratios[{index}]", ratio, minimum=1, maximum=MAX_RATIO)
         object.__setattr__(self, "ratios", tuple(self.ratios))
-        check_integer("dummies", self.dummies, minimum=1)
+        check_integer("dummies", self.dummies, minimum=1, maximum=4)
         ring = "ntap" if self.kind == "pmos" else "ptap"
         check_length("ring_width", self.ring_width, ring_minimum_nm(tech, ring) / 1000)
         letters = [chr(ord("A") + i) for i in range(len(self.ratios))]
@@ -69,7 +69,8 @@ class CascodeMirror(Cell):
     def name(self):
         ratio = "_".join(str(r) for r in self.ratios)
         return (f"cascode_mirror_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
-                f"_wc{_tag(self.w_cascode)}_lc{_tag(self.l_cascode)}_r{ratio}")
+                f"_wc{_tag(self.w_cascode)}_lc{_tag(self.l_cascode)}_r{ratio}"
+                f"{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):

@@ -8,12 +8,13 @@ import klayout.db as db
 
 from matchcells.cell import (Cell, check_choice, check_finger_width, check_integer, check_kit,
                              check_length)
-from matchcells.primitives.guard_ring import _tag, draw_ring, ring_minimum_nm
+from matchcells.primitives.guard_ring import _tag, draw_ring, dummy_suffix, ring_minimum_nm, ring_suffix
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
 
 RING_MARGIN = 800
+MAX_FINGERS = 64
 
 
 def centroid(rows, letter):
@@ -71,12 +72,12 @@ class CcPair(Cell):
     def __post_init__(self):
         tech = check_kit(self.kit)
         check_choice("kind", self.kind, set(MOS_MODELS))
-        check_finger_width("w", self.w, tech.limit_um(f"{self.kind}_minW"))
-        check_length("l", self.l, tech.limit_um(f"{self.kind}_minL"))
-        check_integer("fingers", self.fingers, minimum=2)
+        check_finger_width("w", self.w, tech.limit_um(f"{self.kind}_minW"), tech.limit_um(f"{self.kind}_maxW"))
+        check_length("l", self.l, tech.limit_um(f"{self.kind}_minL"), maximum_um=tech.limit_um(f"{self.kind}_maxL"))
+        check_integer("fingers", self.fingers, minimum=4, maximum=MAX_FINGERS)
         if self.fingers % 2:
             raise ValueError(f"fingers={self.fingers} must be even (two-finger units)")
-        check_integer("dummies", self.dummies, minimum=1)
+        check_integer("dummies", self.dummies, minimum=1, maximum=4)
         ring = "ntap" if self.kind == "pmos" else "ptap"
         check_length("ring_width", self.ring_width, ring_minimum_nm(tech, ring) / 1000)
         if not isinstance(self.pattern, str):
@@ -102,7 +103,7 @@ class CcPair(Cell):
     def name(self):
         style = self.pattern if self.pattern in ("1d", "2d") else self.pattern.replace("/", "_")
         return (f"cc_pair_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
-                f"_f{self.fingers}_{style}")
+                f"_f{self.fingers}_{style}{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):

@@ -95,13 +95,14 @@ class GuardRing(Cell):
             raise ValueError(f"inner_width={self.inner_width} must be over 0")
         if self.inner_height <= 0:
             raise ValueError(f"inner_height={self.inner_height} must be over 0")
-        check_length("inner_width", self.inner_width, 0.005)
-        check_length("inner_height", self.inner_height, 0.005)
+        check_length("inner_width", self.inner_width, 0.005, bound="the grid step")
+        check_length("inner_height", self.inner_height, 0.005, bound="the grid step")
         check_length("ring_width", self.ring_width, ring_minimum_nm(tech, self.kind) / 1000)
 
     @property
     def name(self):
-        return f"guard_ring_{self.kind}_{_tag(self.inner_width)}x{_tag(self.inner_height)}"
+        return (f"guard_ring_{self.kind}_{_tag(self.inner_width)}x{_tag(self.inner_height)}"
+                f"{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):
@@ -120,3 +121,11 @@ class GuardRing(Cell):
 
 def _tag(value):
     return f"{value:g}".replace(".", "p")
+
+
+def ring_suffix(ring_width, default=0.6):
+    return "" if ring_width == default else f"_rw{_tag(ring_width)}"
+
+
+def dummy_suffix(dummies, default=1):
+    return "" if dummies == default else f"_dm{dummies}"

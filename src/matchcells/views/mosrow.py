@@ -19,6 +19,7 @@ class Unit:
     drain: str
     source: str
     role: str = ""
+    w_finger: int = 0
 
 
 @dataclass(frozen=True)
@@ -26,6 +27,8 @@ class Row:
     w_finger: int
     length: int
     units: tuple
+    kind: str = ""
+    gap: int = 0
 
 
 @dataclass
@@ -56,6 +59,10 @@ class Device:
         self.gate_x2 = max(box.right for box in poly)
         self.poly_top = max(box.top for box in poly)
         self.poly_bottom = min(box.bottom for box in poly)
+
+        # narrow fingers: lift the gate contact clear of the source/drain via pads
+        clear = self.active.bottom + WIRE + canvas.tech.rule("Mn_b") + WIRE // 2 - BAR // 2
+        self.bar_bottom = snap_up(max(self.poly_top, clear), GRID_NM)
         select = self._boxes("pSD")
         self.select = select[0] if select else None
         self.pitch = snap_up(self.active.width() + UNIT_GAP, 2 * GRID_NM)
@@ -82,15 +89,16 @@ class MosRows:
         self.devices = {}
         self.tracks = []
         self.unit_boxes = []
+        self.spans = []
 
-    def device(self, w_finger_nm, l_nm):
-        key = (w_finger_nm, l_nm)
+    def device(self, kind, w_finger_nm, l_nm):
+        key = (kind, w_finger_nm, l_nm)
         if key not in self.devices:
-            cell = self.canvas.layout.create_cell(self.kind, self.library.name(),
+            cell = self.canvas.layout.create_cell(kind, self.library.name(),
                                                   unit_params(w_finger_nm, l_nm))
             if cell is None:
-                raise RuntimeError(f"kit PCell {self.kind} did not build")
-            self.devices[key] = Device(self.canvas, self.kind, cell)
+                raise RuntimeError(f"kit PCell {kind} did not build")
+            self.devices[key] = Device(self.canvas, kind, cell)
         return self.devices[key]
 
     # placement and routing
@@ -105,32 +113,39 @@ class MosRows:
 
     def _row(self, row, x0, y):
         canvas = self.canvas
-        device = self.device(row.w_finger, row.length)
+        kind = row.kind or self.kind
+        devices = [self.device(kind, unit.w_finger or row.w_finger, row.length) for unit in row.units]
         sd_nets = _ordered({net for unit in row.units for net in (unit.drain, unit.source)})
         gate_nets = _ordered({unit.gate for unit in row.units})
+        y += row.gap
+        start = y
 
         sd_tracks = {net: y + TRACK // 2 + k * TRACK for k, net in enumerate(sd_nets)}
         y += len(sd_nets) * TRACK + TRACK // 2
 
-        row_y = y - device.poly_bottom
-        via_y = row_y + device.active.bottom + WIRE // 2
-        bar_y1 = row_y + device.poly_top
-        bar_y2 = bar_y1 + BAR
-        gate_y = (bar_y1 + bar_y2) // 2
-        y = bar_y2 + TRACK // 2
+        # units share their Activ bottom edge
+        row_y = y - min(device.poly_bottom for device in devices)
+        via_y = row_y + WIRE // 2
+        bar_top = row_y + max(device.bar_bottom for device in devices) + BAR
+        y = bar_top + TRACK // 2
 
         gate_tracks = {net: y + TRACK // 2 + k * TRACK for k, net in enumerate(gate_nets)}
         y += len(gate_nets) * TRACK + TRACK // 2
 
         stubs = {}
-        for column, unit in enumerate(row.units):
-            x = x0 + column * device.pitch - device.active.left
+        placed = []
+        x_unit = x0
+        for unit, device in zip(row.units, devices):
+            x = x_unit - device.active.left
             canvas.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, row_y)))
+            placed.append((x, device.select))
             self.unit_boxes.append((unit, db.Box(x + device.active.left, row_y + device.active.bottom,
                                                  x + device.active.right, row_y + device.active.top)))
 
             # gate bar, contact and stub up
-            canvas.rect("GatPoly", x + device.gate_x1, bar_y1, x + device.gate_x2, bar_y2)
+            bar_y1 = row_y + device.bar_bottom
+            gate_y = bar_y1 + BAR // 2
+            canvas.rect("GatPoly", x + device.gate_x1, row_y + device.poly_top, x + device.gate_x2, bar_y1 + BAR)
             xc = x + device.strips[1]
             canvas.contact(xc, gate_y)
             canvas.rect("Metal1", xc - WIRE // 2, gate_y - WIRE // 2, xc + WIRE // 2, gate_y + WIRE // 2)
@@ -141,16 +156,16 @@ class MosRows:
             # source and drain strips down
             for strip, net in zip(device.strips, (unit.source, unit.drain, unit.source)):
                 xs = x + strip
-                canvas.via("Metal1", "Metal2", xs, via_y, pads=("Metal1",))
-                self._stub(xs, via_y, sd_tracks[net])
+                canvas.via("Metal1", "Metal2", xs, via_y + device.active.bottom, pads=("Metal1",))
+                self._stub(xs, via_y + device.active.bottom, sd_tracks[net])
                 stubs.setdefault(("sd", net), []).append(xs)
+            x_unit += device.pitch
 
         # one implant over the row, so no pSD notch opens between units
-        if device.select is not None:
-            first = x0 - device.active.left
-            last = first + (len(row.units) - 1) * device.pitch
-            canvas.rect("pSD", first + device.select.left, row_y + device.select.bottom,
-                        last + device.select.right, row_y + device.select.top)
+        selects = [box.moved(origin, row_y) for origin, box in placed if box is not None]
+        if selects:
+            canvas.rect("pSD", min(box.left for box in selects), min(box.bottom for box in selects),
+                        max(box.right for box in selects), max(box.top for box in selects))
 
         for (channel, net), xs in stubs.items():
             track_y = (gate_tracks if channel == "gate" else sd_tracks)[net]
@@ -158,7 +173,8 @@ class MosRows:
             for x in xs:
                 canvas.via("Metal2", "Metal3", x, track_y, pads=False)
 
-        self.x_right = max(self.x_right, x0 + len(row.units) * device.pitch - UNIT_GAP)
+        self.x_right = max(self.x_right, x_unit - UNIT_GAP)
+        self.spans.append((start, y))
         return y
 
     def _stub(self, x, y_from, y_to):
@@ -177,8 +193,12 @@ class MosRows:
         if split:
             self.x_right += TRACK * len(split) + TRACK // 2
 
+        shortest = snap_up(int(1e6 * float(canvas.tech.params["Mn_d"])) // WIRE + 1, 2 * GRID_NM)
         for track in self.tracks:
             x1, x2 = track.x1, track.x2
+            if x2 - x1 < shortest:
+                middle = (x1 + x2) // 2
+                x1, x2 = middle - shortest // 2, middle + shortest // 2
             if track.net in strap_x:
                 x2 = max(x2, strap_x[track.net] + WIRE // 2)
                 canvas.via("Metal3", "Metal4", strap_x[track.net], track.y)

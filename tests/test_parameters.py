@@ -1,0 +1,217 @@
+# ============================================================================
+# test_parameters.py      parameter checks of the primitives
+# ============================================================================
+import pytest
+
+from matchcells.primitives import CascodeMirror, CcPair, GuardRing
+from matchcells.primitives.cascode_mirror import MAX_RATIO
+from matchcells.primitives.guard_ring import ring_minimum_nm
+from matchcells.tech import get_tech
+
+
+def rejected(primitive, words, **params):
+    with pytest.raises(ValueError) as error:
+        primitive(**params)
+    for word in words:
+        assert word in str(error.value)
+
+
+def label(value):
+    return value.__name__ if isinstance(value, type) else str(value)
+
+
+def below(value):
+    return round(value - 0.005, 3)
+
+
+# finger width under 0.3 um
+@pytest.mark.parametrize("primitive, name", [
+    (CcPair,        "w"),
+    (CascodeMirror, "w"),
+    (CascodeMirror, "w_cascode"),
+], ids=label)
+def test_narrow_finger_on_10nm(primitive, name):
+    rejected(primitive, [f"{name}=0.295u", "0.3u", "10 nm"], **{name: 0.295})
+    primitive(**{name: 0.29})
+
+
+# kit minimum W and L
+SIZES = [
+    (CcPair,        "w",         "W"),
+    (CcPair,        "l",         "L"),
+    (CascodeMirror, "w",         "W"),
+    (CascodeMirror, "l",         "L"),
+    (CascodeMirror, "w_cascode", "W"),
+    (CascodeMirror, "l_cascode", "L"),
+]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("primitive, name, size", SIZES, ids=label)
+def test_kit_minimum(primitive, name, size, kind):
+    limit = get_tech().limit_um(f"{kind}_min{size}")
+    rejected(primitive, [f"{name}={below(limit):g}u", f"{limit:g}u"], kind=kind, **{name: below(limit)})
+    primitive(kind=kind, **{name: limit})
+
+
+# 5 nm grid
+@pytest.mark.parametrize("primitive, name", [
+    (CcPair,        "w"),
+    (CcPair,        "l"),
+    (CascodeMirror, "l_cascode"),
+    (GuardRing,     "inner_width"),
+    (GuardRing,     "ring_width"),
+], ids=label)
+def test_grid(primitive, name):
+    rejected(primitive, [f"{name}=0.502u", "5 nm grid"], **{name: 0.502})
+    primitive(**{name: 0.505})
+
+
+# fingers and patterns
+def test_odd_fingers():
+    rejected(CcPair, ["fingers=5", "even"], fingers=5)
+    CcPair(fingers=4)
+
+
+@pytest.mark.parametrize("bad, good", [("AABB", "ABBA"), ("AB/AB", "AB/BA")])
+def test_pattern_not_common_centroid(bad, good):
+    rejected(CcPair, [f"pattern={bad!r}", "not common-centroid"], fingers=4, pattern=bad)
+    CcPair(fingers=4, pattern=good)
+
+
+def test_1d_odd_units():
+    rejected(CcPair, ["pattern='1d'", "got 3", "6 fingers"], fingers=6, pattern="1d")
+    CcPair(fingers=8, pattern="1d")
+
+
+@pytest.mark.parametrize("params, words", [
+    ({"fingers": 2},                     ["fingers=2", "minimum 4"]),
+    ({"fingers": 66},                    ["fingers=66", "maximum 64"]),
+    ({"dummies": 5},                     ["dummies=5", "maximum 4"]),
+    ({"w": 10.005},                      ["w=10.005", "kit maximum 10"]),
+    ({"l": 10.005},                      ["l=10.005", "kit maximum 10"]),
+    ({"fingers": 8, "pattern": "ABBA"},  ["pattern='ABBA'", "fingers=8"]),
+    ({"pattern": "ABCA"},                ["pattern='ABCA'", "only A, B"]),
+    ({"dummies": 0},                     ["dummies=0", "minimum 1"]),
+    ({"kind": "xmos"},                   ["kind='xmos'", "nmos", "pmos"]),
+], ids=label)
+def test_pair_choices(params, words):
+    rejected(CcPair, words, **params)
+
+
+# guard ring box and width
+@pytest.mark.parametrize("name", ["inner_width", "inner_height"])
+def test_inner_box(name):
+    rejected(GuardRing, [f"{name}=0", "over 0"], **{name: 0})
+    rejected(GuardRing, [f"{name}=-1", "over 0"], **{name: -1})
+    GuardRing(**{name: 0.005})
+
+
+@pytest.mark.parametrize("primitive, kind, tap", [
+    (GuardRing,     "ptap", "ptap"),
+    (GuardRing,     "ntap", "ntap"),
+    (CcPair,        "nmos", "ptap"),
+    (CcPair,        "pmos", "ntap"),
+    (CascodeMirror, "nmos", "ptap"),
+    (CascodeMirror, "pmos", "ntap"),
+], ids=label)
+def test_ring_width(primitive, kind, tap):
+    limit = ring_minimum_nm(get_tech(), tap) / 1000
+    rejected(primitive, [f"ring_width={below(limit):g}u", f"{limit:g}u"], kind=kind, ring_width=below(limit))
+    primitive(kind=kind, ring_width=limit)
+
+
+def test_ring_kind():
+    rejected(GuardRing, ["kind='nmos'", "ntap", "ptap"], kind="nmos")
+
+
+# mirror ratios
+@pytest.mark.parametrize("ratios, words", [
+    ((1,),               ["ratios=(1,)", "two branches"]),
+    ((),                 ["ratios=()", "two branches"]),
+    ((0, 1),             ["ratios[0]=0", "minimum 1"]),
+    ((1, -2),            ["ratios[1]=-2", "minimum 1"]),
+    ((MAX_RATIO + 1, 1), [f"ratios[0]={MAX_RATIO + 1}", f"maximum {MAX_RATIO}"]),
+], ids=label)
+def test_bad_ratios(ratios, words):
+    rejected(CascodeMirror, words, ratios=ratios)
+
+
+@pytest.mark.parametrize("ratios", [(1, 1), (MAX_RATIO, 1), (1, MAX_RATIO), [2, 3, 1]], ids=label)
+def test_good_ratios(ratios):
+    assert CascodeMirror(ratios=ratios).ratios == tuple(ratios)
+
+
+# garbled types
+@pytest.mark.parametrize("primitive, name, value", [
+    (CcPair,        "w",           "2u"),
+    (CcPair,        "l",           None),
+    (CcPair,        "fingers",     "4"),
+    (CcPair,        "fingers",     4.0),
+    (CcPair,        "fingers",     True),
+    (CcPair,        "dummies",     True),
+    (CcPair,        "pattern",     4),
+    (CascodeMirror, "ratios",      "1,1"),
+    (CascodeMirror, "ratios",      (True, 1)),
+    (CascodeMirror, "ratios",      (1.0, 1)),
+    (CascodeMirror, "dummies",     False),
+    (GuardRing,     "inner_width", "10"),
+    (GuardRing,     "ring_width",  True),
+], ids=label)
+def test_garbled(primitive, name, value):
+    rejected(primitive, [name], **{name: value})
+
+
+@pytest.mark.parametrize("primitive, name, value", [
+    pytest.param(CcPair,    "kind", ["nmos"]),
+    pytest.param(GuardRing, "kind", ["ptap"]),
+    pytest.param(CcPair,    "kit",  ["ihp-sg13g2"]),
+    pytest.param(CcPair,    "w",    float("inf")),
+    pytest.param(CcPair,    "l",    float("nan")),
+], ids=label)
+def test_garbled_unchecked(primitive, name, value):
+    rejected(primitive, [f"{name}="], **{name: value})
+
+
+# names
+@pytest.mark.parametrize("primitive, params", [
+    (CcPair,        {"dummies": 2}),
+    (CcPair,        {"ring_width": 1.0}),
+    (CascodeMirror, {"dummies": 2}),
+    (GuardRing,     {"ring_width": 1.0}),
+], ids=label)
+def test_name_tells_parameters_apart(primitive, params):
+    assert primitive(**params).name != primitive().name
+
+
+# nothing written on failure
+@pytest.mark.parametrize("primitive, params", [
+    (CcPair,        {"fingers": 5}),
+    (CcPair,        {"w": "2u"}),
+    (CascodeMirror, {"ratios": (1,)}),
+    (GuardRing,     {"inner_width": 0}),
+], ids=label)
+def test_rejected_cell_writes_nothing(tmp_path, primitive, params):
+    with pytest.raises(ValueError):
+        primitive(**params).write(tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("step", ["netlist", "draw", "lef"])
+@pytest.mark.parametrize("primitive", [CcPair, CascodeMirror, GuardRing], ids=label)
+def test_failed_view_writes_nothing(tmp_path, monkeypatch, primitive, step):
+    def fail(*args, **kwargs):
+        raise RuntimeError(f"{step} failed")
+
+    monkeypatch.setattr(primitive, step, fail)
+    with pytest.raises(RuntimeError, match=step):
+        primitive().write(tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+def test_failed_write_leaves_nothing(tmp_path):
+    cell = GuardRing()
+    (tmp_path / "lef" / f"{cell.name}.lef").mkdir(parents=True)
+    with pytest.raises(OSError):
+        cell.write(tmp_path)
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]

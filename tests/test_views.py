@@ -1,0 +1,112 @@
+# ============================================================================
+# test_views.py           netlist, GDS and LEF views agree
+# ============================================================================
+import random
+import re
+from pathlib import Path
+
+import pytest
+
+from matchcells.analysis.ports import PortError, compare
+from matchcells.catalog import cells
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = [cell.name for cell in cells()]
+PAIR = NAMES[0]
+PIN_G1 = r"  PIN G1\n.*?  END G1\n"
+NETLIST, GDS, LEF = 0, 1, 2
+
+
+def views(folder, name):
+    return [folder / "netlist" / f"{name}.spice",
+            folder / "gds" / f"{name}.gds",
+            folder / "lef" / f"{name}.lef"]
+
+
+def replaced(build, tmp_path, name, view, change):
+    paths = views(build, name)
+    target = tmp_path / paths[view].name
+    target.write_text(change(paths[view].read_text()))
+    paths[view] = target
+    return paths
+
+
+# ports of every catalogue cell
+@pytest.mark.parametrize("name", NAMES)
+def test_ports_agree(build, name):
+    assert compare(*views(build, name), name) == []
+
+
+# committed views
+@pytest.mark.parametrize("folder, suffix", [("netlist", "spice"), ("lef", "lef")])
+def test_committed_views_current(build, folder, suffix):
+    committed = sorted(path.name for path in (ROOT / folder).iterdir())
+    assert committed == sorted(f"{name}.{suffix}" for name in NAMES)
+    for name in committed:
+        assert (ROOT / folder / name).read_bytes() == (build / folder / name).read_bytes(), name
+
+
+# netlist devices
+@pytest.mark.parametrize("name", NAMES)
+def test_netlist_devices(build, name):
+    lines = (build / "netlist" / f"{name}.spice").read_text().splitlines()
+    assert not any(re.search(r"(^|\s)m=", line, re.IGNORECASE) for line in lines)
+    devices = [line.split() for line in lines if line[:1].upper() in ("X", "M")]
+    assert all(words[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for words in devices)
+
+
+# broken views
+def test_lef_pin_missing(build, tmp_path):
+    paths = replaced(build, tmp_path, PAIR, LEF, lambda text: re.sub(PIN_G1, "", text, flags=re.S))
+    assert compare(*paths, PAIR) == ["LEF pins lack ['G1']"]
+
+
+def test_netlist_extra_port(build, tmp_path):
+    paths = replaced(build, tmp_path, PAIR, NETLIST, lambda text: text.replace(" B\n", " B EXTRA\n", 1))
+    assert compare(*paths, PAIR) == ["GDS labels lack ['EXTRA']", "LEF pins lack ['EXTRA']"]
+
+
+def test_netlist_repeated_port(build, tmp_path):
+    paths = replaced(build, tmp_path, PAIR, NETLIST, lambda text: text.replace(" B\n", " B B\n", 1))
+    assert any("repeats" in problem for problem in compare(*paths, PAIR))
+
+
+def test_lef_repeated_pin(build, tmp_path):
+    def repeat(text):
+        block = re.search(PIN_G1, text, flags=re.S).group(0)
+        return text.replace(block, block + block)
+
+    paths = replaced(build, tmp_path, PAIR, LEF, repeat)
+    assert compare(*paths, PAIR) != []
+
+
+def test_gds_label_missing(build, edit_gds):
+    def drop(layout, cell):
+        for index in layout.layer_indexes():
+            for shape in list(cell.shapes(index).each()):
+                if shape.is_text() and shape.text.string == "G2":
+                    cell.shapes(index).erase(shape)
+
+    netlist, gds, lef = views(build, PAIR)
+    assert compare(netlist, edit_gds(gds, PAIR, drop), lef, PAIR) == ["GDS labels lack ['G2']"]
+
+
+@pytest.mark.parametrize("view", [NETLIST, GDS, LEF], ids=["netlist", "gds", "lef"])
+def test_missing_file(build, tmp_path, view):
+    paths = views(build, PAIR)
+    paths[view] = tmp_path / "absent"
+    with pytest.raises(PortError):
+        compare(*paths, PAIR)
+
+
+def test_garbled_gds(build, tmp_path):
+    netlist, gds, lef = views(build, PAIR)
+    garbled = tmp_path / gds.name
+    garbled.write_bytes(random.Random(1).randbytes(4096))
+    with pytest.raises(PortError, match="unreadable"):
+        compare(netlist, garbled, lef, PAIR)
+
+
+def test_cell_not_in_gds(build):
+    with pytest.raises(PortError, match="no cell nocell"):
+        compare(*views(build, PAIR), "nocell")

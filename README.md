@@ -1,0 +1,55 @@
+# kob-matchcells
+
+kob-matchcells is a Python library of matched layout primitives on IHP SG13G2 and the
+switched-capacitor filter blocks built from them. Each primitive or block is one dataclass with
+checked parameters, and from that one description the library writes the ngspice netlist, the GDS
+cell (klayout.db with the kit's SG13_dev PCells), and the LEF abstract. Only `sg13_lv_nmos`,
+`sg13_lv_pmos` and `cap_cmim` from the kit under `PDK_ROOT` are used, and every cell is drawn here.
+
+## 1 Primitives
+
+The primitives built so far are listed below. Every parameter set that is signed off is listed in
+`src/matchcells/catalog.py`.
+
+| Class          | Cell name          | Layout                                                                  |
+|----------------|--------------------|-------------------------------------------------------------------------|
+| `CcPair`       | `cc_pair_*`        | two-finger units in a 1-D ABBA or 2-D cross-coupled pattern, dummies at every row end, inside a guard ring |
+| `CascodeMirror`| `cascode_mirror_*` | mirror and cascode rows, branches interdigitated as a palindrome, dummies at row ends, inside a guard ring |
+| `GuardRing`    | `guard_ring_*`     | closed ptap or ntap ring of Activ, implant, contacts and Metal1          |
+
+```python
+from matchcells.primitives import CcPair
+
+pair = CcPair(kind="pmos", w=2.0, l=1.0, fingers=8, pattern="2d")
+pair.write("build")          # build/gds, build/netlist and build/lef
+```
+
+A parameter that the kit would draw broken, a size off the 5 nm grid or under the kit minimum, or a
+pattern that is not common-centroid raises `ValueError` naming the parameter, the value and the
+bound, and nothing is written.
+
+## 2 Set-up and use
+
+The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Magic, Netgen, KLayout and the
+`signoff` command. The project's own Python environment is made by `.ci/run`, or by hand:
+
+```sh
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+```
+
+The two commands are:
+
+| Command     | What it does                                                                  |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
+| `make test` | runs pytest, builds every view, runs signoff whole and prints the pending list |
+
+`make commit-views` copies the freshly built netlists and LEFs over the committed ones in
+`netlist/` and `lef/`, which signoff holds to the rebuilt views.
+
+## 3 Sign-off
+
+`signoff` is a tool that the project needs and does not contain. Only its last line
+`SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, `signoff/pending`, which names every figure not met yet and every
+cell, row and fault of the specification not built yet. No release is cut while it holds a row.
