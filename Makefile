@@ -1,7 +1,8 @@
 # ============================================================================
 # Makefile                views, tests and sign-off of matchcells
 # ============================================================================
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV   ?= .venv
+PYTHON := $(VENV)/bin/python
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
@@ -9,14 +10,20 @@ CONFIG := signoff/matchcells.toml
 
 all: views signoff
 
+# project environment, made on first use
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
 # every view of every catalogued cell
-views:
+views: $(VENV)/.installed
 	$(PYTHON) -m matchcells.build $(BUILD)
 
 signoff: views
 	signoff run $(CONFIG)
 
-pytest:
+pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
 pending:

@@ -30,14 +30,9 @@ bound, and nothing is written.
 
 ## 2 Set-up and use
 
-The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Magic, Netgen, KLayout and the
-`signoff` command. The project's own Python environment is made by `.ci/run`, or by hand:
-
-```sh
-python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
-```
-
-The two commands are:
+The machine needs Python 3.11 or later, the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Magic,
+Netgen, KLayout and the `signoff` command. The first `make` makes the project's own Python
+environment in `.venv`. The two commands are:
 
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
