@@ -23,7 +23,7 @@ def test_catalogue_holds_both_rings():
     assert [name.split("_")[2] for name in RINGS] == ["ptap", "ntap"]
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", [name for name in NAMES if not name.startswith("cap_array")])
 def test_catalogue_rings_close(build, name):
     assert ring_problems(gds(build, name), name) == []
 

@@ -52,7 +52,8 @@ def test_netlist_devices(build, name):
     lines = (build / "netlist" / f"{name}.spice").read_text().splitlines()
     assert not any(re.search(r"(^|\s)m=", line, re.IGNORECASE) for line in lines)
     devices = [line.split() for line in lines if line[:1].upper() in ("X", "M")]
-    assert all(words[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for words in devices)
+    models = [words[5] if len(words) > 5 and words[5].startswith("sg13") else words[3] for words in devices]
+    assert set(models) <= {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 
 
 # broken views

@@ -1,7 +1,7 @@
 # ============================================================================
 # catalog.py              parameter sets built and signed off
 # ============================================================================
-from matchcells.primitives import CascodeMirror, CcPair, GuardRing
+from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, GuardRing
 
 
 def cells():
@@ -12,4 +12,9 @@ def cells():
         CascodeMirror(kind="pmos", w=2.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 1, 1)),
         GuardRing(kind="ptap", inner_width=10.0, inner_height=10.0),
         GuardRing(kind="ntap", inner_width=8.0, inner_height=6.0),
+        CapArray(unit=6.0, groups=(("C", 4),)),
+        CapArray(unit=6.0, groups=(("CA", 8), ("CB", 6), ("CC", 6))),
+        CmosSwitch(w_n=1.0, l_n=0.13, w_p=2.0, l_p=0.13),
+        CmosSwitch(w_n=4.0, l_n=0.13, w_p=8.0, l_p=0.13),
+        CmosSwitch(style="nmos", w_n=2.0, l_n=0.13),
     ]

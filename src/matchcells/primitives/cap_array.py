@@ -1,0 +1,227 @@
+# ============================================================================
+# cap_array.py            cap_cmim unit array in 2-D common centroid
+# ============================================================================
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from matchcells.cell import Cell, check_integer, check_kit, check_length
+from matchcells.primitives.cascode_mirror import interleave
+from matchcells.primitives.guard_ring import _tag
+from matchcells.tech import CAP_MODEL, GRID_NM, snap_up
+from matchcells.views.mosrow import TRACK, WIRE
+
+DUMMY = "dummy"
+FILLER = "filler"
+PLATE_GAP = 600
+ISLAND = 640
+TRACK_CLEAR = 450
+MAX_UNITS = 400
+
+
+def _snap(value):
+    return int(round(value / GRID_NM)) * GRID_NM
+
+
+def array_shape(active):
+    """Columns and rows of the active core for a unit count."""
+    columns = math.ceil(math.sqrt(active))
+    rows = math.ceil(active / columns)
+    return columns, rows
+
+
+def centre_pattern(counts, columns, rows):
+    """Site -> group index (or None for filler) with every group point-symmetric about the centre.
+
+    Sites are taken in point-symmetric pairs in raster order, and the pairs are dealt to
+    the groups as a palindrome-free spread of count/2 slots each.
+    """
+    sites = [(c, r) for r in range(rows) for c in range(columns)]
+    pairs = []
+    for c, r in sites:
+        mate = (columns - 1 - c, rows - 1 - r)
+        if (c, r) < mate:
+            pairs.append(((c, r), mate))
+    centre = [(c, r) for c, r in sites if (c, r) == (columns - 1 - c, rows - 1 - r)]
+
+    slots = [count // 2 for count in counts]
+    fillers = len(pairs) - sum(slots)
+    if fillers < 0:
+        raise ValueError(f"{sum(counts)} units do not fit {columns} x {rows} sites")
+    order = interleave(slots + ([fillers] if fillers else []))[: len(pairs)]
+    pattern = {site: None for site in centre}
+    for (first, second), group in zip(pairs, order):
+        value = group if group < len(counts) else None
+        pattern[first] = value
+        pattern[second] = value
+    return pattern
+
+
+@dataclass(frozen=True)
+class CapArray(Cell):
+    """Unit cap_cmim array: each (name, count) is a P and an M group of count units.
+
+    Every group sits point-symmetric about the array centre, so all groups share one
+    centroid. A ring of dummy units, plates tied to VSS, surrounds the core.
+    """
+
+    unit: float = 6.0
+    groups: tuple = (("C", 4),)
+    dummy_ring: int = 1
+    kit: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        tech = check_kit(self.kit)
+        minimum = max(tech.limit_um("cmim_minLW"), (tech.rule("TM1_a") + 2 * 480) / 1000)
+        check_length("unit", self.unit, minimum)
+        if not isinstance(self.groups, (tuple, list)) or not self.groups:
+            raise ValueError(f"groups={self.groups!r} must list at least one (name, count) pair")
+        names = set()
+        for index, group in enumerate(self.groups):
+            if not isinstance(group, (tuple, list)) or len(group) != 2:
+                raise ValueError(f"groups[{index}]={group!r} is not a (name, count) pair")
+            name, count = group
+            if not isinstance(name, str) or not name.isidentifier() or not name.isupper():
+                raise ValueError(f"groups[{index}] name {name!r} must be an upper-case identifier")
+            if name in names:
+                raise ValueError(f"groups[{index}] name {name!r} is repeated")
+            names.add(name)
+            check_integer(f"groups[{index}] count", count, minimum=1, maximum=MAX_UNITS)
+            if count % 2:
+                raise ValueError(f"groups[{index}] {name} count {count} is odd: a P and an M group of "
+                                 f"odd count cannot both sit point-symmetric about the array centre")
+        object.__setattr__(self, "groups", tuple(tuple(group) for group in self.groups))
+        check_integer("dummy_ring", self.dummy_ring, minimum=1, maximum=4)
+
+    # groups and sites
+    def group_names(self):
+        return [f"{name}{side}" for name, _ in self.groups for side in "PM"]
+
+    def group_counts(self):
+        return [count for _, count in self.groups for _ in "PM"]
+
+    def sites(self):
+        """(column, row) -> group name, DUMMY or FILLER over the whole array, ring included."""
+        counts = self.group_counts()
+        columns, rows = array_shape(sum(counts))
+        core = centre_pattern(counts, columns, rows)
+        names = self.group_names()
+        ring = self.dummy_ring
+        result = {}
+        for r in range(rows + 2 * ring):
+            for c in range(columns + 2 * ring):
+                inner = (c - ring, r - ring)
+                if inner in core:
+                    group = core[inner]
+                    result[(c, r)] = FILLER if group is None else names[group]
+                else:
+                    result[(c, r)] = DUMMY
+        return result
+
+    def nets(self, site_group):
+        if site_group in (DUMMY, FILLER):
+            return "VSS", "VSS"
+        return f"{site_group}_T", f"{site_group}_B"
+
+    @property
+    def name(self):
+        groups = "_".join(f"{name.lower()}{count}" for name, count in self.groups)
+        return f"cap_array_u{_tag(self.unit)}_{groups}_d{self.dummy_ring}"
+
+    @property
+    def ports(self):
+        return [f"{group}_{plate}" for group in self.group_names() for plate in "TB"] + ["VSS"]
+
+    def devices(self):
+        size = f"w={self.unit:g}u l={self.unit:g}u"
+        lines = []
+        count = {}
+        for (c, r), group in sorted(self.sites().items(), key=lambda item: (item[0][1], item[0][0])):
+            top, bottom = self.nets(group)
+            tag = "D" if group in (DUMMY, FILLER) else group
+            count[tag] = count.get(tag, 0) + 1
+            lines.append(f"XC{tag}_{count[tag]} {top} {bottom} {CAP_MODEL} {size}")
+        return lines
+
+    # layout
+    def draw(self, canvas):
+        tech = canvas.tech
+        library = tech.pcell_library()
+        unit = int(round(self.unit * 1000))
+        cell = canvas.layout.create_cell("cmim", library.name(), {"w": f"{self.unit:g}u", "l": f"{self.unit:g}u"})
+        if cell is None:
+            raise RuntimeError("kit PCell cmim did not build")
+        top_plate = db.Region(cell.begin_shapes_rec(canvas.index("TopMetal1"))).bbox()
+        plate = db.Region(cell.begin_shapes_rec(canvas.index("Metal5"))).bbox()
+        rim = -plate.bottom
+
+        sites = self.sites()
+        columns = max(c for c, _ in sites) + 1
+        rows = max(r for _, r in sites) + 1
+        row_nets = []
+        for r in range(rows):
+            nets = set()
+            for c in range(columns):
+                nets.update(self.nets(sites[(c, r)]))
+            row_nets.append(sorted(nets, key=lambda net: (net == "VSS", net)))
+        tracks = max(len(nets) for nets in row_nets)
+
+        # geometry relative to a unit's MIM origin
+        island_y = -rim - tech.rule("Mn_b") - 40 - ISLAND // 2
+        tab_bottom = island_y - tech.rule("TV1_d") - tech.rule("TV1_a") // 2 - 10
+        first_track = snap_up(min(tab_bottom, island_y - ISLAND // 2) - TRACK_CLEAR - WIRE // 2, GRID_NM)
+        last_track = first_track - (tracks - 1) * TRACK
+        pitch_x = unit + 2 * rim + PLATE_GAP
+        pitch_y = snap_up(unit + rim - (last_track - WIRE // 2 - TRACK_CLEAR), 2 * GRID_NM)
+        x_bottom = _snap(unit // 4)
+        x_top = _snap(3 * unit // 4)
+        tab_half = tech.rule("TM1_a") // 2
+
+        origin_x = rim
+        origin_y = -last_track + WIRE // 2 + TRACK_CLEAR
+        wires = {}
+        for (c, r), group in sites.items():
+            x = origin_x + c * pitch_x
+            y = origin_y + r * pitch_y
+            canvas.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+            top_net, bottom_net = self.nets(group)
+            track_y = {net: y + first_track - k * TRACK for k, net in enumerate(row_nets[r])}
+
+            # bottom plate straight down on Metal5
+            xb = x + x_bottom
+            canvas.rect("Metal5", xb - WIRE // 2, y - rim, xb + WIRE // 2, track_y[bottom_net] - WIRE // 2)
+            canvas.via("Metal4", "Metal5", xb, track_y[bottom_net], pads=False)
+            wires.setdefault((bottom_net, r), []).append(xb)
+
+            # top plate out on TopMetal1, down to a Metal5 island
+            xt = x + x_top
+            yv = y + island_y
+            canvas.rect("TopMetal1", xt - tab_half, y + top_plate.bottom + 10, xt + tab_half, y + tab_bottom)
+            half_via = tech.rule("TV1_a") // 2
+            canvas.rect("TopVia1", xt - half_via, yv - half_via, xt + half_via, yv + half_via)
+            canvas.rect("Metal5", xt - ISLAND // 2, yv - ISLAND // 2, xt + ISLAND // 2, yv + ISLAND // 2)
+            canvas.rect("Metal5", xt - WIRE // 2, yv, xt + WIRE // 2, track_y[top_net] - WIRE // 2)
+            canvas.via("Metal4", "Metal5", xt, track_y[top_net], pads=False)
+            wires.setdefault((top_net, r), []).append(xt)
+
+        # Metal4 tracks under each row, Metal3 straps at the right
+        right = origin_x + (columns - 1) * pitch_x + unit + rim + TRACK
+        nets = sorted({net for net, _ in wires}, key=lambda net: (net == "VSS", net))
+        strap_x = {net: right + k * TRACK for k, net in enumerate(nets)}
+        span = {}
+        pins = {}
+        for (net, r), xs in wires.items():
+            y = origin_y + r * pitch_y + first_track - row_nets[r].index(net) * TRACK
+            box = canvas.rect("Metal4", min(xs) - WIRE // 2, y - WIRE // 2, strap_x[net] + WIRE // 2, y + WIRE // 2)
+            canvas.via("Metal3", "Metal4", strap_x[net], y)
+            low, high = span.get(net, (y, y))
+            span[net] = (min(low, y), max(high, y))
+            pins.setdefault(net, ("Metal4", box))
+        for net, (low, high) in span.items():
+            canvas.rect("Metal3", strap_x[net] - WIRE // 2, low - WIRE // 2, strap_x[net] + WIRE // 2, high + WIRE // 2)
+        return pins
+
+    # figures
+    def unit_capacitance_f(self, area_f_per_um2=1.5e-15, perimeter_f_per_um=40e-18):
+        return area_f_per_um2 * self.unit ** 2 + perimeter_f_per_um * 4 * self.unit
