@@ -3,10 +3,14 @@
 # ============================================================================
 VENV   ?= .venv
 PYTHON := $(VENV)/bin/python
+CELLS   = $(shell PYTHONPATH=src $(PYTHON) -m matchcells.build --names 2>/dev/null)
+
+# the sources of this tree win over any installed copy, so a planted fault takes effect
+export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending commit-views clean
+.PHONY: all views signoff test pytest pending check-matching commit-views clean
 
 all: views signoff
 
@@ -20,6 +24,10 @@ $(VENV)/.installed: pyproject.toml
 views: $(VENV)/.installed
 	$(PYTHON) -m matchcells.build $(BUILD)
 
+# matched sets, dummy rings and guard rings of every built cell
+check-matching: views
+	$(PYTHON) -m matchcells.analysis.matching --each $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+
 signoff: views
 	signoff run $(CONFIG)
 
@@ -30,7 +38,7 @@ pending:
 	@echo "---- signoff/pending: items not met or not built yet ----"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-test: pytest signoff pending
+test: pytest check-matching signoff pending
 
 # copy freshly built netlists and LEFs over the committed ones
 commit-views: views

@@ -139,9 +139,17 @@ def load_pcells(tech):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
 
-    # the kit's PCell code prints warnings on import; keep them out of views
+    # The kit writes preprocessed PCell modules under fixed names in the temporary
+    # folder and deletes them again, so parallel builds race; give each import its own.
     import contextlib
     import io
-    with contextlib.redirect_stdout(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401
+    import tempfile
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="matchcells-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            with contextlib.redirect_stdout(io.StringIO()):
+                import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = saved
     _loaded.add(tech.kit)

@@ -1,0 +1,395 @@
+# ============================================================================
+# matching.py             layout matching checker read from GDS
+# ============================================================================
+import argparse
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from matchcells.tech import get_tech
+
+CENTROID_LIMIT_NM = 5
+SUPPLIES = {"VDD", "VSS", "B"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+STACK = [("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"),
+         ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"),
+         ("Via4", "Metal5"), ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"),
+         ("MIM", "Vmim"), ("Vmim", "TopMetal1")]
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Unit:
+    kind: str
+    size: tuple
+    key: tuple
+    box: db.Box
+
+    @property
+    def nets(self):
+        names = set()
+        for part in self.key:
+            names.update(part if isinstance(part, frozenset) else {part})
+        return names
+
+    @property
+    def centre(self):
+        return (Fraction(self.box.left + self.box.right, 2), Fraction(self.box.bottom + self.box.top, 2))
+
+
+@dataclass
+class Line:
+    what: str
+    text: str
+    ok: bool
+
+    def __str__(self):
+        return f"{self.what:<6} {self.text}  {'PASS' if self.ok else 'FAIL'}"
+
+
+@dataclass
+class Report:
+    cell: str
+    lines: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return bool(self.lines) and all(line.ok for line in self.lines)
+
+
+# layout reading
+def load(path, cell_name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
+    if cell_name is None:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise CheckError(f"{path}: {len(tops)} top cells, name one")
+        return layout, tops[0]
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CheckError(f"{path}: no cell {cell_name}")
+    return layout, cell
+
+
+def _index(layout, tech, name, purpose="drawing"):
+    layer, datatype = tech.layer(name, purpose)
+    index = layout.find_layer(layer, datatype)
+    return layout.layer(layer, datatype) if index is None else index
+
+
+def extract(layout, cell, tech=None):
+    """Unit devices with their terminal nets, from the drawn layers and the port labels."""
+    tech = tech or get_tech()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ["Activ", "GatPoly", "Cont", "pSD", "MIM", "Vmim", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+    regions = {name: l2n.make_polygon_layer(_index(layout, tech, name), name) for name in names + METALS}
+    texts = {name: l2n.make_text_layer(_index(layout, tech, name, "text"), f"{name}_text") for name in METALS}
+
+    gate = regions["Activ"] & regions["GatPoly"]
+    diffusion = regions["Activ"] - regions["GatPoly"]
+    layers = {
+        "nmos": (gate - regions["pSD"], diffusion - regions["pSD"]),
+        "pmos": (gate & regions["pSD"], diffusion & regions["pSD"]),
+    }
+    for kind, (gates, sd) in layers.items():
+        l2n.register(gates, f"{kind}_gate")
+        l2n.register(sd, f"{kind}_sd")
+        extractor = db.DeviceExtractorMOS3Transistor(kind.upper())
+        l2n.extract_devices(extractor, {"SD": sd, "G": gates, "P": regions["GatPoly"]})
+    l2n.extract_devices(db.DeviceExtractorCapacitor("MIM", 1.0), {"P1": regions["MIM"], "P2": regions["Metal5"]})
+
+    for lower, upper in STACK:
+        l2n.connect(regions[lower], regions[upper])
+    for kind, (gates, sd) in layers.items():
+        l2n.connect(sd)
+        l2n.connect(sd, regions["Cont"])
+    l2n.connect(regions["GatPoly"])
+    l2n.connect(regions["GatPoly"], regions["Cont"])
+    for name in METALS + ["MIM"]:
+        l2n.connect(regions[name])
+    for name in METALS:
+        l2n.connect(regions[name], texts[name])
+    l2n.extract_netlist()
+    netlist = l2n.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(cell.name)
+    if circuit is None:
+        raise CheckError(f"{cell.name}: no circuit after extraction")
+
+    outlines = {"nmos": layers["nmos"][0].merged(), "pmos": layers["pmos"][0].merged(),
+                "cap": regions["MIM"].merged()}
+    units = []
+    for device in circuit.each_device():
+        device_class = device.device_class()
+        nets = {}
+        for terminal in device_class.terminal_definitions():
+            net = device.net_for_terminal(terminal.id())
+            nets[terminal.name] = net.expanded_name() if net is not None else f"?{device.id()}"
+        params = {p.name: device.parameter(p.id()) for p in device_class.parameter_definitions()}
+        point = device.trans.disp
+        point = db.Point(int(round(point.x / layout.dbu)), int(round(point.y / layout.dbu)))
+        if device_class.name == "MIM":
+            kind, size = "cap", (round(params["A"], 4), round(params["P"], 4))
+            key = (nets["A"], nets["B"])
+        else:
+            kind = device_class.name.lower()
+            size = (round(params["W"], 4), round(params["L"], 4))
+            key = (nets["G"], frozenset((nets["S"], nets["D"])))
+        box = _outline_at(outlines[kind], point)
+        if box is None:
+            raise CheckError(f"{cell.name}: no {kind} outline under the device at {point}")
+        units.append(Unit(kind, size, key, box))
+    return units, l2n
+
+
+def _outline_at(region, point):
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    hits = region.interacting(probe)
+    if hits.count() != 1:
+        return None
+    return hits.bbox()
+
+
+# unit classes
+def is_dummy(unit):
+    nets = unit.nets
+    return len(nets) == 1 and next(iter(nets)) in SUPPLIES
+
+
+def is_shorted(unit):
+    return unit.kind != "cap" and len(unit.key[1]) == 1 and not is_dummy(unit)
+
+
+def _differ(key_a, key_b):
+    return sum(1 for a, b in zip(key_a, key_b) if a != b)
+
+
+def matched_sets(units):
+    """Groups of one kind and size that differ in one terminal, or interleave, joined."""
+    groups = {}
+    for unit in units:
+        if is_dummy(unit) or is_shorted(unit):
+            continue
+        groups.setdefault((unit.kind, unit.size, unit.key), []).append(unit)
+
+    keys = list(groups)
+    boxes = {key: _bbox(groups[key]) for key in keys}
+    parent = {key: key for key in keys}
+
+    def find(key):
+        while parent[key] != key:
+            key = parent[key]
+        return key
+
+    for i, a in enumerate(keys):
+        for b in keys[i + 1:]:
+            if a[:2] != b[:2]:
+                continue
+            if _differ(a[2], b[2]) == 1 or boxes[a].overlaps(boxes[b]):
+                parent[find(a)] = find(b)
+
+    sets = {}
+    for key in keys:
+        sets.setdefault(find(key), []).append(key)
+    return [[(key, groups[key]) for key in members] for members in sets.values() if len(members) > 1]
+
+
+def _bbox(units):
+    box = db.Box()
+    for unit in units:
+        box += unit.box
+    return box
+
+
+def centroid(units):
+    xs = sum(unit.centre[0] for unit in units)
+    ys = sum(unit.centre[1] for unit in units)
+    return xs / len(units), ys / len(units)
+
+
+def spread_nm(centres, dbu):
+    """Largest distance between any two group centroids, in nm."""
+    worst = Fraction(0)
+    for i, (xa, ya) in enumerate(centres):
+        for xb, yb in centres[i + 1:]:
+            worst = max(worst, (xa - xb) ** 2 + (ya - yb) ** 2)
+    return float(worst) ** 0.5 * dbu * 1000
+
+
+def _label(key):
+    parts = []
+    for part in key:
+        parts.append(",".join(sorted(part)) if isinstance(part, frozenset) else part)
+    return "/".join(parts)
+
+
+# array perimeter
+def lattice(units):
+    """Columns and rows of a regular lattice holding the units, or None."""
+    xs = sorted({unit.centre[0] for unit in units})
+    ys = sorted({unit.centre[1] for unit in units})
+    if len(xs) < 2 or len(ys) < 2:
+        return None
+    pitch_x = min(b - a for a, b in zip(xs, xs[1:]))
+    pitch_y = min(b - a for a, b in zip(ys, ys[1:]))
+    if any((x - xs[0]) % pitch_x for x in xs) or any((y - ys[0]) % pitch_y for y in ys):
+        return None
+    columns = int((xs[-1] - xs[0]) / pitch_x) + 1
+    rows = int((ys[-1] - ys[0]) / pitch_y) + 1
+    sites = {}
+    for unit in units:
+        site = (int((unit.centre[0] - xs[0]) / pitch_x), int((unit.centre[1] - ys[0]) / pitch_y))
+        sites[site] = unit
+    return columns, rows, sites
+
+
+def check_array(units, dbu):
+    shape = lattice(units)
+    size = units[0].size
+    if shape is None:
+        return Line("array", f"cap A={size[0]:g}: units on no regular lattice", False)
+    columns, rows, sites = shape
+    perimeter = [(c, r) for c in range(columns) for r in range(rows)
+                 if c in (0, columns - 1) or r in (0, rows - 1)]
+    missing = [site for site in perimeter if site not in sites or not is_dummy(sites[site])]
+    empty = [(c, r) for c in range(columns) for r in range(rows)
+             if (c, r) not in sites and (c, r) not in perimeter]
+    text = (f"cap A={size[0]:g}: {columns}x{rows} sites, perimeter dummies "
+            f"{len(perimeter) - len(missing)}/{len(perimeter)}")
+    if missing:
+        text += f", no dummy at {missing[:4]}"
+    if empty:
+        text += f", empty inner sites {empty[:4]}"
+    return Line("array", text, not missing and not empty)
+
+
+def check_row_ends(units):
+    """Every row of MOS units of one size starts and ends with a dummy."""
+    rows = {}
+    for unit in units:
+        rows.setdefault(unit.centre[1], []).append(unit)
+    bad = []
+    for y, row in rows.items():
+        row.sort(key=lambda unit: unit.centre[0])
+        if not (is_dummy(row[0]) and is_dummy(row[-1])):
+            bad.append(y)
+    unit = units[0]
+    text = f"{unit.kind} W={unit.size[0]:g} L={unit.size[1]:g}: {len(rows)} rows, dummies at both ends of " \
+           f"{len(rows) - len(bad)}"
+    return Line("array", text, not bad)
+
+
+# guard rings
+def check_rings(layout, cell, units, tech=None):
+    tech = tech or get_tech()
+    region = {}
+    for name in ("Activ", "GatPoly", "Metal1"):
+        index = layout.find_layer(*tech.layer(name))
+        region[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    taps = region["Activ"].not_interacting(region["GatPoly"])
+    metal_loops = [p for p in region["Metal1"].each() if p.holes() and db.Region(p).interacting(taps).count()]
+    tap_loops = [p for p in taps.each() if p.holes()]
+
+    lines = []
+    closed = []
+    seen = set()
+    for polygon in tap_loops + metal_loops:
+        box = polygon.bbox()
+        if any(box.overlaps(other) for other in seen):
+            continue
+        seen.add(box)
+        activ = any(p.holes() and p.bbox().overlaps(box) for p in tap_loops)
+        metal = any(p.holes() and p.bbox().overlaps(box) for p in metal_loops)
+        inside = sum(1 for unit in units if unit.kind != "cap" and box.contains(unit.box.center()))
+        text = (f"ring at ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}): Activ "
+                f"{'closed' if activ else 'open'}, Metal1 {'closed' if metal else 'open'}, {inside} gates inside")
+        lines.append(Line("ring", text, activ and metal))
+        if activ and metal:
+            closed.append(box)
+
+    # a ring cut in both layers leaves devices that no loop surrounds
+    outside = [unit for unit in units if unit.kind != "cap"
+               and not any(box.contains(unit.box.center()) for box in closed)]
+    if outside:
+        lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
+    return lines
+
+
+# the whole check
+def check(path, cell_name=None):
+    tech = get_tech()
+    layout, cell = load(path, cell_name)
+    if cell.bbox().empty():
+        raise CheckError(f"{path}: cell {cell.name} holds no shapes")
+    units, _ = extract(layout, cell, tech)
+    report = Report(cell.name)
+    dbu = layout.dbu
+
+    for members in matched_sets(units):
+        centres = [centroid(group) for _, group in members]
+        spread = spread_nm(centres, dbu)
+        kind, size, _ = members[0][0]
+        label = " | ".join(f"{_label(key[2])} x{len(group)}" for key, group in members)
+        size_text = f"A={size[0]:g}" if kind == "cap" else f"W={size[0]:g} L={size[1]:g}"
+        report.lines.append(Line("set", f"{kind} {size_text}: {label}: centroid spread {spread:.1f} nm "
+                                        f"(limit {CENTROID_LIMIT_NM} nm)", spread <= CENTROID_LIMIT_NM))
+
+    families = {}
+    for unit in units:
+        families.setdefault((unit.kind, unit.size), []).append(unit)
+    for (kind, _), members in families.items():
+        if not any(is_dummy(unit) for unit in members):
+            continue
+        report.lines.append(check_array(members, dbu) if kind == "cap" else check_row_ends(members))
+
+    report.lines.extend(check_rings(layout, cell, units, tech))
+    return report
+
+
+def run(path, cell_name=None):
+    """Print one report; return 0 on a pass."""
+    try:
+        report = check(path, cell_name)
+    except CheckError as error:
+        print(f"matching: FAIL {error}")
+        return 2
+    print(f"matching: {report.cell}")
+    for line in report.lines:
+        print(f"  {line}")
+    if not report.lines:
+        print(f"matching: FAIL {report.cell}: no matched set, array or ring found")
+        return 1
+    print(f"matching: {'PASS' if report.ok else 'FAIL'} {report.cell}")
+    return 0 if report.ok else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.matching")
+    parser.add_argument("gds", nargs="+", help="GDS file, or several with --each")
+    parser.add_argument("--each", action="store_true",
+                        help="check every GDS named, each for the cell named as its file")
+    args = parser.parse_args(argv)
+    if not args.each:
+        if len(args.gds) > 2:
+            parser.error("give GDS [CELL], or --each GDS...")
+        return run(*args.gds)
+    failed = [path for path in args.gds if run(path, Path(path).stem)]
+    print(f"matching: {len(args.gds) - len(failed)} of {len(args.gds)} cells pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,276 @@
+# ============================================================================
+# test_cap_array.py       CapArray parameters, centroids and netlist
+# ============================================================================
+import re
+from collections import Counter
+from fractions import Fraction
+
+import pytest
+
+from matchcells.primitives import CapArray
+from matchcells.primitives.cap_array import DUMMY, FILLER, MAX_UNITS, array_shape, centre_pattern
+from matchcells.tech import KitError, get_tech
+
+
+def rejected(words, **params):
+    with pytest.raises(ValueError) as error:
+        CapArray(**params)
+    for word in words:
+        assert word in str(error.value)
+    return str(error.value)
+
+
+def below(value):
+    return round(value - 0.005, 3)
+
+
+def unit_minimum():
+    # the cell's own floor is the TopMetal1 tab width plus 480 nm each side
+    tech = get_tech()
+    return max(tech.limit_um("cmim_minLW"), (tech.rule("TM1_a") + 2 * 480) / 1000)
+
+
+# ============================================================================
+# parameters
+# ============================================================================
+def test_unit_minimum():
+    minimum = unit_minimum()
+    rejected([f"unit={below(minimum):g}u", f"{minimum:g}u"], unit=below(minimum))
+    CapArray(unit=minimum).layout()
+
+
+def test_unit_not_under_kit_minimum():
+    kit = get_tech().limit_um("cmim_minLW")
+    assert unit_minimum() >= kit
+    rejected([f"unit={below(kit):g}u"], unit=below(kit))
+
+
+@pytest.mark.xfail(strict=True, reason="the 2.6u unit minimum comes from the TopMetal1 tab, not from the kit "
+                                       "(cmim_minLW is 1.14u), yet the message calls it the kit minimum")
+def test_unit_minimum_not_called_kit_minimum():
+    minimum = unit_minimum()
+    message = rejected([f"{minimum:g}u"], unit=below(minimum))
+    assert f"kit minimum {minimum:g}u" not in message
+
+
+def test_unit_grid():
+    rejected(["unit=6.002u", "5 nm grid"], unit=6.002)
+    CapArray(unit=6.005)
+
+
+@pytest.mark.parametrize("groups", [(), [], None, "C4", {"C": 4}], ids=repr)
+def test_no_groups(groups):
+    rejected([f"groups={groups!r}", "at least one"], groups=groups)
+
+
+@pytest.mark.parametrize("group", [("C",), ("C", 4, 1), "C4", ["C"], None], ids=repr)
+def test_group_not_a_pair(group):
+    rejected([f"groups[1]={group!r}", "(name, count) pair"], groups=(("A", 2), group))
+
+
+@pytest.mark.parametrize("name", ["c", "Ca", "1C", "C-A", "C A", "", "_"], ids=repr)
+def test_name_not_upper_identifier(name):
+    rejected([f"groups[0] name {name!r}", "upper-case identifier"], groups=((name, 2),))
+
+
+@pytest.mark.parametrize("name", ["C", "C1", "CA_1", "VREF"])
+def test_name_accepted(name):
+    assert CapArray(groups=((name, 2),)).group_names() == [f"{name}P", f"{name}M"]
+
+
+def test_name_repeated():
+    rejected(["groups[2] name 'CA'", "repeated"], groups=(("CA", 2), ("CB", 2), ("CA", 4)))
+    CapArray(groups=(("CA", 2), ("CB", 2), ("CC", 4)))
+
+
+@pytest.mark.xfail(strict=True, reason="isidentifier and isupper accept non-ASCII letters, which then reach "
+                                       "the GDS cell name, the LEF macro and the SPICE ports")
+def test_name_ascii_only():
+    rejected(["groups[0] name 'CÄ'"], groups=(("CÄ", 2),))
+
+
+@pytest.mark.parametrize("count, words", [
+    (0,             ["groups[0] count=0", "minimum 1"]),
+    (-2,            ["groups[0] count=-2", "minimum 1"]),
+    (MAX_UNITS + 2, [f"groups[0] count={MAX_UNITS + 2}", f"maximum {MAX_UNITS}"]),
+], ids=str)
+def test_count_bounds(count, words):
+    rejected(words, groups=(("C", count),))
+
+
+@pytest.mark.parametrize("count", [2, MAX_UNITS])
+def test_count_inside(count):
+    CapArray(groups=(("C", count),))
+
+
+@pytest.mark.parametrize("count", [1, 3, 7, MAX_UNITS - 1])
+def test_count_odd(count):
+    rejected([f"groups[1] CB count {count}", "odd"], groups=(("CA", 2), ("CB", count)))
+
+
+@pytest.mark.parametrize("ring, words", [
+    (0, ["dummy_ring=0", "minimum 1"]),
+    (5, ["dummy_ring=5", "maximum 4"]),
+])
+def test_dummy_ring_bounds(ring, words):
+    rejected(words, dummy_ring=ring)
+
+
+@pytest.mark.parametrize("ring", [1, 4])
+def test_dummy_ring_inside(ring):
+    CapArray(dummy_ring=ring)
+
+
+@pytest.mark.parametrize("params, name", [
+    ({"unit": "6"},                     "unit="),
+    ({"unit": "6u"},                    "unit="),
+    ({"unit": True},                    "unit="),
+    ({"unit": None},                    "unit="),
+    ({"unit": float("nan")},            "unit="),
+    ({"unit": float("inf")},            "unit="),
+    ({"groups": (("C", "4"),)},         "groups[0] count="),
+    ({"groups": (("C", True),)},        "groups[0] count="),
+    ({"groups": (("C", 4.0),)},         "groups[0] count="),
+    ({"groups": (("C", None),)},        "groups[0] count="),
+    ({"groups": ((4, 4),)},             "groups[0] name"),
+    ({"groups": ((True, 4),)},          "groups[0] name"),
+    ({"dummy_ring": True},              "dummy_ring="),
+    ({"dummy_ring": 1.0},               "dummy_ring="),
+    ({"dummy_ring": "1"},               "dummy_ring="),
+], ids=str)
+def test_garbled(params, name):
+    rejected([name], **params)
+
+
+def test_unknown_kit():
+    with pytest.raises(KitError, match="'nokit'"):
+        CapArray(kit="nokit")
+
+
+@pytest.mark.parametrize("params", [
+    {"unit": 2.0},
+    {"groups": ()},
+    {"groups": (("C", 3),)},
+    {"groups": (("C", "4"),)},
+    {"dummy_ring": 0},
+], ids=str)
+def test_rejected_cell_writes_nothing(tmp_path, params):
+    with pytest.raises(ValueError):
+        CapArray(**params).write(tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+# names
+@pytest.mark.parametrize("params", [
+    {"unit": 6.5},
+    {"dummy_ring": 2},
+    {"groups": (("C", 6),)},
+    {"groups": (("D", 4),)},
+    {"groups": (("C", 2), ("D", 2))},
+], ids=str)
+def test_name_tells_parameters_apart(params):
+    assert CapArray(**params).name != CapArray().name
+
+
+@pytest.mark.xfail(strict=True, reason="the name joins group name and count with no separator, so two arrays "
+                                       "share one name and overwrite each other's views")
+def test_name_tells_groups_apart():
+    assert CapArray(groups=(("C2_A", 2),)).name != CapArray(groups=(("C", 2), ("A", 2))).name
+
+
+# ============================================================================
+# sites and centroids
+# ============================================================================
+GROUP_LISTS = [
+    (("CA", 8), ("CB", 6)),
+    (("CB", 6), ("CA", 8)),
+    (("C", 2),),
+    (("C", 4),),
+    (("CA", 8), ("CB", 6), ("CC", 6)),
+    (("A", 4), ("B", 2), ("C", 10)),
+    (("A", 2), ("B", 2), ("C", 2)),
+]
+
+
+def label(groups):
+    return "_".join(f"{name}{count}" for name, count in groups)
+
+
+def centroid(points):
+    return (sum(Fraction(c) for c, _ in points) / len(points),
+            sum(Fraction(r) for _, r in points) / len(points))
+
+
+def extent(sites):
+    return max(c for c, _ in sites) + 1, max(r for _, r in sites) + 1
+
+
+@pytest.mark.parametrize("ring", [1, 2])
+@pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
+def test_sites(groups, ring):
+    cell = CapArray(groups=groups, dummy_ring=ring)
+    sites = cell.sites()
+    columns, rows = extent(sites)
+    assert len(sites) == columns * rows
+    centre = (Fraction(columns - 1, 2), Fraction(rows - 1, 2))
+
+    # every group whole and on the centre
+    held = Counter(sites.values())
+    for group, count in zip(cell.group_names(), cell.group_counts()):
+        assert held[group] == count, group
+        assert centroid([site for site, value in sites.items() if value == group]) == centre, group
+    for name, count in groups:
+        assert held[f"{name}P"] == held[f"{name}M"] == count
+
+    # dummies exactly on the ring
+    for (c, r), value in sites.items():
+        depth = min(c, r, columns - 1 - c, rows - 1 - r)
+        assert (value == DUMMY) == (depth < ring), (c, r)
+
+    core_columns, core_rows = array_shape(sum(cell.group_counts()))
+    assert (columns, rows) == (core_columns + 2 * ring, core_rows + 2 * ring)
+    assert held[FILLER] == core_columns * core_rows - sum(cell.group_counts())
+    assert set(held) <= set(cell.group_names()) | {DUMMY, FILLER}
+
+
+@pytest.mark.parametrize("counts", [[2, 2], [8, 8, 6, 6], [6, 6, 8, 8], [4, 4, 2, 2, 10, 10], [2, 2, 2, 2, 2, 2]],
+                         ids=str)
+def test_centre_pattern(counts):
+    columns, rows = array_shape(sum(counts))
+    pattern = centre_pattern(counts, columns, rows)
+    assert set(pattern) == {(c, r) for c in range(columns) for r in range(rows)}
+    centre = (Fraction(columns - 1, 2), Fraction(rows - 1, 2))
+    for index, count in enumerate(counts):
+        points = [site for site, group in pattern.items() if group == index]
+        assert len(points) == count
+        assert centroid(points) == centre
+    assert list(pattern.values()).count(None) == columns * rows - sum(counts)
+
+
+def test_centre_pattern_overfull():
+    with pytest.raises(ValueError, match="8 units do not fit 2 x 2 sites"):
+        centre_pattern([4, 4], 2, 2)
+
+
+# ============================================================================
+# netlist
+# ============================================================================
+@pytest.mark.parametrize("ring", [1, 3])
+@pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
+def test_netlist(groups, ring):
+    cell = CapArray(unit=6.0, groups=groups, dummy_ring=ring)
+    lines = cell.netlist().splitlines()
+    assert lines[1].split() == [".subckt", cell.name, *cell.ports]
+    assert not any(re.search(r"(^|\s)m=", line, re.IGNORECASE) for line in lines)
+
+    devices = [line.split() for line in lines if line.startswith("X")]
+    assert len(devices) == len(cell.sites())
+    assert len({words[0] for words in devices}) == len(devices)
+    assert all(words[3:] == ["cap_cmim", "w=6u", "l=6u"] for words in devices)
+
+    plates = Counter(tuple(words[1:3]) for words in devices)
+    held = Counter(cell.sites().values())
+    for group, count in zip(cell.group_names(), cell.group_counts()):
+        assert plates[(f"{group}_T", f"{group}_B")] == count, group
+    assert plates[("VSS", "VSS")] == held[DUMMY] + held[FILLER]
+    assert sum(plates.values()) == plates[("VSS", "VSS")] + sum(cell.group_counts())
