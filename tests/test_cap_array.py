@@ -45,8 +45,6 @@ def test_unit_not_under_kit_minimum():
     rejected([f"unit={below(kit):g}u"], unit=below(kit))
 
 
-@pytest.mark.xfail(strict=True, reason="the 2.6u unit minimum comes from the TopMetal1 tab, not from the kit "
-                                       "(cmim_minLW is 1.14u), yet the message calls it the kit minimum")
 def test_unit_minimum_not_called_kit_minimum():
     minimum = unit_minimum()
     message = rejected([f"{minimum:g}u"], unit=below(minimum))
@@ -83,8 +81,6 @@ def test_name_repeated():
     CapArray(groups=(("CA", 2), ("CB", 2), ("CC", 4)))
 
 
-@pytest.mark.xfail(strict=True, reason="isidentifier and isupper accept non-ASCII letters, which then reach "
-                                       "the GDS cell name, the LEF macro and the SPICE ports")
 def test_name_ascii_only():
     rejected(["groups[0] name 'CÄ'"], groups=(("CÄ", 2),))
 
@@ -172,8 +168,6 @@ def test_name_tells_parameters_apart(params):
     assert CapArray(**params).name != CapArray().name
 
 
-@pytest.mark.xfail(strict=True, reason="the name joins group name and count with no separator, so two arrays "
-                                       "share one name and overwrite each other's views")
 def test_name_tells_groups_apart():
     assert CapArray(groups=(("C2_A", 2),)).name != CapArray(groups=(("C", 2), ("A", 2))).name
 

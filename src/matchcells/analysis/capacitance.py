@@ -46,7 +46,7 @@ def _number(text, where):
 
 def corner_params(models, corner=CORNER):
     path = Path(models) / CORNER_FILE
-    block = re.search(rf"^\.lib\s+{corner}\s*$(.*?)^\.endl\b", _read(path), re.I | re.M | re.S)
+    block = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl\b", _read(path), re.I | re.M | re.S)
     if block is None:
         raise CapacitanceError(f"{path}: no .LIB {corner} section")
     params = {}

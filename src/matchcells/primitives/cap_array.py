@@ -73,8 +73,11 @@ class CapArray(Cell):
 
     def __post_init__(self):
         tech = check_kit(self.kit)
-        minimum = max(tech.limit_um("cmim_minLW"), (tech.rule("TM1_a") + 2 * 480) / 1000)
-        check_length("unit", self.unit, minimum)
+        # the top plate leaves each unit on a TopMetal1 tab, which needs a plate at least that wide
+        tab = (tech.rule("TM1_a") + 2 * 480) / 1000
+        if tab > tech.limit_um("cmim_minLW"):
+            check_length("unit", self.unit, tab, bound="the TopMetal1 tab minimum")
+        check_length("unit", self.unit, tech.limit_um("cmim_minLW"))
         if not isinstance(self.groups, (tuple, list)) or not self.groups:
             raise ValueError(f"groups={self.groups!r} must list at least one (name, count) pair")
         names = set()
@@ -82,7 +85,7 @@ class CapArray(Cell):
             if not isinstance(group, (tuple, list)) or len(group) != 2:
                 raise ValueError(f"groups[{index}]={group!r} is not a (name, count) pair")
             name, count = group
-            if not isinstance(name, str) or not name.isidentifier() or not name.isupper():
+            if not isinstance(name, str) or not name.isascii() or not name.isidentifier() or not name.isupper():
                 raise ValueError(f"groups[{index}] name {name!r} must be an upper-case identifier")
             if name in names:
                 raise ValueError(f"groups[{index}] name {name!r} is repeated")
@@ -126,7 +129,7 @@ class CapArray(Cell):
 
     @property
     def name(self):
-        groups = "_".join(f"{name.lower()}{count}" for name, count in self.groups)
+        groups = "_".join(f"{name.lower()}x{count}" for name, count in self.groups)
         return f"cap_array_u{_tag(self.unit)}_{groups}_d{self.dummy_ring}"
 
     @property
@@ -221,7 +224,3 @@ class CapArray(Cell):
         for net, (low, high) in span.items():
             canvas.rect("Metal3", strap_x[net] - WIRE // 2, low - WIRE // 2, strap_x[net] + WIRE // 2, high + WIRE // 2)
         return pins
-
-    # figures
-    def unit_capacitance_f(self, area_f_per_um2=1.5e-15, perimeter_f_per_um=40e-18):
-        return area_f_per_um2 * self.unit ** 2 + perimeter_f_per_um * 4 * self.unit

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_choice, check_finger_width, check_kit, check_length
+from matchcells.cell import Cell, check_choice, check_finger_width, check_kit, check_length, check_number
 from matchcells.primitives.cc_pair import RING_MARGIN
 from matchcells.primitives.guard_ring import _tag, draw_ring, ring_minimum_nm, ring_suffix
 from matchcells.tech import MOS_MODELS
@@ -35,10 +35,13 @@ class CmosSwitch(Cell):
         tech = check_kit(self.kit)
         check_choice("style", self.style, {"cmos", "nmos"})
         kinds = ["nmos", "pmos"] if self.style == "cmos" else ["nmos"]
+        for name in ("w_n", "l_n", "w_p", "l_p"):
+            check_number(name, getattr(self, name))
         for kind in kinds:
             w, l = (self.w_n, self.l_n) if kind == "nmos" else (self.w_p, self.l_p)
             name = f"w_{kind[0]}"
             minimum = tech.limit_um(f"{kind}_minW")
+            check_length(name, w, 4 * minimum, bound="four kit minimum widths")
             check_finger_width(name, w, 4 * minimum, tech.limit_um(f"{kind}_maxW"))
             check_finger_width(f"{name}/2 (main finger)", w / 2, minimum)
             check_finger_width(f"{name}/4 (dummy finger)", w / 4, minimum)

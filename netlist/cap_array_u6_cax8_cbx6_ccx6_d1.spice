@@ -1,5 +1,5 @@
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cap_array_u6_ca8_cb6_cc6_d1 CAP_T CAP_B CAM_T CAM_B CBP_T CBP_B CBM_T CBM_B CCP_T CCP_B CCM_T CCM_B VSS
+.subckt cap_array_u6_cax8_cbx6_ccx6_d1 CAP_T CAP_B CAM_T CAM_B CBP_T CBP_B CBM_T CBM_B CCP_T CCP_B CCM_T CCM_B VSS
 XCD_1 VSS VSS cap_cmim w=6u l=6u
 XCD_2 VSS VSS cap_cmim w=6u l=6u
 XCD_3 VSS VSS cap_cmim w=6u l=6u
@@ -72,4 +72,4 @@ XCD_29 VSS VSS cap_cmim w=6u l=6u
 XCD_30 VSS VSS cap_cmim w=6u l=6u
 XCD_31 VSS VSS cap_cmim w=6u l=6u
 XCD_32 VSS VSS cap_cmim w=6u l=6u
-.ends cap_array_u6_ca8_cb6_cc6_d1
+.ends cap_array_u6_cax8_cbx6_ccx6_d1

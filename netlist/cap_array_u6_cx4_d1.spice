@@ -1,5 +1,5 @@
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cap_array_u6_c4_d1 CP_T CP_B CM_T CM_B VSS
+.subckt cap_array_u6_cx4_d1 CP_T CP_B CM_T CM_B VSS
 XCD_1 VSS VSS cap_cmim w=6u l=6u
 XCD_2 VSS VSS cap_cmim w=6u l=6u
 XCD_3 VSS VSS cap_cmim w=6u l=6u
@@ -25,4 +25,4 @@ XCD_14 VSS VSS cap_cmim w=6u l=6u
 XCD_15 VSS VSS cap_cmim w=6u l=6u
 XCD_16 VSS VSS cap_cmim w=6u l=6u
 XCD_17 VSS VSS cap_cmim w=6u l=6u
-.ends cap_array_u6_c4_d1
+.ends cap_array_u6_cx4_d1

@@ -3,10 +3,10 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-MACRO cap_array_u6_c4_d1
+MACRO cap_array_u6_cx4_d1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN cap_array_u6_c4_d1 0 0 ;
+  FOREIGN cap_array_u6_cx4_d1 0 0 ;
   SIZE 41.590 BY 57.240 ;
   SYMMETRY X Y ;
   PIN VSS
@@ -275,6 +275,6 @@ MACRO cap_array_u6_c4_d1
       RECT 35.480 48.830 37.120 51.120 ;
       RECT 32.280 51.120 37.320 56.160 ;
   END
-END cap_array_u6_c4_d1
+END cap_array_u6_cx4_d1
 
 END LIBRARY

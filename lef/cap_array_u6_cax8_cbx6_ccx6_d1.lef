@@ -3,10 +3,10 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-MACRO cap_array_u6_ca8_cb6_cc6_d1
+MACRO cap_array_u6_cax8_cbx6_ccx6_d1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN cap_array_u6_ca8_cb6_cc6_d1 0 0 ;
+  FOREIGN cap_array_u6_cax8_cbx6_ccx6_d1 0 0 ;
   SIZE 77.590 BY 126.870 ;
   SYMMETRY X Y ;
   PIN VSS
@@ -898,6 +898,6 @@ MACRO cap_array_u6_ca8_cb6_cc6_d1
       RECT 66.680 51.220 68.320 53.510 ;
       RECT 63.480 53.510 68.520 58.550 ;
   END
-END cap_array_u6_ca8_cb6_cc6_d1
+END cap_array_u6_cax8_cbx6_ccx6_d1
 
 END LIBRARY
