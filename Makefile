@@ -45,5 +45,7 @@ commit-views: views
 	cp $(BUILD)/netlist/*.spice netlist/
 	cp $(BUILD)/lef/*.lef lef/
 
+include src/matchcells/sizing/gmid.mk
+
 clean:
 	rm -rf $(BUILD)

@@ -116,25 +116,29 @@ def run_ngspice(folder, deck_name):
         raise InjectionError(f"ngspice did not finish {deck_name} within {TIMEOUT_S} s") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:
-        tail = " | ".join(output.strip().splitlines()[-5:])
-        raise InjectionError(f"ngspice exited with {result.returncode} on {deck_name}: {tail}")
+        lines = [line.strip() for line in output.splitlines() if line.strip()]
+        first = next((line for line in lines if ERROR.search(line)), " | ".join(lines[-3:]))
+        raise InjectionError(f"ngspice exited with {result.returncode} on {deck_name}: {first}")
     return output
 
 
 def simulate(cell, vin, netlist=None, deck=DECK):
     """Figures of one run in a fresh folder; netlist defaults to the cell's own."""
     netlist = cell.netlist() if netlist is None else netlist
+    deck = Path(deck)
+    for path in (SPICEINIT, deck):
+        if not path.is_file():
+            raise InjectionError(f"{path}: no such file")
     with tempfile.TemporaryDirectory(prefix="injection-") as folder:
         folder = Path(folder)
         shutil.copy(SPICEINIT, folder / ".spiceinit")
-        shutil.copy(deck, folder / Path(deck).name)
+        shutil.copy(deck, folder / deck.name)
         (folder / "cell.spice").write_text(netlist)
         (folder / "dut.spice").write_text(dut_text(cell, vin))
-        output = run_ngspice(folder, Path(deck).name)
-    try:
-        return settled(parse(output))
-    except InjectionError as error:
-        raise InjectionError(f"{cell.name} at {vin:g} V: {error}") from None
+        try:
+            return settled(parse(run_ngspice(folder, deck.name)))
+        except InjectionError as error:
+            raise InjectionError(f"{cell.name} at {vin:g} V: {error}") from None
 
 
 def settled(figures):
@@ -258,18 +262,33 @@ def hand_check(results, cell, level=HAND_LEVEL):
 
 
 # report
-def report(step_table, check, check_cell):
+def run():
+    """Steps of both switches, the hand check and the verdict."""
+    switch_cells = switches()
+    results = measure(switch_cells)
+    step_table = steps(results)
+    check_cell = next(cell for cell in switch_cells if cell.style == "nmos")
+    found = problems(step_table)
+    return {"steps": step_table, "hand": hand_check(results, check_cell), "hand_cell": check_cell.name,
+            "problems": found, "passed": not found}
+
+
+def report(outcome):
     lines = []
-    for name, points in step_table.items():
+    for name, points in outcome["steps"].items():
         lines.append(name)
         for level, build in sorted(points, key=lambda key: (key[0], BUILDS.index(key[1]))):
-            lines.append(f"    {'step_mv_' + level_tag(level) + '_' + build:<24} = {points[(level, build)]:9.4f}")
+            figure = f"step_mv_{level_tag(level)}_{build}"
+            lines.append(f"    {figure:<24} = {points[(level, build)]:9.4f}")
         for build in BUILDS:
             picked = worst(value for (_, kind), value in points.items() if kind == build)
             lines.append(f"    {'worst_mv_' + build:<24} = {picked:9.4f}")
-    lines.append(f"hand check of {check_cell.name} bare at {HAND_LEVEL:g} V")
-    for name, value in check.items():
+    lines.append(f"hand check of {outcome['hand_cell']} bare at {HAND_LEVEL:g} V")
+    for name, value in outcome["hand"].items():
         lines.append(f"    {name:<24} = {value:9.4f}")
+    for problem in outcome["problems"]:
+        lines.append(f"FAIL dummies do not reduce the step: {problem}")
+    lines.append(f"verdict = {'pass' if outcome['passed'] else 'fail'}")
     return lines
 
 
@@ -277,22 +296,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.injection")
     parser.parse_args(argv)
     try:
-        switch_cells = switches()
-        results = measure(switch_cells)
-        step_table = steps(results)
-        check_cell = next(cell for cell in switch_cells if cell.style == "nmos")
-        check = hand_check(results, check_cell)
-        found = problems(step_table)
+        outcome = run()
     except InjectionError as error:
         print(f"FAIL {error}")
         return 1
-
-    for line in report(step_table, check, check_cell):
-        print(line)
-    for problem in found:
-        print(f"FAIL dummies do not reduce the step: {problem}")
-    print(f"verdict = {'fail' if found else 'pass'}")
-    return 1 if found else 0
+    print("\n".join(report(outcome)))
+    return 0 if outcome["passed"] else 1
 
 
 if __name__ == "__main__":
