@@ -124,10 +124,13 @@ in the design and the test or run that will cover it.
        unit passes the matching checker.
      - medium
      - A matched set is formed by the units that share all terminal nets but
-       one, and that net splits the set into groups.
-     - Matching checker case with a swapped mirror branch and a swapped CMFB
-       capacitor
-     - open
+       one, and that net splits the set into groups. Groups of one kind and
+       size whose units interleave are joined into the same set as well, so a
+       differential pair and the P and M groups of a capacitor array, which
+       differ in two nets, are still judged together.
+     - ``tests/test_matching.py``: ``test_mirror_branch_swap`` and
+       ``test_shared_top_plate``, run by pytest in CI
+     - covered
    * - R10
      - A CA unit removed through the CapArray parameters breaks the pattern
        check. The faulted build raises an error and is counted as a miss.

@@ -237,43 +237,67 @@ def _label(key):
 
 
 # array perimeter
+MAX_SITES_PER_UNIT = 4
+
+
+def _pitch(values):
+    """Most common gap between neighbouring distinct coordinates."""
+    gaps = {}
+    for a, b in zip(values, values[1:]):
+        gaps[b - a] = gaps.get(b - a, 0) + 1
+    return max(gaps, key=lambda gap: (gaps[gap], gap))
+
+
 def lattice(units):
-    """Columns and rows of a regular lattice holding the units, or None."""
+    """Columns, rows and site map of the lattice the units sit on, or a reason it has none.
+
+    Units are snapped to the nearest site, so a small shift of one unit is left to the
+    centroid check rather than breaking the lattice.
+    """
     xs = sorted({unit.centre[0] for unit in units})
     ys = sorted({unit.centre[1] for unit in units})
-    if len(xs) < 2 or len(ys) < 2:
-        return None
-    pitch_x = min(b - a for a, b in zip(xs, xs[1:]))
-    pitch_y = min(b - a for a, b in zip(ys, ys[1:]))
-    if any((x - xs[0]) % pitch_x for x in xs) or any((y - ys[0]) % pitch_y for y in ys):
-        return None
-    columns = int((xs[-1] - xs[0]) / pitch_x) + 1
-    rows = int((ys[-1] - ys[0]) / pitch_y) + 1
+    pitch_x = _pitch(xs) if len(xs) > 1 else None
+    pitch_y = _pitch(ys) if len(ys) > 1 else None
+    if pitch_x is None or pitch_y is None:
+        return "fewer than two columns or rows"
+    columns = int(round((xs[-1] - xs[0]) / pitch_x)) + 1
+    rows = int(round((ys[-1] - ys[0]) / pitch_y)) + 1
+    if columns * rows > MAX_SITES_PER_UNIT * len(units):
+        return f"{columns}x{rows} sites for {len(units)} units"
     sites = {}
     for unit in units:
-        site = (int((unit.centre[0] - xs[0]) / pitch_x), int((unit.centre[1] - ys[0]) / pitch_y))
+        c = (unit.centre[0] - xs[0]) / pitch_x
+        r = (unit.centre[1] - ys[0]) / pitch_y
+        site = (int(round(c)), int(round(r)))
+        if abs(c - site[0]) > Fraction(1, 4) or abs(r - site[1]) > Fraction(1, 4):
+            return f"a unit at ({float(unit.centre[0]):g}, {float(unit.centre[1]):g}) dbu lies between sites"
+        if site in sites:
+            return f"two units share site {site}"
         sites[site] = unit
     return columns, rows, sites
 
 
-def check_array(units, dbu):
-    shape = lattice(units)
+def check_array(units):
     size = units[0].size
-    if shape is None:
-        return Line("array", f"cap A={size[0]:g}: units on no regular lattice", False)
+    shape = lattice(units)
+    if isinstance(shape, str):
+        return Line("array", f"cap A={size[0]:g}: no regular lattice ({shape})", False)
     columns, rows, sites = shape
-    perimeter = [(c, r) for c in range(columns) for r in range(rows)
-                 if c in (0, columns - 1) or r in (0, rows - 1)]
-    missing = [site for site in perimeter if site not in sites or not is_dummy(sites[site])]
-    empty = [(c, r) for c in range(columns) for r in range(rows)
-             if (c, r) not in sites and (c, r) not in perimeter]
-    text = (f"cap A={size[0]:g}: {columns}x{rows} sites, perimeter dummies "
-            f"{len(perimeter) - len(missing)}/{len(perimeter)}")
-    if missing:
-        text += f", no dummy at {missing[:4]}"
-    if empty:
-        text += f", empty inner sites {empty[:4]}"
-    return Line("array", text, not missing and not empty)
+    perimeter = {(c, r) for c in range(columns) for r in range(rows)
+                 if c in (0, columns - 1) or r in (0, rows - 1)}
+    empty_edge = sorted(site for site in perimeter if site not in sites)
+    active_edge = sorted(site for site in perimeter if site in sites and not is_dummy(sites[site]))
+    empty_inner = sorted((c, r) for c in range(1, columns - 1) for r in range(1, rows - 1)
+                         if (c, r) not in sites)
+    held = len(perimeter) - len(empty_edge) - len(active_edge)
+    text = f"cap A={size[0]:g}: {columns}x{rows} sites, perimeter dummies {held}/{len(perimeter)}"
+    if empty_edge:
+        text += f", no dummy at {empty_edge[:4]}"
+    if active_edge:
+        text += f", active units on the edge at {active_edge[:4]}"
+    if empty_inner:
+        text += f", empty inner sites {empty_inner[:4]}"
+    return Line("array", text, not (empty_edge or active_edge or empty_inner))
 
 
 def check_row_ends(units):
@@ -287,12 +311,19 @@ def check_row_ends(units):
         if not (is_dummy(row[0]) and is_dummy(row[-1])):
             bad.append(y)
     unit = units[0]
-    text = f"{unit.kind} W={unit.size[0]:g} L={unit.size[1]:g}: {len(rows)} rows, dummies at both ends of " \
-           f"{len(rows) - len(bad)}"
+    text = (f"{unit.kind} W={unit.size[0]:g} L={unit.size[1]:g}: {len(rows)} rows, dummies at both ends "
+            f"of {len(rows) - len(bad)}")
     return Line("array", text, not bad)
 
 
 # guard rings
+def _ring_like(polygon):
+    """A closed loop, or an open one that encloses far less area than its box."""
+    box = polygon.bbox()
+    return polygon.holes() > 0 or (min(box.width(), box.height()) > 0
+                                   and polygon.area() < 0.5 * box.area())
+
+
 def check_rings(layout, cell, units, tech=None):
     tech = tech or get_tech()
     region = {}
@@ -300,29 +331,29 @@ def check_rings(layout, cell, units, tech=None):
         index = layout.find_layer(*tech.layer(name))
         region[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
     taps = region["Activ"].not_interacting(region["GatPoly"])
-    metal_loops = [p for p in region["Metal1"].each() if p.holes() and db.Region(p).interacting(taps).count()]
-    tap_loops = [p for p in taps.each() if p.holes()]
+    gates = [unit for unit in units if unit.kind != "cap"]
 
     lines = []
     closed = []
-    seen = set()
-    for polygon in tap_loops + metal_loops:
-        box = polygon.bbox()
-        if any(box.overlaps(other) for other in seen):
+    for tap in taps.each():
+        if not _ring_like(tap):
             continue
-        seen.add(box)
-        activ = any(p.holes() and p.bbox().overlaps(box) for p in tap_loops)
-        metal = any(p.holes() and p.bbox().overlaps(box) for p in metal_loops)
-        inside = sum(1 for unit in units if unit.kind != "cap" and box.contains(unit.box.center()))
+        metal = region["Metal1"].interacting(db.Region(tap))
+        activ_closed = tap.holes() > 0
+        metal_closed = any(polygon.holes() > 0 for polygon in metal.each())
+        hull = db.Region(tap.bbox())
+        inside = [unit for unit in gates if hull.interacting(db.Region(unit.box)).count()]
+        box = tap.bbox()
         text = (f"ring at ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}): Activ "
-                f"{'closed' if activ else 'open'}, Metal1 {'closed' if metal else 'open'}, {inside} gates inside")
-        lines.append(Line("ring", text, activ and metal))
-        if activ and metal:
-            closed.append(box)
+                f"{'closed' if activ_closed else 'open'}, Metal1 {'closed' if metal_closed else 'open'}, "
+                f"{len(inside)} gates inside")
+        lines.append(Line("ring", text, activ_closed and metal_closed))
+        if activ_closed and metal_closed:
+            closed.append(hull)
 
     # a ring cut in both layers leaves devices that no loop surrounds
-    outside = [unit for unit in units if unit.kind != "cap"
-               and not any(box.contains(unit.box.center()) for box in closed)]
+    outside = [unit for unit in gates if not any(hull.interacting(db.Region(unit.box)).count()
+                                                 for hull in closed)]
     if outside:
         lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
     return lines
@@ -350,10 +381,12 @@ def check(path, cell_name=None):
     families = {}
     for unit in units:
         families.setdefault((unit.kind, unit.size), []).append(unit)
-    for (kind, _), members in families.items():
-        if not any(is_dummy(unit) for unit in members):
-            continue
-        report.lines.append(check_array(members, dbu) if kind == "cap" else check_row_ends(members))
+    matched = {(key[0], key[1]) for members in matched_sets(units) for key, _ in members}
+    for (kind, size), members in families.items():
+        if kind == "cap" and (size in {s for k, s in matched if k == "cap"} or any(map(is_dummy, members))):
+            report.lines.append(check_array(members))
+        elif kind != "cap" and ((kind, size) in matched or any(map(is_dummy, members))):
+            report.lines.append(check_row_ends(members))
 
     report.lines.extend(check_rings(layout, cell, units, tech))
     return report

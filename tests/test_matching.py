@@ -1,0 +1,340 @@
+# ============================================================================
+# test_matching.py        matching checker cases
+# ============================================================================
+import itertools
+import random
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from cases.matching_cases import sites, with_ring, write_case
+from matchcells.analysis.matching import CENTROID_LIMIT_NM, CheckError, check, main, spread_nm
+from matchcells.catalog import cells
+from matchcells.primitives import CapArray, CascodeMirror, CcPair
+from matchcells.primitives.cascode_mirror import interleave
+
+NAMES  = [cell.name for cell in cells()]
+PAIR   = CcPair(kind="nmos")
+CAPS   = CapArray(unit=6.0, groups=(("C", 4),))
+MIRROR = dict(kind="nmos", w=4.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 1))
+
+SPLIT  = {"A": ("TA", "BA"), "B": ("TB", "BB")}
+SHARED = {"A": ("T", "BA"), "B": ("T", "BB")}
+SWAP   = str.maketrans("AB", "BA")
+
+
+def gds(build, name):
+    return build / "gds" / f"{name}.gds"
+
+
+def lines(report, what):
+    return [line for line in report.lines if line.what == what]
+
+
+def only(report, what):
+    found = lines(report, what)
+    assert len(found) == 1, report.lines
+    return found[0]
+
+
+# ============================================================================
+# Centroid limit
+# ============================================================================
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("shift, printed, ok", [(6, "6.0", False), (5.5, "5.5", False), (4.5, "4.5", True),
+                                                (4, "4.0", True)])
+def test_centroid_limit(tmp_path, axis, shift, printed, ok):
+    rows = with_ring(["ABBA", "BAAB"])
+    group = sites(rows, "A")
+
+    # The whole shift goes on one unit to keep the move on the 1 nm grid.
+    move = [0, 0]
+    move[axis] = int(shift * len(group))
+    path = write_case(tmp_path / "shift.gds", "shift", rows, SPLIT, {group[0]: tuple(move)})
+
+    line = only(check(path, "shift"), "set")
+    assert CENTROID_LIMIT_NM == 5
+    assert f"centroid spread {printed} nm (limit 5 nm)" in line.text
+    assert line.ok is ok
+
+
+# ============================================================================
+# Groups of unequal size
+# ============================================================================
+CENTRED    = ["BABB", "ABBA", "BBAB"]
+OFF_CENTRE = ["AABB", "AABB", "BBBB"]
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["a4_b8", "a8_b4"])
+@pytest.mark.parametrize("core, ok", [(CENTRED, True), (OFF_CENTRE, False)], ids=["centred", "off_centre"])
+def test_unequal_groups(tmp_path, core, ok, swapped):
+    if swapped:
+        core = [row.translate(SWAP) for row in core]
+    rows = with_ring(core)
+    path = write_case(tmp_path / "unequal.gds", "unequal", rows, SPLIT)
+
+    line = only(check(path, "unequal"), "set")
+    counts = {letter: len(sites(rows, letter)) for letter in "AB"}
+    assert f"TA/BA x{counts['A']}" in line.text
+    assert f"TB/BB x{counts['B']}" in line.text
+    assert line.ok is ok
+
+
+# ============================================================================
+# Groups sharing a terminal
+# ============================================================================
+class SwappedMirror(CascodeMirror):
+    """Mirror whose first two slots trade branches in both rows."""
+
+    def __post_init__(self):
+        # The parent rejects an order that is not common-centroid, so the swap is
+        # switched on after its checks have run.
+        super().__post_init__()
+        object.__setattr__(self, "swapped", True)
+
+    def order(self):
+        order = interleave(self.ratios)
+        if getattr(self, "swapped", False):
+            order[0], order[1] = order[1], order[0]
+        return order
+
+
+def test_mirror_branch_swap(tmp_path):
+    plain = CascodeMirror(**MIRROR)
+    swapped = SwappedMirror(**MIRROR)
+    assert swapped.order() != swapped.order()[::-1]
+    assert sorted(swapped.order()) == sorted(plain.order())
+
+    report = check(gds(plain.write(tmp_path / "plain"), plain.name), plain.name)
+    assert len(lines(report, "set")) == 2
+    assert report.ok, report.lines
+
+    report = check(gds(swapped.write(tmp_path / "swapped"), swapped.name), swapped.name)
+    found = lines(report, "set")
+    assert len(found) == 2
+    assert not any(line.ok for line in found), found
+
+
+@pytest.mark.parametrize("core, ok", [(["ABBA", "BAAB"], True), (["BABA", "BAAB"], False)],
+                         ids=["symmetric", "swapped"])
+def test_shared_top_plate(tmp_path, core, ok):
+    path = write_case(tmp_path / "cmfb.gds", "cmfb", with_ring(core), SHARED, pins=True)
+
+    line = only(check(path, "cmfb"), "set")
+    assert "T/BA x4" in line.text
+    assert "T/BB x4" in line.text
+    assert line.ok is ok
+
+
+# ============================================================================
+# Dummy ring of a catalogued array
+# ============================================================================
+def remove_unit(source, target, name, site):
+    """Delete the cmim instance nearest a lattice site (column, row) of the array."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell(name)
+    units = [inst for inst in top.each_inst() if inst.cell.name.startswith("cmim")]
+    xs = sorted({inst.bbox().center().x for inst in units})
+    ys = sorted({inst.bbox().center().y for inst in units})
+    wanted = db.Point(xs[site[0]], ys[site[1]])
+    nearest = min(units, key=lambda inst: inst.bbox().center().distance(wanted))
+    nearest.delete()
+    layout.write(str(target))
+    return target
+
+
+@pytest.mark.parametrize("site", [(0, 0), (2, 0), (0, 2)], ids=["corner", "bottom_edge", "left_edge"])
+def test_missing_dummy(tmp_path, site):
+    assert CAPS.sites()[site] == "dummy"
+    source = gds(CAPS.write(tmp_path), CAPS.name)
+    path = remove_unit(source, tmp_path / "missing.gds", CAPS.name, site)
+
+    line = only(check(path, CAPS.name), "array")
+    assert not line.ok
+    assert f"no dummy at [{site}]" in line.text
+
+
+def test_missing_active_unit(tmp_path, capsys):
+    site = min(site for site, group in CAPS.sites().items() if group == "CP")
+    source = gds(CAPS.write(tmp_path), CAPS.name)
+    path = remove_unit(source, tmp_path / "missing.gds", CAPS.name, site)
+
+    report = check(path, CAPS.name)
+    assert not report.ok
+    assert main([str(path), CAPS.name]) != 0
+    printed = capsys.readouterr().out
+    assert f"empty inner sites [{site}]" in printed
+    assert "CP_T/CP_B x3" in printed
+    assert not only(report, "set").ok
+
+
+# ============================================================================
+# Guard ring gaps
+# ============================================================================
+def cut_ring(tech, layers):
+    """Return an edit opening one contact pitch across the right side of the ring."""
+    pitch = 370
+
+    def cut(layout, cell):
+        activ = db.Region(cell.shapes(layout.find_layer(*tech.layer("Activ")))).merged()
+        ring = max((polygon for polygon in activ.each() if polygon.holes()), key=lambda p: p.area())
+        outer = ring.bbox()
+        inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        middle = outer.center().y
+        gap = db.Region(db.Box(inner.right - 100, middle - pitch // 2, outer.right + 100, middle + pitch // 2))
+
+        for name in layers:
+            shapes = cell.shapes(layout.find_layer(*tech.layer(name)))
+            remains = db.Region(shapes) - gap
+            shapes.clear()
+            shapes.insert(remains)
+        if "Activ" in layers:
+            shapes = cell.shapes(layout.find_layer(*tech.layer("Cont")))
+            remains = db.Region(shapes).not_interacting(gap)
+            shapes.clear()
+            shapes.insert(remains)
+
+    return cut
+
+
+@pytest.mark.parametrize("layer", ["Activ", "Metal1"])
+def test_ring_gap_one_layer(build, edit_gds, tech, layer):
+    path = edit_gds(gds(build, PAIR.name), PAIR.name, cut_ring(tech, [layer]))
+
+    report = check(path, PAIR.name)
+    ring, outside = lines(report, "ring")
+    other = "Metal1" if layer == "Activ" else "Activ"
+    assert f"{layer} open" in ring.text
+    assert f"{other} closed" in ring.text
+    assert "12 gates lie in no closed guard ring" in outside.text
+    assert not ring.ok and not outside.ok
+
+
+def test_ring_gap_both_layers(build, edit_gds, tech):
+    path = edit_gds(gds(build, PAIR.name), PAIR.name, cut_ring(tech, ["Activ", "Metal1"]))
+
+    report = check(path, PAIR.name)
+    texts = [line.text for line in lines(report, "ring")]
+    assert any("Activ open, Metal1 open" in text for text in texts)
+    assert "12 gates lie in no closed guard ring" in texts
+    assert not report.ok
+
+
+# ============================================================================
+# Unusable input
+# ============================================================================
+def empty_cell(tmp_path, build):
+    layout = db.Layout()
+    layout.create_cell(PAIR.name)
+    layout.write(str(tmp_path / "empty.gds"))
+    return tmp_path / "empty.gds", PAIR.name, f"cell {PAIR.name} holds no shapes"
+
+
+def absent_cell(tmp_path, build):
+    return gds(build, PAIR.name), "nocell", "no cell nocell"
+
+
+def garbled(tmp_path, build):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(2).randbytes(4096))
+    return path, PAIR.name, "unreadable GDS"
+
+
+def absent_file(tmp_path, build):
+    return tmp_path / "absent.gds", PAIR.name, "no such GDS"
+
+
+@pytest.mark.parametrize("make", [empty_cell, absent_cell, garbled, absent_file],
+                         ids=["empty_cell", "absent_cell", "garbled", "absent_file"])
+def test_unusable_input(tmp_path, build, capsys, make):
+    path, name, message = make(tmp_path, build)
+
+    with pytest.raises(CheckError, match=message):
+        check(path, name)
+    assert main([str(path), name]) != 0
+    assert f"matching: FAIL {path}: {message}" in capsys.readouterr().out
+
+
+# ============================================================================
+# Catalogue
+# ============================================================================
+@pytest.mark.parametrize("name", NAMES)
+def test_catalogue_passes(build, capsys, name):
+    report = check(gds(build, name), name)
+    assert report.lines
+    assert all(line.ok for line in report.lines), report.lines
+    assert main([str(gds(build, name)), name]) == 0
+    assert capsys.readouterr().out.rstrip().endswith(f"matching: PASS {name}")
+
+
+# ============================================================================
+# Worst pair of centres
+# ============================================================================
+# pairwise 5, 9.8 and 10 nm
+CENTRES = [(Fraction(0), Fraction(0)), (Fraction(3), Fraction(4)), (Fraction(-6), Fraction(8))]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_spread_worst_pair(order):
+    centres = [CENTRES[i] for i in order]
+    assert spread_nm(centres, 0.001) == pytest.approx(10.0)
+
+
+# ============================================================================
+# Lattice and ring corner cases
+# ============================================================================
+CORE = ["ABBA", "BAAB"]
+NETS = {"A": ("TA", "BA"), "B": ("TB", "BB")}
+
+
+@pytest.mark.parametrize("move", [10, 2])
+def test_small_dummy_move_keeps_lattice(tmp_path, move):
+    path = write_case(tmp_path / "moved.gds", "moved", with_ring(CORE), NETS, offsets={(0, 0): (move, move)})
+
+    array = only(check(path, "moved"), "array")
+    assert "6x4 sites" in array.text and array.ok
+
+
+def test_array_without_dummies_fails(tmp_path):
+    path = write_case(tmp_path / "bare.gds", "bare", CORE, NETS)
+
+    array = only(check(path, "bare"), "array")
+    assert "active units on the edge" in array.text
+    assert not array.ok
+
+
+def test_missing_edge_row_names_active_edge(tmp_path):
+    rows = with_ring(CORE)[1:]
+    path = write_case(tmp_path / "row.gds", "row", rows, NETS)
+
+    array = only(check(path, "row"), "array")
+    assert "active units on the edge" in array.text
+    assert not array.ok
+
+
+def test_inner_ring_gap_inside_closed_ring(build, edit_gds, tech):
+    def nest_and_cut(layout, cell):
+        outer = cell.bbox().enlarged(2000, 2000)
+        ring = db.Region(outer) - db.Region(outer.enlarged(-600, -600))
+        for name in ("Activ", "Metal1"):
+            cell.shapes(layout.layer(*tech.layer(name))).insert(ring)
+        cut_inner = cut_ring(tech, ["Activ", "Metal1"])
+        outer_shapes = {}
+        for name in ("Activ", "Metal1"):
+            shapes = cell.shapes(layout.layer(*tech.layer(name)))
+            outer_shapes[name] = db.Region(shapes) & ring
+            remains = db.Region(shapes) - ring
+            shapes.clear()
+            shapes.insert(remains)
+        cut_inner(layout, cell)
+        for name, region in outer_shapes.items():
+            cell.shapes(layout.layer(*tech.layer(name))).insert(region)
+
+    path = edit_gds(gds(build, PAIR.name), PAIR.name, nest_and_cut)
+    report = check(path, PAIR.name)
+    rings = lines(report, "ring")
+    assert any("Activ closed, Metal1 closed" in line.text for line in rings)
+    assert any("Activ open, Metal1 open" in line.text for line in rings)
+    assert not report.ok

@@ -16,6 +16,8 @@ The primitives built so far are listed below. Every parameter set that is signed
 | `CcPair`       | `cc_pair_*`        | two-finger units in a 1-D ABBA or 2-D cross-coupled pattern, dummies at every row end, inside a guard ring |
 | `CascodeMirror`| `cascode_mirror_*` | mirror and cascode rows, branches interdigitated as a palindrome, dummies at row ends, inside a guard ring |
 | `GuardRing`    | `guard_ring_*`     | closed ptap or ntap ring of Activ, implant, contacts and Metal1          |
+| `CapArray`     | `cap_array_*`      | cap_cmim units, every group point-symmetric about the array centre, full dummy ring on VSS |
+| `CmosSwitch`   | `cmos_switch_*`, `nmos_switch_*` | transmission gate or NMOS switch with a half-width dummy on each side, driven by the opposite phase |
 
 ```python
 from matchcells.primitives import CcPair
@@ -37,7 +39,12 @@ environment in `.venv`. The two commands are:
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
-| `make test` | runs pytest, builds every view, runs signoff whole and prints the pending list |
+| `make test` | runs pytest, builds every view, runs the matching checker and signoff whole, and prints the pending list |
+
+`make check-matching` runs the matching checker on every built cell. It reads only the GDS and
+its port labels, and reports each matched set with the spread of its group centroids (limit
+5 nm), each array with its perimeter dummies, and each guard ring with the closure of its
+diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
 
 `make commit-views` copies the freshly built netlists and LEFs over the committed ones in
 `netlist/` and `lef/`, which signoff holds to the rebuilt views.
