@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from matchcells.catalog import cells
+from matchcells.catalog import blocks, cells
 
 
 def main(argv=None):
@@ -19,6 +19,10 @@ def main(argv=None):
             continue
         cell.write(args.build)
         print(f"built {cell.name}")
+    if not args.names:
+        for block in blocks():
+            block.write(args.build)
+            print(f"built {block.name} netlist")
     return 0
 
 

@@ -18,3 +18,8 @@ def cells():
         CmosSwitch(w_n=4.0, l_n=0.13, w_p=8.0, l_p=0.13),
         CmosSwitch(style="nmos", w_n=2.0, l_n=0.13),
     ]
+
+
+def blocks():
+    from matchcells.blocks.ota import Ota
+    return [Ota()]

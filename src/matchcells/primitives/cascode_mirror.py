@@ -39,6 +39,8 @@ class CascodeMirror(Cell):
     l_cascode: float = 0.5
     ratios: tuple = (1, 1)
     dummies: int = 1
+    taps: bool = False
+    split_cascode: bool = False
     ring_width: float = 0.6
     kit: str = "ihp-sg13g2"
 
@@ -57,6 +59,9 @@ class CascodeMirror(Cell):
             check_integer(f"ratios[{index}]", ratio, minimum=1, maximum=MAX_RATIO)
         object.__setattr__(self, "ratios", tuple(self.ratios))
         check_integer("dummies", self.dummies, minimum=1, maximum=4)
+        for flag in ("taps", "split_cascode"):
+            if not isinstance(getattr(self, flag), bool):
+                raise ValueError(f"{flag}={getattr(self, flag)!r} is not a bool")
         ring = "ntap" if self.kind == "pmos" else "ptap"
         check_length("ring_width", self.ring_width, ring_minimum_nm(tech, ring) / 1000)
         letters = [chr(ord("A") + i) for i in range(len(self.ratios))]
@@ -70,17 +75,21 @@ class CascodeMirror(Cell):
         ratio = "_".join(str(r) for r in self.ratios)
         return (f"cascode_mirror_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
                 f"_wc{_tag(self.w_cascode)}_lc{_tag(self.l_cascode)}_r{ratio}"
-                f"{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
+                f"{'_taps' if self.taps else ''}{'_split' if self.split_cascode else ''}{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):
-        return ["G", "GC", "S", *[f"D{i}" for i in range(len(self.ratios))], "B"]
+        branches = range(len(self.ratios))
+        taps = [f"N{i}" for i in branches] if self.taps else []
+        gates = [f"GC{i}" for i in branches] if self.split_cascode else ["GC"]
+        return ["G", *gates, "S", *[f"D{i}" for i in branches], *taps, "B"]
 
     def unit_rows(self):
         dummy = (Unit("B", "B", "B", "dummy"),) * self.dummies
         order = self.order()
         mirror = tuple(Unit("G", f"N{i}", "S", f"M{i}") for i in order)
-        cascode = tuple(Unit("GC", f"D{i}", f"N{i}", f"C{i}") for i in order)
+        cascode = tuple(Unit(f"GC{i}" if self.split_cascode else "GC", f"D{i}", f"N{i}", f"C{i}")
+                        for i in order)
         return [dummy + mirror + dummy, dummy + cascode + dummy]
 
     def sizes(self):
