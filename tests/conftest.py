@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from matchcells.catalog import cells
+from matchcells.catalog import blocks, cells
 from matchcells.tech import get_tech
 
 
@@ -20,6 +20,8 @@ def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
     for cell in cells():
         cell.write(folder)
+    for block in blocks():
+        block.write(folder)
     return folder
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from matchcells.analysis.ports import PortError, compare
-from matchcells.catalog import cells
+from matchcells.catalog import blocks, cells
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = [cell.name for cell in cells()]
@@ -41,7 +41,8 @@ def test_ports_agree(build, name):
 @pytest.mark.parametrize("folder, suffix", [("netlist", "spice"), ("lef", "lef")])
 def test_committed_views_current(build, folder, suffix):
     committed = sorted(path.name for path in (ROOT / folder).iterdir())
-    assert committed == sorted(f"{name}.{suffix}" for name in NAMES)
+    netlist_only = [block.name for block in blocks()] if folder == "netlist" else []
+    assert committed == sorted(f"{name}.{suffix}" for name in NAMES + netlist_only)
     for name in committed:
         assert (ROOT / folder / name).read_bytes() == (build / folder / name).read_bytes(), name
 
