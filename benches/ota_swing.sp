@@ -25,7 +25,7 @@ EM inm 0 vol='v(outp) - 0.3 - v(vs)/2'
 
 * floating CMFB nodes start near their settled values
 .ic v(xdut.vcmfb)=0.25 v(xdut.xsp)=0.23 v(xdut.xsm)=0.23 v(xdut.ysp)=0.6 v(xdut.ysm)=0.6
-.param settle=6
+.param settle=10
 .param vhigh=0.4 vdelta=0.02
 
 * four levels: +0.4 V differential either side, then -0.4 V either side

@@ -22,4 +22,4 @@ def cells():
 
 def blocks():
     from matchcells.blocks.ota import Ota
-    return [Ota()]
+    return [Ota.from_spec()]

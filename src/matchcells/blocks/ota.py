@@ -1,15 +1,96 @@
 # ============================================================================
 # ota.py                  folded-cascode OTA with SC common-mode feedback
 # ============================================================================
+import math
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
-from matchcells.cell import check_finger_width, check_integer, check_kit, check_length
+from matchcells.cell import check_finger_width, check_integer, check_kit, check_length, check_number
 from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch
+from matchcells.sizing import size
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 
 PORTS = ["VDD", "VSS", "INP", "INM", "OUTP", "OUTM", "VCM", "IBIAS", "PH1", "PH1B", "PH2", "PH2B"]
+
+
+@dataclass(frozen=True)
+class OtaSpec:
+    """Currents, gm/ID targets, lengths and minimum areas from which the OTA is sized."""
+
+    ibias: float = 5e-6
+    pair_current: float = 10e-6
+    output_current: float = 5e-6
+    booster_current: float = 2.5e-6
+
+    pair_gm_id: float = 22.0
+    stack_gm_id: float = 18.0
+    cascode_gm_id: float = 25.0
+    booster_gm_id: float = 20.0
+    source_gm_id: float = 22.0
+
+    pair_length: float = 1.0
+    folding_length: float = 2.0
+    cascode_length: float = 1.0
+    booster_length: float = 1.0
+    source_length: float = 2.0
+    pmos_cascode_length: float = 0.5
+    bias_cascode_length: float = 1.0
+    diode_length: float = 2.0
+
+    pair_area: float = 16.0
+    folding_area: float = 128.0
+    source_area: float = 32.0
+
+    source_margin: float = 0.03
+    body_shift: float = 0.03
+    finger: float = 2.0
+
+    cmfb_unit: float = 3.0
+    cmfb_cc: int = 8
+    cmfb_cs: int = 2
+
+    def __post_init__(self):
+        for name, value in self.__dict__.items():
+            if name.startswith("cmfb_c"):
+                check_integer(name, value, minimum=2)
+            else:
+                check_number(name, value)
+                if value < 0:
+                    raise ValueError(f"{name}={value} is under its bound 0")
+        for name in ("ibias", "pair_current", "output_current", "booster_current"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name}={getattr(self, name)} is not above its bound 0")
+
+
+def _snap_um(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def _fingers_for(width, finger, multiple):
+    fingers = math.ceil(width / finger - 1e-9)
+    return multiple * math.ceil(fingers / multiple)
+
+
+def _unit_current(currents):
+    """Largest current that divides every branch current, in amperes."""
+    values = [Fraction(round(current * 1e12)) for current in currents]
+    unit = values[0]
+    for value in values[1:]:
+        unit = Fraction(math.gcd(unit.numerator * value.denominator, value.numerator * unit.denominator),
+                        unit.denominator * value.denominator)
+    return float(unit) * 1e-12
+
+
+def _diode_width(kind, length, vgs, current, finger):
+    """Whole fingers, or one narrower finger where the diode needs less than one."""
+    branch = size.curve_for(kind, length, size.NOMINAL, size.SATURATED_VDS_V)
+    width = current / size.point_at_vgs(branch, vgs).id_a_per_um
+    if width < finger:
+        return Diode(kind, max(0.3, round(width, 2)), length, 1)
+    fingers = math.ceil(width / finger - 1e-9)
+    return Diode(kind, fingers * finger, length, fingers)
 
 
 @dataclass(frozen=True)
@@ -31,27 +112,31 @@ class Ota:
     M0 the tail, which is a cascoded branch of the PMOS source mirror here.
     The NMOS cascodes are regulated by a common-source booster each (MA1/MA2),
     because the kit's NMOS output resistance alone leaves the gain near 53 dB.
+    Ota.from_spec() sizes every part from an OtaSpec; a part left out of Ota() is
+    taken from the default OtaSpec.
     """
 
-    name: str = "ota"
-    pair: CcPair = field(default_factory=lambda: CcPair(kind="pmos", w=2.0, l=1.0, fingers=40, pattern="2d"))
-    folding: CascodeMirror = field(default_factory=lambda: CascodeMirror(
-        kind="nmos", w=2.0, l=2.0, w_cascode=1.0, l_cascode=1.0, ratios=(8, 8), taps=True,
-        split_cascode=True))
-    boosters: CcPair = field(default_factory=lambda: CcPair(kind="nmos", w=2.0, l=1.0, fingers=8, pattern="1d"))
-    sources: CascodeMirror = field(default_factory=lambda: CascodeMirror(
-        kind="pmos", w=8.0, l=2.0, w_cascode=8.0, l_cascode=0.5, ratios=(2, 2, 2, 8, 2, 1, 1)))
-    bias: CascodeMirror = field(default_factory=lambda: CascodeMirror(
-        kind="nmos", w=2.0, l=2.0, w_cascode=2.0, l_cascode=1.0, ratios=(3, 3, 3)))
-    cascode_diode_n: Diode = field(default_factory=lambda: Diode("nmos", 1.0, 2.0, 1))
-    cascode_diode_p: Diode = field(default_factory=lambda: Diode("pmos", 12.0, 2.0, 6))
-    cmfb_caps: CapArray = field(default_factory=lambda: CapArray(unit=3.0, groups=(("CC", 8), ("CS", 2))))
+    pair: CcPair = None
+    folding: CascodeMirror = None
+    boosters: CcPair = None
+    sources: CascodeMirror = None
+    bias: CascodeMirror = None
+    cascode_diode_n: Diode = None
+    cascode_diode_p: Diode = None
+    cmfb_caps: CapArray = None
     signal_switch: CmosSwitch = field(default_factory=lambda: CmosSwitch(w_n=1.0, l_n=0.13, w_p=2.0, l_p=0.13))
     bias_switch: CmosSwitch = field(default_factory=lambda: CmosSwitch(style="nmos", w_n=1.0, l_n=0.13))
+    name: str = "ota"
     kit: str = "ihp-sg13g2"
 
     def __post_init__(self):
         tech = check_kit(self.kit)
+        sized = None
+        for part in ("pair", "folding", "boosters", "sources", "bias", "cascode_diode_n", "cascode_diode_p",
+                     "cmfb_caps"):
+            if getattr(self, part) is None:
+                sized = sized or Ota.from_spec(OtaSpec())
+                object.__setattr__(self, part, getattr(sized, part))
         if not isinstance(self.name, str) or not self.name.isidentifier():
             raise ValueError(f"name={self.name!r} is not an identifier")
         checks = [("pair", self.pair, CcPair), ("folding", self.folding, CascodeMirror),
@@ -89,6 +174,77 @@ class Ota:
                                tech.limit_um(f"{diode.kind}_maxW"))
             check_length(f"{label} l", diode.l, tech.limit_um(f"{diode.kind}_minL"),
                          maximum_um=tech.limit_um(f"{diode.kind}_maxL"))
+
+    @classmethod
+    def from_spec(cls, spec=None, name="ota"):
+        """Size every part from the gm/ID tables at the typical corner."""
+        spec = spec or OtaSpec()
+        if not isinstance(spec, OtaSpec):
+            raise ValueError(f"spec={spec!r} is not an OtaSpec")
+        finger = spec.finger
+        folding_current = spec.pair_current + spec.output_current
+
+        # input pair, common-centroid in two rows
+        pair = size.width_for("pmos", spec.pair_length, spec.pair_gm_id, spec.pair_current)
+        pair_width = max(pair.width_um, spec.pair_area / spec.pair_length)
+        pair_fingers = _fingers_for(pair_width, finger, 4)
+
+        # folding sources and their regulated cascodes, 4*ratio*w a branch
+        # The bias reference replicates the folding sources' current density in the same
+        # 2 um fingers, so the branch ratios follow folding_current/ibias exactly.
+        fold = size.width_for("nmos", spec.folding_length, spec.stack_gm_id, folding_current)
+        fold_width = max(fold.width_um, spec.folding_area / spec.folding_length)
+        share = Fraction(round(folding_current * 1e12), round(spec.ibias * 1e12))
+        steps = max(1, math.ceil(fold_width / (4 * finger) / share.numerator - 1e-9))
+        fold_ratio, bias_ratio = share.numerator * steps, share.denominator * steps
+        if fold_ratio > 32 or bias_ratio > 32:
+            raise ValueError(f"folding current {folding_current:g} A over ibias {spec.ibias:g} A needs "
+                             f"{fold_ratio}:{bias_ratio} units, over the bound of 32")
+        fold_width = 4 * fold_ratio * finger
+        cascode = size.width_for("nmos", spec.cascode_length, spec.cascode_gm_id, spec.output_current)
+        cascode_finger = _snap_um(max(cascode.width_um / (4 * fold_ratio), 0.3))
+        booster = size.width_for("nmos", spec.booster_length, spec.booster_gm_id, spec.booster_current)
+        booster_fingers = _fingers_for(booster.width_um, finger, 4)
+
+        # PMOS source mirror: reference, M9, M10, tail, cascode-bias feed, two booster loads
+        currents = [spec.ibias, spec.output_current, spec.output_current, 2 * spec.pair_current,
+                    spec.ibias, spec.booster_current, spec.booster_current]
+        unit = _unit_current(currents)
+        ratios = tuple(round(current / unit) for current in currents)
+        source = size.width_for("pmos", spec.source_length, spec.source_gm_id, unit)
+        source_finger = _snap_um(max(source.width_um, spec.source_area / spec.source_length * unit
+                                     / spec.output_current) / 4)
+
+        bias_finger = finger
+
+        # cascode gate diodes
+        booster_point = size.operating_point("nmos", spec.booster_length, booster_fingers * finger,
+                                             spec.booster_current)
+        bias_cascode = size.operating_point("nmos", spec.bias_cascode_length, 4 * bias_ratio * bias_finger,
+                                            spec.ibias)
+        vcn = bias_cascode.vgs_v + spec.body_shift + booster_point.vgs_v
+        source_point = size.operating_point("pmos", spec.source_length, 4 * ratios[1] * source_finger,
+                                            spec.output_current)
+        pcascode = size.operating_point("pmos", spec.pmos_cascode_length, 4 * ratios[1] * source_finger,
+                                        spec.output_current)
+        vsg_cp = pcascode.vgs_v + spec.body_shift + source_point.vdsat_v + spec.source_margin
+
+        return cls(
+            name=name,
+            pair=CcPair(kind="pmos", w=finger, l=spec.pair_length, fingers=pair_fingers, pattern="2d"),
+            folding=CascodeMirror(kind="nmos", w=finger, l=spec.folding_length, w_cascode=cascode_finger,
+                                  l_cascode=spec.cascode_length, ratios=(fold_ratio, fold_ratio), taps=True,
+                                  split_cascode=True),
+            boosters=CcPair(kind="nmos", w=finger, l=spec.booster_length, fingers=booster_fingers,
+                            pattern="1d"),
+            sources=CascodeMirror(kind="pmos", w=source_finger, l=spec.source_length,
+                                  w_cascode=source_finger, l_cascode=spec.pmos_cascode_length, ratios=ratios),
+            bias=CascodeMirror(kind="nmos", w=bias_finger, l=spec.folding_length, w_cascode=bias_finger,
+                               l_cascode=spec.bias_cascode_length, ratios=(bias_ratio,) * 3),
+            cascode_diode_n=_diode_width("nmos", spec.diode_length, vcn, spec.ibias, finger),
+            cascode_diode_p=_diode_width("pmos", spec.diode_length, vsg_cp, spec.ibias, finger),
+            cmfb_caps=CapArray(unit=spec.cmfb_unit, groups=(("CC", spec.cmfb_cc), ("CS", spec.cmfb_cs))),
+        )
 
     @property
     def ports(self):
