@@ -1,0 +1,120 @@
+# ============================================================================
+# test_ota.py             OTA sizing and netlist
+# ============================================================================
+import re
+
+import pytest
+
+from matchcells.blocks.ota import Diode, Ota, OtaSpec
+from matchcells.primitives import CapArray, CcPair
+from matchcells.sizing import size
+
+OTA = Ota.from_spec()
+
+
+def total_width(mirror, branch, row="mirror"):
+    finger = mirror.w if row == "mirror" else mirror.w_cascode
+    return 4 * mirror.ratios[branch] * finger
+
+
+# areas and gm/ID of the plan's sizing table
+def test_minimum_areas():
+    spec = OtaSpec()
+    pair = OTA.pair
+    assert pair.w * pair.fingers * pair.l >= spec.pair_area
+    assert total_width(OTA.folding, 0) * OTA.folding.l >= spec.folding_area
+    assert total_width(OTA.sources, 1) * OTA.sources.l >= spec.source_area
+
+
+@pytest.mark.parametrize("kind, length, width, current, bound", [
+    ("pmos", 1.0, OTA.pair.w * OTA.pair.fingers, 10e-6, 18),
+    ("nmos", 2.0, total_width(OTA.folding, 0), 15e-6, 18),
+    ("nmos", 1.0, total_width(OTA.folding, 0, "cascode"), 5e-6, 18),
+    ("pmos", 2.0, total_width(OTA.sources, 1), 5e-6, 18),
+    ("pmos", 0.5, total_width(OTA.sources, 1, "cascode"), 5e-6, 18),
+])
+def test_stack_gm_id(kind, length, width, current, bound):
+    assert size.operating_point(kind, length, width, current).gm_id >= bound
+
+
+def test_bias_replicates_folding_density():
+    folding = 15e-6 / total_width(OTA.folding, 0)
+    bias = 5e-6 / total_width(OTA.bias, 0)
+    assert OTA.folding.w == OTA.bias.w
+    assert bias == pytest.approx(folding, rel=1e-9)
+
+
+def test_source_ratios_follow_currents():
+    unit = 5e-6 / OTA.sources.ratios[0]
+    currents = [ratio * unit for ratio in OTA.sources.ratios]
+    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 5e-6, 2.5e-6, 2.5e-6])
+
+
+def test_default_equals_spec():
+    assert Ota().netlist() == OTA.netlist()
+
+
+# netlist
+def test_netlist_ports_and_parts():
+    text = OTA.netlist()
+    header = re.search(r"^\.subckt ota (.*)$", text, re.M).group(1).split()
+    assert header == ["VDD", "VSS", "INP", "INM", "OUTP", "OUTM", "VCM", "IBIAS", "PH1", "PH1B", "PH2", "PH2B"]
+    for part in OTA.parts():
+        assert f".subckt {part.name} " in text
+        assert text.count(f".subckt {part.name} ") == 1
+
+
+def test_netlist_instances_match_part_ports():
+    text = OTA.netlist()
+    body = text[text.index(".subckt ota"):text.index(".ends ota")]
+    ports = {part.name: len(part.ports) for part in OTA.parts()}
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[-1] in ports:
+            assert len(words) - 2 == ports[words[-1]], line
+
+
+def test_no_multiplier_on_own_subcircuits():
+    assert not re.search(r"(^|\s)m=", OTA.netlist(), re.I)
+
+
+# bad input
+@pytest.mark.parametrize("field, value, words", [
+    ("ibias", 0, ["ibias=0", "above its bound 0"]),
+    ("pair_current", -1e-6, ["pair_current=-1e-06", "bound 0"]),
+    ("pair_gm_id", "22", ["pair_gm_id='22'", "not a number"]),
+    ("cmfb_cs", 1, ["cmfb_cs=1", "minimum 2"]),
+    ("cmfb_cc", 2.0, ["cmfb_cc=2.0", "not an integer"]),
+])
+def test_spec_rejects(field, value, words):
+    with pytest.raises(ValueError) as error:
+        OtaSpec(**{field: value})
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_gm_id_beyond_table():
+    with pytest.raises(ValueError, match="gm_id=40"):
+        Ota.from_spec(OtaSpec(pair_gm_id=40))
+
+
+def test_folding_ratio_bound():
+    with pytest.raises(ValueError, match="over the bound of 32"):
+        Ota.from_spec(OtaSpec(pair_current=10.1e-6))
+
+
+@pytest.mark.parametrize("field, value", [
+    ("pair", CcPair(kind="nmos")),
+    ("cmfb_caps", CapArray(unit=3.0, groups=(("CA", 2),))),
+    ("cascode_diode_n", Diode("pmos", 1.0, 2.0)),
+    ("pair", "cc_pair"),
+    ("name", "1ota"),
+])
+def test_ota_rejects(field, value):
+    with pytest.raises(ValueError):
+        Ota(**{field: value})
+
+
+def test_spec_type():
+    with pytest.raises(ValueError, match="not an OtaSpec"):
+        Ota.from_spec({"ibias": 5e-6})
