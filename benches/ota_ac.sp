@@ -26,8 +26,8 @@ CLM outm 0 {cload}
 * With PH1 high the CMFB node has no DC path, so an ideal choke ties it to a
 * source at DC and leaves it floating on the CC capacitors for AC. The source
 * is trimmed about the settled CMFB voltage until the output common mode
-* equals its settled value. A fixed source would not do, because 10 uV on
-* the CMFB node moves the output common mode by about 0.1 V.
+* equals its settled value. A fixed source would not do, because the output
+* common mode moves by thousands of times any error in that voltage.
 LHOLD xdut.vcmfb hold 1e12
 EHOLD hold 0 vol='vcmfb + (v(slowp) + v(slowm))/2 - vocm'
 
@@ -56,9 +56,10 @@ ac dec 40 1 10g
 let gain = (v(outp) - v(outm)) / (v(inp) - v(inm))
 let gain_db = db(gain)
 let phase_deg = 180 / pi * cph(gain)
-meas ac a0_db find gain_db at=1
+meas ac gain_low find gain_db at=1
 meas ac ugb when gain_db=0
 meas ac phase_ugb find phase_deg when gain_db=0
+let a0_db = gain_low
 let ugb_mhz = ugb / 1e6
 let pm_deg = 180 + phase_ugb
 print a0_db ugb_mhz pm_deg

@@ -28,7 +28,7 @@ EM inm 0 vol='v(outp) - 0.3'
 * floating CMFB nodes start near their settled values
 * The outputs start at VCM too. Each period the clocked CMFB removes only
 * CS/(CS+CC) of a wrong charge on CC, so with the outputs left to the initial
-* solution (near 0.17 V) the common mode is still 50 mV low after 10 periods.
+* solution (near 0.17 V) the common mode is still 80 mV low after 10 periods.
 .ic v(xdut.vcmfb)=0.25 v(xdut.xsp)=0.23 v(xdut.xsm)=0.23 v(xdut.ysp)=0.6 v(xdut.ysm)=0.6
 .ic v(outp)=0.6 v(outm)=0.6
 
@@ -47,5 +47,9 @@ IKM 0 outm pwl(0 0 {tstep} 0 {tstep + edge} {istep})
 .meas tran cm_area   integ par('(v(outp)+v(outm))/2') from={tstep} to={tread}
 
 * equivalent time constant, the area between the final level and the response
-.meas tran cm_tau param='(cm_final*{tread - tstep} - cm_area)/(cm_final - cm_before)'
+* divided by the step
+* The expression names the parameter window, because braces are not expanded
+* inside the quotes of a .meas expression.
+.param window={tread - tstep}
+.meas tran cm_tau param='(cm_final*window - cm_area)/(cm_final - cm_before)'
 .end

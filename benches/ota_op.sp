@@ -30,14 +30,14 @@ EM inm 0 vol='v(outp) - 0.3'
 * floating CMFB nodes start near their settled values
 * The outputs start at VCM too. Each period the clocked CMFB removes only
 * CS/(CS+CC) of a wrong charge on CC, so with the outputs left to the initial
-* solution (near 0.17 V) the common mode is still 50 mV low after 10 periods.
+* solution (near 0.17 V) the common mode is still 80 mV low after 10 periods.
 .ic v(xdut.vcmfb)=0.25 v(xdut.xsp)=0.23 v(xdut.xsm)=0.23 v(xdut.ysp)=0.6 v(xdut.ysm)=0.6
 .ic v(outp)=0.6 v(outm)=0.6
 
 * settled nodes
 .save v(outp) v(outm) v(inp) v(inm) v(ibias)
 .save v(xdut.vcmfb) v(xdut.fm) v(xdut.fp) v(xdut.gam) v(xdut.gap) v(xdut.tail)
-.save v(xdut.vbp) v(xdut.vcp) v(xdut.vcn) v(xdut.xsp) v(xdut.ysp)
+.save v(xdut.vbp) v(xdut.vcp) v(xdut.vbn) v(xdut.xsp) v(xdut.ysp)
 
 * The run stops half a period after the reading so that the reading lies
 * inside the interval (a reading at the stop time is refused).
@@ -52,6 +52,6 @@ EM inm 0 vol='v(outp) - 0.3'
 .meas tran vtail find v(xdut.tail) at={tread}
 .meas tran vbp   find v(xdut.vbp) at={tread}
 .meas tran vcp   find v(xdut.vcp) at={tread}
-.meas tran vcn   find v(xdut.vcn) at={tread}
+.meas tran vbn   find v(xdut.vbn) at={tread}
 .meas tran vxsp  find v(xdut.xsp) at={tread}
 .end

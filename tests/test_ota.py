@@ -47,7 +47,7 @@ def test_bias_replicates_folding_density():
 def test_source_ratios_follow_currents():
     unit = 5e-6 / OTA.sources.ratios[0]
     currents = [ratio * unit for ratio in OTA.sources.ratios]
-    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 5e-6, 2.5e-6, 2.5e-6])
+    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 2.5e-6, 2.5e-6])
 
 
 def test_default_equals_spec():
@@ -106,7 +106,7 @@ def test_folding_ratio_bound():
 @pytest.mark.parametrize("field, value", [
     ("pair", CcPair(kind="nmos")),
     ("cmfb_caps", CapArray(unit=3.0, groups=(("CA", 2),))),
-    ("cascode_diode_n", Diode("pmos", 1.0, 2.0)),
+    ("cascode_diode_p", Diode("nmos", 1.0, 2.0)),
     ("pair", "cc_pair"),
     ("name", "1ota"),
 ])

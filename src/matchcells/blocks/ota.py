@@ -43,13 +43,13 @@ class OtaSpec:
     folding_area: float = 128.0
     source_area: float = 32.0
 
-    source_margin: float = 0.03
+    source_margin: float = 0.05
     body_shift: float = 0.03
     finger: float = 2.0
 
     cmfb_unit: float = 3.0
     cmfb_cc: int = 8
-    cmfb_cs: int = 2
+    cmfb_cs: int = 4
 
     def __post_init__(self):
         for name, value in self.__dict__.items():
@@ -121,7 +121,6 @@ class Ota:
     boosters: CcPair = None
     sources: CascodeMirror = None
     bias: CascodeMirror = None
-    cascode_diode_n: Diode = None
     cascode_diode_p: Diode = None
     cmfb_caps: CapArray = None
     signal_switch: CmosSwitch = field(default_factory=lambda: CmosSwitch(w_n=1.0, l_n=0.13, w_p=2.0, l_p=0.13))
@@ -132,8 +131,7 @@ class Ota:
     def __post_init__(self):
         tech = check_kit(self.kit)
         sized = None
-        for part in ("pair", "folding", "boosters", "sources", "bias", "cascode_diode_n", "cascode_diode_p",
-                     "cmfb_caps"):
+        for part in ("pair", "folding", "boosters", "sources", "bias", "cascode_diode_p", "cmfb_caps"):
             if getattr(self, part) is None:
                 sized = sized or Ota.from_spec(OtaSpec())
                 object.__setattr__(self, part, getattr(sized, part))
@@ -141,33 +139,33 @@ class Ota:
             raise ValueError(f"name={self.name!r} is not an identifier")
         checks = [("pair", self.pair, CcPair), ("folding", self.folding, CascodeMirror),
                   ("boosters", self.boosters, CcPair), ("sources", self.sources, CascodeMirror),
-                  ("bias", self.bias, CascodeMirror), ("cascode_diode_n", self.cascode_diode_n, Diode),
-                  ("cascode_diode_p", self.cascode_diode_p, Diode), ("cmfb_caps", self.cmfb_caps, CapArray),
+                  ("bias", self.bias, CascodeMirror), ("cascode_diode_p", self.cascode_diode_p, Diode),
+                  ("cmfb_caps", self.cmfb_caps, CapArray),
                   ("signal_switch", self.signal_switch, CmosSwitch), ("bias_switch", self.bias_switch, CmosSwitch)]
         for name, value, kind in checks:
             if not isinstance(value, kind):
                 raise ValueError(f"{name}={value!r} is not a {kind.__name__}")
         kinds = {"pair": (self.pair, "pmos"), "sources": (self.sources, "pmos"),
                  "folding": (self.folding, "nmos"), "boosters": (self.boosters, "nmos"),
-                 "bias": (self.bias, "nmos"), "cascode_diode_n": (self.cascode_diode_n, "nmos"),
-                 "cascode_diode_p": (self.cascode_diode_p, "pmos")}
+                 "bias": (self.bias, "nmos"), "cascode_diode_p": (self.cascode_diode_p, "pmos")}
         for name, (part, kind) in kinds.items():
             if part.kind != kind:
                 raise ValueError(f"{name} must be {kind}, not {part.kind}")
         if len(self.folding.ratios) != 2 or not self.folding.taps or not self.folding.split_cascode:
             raise ValueError(f"folding={self.folding.name} needs two branches, their taps and split "
                              f"cascode gates")
-        if len(self.sources.ratios) != 7:
+        if len(self.sources.ratios) != 6:
             raise ValueError(f"sources ratios={self.sources.ratios} must hold the reference, two outputs, "
-                             f"the tail, the cascode-bias feed and two booster loads")
-        if len(self.bias.ratios) != 3:
-            raise ValueError(f"bias ratios={self.bias.ratios} must hold the reference and two feeds")
+                             f"the tail and two booster loads")
+        if len(self.bias.ratios) != 3 or not self.bias.taps:
+            raise ValueError(f"bias ratios={self.bias.ratios} must hold the reference and two feeds, "
+                             f"with their taps as ports")
         if self.signal_switch.style != "cmos" or self.bias_switch.style != "nmos":
             raise ValueError("signal_switch must be a cmos switch and bias_switch an nmos switch")
         names = [group for group, _ in self.cmfb_caps.groups]
         if names != ["CC", "CS"]:
             raise ValueError(f"cmfb_caps groups {names} must be CC and CS")
-        for label in ("cascode_diode_n", "cascode_diode_p"):
+        for label in ("cascode_diode_p",):
             diode = getattr(self, label)
             check_integer(f"{label} fingers", diode.fingers, minimum=1, maximum=64)
             check_finger_width(f"{label} w/fingers", diode.w / diode.fingers, tech.limit_um(f"{diode.kind}_minW"),
@@ -206,9 +204,9 @@ class Ota:
         booster = size.width_for("nmos", spec.booster_length, spec.booster_gm_id, spec.booster_current)
         booster_fingers = _fingers_for(booster.width_um, finger, 4)
 
-        # PMOS source mirror: reference, M9, M10, tail, cascode-bias feed, two booster loads
+        # PMOS source mirror: reference, M9, M10, tail, two booster loads
         currents = [spec.ibias, spec.output_current, spec.output_current, 2 * spec.pair_current,
-                    spec.ibias, spec.booster_current, spec.booster_current]
+                    spec.booster_current, spec.booster_current]
         unit = _unit_current(currents)
         ratios = tuple(round(current / unit) for current in currents)
         source = size.width_for("pmos", spec.source_length, spec.source_gm_id, unit)
@@ -217,12 +215,7 @@ class Ota:
 
         bias_finger = finger
 
-        # cascode gate diodes
-        booster_point = size.operating_point("nmos", spec.booster_length, booster_fingers * finger,
-                                             spec.booster_current)
-        bias_cascode = size.operating_point("nmos", spec.bias_cascode_length, 4 * bias_ratio * bias_finger,
-                                            spec.ibias)
-        vcn = bias_cascode.vgs_v + spec.body_shift + booster_point.vgs_v
+        # PMOS cascode gate diode
         source_point = size.operating_point("pmos", spec.source_length, 4 * ratios[1] * source_finger,
                                             spec.output_current)
         pcascode = size.operating_point("pmos", spec.pmos_cascode_length, 4 * ratios[1] * source_finger,
@@ -240,8 +233,7 @@ class Ota:
             sources=CascodeMirror(kind="pmos", w=source_finger, l=spec.source_length,
                                   w_cascode=source_finger, l_cascode=spec.pmos_cascode_length, ratios=ratios),
             bias=CascodeMirror(kind="nmos", w=bias_finger, l=spec.folding_length, w_cascode=bias_finger,
-                               l_cascode=spec.bias_cascode_length, ratios=(bias_ratio,) * 3),
-            cascode_diode_n=_diode_width("nmos", spec.diode_length, vcn, spec.ibias, finger),
+                               l_cascode=spec.bias_cascode_length, ratios=(bias_ratio,) * 3, taps=True),
             cascode_diode_p=_diode_width("pmos", spec.diode_length, vsg_cp, spec.ibias, finger),
             cmfb_caps=CapArray(unit=spec.cmfb_unit, groups=(("CC", spec.cmfb_cc), ("CS", spec.cmfb_cs))),
         )
@@ -256,20 +248,19 @@ class Ota:
 
     def devices(self):
         pair, fold, src, bias = self.pair, self.folding, self.sources, self.bias
-        diode_n, diode_p = self.cascode_diode_n, self.cascode_diode_p
+        diode_p = self.cascode_diode_p
         lines = [
             "* input pair M1 (INP) and M2 (INM)",
             f"XPAIR FM FP INP INM TAIL VDD {pair.name}",
             "* folding sources M3/M4 under CMFB control, NMOS cascodes M5/M6 regulated by MA1/MA2",
             f"XFOLD VCMFB GAM GAP VSS OUTM OUTP FM FP VSS {fold.name}",
             f"XBOOST GAM GAP FM FP VSS VSS {self.boosters.name}",
-            "* PMOS sources M9/M10, cascodes M7/M8, tail M0, cascode-bias feed, booster loads",
-            f"XSRC VBP VCP VDD VBP OUTM OUTP TAIL VCN GAM GAP VDD {src.name}",
-            "* bias reference from IBIAS, feeds to the PMOS reference and the PMOS cascode diode",
-            f"XBIAS IBIAS VCN VSS IBIAS VBP VCP VSS {bias.name}",
-            "* cascode gate diodes",
-            spice.mos_line("MCN", "VCN", "VCN", "VSS", "VSS", MOS_MODELS["nmos"], diode_n.w, diode_n.l,
-                           diode_n.fingers),
+            "* PMOS sources M9/M10, cascodes M7/M8, tail M0 and booster loads",
+            f"XSRC VBP VCP VDD VBP OUTM OUTP TAIL GAM GAP VDD {src.name}",
+            "* bias reference: IBIAS through a self-biased cascode into the diode VBN, so the feeds'",
+            "* mirror devices sit at VBN like the folding sources, and nothing waits on another bias",
+            f"XBIAS VBN IBIAS VSS IBIAS VBP VCP VBN NB1 NB2 VSS {bias.name}",
+            "* PMOS cascode gate diode",
             spice.mos_line("MCP", "VCP", "VCP", "VDD", "VDD", MOS_MODELS["pmos"], diode_p.w, diode_p.l,
                            diode_p.fingers),
             "* switched-capacitor common-mode feedback",
@@ -278,8 +269,8 @@ class Ota:
             f"XS1M YSM VCM PH1 PH1B VDD VSS {self.signal_switch.name}",
             f"XS2P YSP OUTP PH2 PH2B VDD VSS {self.signal_switch.name}",
             f"XS2M YSM OUTM PH2 PH2B VDD VSS {self.signal_switch.name}",
-            f"XS3P XSP IBIAS PH1 PH1B VSS {self.bias_switch.name}",
-            f"XS3M XSM IBIAS PH1 PH1B VSS {self.bias_switch.name}",
+            f"XS3P XSP VBN PH1 PH1B VSS {self.bias_switch.name}",
+            f"XS3M XSM VBN PH1 PH1B VSS {self.bias_switch.name}",
             f"XS4P XSP VCMFB PH2 PH2B VSS {self.bias_switch.name}",
             f"XS4M XSM VCMFB PH2 PH2B VSS {self.bias_switch.name}",
         ]
@@ -288,8 +279,8 @@ class Ota:
 
     def _check_ports(self):
         expected = {
-            self.pair.name: 6, self.folding.name: 9, self.boosters.name: 6, self.sources.name: 11,
-            self.bias.name: 7, self.cmfb_caps.name: 9, self.signal_switch.name: 6, self.bias_switch.name: 5,
+            self.pair.name: 6, self.folding.name: 9, self.boosters.name: 6, self.sources.name: 10,
+            self.bias.name: 10, self.cmfb_caps.name: 9, self.signal_switch.name: 6, self.bias_switch.name: 5,
         }
         for part in self.parts():
             if len(part.ports) != expected[part.name]:

@@ -1,0 +1,710 @@
+# ============================================================================
+# ota_checks.py           OTA operating point and hand checks
+# ============================================================================
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from matchcells.analysis.capacitance import CORNER as CAP_TYPICAL
+from matchcells.analysis.capacitance import CapacitanceError, kit_figures
+from matchcells.blocks.ota import Ota
+from matchcells.tech import MOS_MODELS, get_tech, spice_number
+
+ROOT = Path(__file__).resolve().parents[3]
+BENCHES = ROOT / "benches"
+SPICEINIT = BENCHES / ".spiceinit"
+OP_DECK = BENCHES / "ota_op.sp"
+AC_DECK = BENCHES / "ota_ac.sp"
+CM_DECK = BENCHES / "ota_cm.sp"
+DC_DECK = BENCHES / "ota_dc.sp"
+VALUES = ROOT / "build" / "signoff" / "matchcells" / "spec" / "values.csv"
+MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
+
+WORKERS = 3
+TIMEOUT_S = 300
+GAIN_BAND_DB = 4.0
+SIGMA_BAND = 0.30
+UGB_MIN_MHZ = 16.0
+PM_MIN_DEG = 55.0
+
+QUANTITIES = ("ids", "vds", "vdss", "gm", "gds")
+OP_NODES = ("vcmfb", "vocm", "vocm_prior", "vod", "vfold", "vgam", "vtail", "vbp", "vcp", "vbn", "vxsp")
+AC_FIGURES = ("vocm_dc", "vcmfb_dc", "a0_db", "ugb_mhz", "pm_deg")
+CM_FIGURES = ("cm_before", "cm_final", "cm_peak", "cm_area", "cm_tau")
+DC_FIGURES = ("vod1", "vod2", "vid1", "vid2", "vocm", "gain_db")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+class ChecksError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    cap: str
+    temp: float
+    vdd: float
+
+
+CORNERS = {
+    "tt":   Corner("tt", "mos_tt", "cap_typ", 27, 1.2),
+    "slow": Corner("slow", "mos_ss", "cap_wcs", 85, 1.08),
+    "fast": Corner("fast", "mos_ff", "cap_bcs", -40, 1.32),
+}
+
+
+# ============================================================================
+# device groups of the OTA
+# ============================================================================
+@dataclass(frozen=True)
+class Device:
+    label: str
+    role: str
+    path: str
+    kind: str
+    units: int
+    w: float
+    l: float
+
+    @property
+    def area(self):
+        return self.units * self.w * self.l
+
+    def vector(self, quantity):
+        return f"@n.xdut.{self.path}.n{MOS_MODELS[self.kind]}[{quantity}]"
+
+
+def wiring(ota):
+    """{instance: {port: net}} of every primitive instance in the OTA."""
+    parts = {part.name: part for part in ota.parts()}
+    nets = {}
+    for line in ota.devices():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[-1] not in parts:
+            continue
+        ports = parts[words[-1]].ports
+        if len(words) - 2 != len(ports):
+            raise ChecksError(f"{words[0]} lists {len(words) - 2} nets for {len(ports)} ports")
+        nets[words[0].lower()] = dict(zip(ports, words[1:-1]))
+    return nets
+
+
+def first_unit(part, pattern):
+    """Lower-case instance name of the first unit whose name matches, e.g. XMA or XMM3_."""
+    found = re.compile(rf"^{pattern}\d+$", re.IGNORECASE)
+    for line in part.devices():
+        name = line.split()[0]
+        if found.match(name):
+            return name.lower()
+    raise ChecksError(f"{part.name} holds no unit named {pattern}*")
+
+
+def pair_units(pair):
+    return pair.fingers // 2
+
+
+def branch_units(mirror, branch):
+    return 2 * mirror.ratios[branch]
+
+
+def branch_on(nets, instance, net, ports="D"):
+    """Branch of a mirror instance whose cascode drain (or, with ports="N", tap) is on net."""
+    branches = [int(port[1:]) for port, name in nets[instance].items()
+                if re.fullmatch(rf"[{ports}]\d+", port) and name == net]
+    if len(branches) != 1:
+        raise ChecksError(f"{instance} has {len(branches)} branches on {net}")
+    return branches[0]
+
+
+def side_on(nets, instance, port, net):
+    """Side A or B of a pair instance whose port (G or D) is on net."""
+    sides = [side for side, index in (("A", 1), ("B", 2)) if nets[instance][f"{port}{index}"] == net]
+    if len(sides) != 1:
+        raise ChecksError(f"{instance} has {len(sides)} sides with {port} on {net}")
+    return sides[0]
+
+
+def devices(ota=None):
+    """One unit of every device group, with its unit count and unit size."""
+    ota = ota or Ota()
+    nets = wiring(ota)
+    pair, fold, boost, src, bias = ota.pair, ota.folding, ota.boosters, ota.sources, ota.bias
+    found = []
+
+    def pair_device(label, role, instance, part, side):
+        unit = first_unit(part, f"XM{side}")
+        found.append(Device(label, role, f"{instance}.{unit}", part.kind, pair_units(part), 2 * part.w, part.l))
+
+    def mirror_device(label, role, instance, part, branch, row):
+        unit = first_unit(part, f"XM{row}{branch}_")
+        w, l = (part.w, part.l) if row == "M" else (part.w_cascode, part.l_cascode)
+        found.append(Device(label, role, f"{instance}.{unit}", part.kind, branch_units(part, branch), 2 * w, l))
+
+    # signal path, OUTM half then OUTP half
+    pair_device("M1", "input pair, INP", "xpair", pair, side_on(nets, "xpair", "G", "INP"))
+    pair_device("M2", "input pair, INM", "xpair", pair, side_on(nets, "xpair", "G", "INM"))
+    outm, outp = branch_on(nets, "xfold", "OUTM"), branch_on(nets, "xfold", "OUTP")
+    mirror_device("M3", "folding source, OUTM", "xfold", fold, outm, "M")
+    mirror_device("M4", "folding source, OUTP", "xfold", fold, outp, "M")
+    mirror_device("M5", "NMOS cascode, OUTM", "xfold", fold, outm, "C")
+    mirror_device("M6", "NMOS cascode, OUTP", "xfold", fold, outp, "C")
+    gate_m, gate_p = nets["xfold"][f"GC{outm}"], nets["xfold"][f"GC{outp}"]
+    pair_device("MA1", "booster, M5 gate", "xboost", boost, side_on(nets, "xboost", "D", gate_m))
+    pair_device("MA2", "booster, M6 gate", "xboost", boost, side_on(nets, "xboost", "D", gate_p))
+    src_m, src_p = branch_on(nets, "xsrc", "OUTM"), branch_on(nets, "xsrc", "OUTP")
+    mirror_device("M9", "PMOS source, OUTM", "xsrc", src, src_m, "M")
+    mirror_device("M10", "PMOS source, OUTP", "xsrc", src, src_p, "M")
+    mirror_device("M7", "PMOS cascode, OUTM", "xsrc", src, src_m, "C")
+    mirror_device("M8", "PMOS cascode, OUTP", "xsrc", src, src_p, "C")
+
+    # tail, booster loads and bias
+    tail = branch_on(nets, "xsrc", nets["xpair"]["S"])
+    mirror_device("M0", "tail", "xsrc", src, tail, "M")
+    mirror_device("M0C", "tail cascode", "xsrc", src, tail, "C")
+    load = branch_on(nets, "xsrc", gate_m)
+    mirror_device("ML1", "booster load, MA1", "xsrc", src, load, "M")
+    mirror_device("ML1C", "booster load cascode, MA1", "xsrc", src, load, "C")
+    reference = branch_on(nets, "xsrc", nets["xsrc"]["G"])
+    mirror_device("MR", "PMOS reference", "xsrc", src, reference, "M")
+    mirror_device("MRC", "PMOS reference cascode", "xsrc", src, reference, "C")
+    bias_reference = branch_on(nets, "xbias", nets["xbias"]["G"], ports="N")
+    mirror_device("MB", "bias reference", "xbias", bias, bias_reference, "M")
+    mirror_device("MBC", "bias reference cascode", "xbias", bias, bias_reference, "C")
+    for label, role, diode in (("MCP", "PMOS cascode diode", ota.cascode_diode_p),):
+        found.append(Device(label, role, f"x{label.lower()}", diode.kind, 1, diode.w, diode.l))
+    return found
+
+
+# ============================================================================
+# deck, run and parse
+# ============================================================================
+def set_params(lines, values):
+    """The deck lines with the named .param definitions given new values."""
+    lines = list(lines)
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|\S+)", re.IGNORECASE)
+        hits = 0
+        for index, line in enumerate(lines):
+            if line.lower().startswith(".param"):
+                lines[index], count = pattern.subn(f"{name}={value:.9g}", line)
+                hits += count
+        if hits != 1:
+            raise ChecksError(f"the deck defines .param {name} {hits} times, not once")
+    return lines
+
+
+def deck_text(bench, corner, params=None, extra=()):
+    """Title, corner and netlist lines, the bench body with its parameters set, extra lines, .end."""
+    lines = Path(bench).read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not lines or not ends:
+        raise ChecksError(f"{bench}: no title line or no .end")
+    body = set_params(lines[1:ends[-1]], {"vdd": corner.vdd, **(params or {})})
+    header = [lines[0],
+              f"* corner {corner.name}: {corner.mos}, {corner.cap}, {corner.temp:g} C, VDD {corner.vdd:g} V",
+              f".lib cornerMOSlv.lib {corner.mos}",
+              f".lib cornerCAP.lib {corner.cap}",
+              f".temp {corner.temp:g}",
+              ".include ota.spice"]
+    return "\n".join(header + body + list(extra) + [".end", ""])
+
+
+def parse(output, names):
+    """{name: value} of the printed figures; an error line, a bad or missing figure raises."""
+    figures = {}
+    for line in output.splitlines():
+        if ERROR.search(line):
+            raise ChecksError(f"ngspice reported: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in figures:
+            raise ChecksError(f"figure {name} is printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ChecksError(f"unparsed figure line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise ChecksError(f"figure {name} is not finite: {line.strip()}")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ChecksError(f"figures missing from the ngspice output: {missing}")
+    return figures
+
+
+def run_ngspice(folder, deck, timeout=TIMEOUT_S):
+    """Output text and CPU seconds of one batch run in folder."""
+    log = Path(folder) / "ngspice.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    expired = threading.Event()
+    with open(log, "w") as handle:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        except FileNotFoundError:
+            raise ChecksError("ngspice is not on the PATH") from None
+
+        # wait4 gives the CPU time of this child alone, which a pool of workers needs
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if expired.is_set():
+        raise ChecksError(f"ngspice ran past {timeout} s on {deck}")
+    if process.returncode != 0:
+        lines = [line.strip() for line in output.splitlines() if line.strip()]
+        first = next((line for line in lines if ERROR.search(line)), " | ".join(lines[-3:]))
+        raise ChecksError(f"ngspice exited with {process.returncode} on {deck}: {first}")
+    return output, usage.ru_utime + usage.ru_stime
+
+
+@dataclass
+class Run:
+    figures: dict
+    cpu_s: float
+
+
+def simulate(bench, corner, names, ota=None, params=None, extra=(), timeout=TIMEOUT_S):
+    """Figures of one bench at one corner, run in a fresh folder of its own."""
+    ota = ota or Ota()
+    if not SPICEINIT.is_file():
+        raise ChecksError(f"{SPICEINIT}: no such file")
+    text = deck_text(bench, corner, params, extra)
+    with tempfile.TemporaryDirectory(prefix=f"{Path(bench).stem}-{corner.name}-") as folder:
+        folder = Path(folder)
+        shutil.copy(SPICEINIT, folder / ".spiceinit")
+        (folder / "ota.spice").write_text(ota.netlist())
+        (folder / "deck.sp").write_text(text)
+        try:
+            output, cpu = run_ngspice(folder, "deck.sp", timeout)
+            return Run(parse(output, names), cpu)
+        except ChecksError as error:
+            raise ChecksError(f"{Path(bench).name} at {corner.name}: {error}") from None
+
+
+def each_corner(job, names):
+    """job(corner) for every named corner, at most WORKERS at once, in the order given."""
+    corners = [CORNERS[name] for name in names]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(job, corners))
+
+
+# ============================================================================
+# operating point
+# ============================================================================
+@dataclass
+class Row:
+    device: Device
+    ids: float
+    vds: float
+    vdss: float
+    gm: float
+    gds: float
+
+    @property
+    def margin(self):
+        return abs(self.vds) - abs(self.vdss)
+
+    @property
+    def gm_over_id(self):
+        return self.gm / self.ids
+
+
+@dataclass
+class OperatingPoint:
+    corner: Corner
+    rows: dict
+    nodes: dict
+    cpu_s: float
+    ota: Ota = field(repr=False, default=None)
+
+    def __getitem__(self, label):
+        return self.rows[label]
+
+
+def probe_lines(found):
+    lines = ["* device probes, one unit of every group"]
+    for device in found:
+        lines.append(".save " + " ".join(device.vector(quantity) for quantity in QUANTITIES))
+    for device in found:
+        for quantity in QUANTITIES:
+            lines.append(f".meas tran {quantity}_{device.label.lower()} find {device.vector(quantity)} at={{tread}}")
+    return lines
+
+
+def rows_from(found, figures):
+    """Device totals from the unit figures: ids, gm and gds scale with the unit count."""
+    rows = {}
+    for device in found:
+        unit = {quantity: figures[f"{quantity}_{device.label.lower()}"] for quantity in QUANTITIES}
+        rows[device.label] = Row(device, abs(unit["ids"]) * device.units, unit["vds"], unit["vdss"],
+                                 unit["gm"] * device.units, unit["gds"] * device.units)
+    return rows
+
+
+def operating_point(corner, ota=None, periods=None):
+    ota = ota or Ota()
+    found = devices(ota)
+    names = list(OP_NODES) + [f"{quantity}_{device.label.lower()}" for device in found for quantity in QUANTITIES]
+    params = {"settle": periods} if periods else {}
+    run = simulate(OP_DECK, corner, names, ota, params, probe_lines(found))
+    nodes = {name: run.figures[name] for name in OP_NODES}
+    return OperatingPoint(corner, rows_from(found, run.figures), nodes, run.cpu_s, ota)
+
+
+def op_table(point):
+    lines = [f"corner {point.corner.name}: {point.corner.mos}, {point.corner.cap}, {point.corner.temp:g} C, "
+             f"VDD {point.corner.vdd:g} V, {point.cpu_s:.1f} CPU s",
+             f"{'device':6} {'group':28} {'units':>5} {'id uA':>8} {'vds V':>7} {'vdss V':>7} {'margin V':>8} "
+             f"{'gm/id':>6} {'gm uS':>8} {'gds uS':>8}"]
+    for row in point.rows.values():
+        flag = "" if row.margin > 0 else "  NOT SATURATED"
+        lines.append(f"{row.device.label:6} {row.device.role:28} {row.device.units:5d} {row.ids * 1e6:8.3f} "
+                     f"{abs(row.vds):7.3f} {abs(row.vdss):7.3f} {row.margin:8.3f} {row.gm_over_id:6.1f} "
+                     f"{row.gm * 1e6:8.2f} {row.gds * 1e6:8.4f}{flag}")
+    lines.append("nodes " + "  ".join(f"{name} {value:.4f}" for name, value in point.nodes.items()))
+    return lines
+
+
+# ============================================================================
+# gain hand calculation
+# ============================================================================
+def frequency(bench=OP_DECK):
+    """Clock frequency from the period parameter of a bench."""
+    match = re.search(r"^\.param\b.*?\bperiod\s*=\s*(\S+)", Path(bench).read_text(), re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise ChecksError(f"{bench}: no period parameter")
+    return 1 / spice_number(match.group(1))
+
+
+def sampling_capacitance(ota, corner):
+    """CS group capacitance of the CMFB array in F and the cap corner it was taken at.
+
+    The worst and best corners give CJ as an expression, which kit_figures does not
+    evaluate, so those fall back to the typical figures.
+    """
+    try:
+        figures, used = kit_figures(corner=corner.cap), corner.cap
+    except CapacitanceError:
+        try:
+            figures, used = kit_figures(), CAP_TYPICAL
+        except CapacitanceError as error:
+            raise ChecksError(str(error)) from None
+    array = ota.cmfb_caps
+    counts = dict(zip(array.group_names(), array.group_counts()))
+    side = array.unit
+    return counts["CSP"] * (figures["CJ"] * side * side + figures["CJSW"] * 4 * side), used
+
+
+def parallel(*resistances):
+    return 1 / sum(1 / value for value in resistances)
+
+
+def hand_gain(point, fs=None):
+    """Output resistances and gains of the OUTM half; the loaded gain adds 1/(fs*Cs) at the output."""
+    rows = point.rows
+    gm1 = rows["M1"].gm
+    load = rows["ML1C"].gds * rows["ML1"].gds / rows["ML1C"].gm
+    boost = 1 + rows["MA1"].gm / (rows["MA1"].gds + load)
+    rn = boost * rows["M5"].gm / rows["M5"].gds / (rows["M3"].gds + rows["M1"].gds)
+    rp = rows["M7"].gm / rows["M7"].gds / rows["M9"].gds
+    rout = parallel(rn, rp)
+    fs = fs or frequency()
+    cs, cap_corner = sampling_capacitance(point.ota or Ota(), point.corner)
+    switched = 1 / (fs * cs)
+    return {"boost": boost, "rn": rn, "rp": rp, "rout": rout, "cs": cs, "cap_corner": cap_corner, "fs": fs,
+            "r_switched": switched,
+            "unloaded_db": 20 * math.log10(gm1 * rout),
+            "loaded_db": 20 * math.log10(gm1 * parallel(rout, switched))}
+
+
+# ============================================================================
+# offset hand calculation
+# ============================================================================
+def mismatch_params(models=None):
+    """Threshold mismatch coefficients in V um of the kit's low-voltage devices."""
+    path = Path(models or get_tech().models) / MISMATCH_FILE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ChecksError(f"cannot read kit mismatch file {path} ({error})") from None
+    values = {}
+    for kind in MOS_MODELS:
+        match = re.search(rf"^\s*\.param\s+sg13g2_lv_{kind}_delvto_mm\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+        if match is None:
+            raise ChecksError(f"{path}: no sg13g2_lv_{kind}_delvto_mm")
+        values[kind] = spice_number(match.group(1))
+    return values
+
+
+def pelgrom(delvto_mm, area_a, area_b=None):
+    """Sigma of one device, or of the difference of two, in V; areas in um^2."""
+    if area_b is None:
+        return delvto_mm / math.sqrt(area_a)
+    return delvto_mm * math.sqrt(1 / area_a + 1 / area_b)
+
+
+def hand_offset(point, coefficients=None):
+    """Input-referred offset sigma in V of each mismatched pair and their root sum of squares.
+
+    The cascodes M5 to M8 are left out, because their mismatch reaches the input
+    divided by their own intrinsic gain.
+    """
+    coefficients = coefficients or mismatch_params()
+    rows = point.rows
+    gm1 = rows["M1"].gm
+
+    def pair(first, second):
+        a, b = rows[first].device, rows[second].device
+        return pelgrom(coefficients[a.kind], a.area, b.area)
+
+    terms = {"input pair M1/M2": pair("M1", "M2"),
+             "folding sources M3/M4": pair("M3", "M4") * rows["M3"].gm / gm1,
+             "PMOS sources M9/M10": pair("M9", "M10") * rows["M9"].gm / gm1,
+             "boosters MA1/MA2": pair("MA1", "MA2") * rows["M3"].gds / gm1}
+    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
+
+
+# ============================================================================
+# sign-off figures and checks
+# ============================================================================
+def read_values(path):
+    """{row: [(where, value)]} of a sign-off values.csv; a missing file or bad number raises."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ChecksError(f"cannot read {path} ({error.strerror or error})") from None
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise ChecksError(f"{path}: the header must hold row, where and value")
+    rows = {}
+    for number, line in enumerate(reader, 2):
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise ChecksError(f"{path} line {number}: value {line['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ChecksError(f"{path} line {number}: value {line['value']!r} is not finite")
+        rows.setdefault(line["row"], []).append((line["where"], value))
+    return rows
+
+
+def measured_gain(values, corner="tt"):
+    found = [value for where, value in values.get("dc_gain", []) if where == corner]
+    if len(found) != 1:
+        raise ChecksError(f"values.csv holds {len(found)} dc_gain rows at {corner}, not one")
+    return found[0]
+
+
+def monte_carlo_sigma(values):
+    """Sigma in mV from the two offset_3sigma rows, mean - 3 sigma and mean + 3 sigma."""
+    found = [value for _, value in values.get("offset_3sigma", [])]
+    if len(found) != 2:
+        raise ChecksError(f"values.csv holds {len(found)} offset_3sigma rows, not two")
+    sigma = (max(found) - min(found)) / 6
+    if sigma <= 0:
+        raise ChecksError(f"offset_3sigma rows {found} give no spread")
+    return sigma
+
+
+@dataclass
+class Check:
+    name: str
+    hand: float
+    measured: float
+    unit: str
+    limit: str
+    passed: bool
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{self.name:12} hand {self.hand:9.3f} {self.unit:3} measured {self.measured:9.3f} {self.unit:3} "
+                f"({self.limit}) {verdict}")
+
+
+def gain_check(hand_db, measured_db, band=GAIN_BAND_DB):
+    difference = measured_db - hand_db
+    return Check("dc_gain", hand_db, measured_db, "dB", f"difference {difference:+.2f} dB, band {band:g} dB",
+                 abs(difference) <= band)
+
+
+def sigma_check(hand_mv, monte_carlo_mv, band=SIGMA_BAND):
+    error = hand_mv / monte_carlo_mv - 1
+    return Check("offset_sigma", hand_mv, monte_carlo_mv, "mV",
+                 f"hand {100 * error:+.1f} % of the Monte Carlo, band {100 * band:g} %",
+                 abs(hand_mv - monte_carlo_mv) <= band * monte_carlo_mv)
+
+
+def hand_checks(point, values_path):
+    """Gain and offset checks of a tt operating point against a sign-off values.csv."""
+    values = read_values(values_path)
+    gain = gain_check(hand_gain(point)["unloaded_db"], measured_gain(values, point.corner.name))
+    sigma = sigma_check(1e3 * hand_offset(point)["total"], monte_carlo_sigma(values))
+    return [gain, sigma]
+
+
+# ============================================================================
+# open loop and common-mode loop
+# ============================================================================
+def open_loop(corner, ota=None, periods=None):
+    """a0, UGB and PM at the operating point of an ota_op run at the same corner."""
+    ota = ota or Ota()
+    point = operating_point(corner, ota, periods)
+    params = {"vcmfb": point.nodes["vcmfb"], "vocm": point.nodes["vocm"]}
+    run = simulate(AC_DECK, corner, AC_FIGURES, ota, params)
+    return {**run.figures, "op_cpu_s": point.cpu_s, "cpu_s": run.cpu_s,
+            "passed": run.figures["ugb_mhz"] >= UGB_MIN_MHZ and run.figures["pm_deg"] >= PM_MIN_DEG}
+
+
+def damping(overshoot):
+    """zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2); a response without overshoot gives 1, a bound."""
+    if overshoot <= 0:
+        return 1.0
+    logarithm = math.log(overshoot)
+    return -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+
+
+def phase_margin(zeta):
+    """PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)) of the loop w^2 / (s (s + 2 zeta w))."""
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def common_mode_loop(corner, ota=None, periods=None):
+    ota = ota or Ota()
+    run = simulate(CM_DECK, corner, CM_FIGURES, ota, {"settle": periods} if periods else {})
+    figures = run.figures
+    step = figures["cm_final"] - figures["cm_before"]
+    if step <= 0:
+        raise ChecksError(f"ota_cm at {corner.name}: the common mode moved {step * 1e3:+.3f} mV on a "
+                          f"positive current step")
+
+    # the peak is a sampled point and the final value an interpolated one, so a
+    # monotonic response can show a peak a few microvolts under the final value
+    overshoot = max(0.0, (figures["cm_peak"] - figures["cm_final"]) / step)
+    zeta = damping(overshoot)
+    return {"cm_step_mv": step * 1e3, "cm_overshoot_pct": 100 * overshoot, "cm_zeta": zeta,
+            "cm_pm_deg": phase_margin(zeta), "cm_pm_bound": overshoot == 0, "cm_tau_ns": figures["cm_tau"] * 1e9,
+            "vocm": figures["cm_before"], "cpu_s": run.cpu_s}
+
+
+def dc_gain(corner, ota=None):
+    run = simulate(DC_DECK, corner, DC_FIGURES, ota)
+    return {**run.figures, "cpu_s": run.cpu_s}
+
+
+# ============================================================================
+# command line
+# ============================================================================
+def corner_names(choice):
+    return list(CORNERS) if choice == "all" else [choice]
+
+
+def show_op(arguments):
+    points = each_corner(lambda corner: operating_point(corner, periods=arguments.periods),
+                         corner_names(arguments.corner))
+    for point in points:
+        print("\n".join(op_table(point)))
+        gain = hand_gain(point)
+        print(f"hand gain {gain['unloaded_db']:.2f} dB unloaded, {gain['loaded_db']:.2f} dB with 1/(fs*Cs) = "
+              f"{gain['r_switched'] / 1e6:.1f} MOhm ({gain['cap_corner']}), Rn {gain['rn'] / 1e6:.1f} MOhm, "
+              f"Rp {gain['rp'] / 1e6:.1f} MOhm")
+        print()
+    return 0
+
+
+def show_hand(arguments):
+    point = operating_point(CORNERS["tt"], periods=arguments.periods)
+    gain = hand_gain(point)
+    offset = hand_offset(point)
+    print(f"hand gain at tt: {gain['unloaded_db']:.2f} dB unloaded, {gain['loaded_db']:.2f} dB loaded by "
+          f"1/(fs*Cs) with Cs {gain['cs'] * 1e15:.2f} fF ({gain['cap_corner']}) at {gain['fs'] / 1e6:g} MHz")
+    print(f"    Rn {gain['rn'] / 1e6:.2f} MOhm (booster gain {gain['boost']:.1f}), Rp {gain['rp'] / 1e6:.2f} MOhm, "
+          f"Rout {gain['rout'] / 1e6:.2f} MOhm")
+    print("hand offset sigma at tt, input-referred:")
+    for name, value in offset.items():
+        print(f"    {name:24} {value * 1e3:7.4f} mV")
+    checks = hand_checks(point, arguments.values)
+    for check in checks:
+        print(check.line())
+    return 0 if all(check.passed for check in checks) else 1
+
+
+def show_ac(arguments):
+    results = each_corner(lambda corner: open_loop(corner, periods=arguments.periods),
+                          corner_names(arguments.corner))
+    print(f"{'corner':6} {'a0_db':>7} {'ugb_mhz':>8} {'pm_deg':>7} {'vocm_dc':>8} {'op CPU s':>9} {'ac CPU s':>9}")
+    for name, result in zip(corner_names(arguments.corner), results):
+        verdict = "pass" if result["passed"] else f"FAIL (UGB >= {UGB_MIN_MHZ:g} MHz, PM >= {PM_MIN_DEG:g} deg)"
+        print(f"{name:6} {result['a0_db']:7.2f} {result['ugb_mhz']:8.2f} {result['pm_deg']:7.2f} "
+              f"{result['vocm_dc']:8.4f} {result['op_cpu_s']:9.1f} {result['cpu_s']:9.1f} {verdict}")
+    return 0 if all(result["passed"] for result in results) else 1
+
+
+def show_cm(arguments):
+    results = each_corner(lambda corner: common_mode_loop(corner, periods=arguments.periods),
+                          corner_names(arguments.corner))
+    print(f"{'corner':6} {'step mV':>8} {'cm_overshoot_pct':>16} {'zeta':>6} {'cm_pm_deg':>9} {'tau ns':>7} "
+          f"{'CPU s':>6}")
+    for name, result in zip(corner_names(arguments.corner), results):
+        margin = f"{'>=' if result['cm_pm_bound'] else ''}{result['cm_pm_deg']:.1f}"
+        print(f"{name:6} {result['cm_step_mv']:8.3f} {result['cm_overshoot_pct']:16.2f} {result['cm_zeta']:6.3f} "
+              f"{margin:>9} {result['cm_tau_ns']:7.1f} {result['cpu_s']:6.1f}")
+    return 0
+
+
+def show_dc(arguments):
+    results = each_corner(dc_gain, corner_names(arguments.corner))
+    for name, result in zip(corner_names(arguments.corner), results):
+        print(f"{name:6} gain_db {result['gain_db']:.3f}  vocm {result['vocm']:.4f}  {result['cpu_s']:.1f} CPU s")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.ota_checks")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, action in (("op", show_op), ("ac", show_ac), ("cm", show_cm), ("dc", show_dc)):
+        command = commands.add_parser(name)
+        command.add_argument("--corner", choices=[*CORNERS, "all"], default="tt")
+        if name != "dc":
+            command.add_argument("--periods", type=int, default=None)
+        command.set_defaults(action=action)
+    hand = commands.add_parser("hand")
+    hand.add_argument("--values", default=str(VALUES))
+    hand.add_argument("--periods", type=int, default=None)
+    hand.set_defaults(action=show_hand)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.action(arguments)
+    except ChecksError as error:
+        print(f"FAIL {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
