@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending check-matching commit-views clean
+.PHONY: all views signoff test pytest pending check-matching check-hand commit-views clean
 
 all: views signoff
 
@@ -31,6 +31,10 @@ check-matching: views
 signoff: views
 	signoff run $(CONFIG)
 
+# OTA gain and offset against their hand values, after a signoff run
+check-hand: $(VENV)/.installed
+	$(PYTHON) -m matchcells.analysis.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv
+
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
@@ -38,7 +42,7 @@ pending:
 	@echo "---- signoff/pending: items not met or not built yet ----"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-test: pytest check-matching signoff pending
+test: pytest check-matching signoff check-hand pending
 
 # copy freshly built netlists and LEFs over the committed ones
 commit-views: views

@@ -24,7 +24,7 @@ EP inp 0 vol='v(outm) - 0.3 + v(vs)/2'
 EM inm 0 vol='v(outp) - 0.3 - v(vs)/2'
 
 * floating CMFB nodes start near their settled values
-.ic v(xdut.vcmfb)=0.25 v(xdut.xsp)=0.23 v(xdut.xsm)=0.23 v(xdut.ysp)=0.6 v(xdut.ysm)=0.6
+.ic v(xdut.vcmfb)=0.243 v(xdut.xsp)=0.242 v(xdut.xsm)=0.242 v(xdut.ysp)=0.6 v(xdut.ysm)=0.6 v(outp)=0.6 v(outm)=0.6
 .param settle=6
 
 VS vs 0 0
