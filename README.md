@@ -30,6 +30,11 @@ A parameter that the kit would draw broken, a size off the 5 nm grid or under th
 pattern that is not common-centroid raises `ValueError` naming the parameter, the value and the
 bound, and nothing is written.
 
+The first block is the fully differential folded-cascode OTA (`matchcells.blocks.ota.Ota`), sized
+from an `OtaSpec` through the gm/ID tables in `src/matchcells/sizing/tables` and built from the
+primitives above. Its netlist is written to `netlist/ota.spice`; its layout is not drawn yet, so
+its rows are held to the schematic. The design and its figures are in `doc/ota_design.rst`.
+
 ## 2 Set-up and use
 
 The machine needs Python 3.11 or later, the IHP SG13G2 kit under `PDK_ROOT`, ngspice, Magic,
@@ -39,12 +44,16 @@ environment in `.venv`. The two commands are:
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
-| `make test` | runs pytest, builds every view, runs the matching checker and signoff whole, and prints the pending list |
+| `make test` | runs pytest, builds every view, runs the matching checker, signoff whole and the OTA hand checks, and prints the pending list |
 
 `make check-matching` runs the matching checker on every built cell. It reads only the GDS and
 its port labels, and reports each matched set with the spread of its group centroids (limit
 5 nm), each array with its perimeter dummies, and each guard ring with the closure of its
 diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
+
+`make check-hand` compares the OTA's gain and offset from the last signoff run with their hand
+values, and `python -m matchcells.analysis.ota_checks op|ac|cm --corner all` prints the OTA's
+operating point, its AC figures at 1.5 pF and its common-mode step response at the three corners.
 
 `make commit-views` copies the freshly built netlists and LEFs over the committed ones in
 `netlist/` and `lef/`, which signoff holds to the rebuilt views.
