@@ -145,6 +145,25 @@ sigma of 0.742 mV, a range of −1.36 to 1.77 mV for single samples, and mean
 ± 3 sigma of −2.44 to 2.01 mV, against the specification's 6 mV and the goal
 of 3 mV.
 
+Over the whole output range at the slow corner the incremental gain stays at
+72.9 dB or more. The sweep below comes from
+``python -m matchcells.analysis.ota_range --corner slow``, run on 2026-12-21,
+which runs ``ota_swing`` at eight differential levels with steps of ±10 mV.
+The table is symmetric within 0.5 dB, so only the positive half is listed.
+
+==============  ==============  ==========
+OUTP, OUTM (V)  vod (V)         Gain (dB)
+==============  ==============  ==========
+0.625, 0.575    0.05            78.62
+0.650, 0.550    0.10            78.55
+0.700, 0.500    0.20            78.20
+0.750, 0.450    0.30            77.17
+0.775, 0.425    0.35            75.86
+0.800, 0.400    0.40            73.31
+==============  ==============  ==========
+
+At vod = −0.40 V the gain is 72.86 dB, the least of the sweep.
+
 The AC figures below come from
 ``python -m matchcells.analysis.ota_checks ac --corner all`` and ``cm
 --corner all``, run on 2026-12-21. The AC bench holds VCMFB for DC by an
@@ -219,6 +238,7 @@ ota_dc, one corner             17
 ota_swing, one corner          32
 ota_offset, 40 samples         264
 op, one corner                 9
+ota_range, slow, 8 levels      302
 ac (after its op run)          3
 cm, one corner                 9
 =============================  ============
