@@ -3,14 +3,11 @@
 # ============================================================================
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
+from matchcells import spicerun
 from matchcells.tech import get_tech, spice_number
 
 FREQUENCY = 1e6
@@ -18,7 +15,7 @@ CORNER_FILE = "cornerCAP.lib"
 CORNER = "cap_typ"
 MODEL_FILE = "capacitors_mod.lib"
 MODEL = "cmim_core"
-SPICEINIT = Path(__file__).resolve().parents[3] / "benches" / ".spiceinit"
+SPICEINIT = spicerun.SPICEINIT
 TIMEOUT_S = 60
 FIGURE = re.compile(r"^im_(\d+)\s*=\s*(\S+)\s*$")
 
@@ -152,28 +149,10 @@ def parse(output, groups, frequency=FREQUENCY):
 
 
 def run(text, spiceinit=SPICEINIT, ngspice="ngspice", timeout=TIMEOUT_S):
-    """Run a deck in batch mode in its own folder; returns stdout."""
-    spiceinit = Path(spiceinit)
-    if not spiceinit.is_file():
-        raise CapacitanceError(f"no ngspice set-up file {spiceinit}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with tempfile.TemporaryDirectory(prefix="capacitance-") as folder:
-        shutil.copy(spiceinit, Path(folder) / ".spiceinit")
-        (Path(folder) / "deck.cir").write_text(text)
-        try:
-            done = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=timeout)
-        except FileNotFoundError:
-            raise CapacitanceError(f"{ngspice} was not found") from None
-        except subprocess.TimeoutExpired:
-            raise CapacitanceError(f"ngspice ran past {timeout} s") from None
-
-    output = done.stdout + done.stderr
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if done.returncode or errors:
-        tail = "\n".join(errors or output.strip().splitlines()[-5:])
-        raise CapacitanceError(f"ngspice failed (exit {done.returncode}):\n{tail}")
-    return done.stdout
+    """Run a deck in batch mode in its own folder; returns the log."""
+    result = spicerun.run(text, error=CapacitanceError, timeout=timeout, deck_name="deck.cir",
+                          prefix="capacitance-", strict=True, spiceinit=spiceinit, ngspice=ngspice)
+    return result.output
 
 
 def measure(cell, ports=None, groups=None, frequency=FREQUENCY, **options):

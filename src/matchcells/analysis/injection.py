@@ -2,15 +2,12 @@
 # injection.py            switch charge-injection bench runner
 # ============================================================================
 import argparse
-import math
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from matchcells import spicerun
 from matchcells.catalog import cells
 from matchcells.primitives import CmosSwitch
 from matchcells.tech import get_tech
@@ -33,7 +30,6 @@ HAND_LEVEL = 0.6
 EPSILON_0 = 8.8541878128e-12
 
 DUMMY = re.compile(r"XM[NP]D", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"error|failed|fatal|abort", re.IGNORECASE)
 
 
@@ -83,62 +79,22 @@ def dut_text(cell, vin):
 # ngspice output
 def parse(text, names=FIGURES):
     """The figures of one run; any error line, bad value or missing figure raises."""
-    figures = {}
-    for line in text.splitlines():
-        if ERROR.search(line):
-            raise InjectionError(f"ngspice reported: {line.strip()}")
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise InjectionError(f"figure {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise InjectionError(f"unparsed figure line: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise InjectionError(f"figure {name} is not finite: {line.strip()}")
-        figures[name] = number
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise InjectionError(f"figures missing from the ngspice output: {missing}")
-    return figures
-
-
-def run_ngspice(folder, deck_name):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                                text=True, errors="replace", timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise InjectionError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise InjectionError(f"ngspice did not finish {deck_name} within {TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        lines = [line.strip() for line in output.splitlines() if line.strip()]
-        first = next((line for line in lines if ERROR.search(line)), " | ".join(lines[-3:]))
-        raise InjectionError(f"ngspice exited with {result.returncode} on {deck_name}: {first}")
-    return output
+    return spicerun.figures(text, names, InjectionError, ERROR)
 
 
 def simulate(cell, vin, netlist=None, deck=DECK):
     """Figures of one run in a fresh folder; netlist defaults to the cell's own."""
     netlist = cell.netlist() if netlist is None else netlist
     deck = Path(deck)
-    for path in (SPICEINIT, deck):
-        if not path.is_file():
-            raise InjectionError(f"{path}: no such file")
-    with tempfile.TemporaryDirectory(prefix="injection-") as folder:
-        folder = Path(folder)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        shutil.copy(deck, folder / deck.name)
-        (folder / "cell.spice").write_text(netlist)
-        (folder / "dut.spice").write_text(dut_text(cell, vin))
-        try:
-            return settled(parse(run_ngspice(folder, deck.name)))
-        except InjectionError as error:
-            raise InjectionError(f"{cell.name} at {vin:g} V: {error}") from None
+    if not deck.is_file():
+        raise InjectionError(f"{deck}: no such file")
+    files = {"cell.spice": netlist, "dut.spice": dut_text(cell, vin)}
+    try:
+        result = spicerun.run(deck.read_text(), files, error=InjectionError, timeout=TIMEOUT_S,
+                              deck_name=deck.name, prefix="injection-", spiceinit=SPICEINIT)
+        return settled(parse(result.output))
+    except InjectionError as error:
+        raise InjectionError(f"{cell.name} at {vin:g} V: {error}") from None
 
 
 def settled(figures):

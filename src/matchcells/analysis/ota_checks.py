@@ -4,19 +4,15 @@
 import argparse
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from matchcells.analysis.capacitance import CORNER as CAP_TYPICAL
 from matchcells.analysis.capacitance import CapacitanceError, kit_figures
+from matchcells import spicerun
 from matchcells.blocks.ota import Ota
 from matchcells.tech import MOS_MODELS, get_tech, spice_number
 
@@ -43,8 +39,6 @@ AC_FIGURES = ("vocm_dc", "vcmfb_dc", "a0_db", "ugb_mhz", "pm_deg")
 CM_FIGURES = ("cm_before", "cm_final", "cm_peak", "cm_area", "cm_tau")
 DC_FIGURES = ("vod1", "vod2", "vid1", "vid2", "vocm", "gain_db")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class ChecksError(RuntimeError):
@@ -225,61 +219,7 @@ def deck_text(bench, corner, params=None, extra=()):
 
 def parse(output, names):
     """{name: value} of the printed figures; an error line, a bad or missing figure raises."""
-    figures = {}
-    for line in output.splitlines():
-        if ERROR.search(line):
-            raise ChecksError(f"ngspice reported: {line.strip()}")
-        match = FIGURE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in figures:
-            raise ChecksError(f"figure {name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ChecksError(f"unparsed figure line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ChecksError(f"figure {name} is not finite: {line.strip()}")
-        figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ChecksError(f"figures missing from the ngspice output: {missing}")
-    return figures
-
-
-def run_ngspice(folder, deck, timeout=TIMEOUT_S):
-    """Output text and CPU seconds of one batch run in folder."""
-    log = Path(folder) / "ngspice.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    expired = threading.Event()
-    with open(log, "w") as handle:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-        except FileNotFoundError:
-            raise ChecksError("ngspice is not on the PATH") from None
-
-        # wait4 gives the CPU time of this child alone, which a pool of workers needs
-        def stop():
-            expired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout, stop)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    output = log.read_text(errors="replace")
-    if expired.is_set():
-        raise ChecksError(f"ngspice ran past {timeout} s on {deck}")
-    if process.returncode != 0:
-        lines = [line.strip() for line in output.splitlines() if line.strip()]
-        first = next((line for line in lines if ERROR.search(line)), " | ".join(lines[-3:]))
-        raise ChecksError(f"ngspice exited with {process.returncode} on {deck}: {first}")
-    return output, usage.ru_utime + usage.ru_stime
+    return spicerun.figures(output, names, ChecksError)
 
 
 @dataclass
@@ -291,19 +231,13 @@ class Run:
 def simulate(bench, corner, names, ota=None, params=None, extra=(), timeout=TIMEOUT_S):
     """Figures of one bench at one corner, run in a fresh folder of its own."""
     ota = ota or Ota()
-    if not SPICEINIT.is_file():
-        raise ChecksError(f"{SPICEINIT}: no such file")
     text = deck_text(bench, corner, params, extra)
-    with tempfile.TemporaryDirectory(prefix=f"{Path(bench).stem}-{corner.name}-") as folder:
-        folder = Path(folder)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        (folder / "ota.spice").write_text(ota.netlist())
-        (folder / "deck.sp").write_text(text)
-        try:
-            output, cpu = run_ngspice(folder, "deck.sp", timeout)
-            return Run(parse(output, names), cpu)
-        except ChecksError as error:
-            raise ChecksError(f"{Path(bench).name} at {corner.name}: {error}") from None
+    try:
+        result = spicerun.run(text, {"ota.spice": ota.netlist()}, error=ChecksError, timeout=timeout,
+                              prefix=f"{Path(bench).stem}-{corner.name}-", spiceinit=SPICEINIT)
+        return Run(parse(result.output, names), result.cpu_s)
+    except ChecksError as error:
+        raise ChecksError(f"{Path(bench).name} at {corner.name}: {error}") from None
 
 
 def each_corner(job, names):

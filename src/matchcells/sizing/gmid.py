@@ -5,11 +5,8 @@ import argparse
 import math
 import os
 import re
-import shutil
 import string
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
@@ -17,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from matchcells import spicerun
 from matchcells.tech import MOS_MODELS
 
 ROOT      = Path(__file__).resolve().parents[3]
@@ -67,39 +65,14 @@ def table_name(kind, condition):
 
 
 # ngspice runs
-def run_ngspice(folder, deck_name):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                                text=True, errors="replace", stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise TableError("ngspice is not on the PATH") from None
-    output = result.stdout + result.stderr
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    if result.returncode != 0:
-        first = next((line for line in lines if ERROR.search(line)), " | ".join(lines[-3:]))
-        raise TableError(f"ngspice exited with {result.returncode} on {deck_name}: {first}")
-    for line in lines:
-        if ERROR.search(line):
-            raise TableError(f"ngspice reported on {deck_name}: {line}")
-    return output
-
-
 def run_deck(text, outputs=(), deck_name="deck.sp"):
     """Runs one deck in a fresh folder beside .spiceinit; returns the log and the output files."""
-    if not SPICEINIT.is_file():
-        raise TableError(f"{SPICEINIT}: no such file")
-    with tempfile.TemporaryDirectory(prefix="gmid-") as folder:
-        folder = Path(folder)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        (folder / deck_name).write_text(text)
-        log = run_ngspice(folder, deck_name)
-        files = {}
-        for name in outputs:
-            path = folder / name
-            if not path.is_file():
-                raise TableError(f"ngspice wrote no {name} from {deck_name}")
-            files[name] = path.read_text()
-    return log, files
+    result = spicerun.run(text, outputs=outputs, error=TableError, deck_name=deck_name, prefix="gmid-",
+                          spiceinit=SPICEINIT)
+    for line in result.output.splitlines():
+        if ERROR.search(line):
+            raise TableError(f"ngspice reported on {deck_name}: {line.strip()}")
+    return result.output, result.files
 
 
 # sweep deck
