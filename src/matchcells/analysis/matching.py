@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from matchcells.tech import get_tech
+from matchcells.views.gds import read_cell
 
 CENTROID_LIMIT_NM = 5
 SUPPLIES = {"VDD", "VSS", "B"}
@@ -65,23 +66,7 @@ class Report:
 
 # layout reading
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    if cell_name is None:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise CheckError(f"{path}: {len(tops)} top cells, name one")
-        return layout, tops[0]
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return read_cell(path, cell_name, CheckError)
 
 
 def _index(layout, tech, name, purpose="drawing"):

@@ -5,8 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
 
+from matchcells.views.gds import read_cell
 from matchcells.views.lef import read_pins
 from matchcells.views.spice import read_ports
 
@@ -16,17 +16,7 @@ class PortError(RuntimeError):
 
 
 def gds_labels(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise PortError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PortError(f"{path}: unreadable GDS ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise PortError(f"{path}: no cell {cell_name}")
+    layout, cell = read_cell(path, cell_name, PortError)
     labels = set()
     for index in layout.layer_indexes():
         info = layout.get_info(index)

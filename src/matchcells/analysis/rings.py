@@ -4,6 +4,7 @@
 import klayout.db as db
 
 from matchcells.tech import get_tech
+from matchcells.views.gds import read_cell
 
 LAYERS = ("Activ", "Metal1")
 
@@ -13,15 +14,7 @@ class RingError(RuntimeError):
 
 
 def load(path, cell_name):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: unreadable GDS ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RingError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return read_cell(path, cell_name, RingError)
 
 
 def loops(layout, cell, name, tech=None):

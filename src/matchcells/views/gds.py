@@ -2,6 +2,7 @@
 # gds.py                  klayout.db canvas and routing helpers
 # ============================================================================
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -99,3 +100,24 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+def read_cell(path, cell_name=None, error=RuntimeError):
+    """Layout and cell of a GDS file; the sole top cell when no name is given."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: unreadable GDS ({str(problem).splitlines()[0]})") from None
+    if cell_name is None:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise error(f"{path}: {len(tops)} top cells, name one")
+        return layout, tops[0]
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise error(f"{path}: no cell {cell_name}")
+    return layout, cell
