@@ -5,7 +5,6 @@ import argparse
 import sys
 from pathlib import Path
 
-
 from matchcells.views.gds import read_cell
 from matchcells.views.lef import read_pins
 from matchcells.views.spice import read_ports
