@@ -91,6 +91,17 @@ def deck_text(kind, condition, length_um, template=None):
         raise TableError(f"{DECK.name}: unfilled template field {error}") from None
 
 
+def _numbers(fields, source, number, line):
+    """Finite floats of one table or sweep line; anything else raises with its place."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise TableError(f"{source} line {number}: unparsed line {line!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise TableError(f"{source} line {number}: value not finite: {line!r}")
+    return values
+
+
 def parse_sweep(text, model, vds_v, source="sweep"):
     """Rows of one wrdata file as {quantity: array}; anything unexpected raises."""
     lines = [line for line in text.splitlines() if line.strip()]
@@ -107,13 +118,7 @@ def parse_sweep(text, model, vds_v, source="sweep"):
         words = line.split()
         if len(words) != len(expected):
             raise TableError(f"{source} line {number}: {len(words)} fields, expected {len(expected)}: {line!r}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise TableError(f"{source} line {number}: unparsed line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{source} line {number}: value not finite: {line!r}")
-        rows.append(values)
+        rows.append(_numbers(words, source, number, line))
     if len(rows) != VGS_POINTS:
         raise TableError(f"{source}: {len(rows)} sweep points, expected {VGS_POINTS}")
 
@@ -281,13 +286,7 @@ def parse_table(text, source="table"):
         fields = line.split(",")
         if len(fields) != len(header):
             raise TableError(f"{source} line {number}: {len(fields)} fields, expected {len(header)}: {line!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{source} line {number}: unparsed line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{source} line {number}: value not finite: {line!r}")
-        row = dict(zip(header, values))
+        row = dict(zip(header, _numbers(fields, source, number, line)))
         for name in POSITIVE:
             if row[name] <= 0:
                 raise TableError(f"{source} line {number}: {name}={row[name]:g} is not positive")

@@ -25,16 +25,7 @@ class Point:
 
 
 @dataclass(frozen=True)
-class Sizing:
-    kind: str
-    condition: str
-    length_um: float
-    vds_v: float
-    current_a: float
-    target_gm_id: float
-    width_um: float
-    fingers: int
-    finger_um: float
+class OperatingPoint:
     gm_id: float
     id_a_per_um: float
     vgs_v: float
@@ -45,14 +36,17 @@ class Sizing:
 
 
 @dataclass(frozen=True)
-class OperatingPoint:
-    gm_id: float
-    id_a_per_um: float
-    vgs_v: float
-    vth_v: float
-    vdsat_v: float | None
-    gm_s: float
-    gds_s: float
+class Sizing(OperatingPoint):
+    """The operating point of a sized device, with the request that sized it."""
+    kind: str
+    condition: str
+    length_um: float
+    vds_v: float
+    current_a: float
+    target_gm_id: float
+    width_um: float
+    fingers: int
+    finger_um: float
 
 
 @dataclass(frozen=True)
