@@ -1,12 +1,12 @@
 # ============================================================================
-# test_rings.py           guard ring closure check
+# test_rings.py           guard ring closure in the matching checker
 # ============================================================================
 import random
 
 import klayout.db as db
 import pytest
 
-from matchcells.analysis.rings import RingError, ring_problems
+from matchcells.analysis.matching import CheckError, check
 from matchcells.catalog import cells
 from matchcells.primitives import GuardRing
 
@@ -18,6 +18,10 @@ def gds(build, name):
     return build / "gds" / f"{name}.gds"
 
 
+def ring_lines(path, name):
+    return [line for line in check(path, name).lines if line.what == "ring"]
+
+
 # closed rings
 def test_catalogue_holds_both_rings():
     assert [name.split("_")[2] for name in RINGS] == ["ptap", "ntap"]
@@ -25,7 +29,8 @@ def test_catalogue_holds_both_rings():
 
 @pytest.mark.parametrize("name", [name for name in NAMES if not name.startswith("cap_array")])
 def test_catalogue_rings_close(build, name):
-    assert ring_problems(gds(build, name), name) == []
+    found = ring_lines(gds(build, name), name)
+    assert found and all(line.ok and "Activ closed, Metal1 closed" in line.text for line in found)
 
 
 # gap in one layer
@@ -41,7 +46,10 @@ def test_gap_reported(build, edit_gds, tech, name, layer):
         shapes.clear()
         shapes.insert(region - db.Region(gap))
 
-    assert ring_problems(edit_gds(gds(build, name), name, cut), name) == [f"{name}: {layer} closes no loop"]
+    other = "Metal1" if layer == "Activ" else "Activ"
+    found = ring_lines(edit_gds(gds(build, name), name, cut), name)
+    assert len(found) == 1 and not found[0].ok
+    assert f"{layer} open" in found[0].text and f"{other} closed" in found[0].text
 
 
 # unusable files
@@ -49,22 +57,22 @@ def test_empty_cell(tmp_path):
     layout = db.Layout()
     layout.create_cell("guard_ring_ptap_10x10")
     layout.write(str(tmp_path / "empty.gds"))
-    with pytest.raises(RingError):
-        ring_problems(tmp_path / "empty.gds", "guard_ring_ptap_10x10")
+    with pytest.raises(CheckError):
+        check(tmp_path / "empty.gds", "guard_ring_ptap_10x10")
 
 
 def test_cell_not_in_gds(build):
-    with pytest.raises(RingError, match="no cell nocell"):
-        ring_problems(gds(build, RINGS[0]), "nocell")
+    with pytest.raises(CheckError, match="no cell nocell"):
+        check(gds(build, RINGS[0]), "nocell")
 
 
 def test_garbled_gds(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(random.Random(2).randbytes(4096))
-    with pytest.raises(RingError, match="unreadable"):
-        ring_problems(path, RINGS[0])
+    with pytest.raises(CheckError, match="unreadable"):
+        check(path, RINGS[0])
 
 
 def test_missing_gds(tmp_path):
-    with pytest.raises(RingError):
-        ring_problems(tmp_path / "absent.gds", RINGS[0])
+    with pytest.raises(CheckError):
+        check(tmp_path / "absent.gds", RINGS[0])
