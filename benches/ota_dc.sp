@@ -38,4 +38,7 @@ VS vs 0 pwl(0 {-vstep} {settle*period} {-vstep} {settle*period+edge} {vstep})
 .meas tran vid2 find par('v(inp)-v(inm)') at={2*settle*period - period/2 - gap}
 .meas tran vocm find par('(v(outp)+v(outm))/2') at={2*settle*period - period/2 - gap}
 .meas tran gain_db param='20*log10(abs((vod2 - vod1)/(vid2 - vid1)))'
+.meas tran vocm_read1 find par('(v(outp)+v(outm))/2') at={settle*period - period/2 - gap}
+.meas tran vocm_read2 find par('(v(outp)+v(outm))/2') at={2*settle*period - period/2 - gap}
+.meas tran vocm_error_mv param='1000*max(abs(vocm_read1 - 0.6), abs(vocm_read2 - 0.6))'
 .end

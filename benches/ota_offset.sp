@@ -33,4 +33,6 @@ VS vs 0 0
 .tran 1n {settle*period}
 .meas tran vod find par('v(outp)-v(outm)') at={settle*period - period/2 - gap}
 .meas tran vos_mv param='1000*vod'
+.meas tran vocm_read1 find par('(v(outp)+v(outm))/2') at={settle*period - period/2 - gap}
+.meas tran vocm_error_mv param='1000*abs(vocm_read1 - 0.6)'
 .end

@@ -45,4 +45,9 @@ VS vs 0 pwl(0 {vhigh-vdelta} {settle*period} {vhigh-vdelta} {settle*period+edge}
 .meas tran gain_high_db param='20*log10(abs((vod2 - vod1)/(vid2 - vid1)))'
 .meas tran gain_low_db param='20*log10(abs((vod4 - vod3)/(vid4 - vid3)))'
 .meas tran gain_at_swing_db param='min(gain_high_db, gain_low_db)'
+.meas tran vocm_read1 find par('(v(outp)+v(outm))/2') at={1*settle*period - period/2 - gap}
+.meas tran vocm_read2 find par('(v(outp)+v(outm))/2') at={2*settle*period - period/2 - gap}
+.meas tran vocm_read3 find par('(v(outp)+v(outm))/2') at={3*settle*period - period/2 - gap}
+.meas tran vocm_read4 find par('(v(outp)+v(outm))/2') at={4*settle*period - period/2 - gap}
+.meas tran vocm_error_mv param='1000*max(max(max(abs(vocm_read1 - 0.6), abs(vocm_read2 - 0.6)), abs(vocm_read3 - 0.6)), abs(vocm_read4 - 0.6))'
 .end
