@@ -4,21 +4,16 @@ ota_ac: open-loop differential gain around the settled operating point
 * ============================================================================
 * The runner sets vcmfb and vocm to the settled CMFB node voltage and output
 * common mode of an ota_op run at the same corner.
-.param vdd=1.2
+.include ota_supply.inc
 .param vcmfb=0.25 vocm=0.6
 .param cload=1.5p
 
-* supplies, references and frozen clocks, PH1 high
-VDD   vdd  0 {vdd}
-VSS   vss  0 0
-VCM   vcm  0 0.6
-IB    vdd  ibias 5u
+* frozen clocks, PH1 high
 VPH1  ph1  0 {vdd}
 VPH1B ph1b 0 0
 VPH2  ph2  0 0
 VPH2B ph2b 0 {vdd}
 
-XDUT vdd vss inp inm outp outm vcm ibias ph1 ph1b ph2 ph2b ota
 CLP outp 0 {cload}
 CLM outm 0 {cload}
 
@@ -44,8 +39,8 @@ CSM slowm 0 1
 
 * differential drive
 VD vd 0 dc 0 ac 1
-EP inp 0 vol='v(slowm) - 0.3 + v(vd)/2'
-EM inm 0 vol='v(slowp) - 0.3 - v(vd)/2'
+EP inp 0 vol='v(slowm) - vcmi + v(vd)/2'
+EM inm 0 vol='v(slowp) - vcmi - v(vd)/2'
 
 .control
 op

@@ -5,34 +5,18 @@ ota_op: settled operating point of the OTA in unity feedback
 * The runner places the corner, the OTA netlist and one .save and .meas line
 * for ids, vds, vdss, gm and gds of one unit of every device group ahead of
 * .end. Because .save is used, every node read below must be saved here.
-.param vdd=1.2
-.param period=500n edge=1n gap=5n
+.include ota_supply.inc
+.include ota_clock.inc
 .param settle=10
+.param vdiff=0
 
-* supplies, references and clocks
-VDD  vdd  0 {vdd}
-VSS  vss  0 0
-VCM  vcm  0 0.6
-IB   vdd  ibias 5u
-VPH1  ph1  0 pulse(0 {vdd} {gap} {edge} {edge} {period/2-gap-2*edge} {period})
-VPH1B ph1b 0 pulse({vdd} 0 {gap} {edge} {edge} {period/2-gap-2*edge} {period})
-VPH2  ph2  0 pulse(0 {vdd} {period/2+gap} {edge} {edge} {period/2-gap-2*edge} {period})
-VPH2B ph2b 0 pulse({vdd} 0 {period/2+gap} {edge} {edge} {period/2-gap-2*edge} {period})
-
-XDUT vdd vss inp inm outp outm vcm ibias ph1 ph1b ph2 ph2b ota
 CLP outp 0 1p
 CLM outm 0 1p
 
-* unity feedback through ideal level shifters, zero differential input
-EP inp 0 vol='v(outm) - 0.3'
-EM inm 0 vol='v(outp) - 0.3'
-
-* floating CMFB nodes start near their settled values
-* The outputs start at VCM too. Each period the clocked CMFB removes only
-* CS/(CS+CC) of a wrong charge on CC, so with the outputs left to the initial
-* solution (near 0.17 V) the common mode is still 80 mV low after 10 periods.
-.ic v(xdut.vcmfb)=0.25 v(xdut.xsp)=0.23 v(xdut.xsm)=0.23 v(xdut.ysp)=0.6 v(xdut.ysm)=0.6
-.ic v(outp)=0.6 v(outm)=0.6
+* unity feedback through ideal level shifters, differential input vdiff
+EP inp 0 vol='v(outm) - vcmi + v(vs)/2'
+EM inm 0 vol='v(outp) - vcmi - v(vs)/2'
+VS vs 0 {vdiff}
 
 * settled nodes
 .save v(outp) v(outm) v(inp) v(inm) v(ibias)

@@ -201,9 +201,28 @@ def set_params(lines, values):
     return lines
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
+
+
+def bench_lines(bench):
+    """The deck's lines with the bench's own include files read in, as signoff reads them."""
+    bench = Path(bench)
+    lines = []
+    for line in bench.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        included = bench.parent / match.group(1)
+        if not included.is_file():
+            raise ChecksError(f"{bench}: no include file {included}")
+        lines.extend(bench_lines(included))
+    return lines
+
+
 def deck_text(bench, corner, params=None, extra=()):
     """Title, corner and netlist lines, the bench body with its parameters set, extra lines, .end."""
-    lines = Path(bench).read_text().splitlines()
+    lines = bench_lines(bench)
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not lines or not ends:
         raise ChecksError(f"{bench}: no title line or no .end")
