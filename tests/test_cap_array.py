@@ -1,6 +1,7 @@
 # ============================================================================
 # test_cap_array.py       CapArray parameters, centroids and netlist
 # ============================================================================
+import dataclasses
 import re
 from collections import Counter
 from fractions import Fraction
@@ -8,7 +9,8 @@ from fractions import Fraction
 import pytest
 
 from matchcells.primitives import CapArray
-from matchcells.primitives.cap_array import DUMMY, FILLER, MAX_UNITS, array_shape, centre_pattern
+from matchcells.primitives.cap_array import (DUMMY, FILLER, MAX_UNITS, array_shape, centre_pattern,
+                                             unit_capacitance, unit_maximum_um)
 from matchcells.tech import KitError, get_tech
 
 
@@ -49,6 +51,45 @@ def test_unit_minimum_not_called_kit_minimum():
     minimum = unit_minimum()
     message = rejected([f"{minimum:g}u"], unit=below(minimum))
     assert f"kit minimum {minimum:g}u" not in message
+
+
+def test_unit_maximum():
+    limit = unit_maximum_um(get_tech())
+    over = round(limit + 0.005, 3)
+    rejected([f"unit={over}u", "cmim_maxC", f"{limit:g}u"], unit=over)
+    rejected(["unit=1000000.0u", "cmim_maxC"], unit=1e6)
+    CapArray(unit=limit)
+
+
+def test_unit_maximum_is_the_capacitance_limit():
+    tech = get_tech()
+    limit = unit_maximum_um(tech)
+    assert unit_capacitance(tech, limit) <= tech.value("cmim_maxC") < unit_capacitance(tech, limit + 0.005)
+    assert limit < tech.limit_um("cmim_maxLW")
+
+
+def test_unit_capacitance():
+    # 6 um unit, 10 nm edge growth: 6.01^2 x 1.5 fF/um2 + 4 x 6.01 x 0.04 fF/um
+    assert unit_capacitance(get_tech(), 6.0) == pytest.approx(55.14175e-15, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("cmim_maxC",   None),
+    ("cmim_maxC",   "8 pF"),
+    ("cmim_caspec", None),
+    ("cmim_cpspec", "forty"),
+    ("cmim_lwd",    None),
+    ("cmim_maxLW",  ""),
+], ids=str)
+def test_unit_maximum_kit_broken(name, value):
+    tech = get_tech()
+    params = dict(tech.params)
+    if value is None:
+        del params[name]
+    else:
+        params[name] = value
+    with pytest.raises(KitError, match=name):
+        unit_maximum_um(dataclasses.replace(tech, params=params))
 
 
 def test_unit_grid():
@@ -170,6 +211,15 @@ def test_name_tells_parameters_apart(params):
 
 def test_name_tells_groups_apart():
     assert CapArray(groups=(("C2_A", 2),)).name != CapArray(groups=(("C", 2), ("A", 2))).name
+
+
+@pytest.mark.parametrize("first, second", [
+    ((("CX2_AX2", 2),),           (("C", 2), ("AX2", 2))),
+    ((("AX4_B", 2),),             (("A", 4), ("B", 2))),
+    ((("X", 2), ("X2_X", 22)),    (("XX2_", 2), ("X", 22))),
+], ids=str)
+def test_name_tells_underscored_groups_apart(first, second):
+    assert CapArray(groups=first).name != CapArray(groups=second).name
 
 
 # ============================================================================

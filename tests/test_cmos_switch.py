@@ -84,6 +84,28 @@ def test_length_maximum(name, kind):
     CmosSwitch(**{name: maximum})
 
 
+# 20 nm steps, 40 nm while the dummy finger is under 0.3 um
+@pytest.mark.parametrize("name", [name for name, _ in WIDTHS])
+@pytest.mark.parametrize("width, step", [
+    (0.62,  40),
+    (1.14,  40),
+    (1.18,  40),
+    (1.21,  20),
+    (1.23,  20),
+    (2.01,  20),
+    (9.99,  20),
+    (9.985, 20),
+], ids=str)
+def test_width_step_rejected(name, width, step):
+    rejected([f"{name}={width:g}u", f"not a multiple of {step} nm"], **{name: width})
+
+
+@pytest.mark.parametrize("name", [name for name, _ in WIDTHS])
+@pytest.mark.parametrize("width", [0.6, 0.64, 1.16, 1.2, 1.22, 1.24, 2.02, 9.98, 10.0], ids=str)
+def test_width_step_accepted(name, width):
+    CmosSwitch(**{name: width})
+
+
 @pytest.mark.parametrize("name", [name for name, _ in LENGTHS])
 def test_length_grid(name):
     rejected([f"{name}=0.132u", "5 nm grid"], **{name: 0.132})

@@ -3,10 +3,10 @@
 # ============================================================================
 import pytest
 
-from matchcells.primitives import CascodeMirror, CcPair, GuardRing
+from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, GuardRing
 from matchcells.primitives.cascode_mirror import MAX_RATIO
-from matchcells.primitives.guard_ring import ring_minimum_nm
-from matchcells.tech import get_tech
+from matchcells.primitives.guard_ring import _tag, inner_maximum_um, ring_maximum_nm, ring_minimum_nm
+from matchcells.tech import get_tech, nm
 
 
 def rejected(primitive, words, **params):
@@ -121,6 +121,42 @@ def test_ring_width(primitive, kind, tap):
     primitive(kind=kind, ring_width=limit)
 
 
+@pytest.mark.parametrize("primitive, params", [
+    (GuardRing,     {"kind": "ptap"}),
+    (GuardRing,     {"kind": "ntap"}),
+    (CcPair,        {"kind": "nmos"}),
+    (CcPair,        {"kind": "pmos"}),
+    (CascodeMirror, {"kind": "nmos"}),
+    (CascodeMirror, {"kind": "pmos"}),
+    (CmosSwitch,    {"style": "cmos"}),
+    (CmosSwitch,    {"style": "nmos"}),
+], ids=label)
+def test_ring_width_maximum(primitive, params):
+    limit = ring_maximum_nm(get_tech()) / 1000
+    over = round(limit + 0.005, 3)
+    rejected(primitive, [f"ring_width={over}u", "M1_f_w", f"{limit:g}u"], ring_width=over, **params)
+    rejected(primitive, ["ring_width=1000000.0u", "M1_f_w"], ring_width=1e6, **params)
+    primitive(ring_width=limit, **params)
+
+
+@pytest.mark.parametrize("ring_width", [0.6, 10.0])
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+@pytest.mark.parametrize("name", ["inner_width", "inner_height"])
+def test_inner_maximum(name, kind, ring_width):
+    tech = get_tech()
+    limit = (nm(tech.limit_um(f"{kind}_maxLW")) - 2 * nm(ring_width)) / 1000
+    assert inner_maximum_um(tech, kind, nm(ring_width)) == limit
+    over = round(limit + 0.005, 3)
+    rejected(GuardRing, [f"{name}={over}u", f"{kind}_maxLW", f"{limit:g}u"],
+             kind=kind, ring_width=ring_width, **{name: over})
+    GuardRing(kind=kind, ring_width=ring_width, **{name: limit})
+
+
+@pytest.mark.parametrize("name", ["inner_width", "inner_height"])
+def test_inner_huge(name):
+    rejected(GuardRing, [f"{name}=1000000.0u", "ptap_maxLW"], **{name: 1e6})
+
+
 def test_ring_kind():
     rejected(GuardRing, ["kind='nmos'", "ntap", "ptap"], kind="nmos")
 
@@ -182,6 +218,38 @@ def test_garbled_unchecked(primitive, name, value):
 ], ids=label)
 def test_name_tells_parameters_apart(primitive, params):
     assert primitive(**params).name != primitive().name
+
+
+# names one grid step apart
+@pytest.mark.parametrize("primitive, name, low, high", [
+    (GuardRing,     "inner_width",  1000.0,   1000.005),
+    (GuardRing,     "inner_height", 9998.795, 9998.8),
+    (GuardRing,     "ring_width",   9.995,    10.0),
+    (CcPair,        "w",            9.995,    10.0),
+    (CcPair,        "l",            9.995,    10.0),
+    (CcPair,        "ring_width",   9.995,    10.0),
+    (CascodeMirror, "w_cascode",    9.995,    10.0),
+    (CascodeMirror, "l_cascode",    9.995,    10.0),
+    (CascodeMirror, "ring_width",   0.6,      0.605),
+    (CmosSwitch,    "w_n",          9.98,     10.0),
+    (CmosSwitch,    "l_p",          9.995,    10.0),
+    (CmosSwitch,    "ring_width",   9.995,    10.0),
+    (CapArray,      "unit",         72.96,    72.965),
+], ids=label)
+def test_names_apart_at_the_grid(primitive, name, low, high):
+    assert primitive(**{name: low}).name != primitive(**{name: high}).name
+
+
+@pytest.mark.parametrize("value_nm", [5, 130, 555, 1000, 1115, 10000, 999995, 1000000, 1000005, 9998795])
+def test_tag_exact(value_nm):
+    text = _tag(value_nm / 1000)
+    assert round(float(text.replace("p", ".")) * 1000) == value_nm
+    assert text != _tag((value_nm + 5) / 1000)
+
+
+@pytest.mark.parametrize("value, text", [(2.0, "2"), (0.5, "0p5"), (0.13, "0p13"), (0.555, "0p555"), (10.0, "10")])
+def test_tag_keeps_catalogue_names(value, text):
+    assert _tag(value) == text
 
 
 # nothing written on failure

@@ -32,13 +32,19 @@ def check_integer(name, value, minimum=None, maximum=None):
     return check_number(name, value, minimum, maximum)
 
 
-def check_length(name, value_um, minimum_um, grid_nm=GRID_NM, maximum_um=None, bound="the kit minimum"):
+def show_um(value_um):
+    """A bound in um to the nm, without trailing zeros."""
+    return f"{value_um:.3f}".rstrip("0").rstrip(".")
+
+
+def check_length(name, value_um, minimum_um, grid_nm=GRID_NM, maximum_um=None, bound="the kit minimum",
+                 maximum_bound="the kit maximum"):
     """A length in um: at least minimum_um and on the grid; returns nm."""
     check_number(name, value_um)
     if value_um < minimum_um - 1e-9:
-        raise ValueError(f"{name}={value_um}u is under {bound} {minimum_um:g}u")
+        raise ValueError(f"{name}={value_um}u is under {bound} {show_um(minimum_um)}u")
     if maximum_um is not None and value_um > maximum_um + 1e-9:
-        raise ValueError(f"{name}={value_um}u is over the kit maximum {maximum_um:g}u")
+        raise ValueError(f"{name}={value_um}u is over {maximum_bound} {show_um(maximum_um)}u")
     value_nm = value_um * 1000
     if abs(value_nm - round(value_nm / grid_nm) * grid_nm) > 1e-6:
         raise ValueError(f"{name}={value_um}u is off the {grid_nm} nm grid")
@@ -143,4 +149,4 @@ def snap(value_nm):
 
 
 __all__ = ["Cell", "check_number", "check_integer", "check_length", "check_finger_width",
-           "check_choice", "check_kit", "nm", "snap"]
+           "check_choice", "check_kit", "nm", "show_um", "snap"]

@@ -67,9 +67,16 @@ class Tech:
 
     def limit_um(self, name):
         """A PCell limit such as nmos_minW, in um."""
+        return self.value(name) * 1e6
+
+    def value(self, name):
+        """A PCell table entry such as cmim_maxC or cmim_caspec, in SI units."""
         if name not in self.params:
             raise KitError(f"parameter {name} is not in the kit's techParams")
-        return spice_number(self.params[name]) * 1e6
+        try:
+            return spice_number(self.params[name])
+        except ValueError:
+            raise KitError(f"parameter {name}={self.params[name]!r} in the kit's techParams is not a number") from None
 
     def pcell_library(self):
         load_pcells(self)

@@ -6,10 +6,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_integer, check_kit, check_length
+from matchcells.cell import Cell, check_integer, check_kit, check_length, show_um
 from matchcells.primitives.cascode_mirror import interleave
 from matchcells.primitives.guard_ring import _tag
-from matchcells.tech import CAP_MODEL, GRID_NM, snap_up
+from matchcells.tech import CAP_MODEL, GRID_NM, nm, snap_up
 from matchcells.views.mosrow import TRACK, WIRE
 
 DUMMY = "dummy"
@@ -22,6 +22,25 @@ MAX_UNITS = 400
 
 def _snap(value):
     return int(round(value / GRID_NM)) * GRID_NM
+
+
+def unit_capacitance(tech, unit_um):
+    """Capacitance in F of one square unit, by the kit's own area and perimeter formula."""
+    side = unit_um * 1e-6 + tech.value("cmim_lwd")
+    return side * side * tech.value("cmim_caspec") + 4 * side * tech.value("cmim_cpspec")
+
+
+def unit_maximum_um(tech):
+    """Largest unit on the grid within cmim_maxC and cmim_maxLW; cmim_maxC binds in SG13G2."""
+    area, perimeter = tech.value("cmim_caspec"), tech.value("cmim_cpspec")
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * tech.value("cmim_maxC"))) / (2 * area)
+    unit = min((side - tech.value("cmim_lwd")) * 1e9, nm(tech.limit_um("cmim_maxLW")))
+    unit = int(unit // GRID_NM) * GRID_NM
+
+    # rounding can put a root that falls on the grid one step over
+    if unit_capacitance(tech, unit / 1000) > tech.value("cmim_maxC"):
+        unit -= GRID_NM
+    return unit / 1000
 
 
 def array_shape(active):
@@ -58,6 +77,18 @@ def centre_pattern(counts, columns, rows):
     return pattern
 
 
+def tab_centre(top_plate, tab_half, wanted):
+    """Centre of the top plate's TopMetal1 tab, moved in so it stays on the plate.
+
+    The kit's TopMetal1 covers only the TopVia1 grid, which leaves small units with a
+    plate well short of the MIM edge. A tab sticking out past it leaves a 10 nm sliver.
+    """
+    low, high = top_plate.left + tab_half, top_plate.right - tab_half
+    if low > high:
+        raise RuntimeError(f"top plate {top_plate} is narrower than the TopMetal1 tab")
+    return min(max(wanted, low), high)
+
+
 @dataclass(frozen=True)
 class CapArray(Cell):
     """Unit cap_cmim array: each (name, count) is a P and an M group of count units.
@@ -77,7 +108,8 @@ class CapArray(Cell):
         tab = (tech.rule("TM1_a") + 2 * 480) / 1000
         if tab > tech.limit_um("cmim_minLW"):
             check_length("unit", self.unit, tab, bound="the TopMetal1 tab minimum")
-        check_length("unit", self.unit, tech.limit_um("cmim_minLW"))
+        check_length("unit", self.unit, tech.limit_um("cmim_minLW"), maximum_um=unit_maximum_um(tech),
+                     maximum_bound=f"the largest unit within the kit's cmim_maxC {tech.params['cmim_maxC']}F,")
         if not isinstance(self.groups, (tuple, list)) or not self.groups:
             raise ValueError(f"groups={self.groups!r} must list at least one (name, count) pair")
         names = set()
@@ -129,7 +161,8 @@ class CapArray(Cell):
 
     @property
     def name(self):
-        groups = "_".join(f"{name.lower()}x{count}" for name, count in self.groups)
+        # underscores within a group name are doubled, so no two group lists read alike
+        groups = "_".join(f"{name.lower().replace('_', '__')}x{count}" for name, count in self.groups)
         return f"cap_array_u{_tag(self.unit)}_{groups}_d{self.dummy_ring}"
 
     @property
@@ -137,7 +170,7 @@ class CapArray(Cell):
         return [f"{group}_{plate}" for group in self.group_names() for plate in "TB"] + ["VSS"]
 
     def devices(self):
-        size = f"w={self.unit:g}u l={self.unit:g}u"
+        size = f"w={show_um(self.unit)}u l={show_um(self.unit)}u"
         lines = []
         count = {}
         for (c, r), group in sorted(self.sites().items(), key=lambda item: (item[0][1], item[0][0])):
@@ -152,7 +185,8 @@ class CapArray(Cell):
         tech = canvas.tech
         library = tech.pcell_library()
         unit = int(round(self.unit * 1000))
-        cell = canvas.layout.create_cell("cmim", library.name(), {"w": f"{self.unit:g}u", "l": f"{self.unit:g}u"})
+        side = f"{show_um(self.unit)}u"
+        cell = canvas.layout.create_cell("cmim", library.name(), {"w": side, "l": side})
         if cell is None:
             raise RuntimeError("kit PCell cmim did not build")
         top_plate = db.Region(cell.begin_shapes_rec(canvas.index("TopMetal1"))).bbox()
@@ -178,8 +212,8 @@ class CapArray(Cell):
         pitch_x = unit + 2 * rim + PLATE_GAP
         pitch_y = snap_up(unit + rim - (last_track - WIRE // 2 - TRACK_CLEAR), 2 * GRID_NM)
         x_bottom = _snap(unit // 4)
-        x_top = _snap(3 * unit // 4)
         tab_half = tech.rule("TM1_a") // 2
+        x_top = tab_centre(top_plate, tab_half, _snap(3 * unit // 4))
 
         origin_x = rim
         origin_y = -last_track + WIRE // 2 + TRACK_CLEAR

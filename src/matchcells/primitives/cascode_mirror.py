@@ -7,7 +7,8 @@ import klayout.db as db
 
 from matchcells.cell import Cell, check_choice, check_finger_width, check_integer, check_kit, check_length
 from matchcells.primitives.cc_pair import RING_MARGIN, check_common_centroid
-from matchcells.primitives.guard_ring import _tag, draw_ring, dummy_suffix, ring_minimum_nm, ring_suffix
+from matchcells.primitives.guard_ring import (_tag, check_ring_width, draw_ring, dummy_suffix, ring_centre,
+                                                ring_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
@@ -63,7 +64,7 @@ class CascodeMirror(Cell):
             if not isinstance(getattr(self, flag), bool):
                 raise ValueError(f"{flag}={getattr(self, flag)!r} is not a bool")
         ring = "ntap" if self.kind == "pmos" else "ptap"
-        check_length("ring_width", self.ring_width, ring_minimum_nm(tech, ring) / 1000)
+        check_ring_width(tech, ring, self.ring_width)
         letters = [chr(ord("A") + i) for i in range(len(self.ratios))]
         check_common_centroid("ratios", ["".join(letters[i] for i in self.order())], letters)
 
@@ -114,7 +115,7 @@ class CascodeMirror(Cell):
                 for units, (w, l) in zip(self.unit_rows(), self.sizes())]
         router = MosRows(canvas, self.kind, rows, ring_net="B")
         router.build(start, start)
-        router.finish(ring_x=ring // 2)
+        router.finish(ring_x=ring_centre(ring))
         inner = db.Box(ring, ring, router.x_right + RING_MARGIN, router.y_top + RING_MARGIN)
         side = draw_ring(canvas, "ntap" if self.kind == "pmos" else "ptap", inner, ring)
         pins = {net: ("Metal3", router.port_box(net)) for net in self.ports if net != "B"}

@@ -8,7 +8,8 @@ import klayout.db as db
 
 from matchcells.cell import (Cell, check_choice, check_finger_width, check_integer, check_kit,
                              check_length)
-from matchcells.primitives.guard_ring import _tag, draw_ring, dummy_suffix, ring_minimum_nm, ring_suffix
+from matchcells.primitives.guard_ring import (_tag, check_ring_width, draw_ring, dummy_suffix, ring_centre,
+                                                ring_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
@@ -79,7 +80,7 @@ class CcPair(Cell):
             raise ValueError(f"fingers={self.fingers} must be even (two-finger units)")
         check_integer("dummies", self.dummies, minimum=1, maximum=4)
         ring = "ntap" if self.kind == "pmos" else "ptap"
-        check_length("ring_width", self.ring_width, ring_minimum_nm(tech, ring) / 1000)
+        check_ring_width(tech, ring, self.ring_width)
         if not isinstance(self.pattern, str):
             raise ValueError(f"pattern={self.pattern!r} is not a string")
         object.__setattr__(self, "_rows", self.rows())
@@ -134,7 +135,7 @@ class CcPair(Cell):
         rows = MosRows(canvas, self.kind, [Row(*size, tuple(units)) for units in self.unit_rows()],
                        ring_net="B")
         rows.build(start, start)
-        rows.finish(ring_x=ring // 2)
+        rows.finish(ring_x=ring_centre(ring))
         inner = db.Box(ring, ring, rows.x_right + RING_MARGIN, rows.y_top + RING_MARGIN)
         side = draw_ring(canvas, "ntap" if self.kind == "pmos" else "ptap", inner, ring)
         pins = {net: ("Metal3", rows.port_box(net)) for net in ("D1", "D2", "G1", "G2", "S")}

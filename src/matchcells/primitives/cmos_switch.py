@@ -5,14 +5,29 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_choice, check_finger_width, check_kit, check_length, check_number
+from matchcells.cell import Cell, check_choice, check_kit, check_length, check_number, show_um
 from matchcells.primitives.cc_pair import RING_MARGIN
-from matchcells.primitives.guard_ring import _tag, draw_ring, ring_minimum_nm, ring_suffix
-from matchcells.tech import MOS_MODELS
+from matchcells.primitives.guard_ring import _tag, check_ring_width, draw_ring, ring_suffix
+from matchcells.tech import GRID_NM, MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
 
 RING_SPACE = 1500
+NARROW_FINGER = 300
+
+
+def check_width_step(name, w_nm):
+    """w in nm must split into main fingers of w/2 and dummy fingers of w/4 that the kit draws.
+
+    Fingers sit on the 5 nm grid, and a finger under 0.3 um gets its contacts only on a
+    multiple of 10 nm, so the step is 20 nm, or 40 nm while w/4 is under 0.3 um.
+    """
+    step = 8 * GRID_NM if w_nm < 4 * NARROW_FINGER else 4 * GRID_NM
+    if w_nm % step:
+        raise ValueError(f"{name}={show_um(w_nm / 1000)}u is not a multiple of {step} nm: its main fingers "
+                         f"({name}/2={w_nm / 2000:g}u) and dummy fingers ({name}/4={w_nm / 4000:g}u) must sit "
+                         f"on the {GRID_NM} nm grid, and on 10 nm under {show_um(NARROW_FINGER / 1000)}u")
+    return w_nm
 
 
 @dataclass(frozen=True)
@@ -41,15 +56,12 @@ class CmosSwitch(Cell):
             w, l = (self.w_n, self.l_n) if kind == "nmos" else (self.w_p, self.l_p)
             name = f"w_{kind[0]}"
             minimum = tech.limit_um(f"{kind}_minW")
-            check_length(name, w, 4 * minimum, bound="four kit minimum widths")
-            check_finger_width(name, w, 4 * minimum, tech.limit_um(f"{kind}_maxW"))
-            check_finger_width(f"{name}/2 (main finger)", w / 2, minimum)
-            check_finger_width(f"{name}/4 (dummy finger)", w / 4, minimum)
+            check_width_step(name, check_length(name, w, 4 * minimum, bound="four kit minimum widths",
+                                                maximum_um=tech.limit_um(f"{kind}_maxW")))
             check_length(f"l_{kind[0]}", l, tech.limit_um(f"{kind}_minL"),
                          maximum_um=tech.limit_um(f"{kind}_maxL"))
         for kind in kinds:
-            check_length("ring_width", self.ring_width, ring_minimum_nm(tech, "ntap" if kind == "pmos"
-                                                                         else "ptap") / 1000)
+            check_ring_width(tech, "ntap" if kind == "pmos" else "ptap", self.ring_width)
 
     @property
     def name(self):

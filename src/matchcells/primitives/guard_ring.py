@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from matchcells.cell import Cell, check_choice, check_kit, check_length, check_number
-from matchcells.tech import GRID_NM
+from matchcells.tech import GRID_NM, nm
 
 WELL_MARGIN = 240
 SELECT_MARGIN = 30
@@ -18,6 +18,23 @@ def ring_minimum_nm(tech, kind):
     if kind == "ntap":
         return max(contacts, tech.rule("NBL_a") - 2 * WELL_MARGIN)
     return contacts
+
+
+def ring_maximum_nm(tech):
+    # Metal1 wider than this takes the wide-metal spacing M1.f, which no cell is drawn for.
+    return tech.rule("M1_f_w")
+
+
+def check_ring_width(tech, kind, ring_width):
+    """ring_width of a ptap or ntap ring in um; returns nm."""
+    return check_length("ring_width", ring_width, ring_minimum_nm(tech, kind) / 1000,
+                        maximum_um=ring_maximum_nm(tech) / 1000,
+                        maximum_bound="the wide-Metal1 width M1_f_w")
+
+
+def inner_maximum_um(tech, kind, ring_nm):
+    """Each side is one tap, so the outer side stays within the kit's longest tap."""
+    return (nm(tech.limit_um(f"{kind}_maxLW")) - 2 * ring_nm) / 1000
 
 
 def _ring(inner, width):
@@ -32,6 +49,11 @@ def _ring(inner, width):
 
 def _snap(value):
     return int(round(value / GRID_NM)) * GRID_NM
+
+
+def ring_centre(width):
+    """A grid point on the centre line of a band width nm wide, from its outer edge."""
+    return _snap(width / 2)
 
 
 def ring_contacts(inner, width):
@@ -95,9 +117,11 @@ class GuardRing(Cell):
             raise ValueError(f"inner_width={self.inner_width} must be over 0")
         if self.inner_height <= 0:
             raise ValueError(f"inner_height={self.inner_height} must be over 0")
-        check_length("inner_width", self.inner_width, 0.005, bound="the grid step")
-        check_length("inner_height", self.inner_height, 0.005, bound="the grid step")
-        check_length("ring_width", self.ring_width, ring_minimum_nm(tech, self.kind) / 1000)
+        ring = check_ring_width(tech, self.kind, self.ring_width)
+        for name in ("inner_width", "inner_height"):
+            check_length(name, getattr(self, name), 0.005, bound="the grid step",
+                         maximum_um=inner_maximum_um(tech, self.kind, ring),
+                         maximum_bound=f"the kit's {self.kind}_maxLW less two ring widths")
 
     @property
     def name(self):
@@ -120,11 +144,13 @@ class GuardRing(Cell):
 
 
 def _tag(value):
-    return f"{value:g}".replace(".", "p")
+    """A length in um as written in cell names, exact to the nm (1p115 for 1.115)."""
+    whole, part = divmod(nm(value), 1000)
+    return f"{whole}p{part:03d}".rstrip("0") if part else f"{whole}"
 
 
 def ring_suffix(ring_width, default=0.6):
-    return "" if ring_width == default else f"_rw{_tag(ring_width)}"
+    return "" if nm(ring_width) == nm(default) else f"_rw{_tag(ring_width)}"
 
 
 def dummy_suffix(dummies, default=1):

@@ -197,7 +197,7 @@ class MosRows:
         for track in self.tracks:
             x1, x2 = track.x1, track.x2
             if x2 - x1 < shortest:
-                middle = (x1 + x2) // 2
+                middle = (x1 + x2) // (2 * GRID_NM) * GRID_NM
                 x1, x2 = middle - shortest // 2, middle + shortest // 2
             if track.net in strap_x:
                 x2 = max(x2, strap_x[track.net] + WIRE // 2)

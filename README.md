@@ -30,6 +30,10 @@ A parameter that the kit would draw broken, a size off the 5 nm grid or under th
 pattern that is not common-centroid raises `ValueError` naming the parameter, the value and the
 bound, and nothing is written.
 
+A `CmosSwitch` width must be a multiple of 20 nm, and of 40 nm below 1.2 µm. Its main fingers are
+half the width and its dummy fingers a quarter, and every finger must sit on the 5 nm grid. The kit
+draws a finger under 0.3 µm with contacts only when it is a multiple of 10 nm.
+
 The first block is the fully differential folded-cascode OTA (`matchcells.blocks.ota.Ota`), sized
 from an `OtaSpec` through the gm/ID tables in `src/matchcells/sizing/tables` and built from the
 primitives above. Its netlist is written to `netlist/ota.spice`; its layout is not drawn yet, so
