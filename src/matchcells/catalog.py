@@ -17,6 +17,12 @@ def cells():
         CmosSwitch(w_n=1.0, l_n=0.13, w_p=2.0, l_p=0.13),
         CmosSwitch(w_n=4.0, l_n=0.13, w_p=8.0, l_p=0.13),
         CmosSwitch(style="nmos", w_n=2.0, l_n=0.13),
+
+        # edge sizes
+        CcPair(kind="nmos", w=2.0, l=0.5, fingers=4, pattern="1d", ring_width=1.115),
+        CcPair(kind="pmos", w=1.0, l=0.13, fingers=4, pattern="1d", ring_width=10.0),
+        CascodeMirror(kind="pmos", w=2.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 1), ring_width=0.525),
+        CapArray(unit=3.405, groups=(("C", 4),)),
     ]
 
 
