@@ -8,10 +8,12 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from cases.matching_cases import sites, with_ring, write_case
-from matchcells.analysis.matching import CENTROID_LIMIT_NM, CheckError, check, main, spread_nm
+from cases.layout_edits import strip_labels
+from cases.matching_cases import GAP_NM, RIM_NM, UNIT_NM, sites, with_ring, write_case
+from cases.mos_cases import LoosePair, MirrorRowOrder
+from matchcells.analysis.matching import CENTROID_LIMIT_NM, CheckError, Unit, check, is_dummy, main, spread_nm
 from matchcells.catalog import cells
-from matchcells.primitives import CapArray, CascodeMirror, CcPair
+from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, GuardRing
 from matchcells.primitives.cascode_mirror import interleave
 
 NAMES  = [cell.name for cell in cells()]
@@ -19,6 +21,7 @@ PAIR   = CcPair(kind="nmos")
 CAPS   = CapArray(unit=6.0, groups=(("C", 4),))
 MIRROR = dict(kind="nmos", w=4.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 1))
 
+PITCH  = UNIT_NM + 2 * RIM_NM + GAP_NM
 SPLIT  = {"A": ("TA", "BA"), "B": ("TB", "BB")}
 SHARED = {"A": ("T", "BA"), "B": ("T", "BB")}
 SWAP   = str.maketrans("AB", "BA")
@@ -42,13 +45,14 @@ def only(report, what):
 # Centroid limit
 # ============================================================================
 @pytest.mark.parametrize("axis", [0, 1])
-@pytest.mark.parametrize("shift, printed, ok", [(6, "6.0", False), (5.5, "5.5", False), (4.5, "4.5", True),
-                                                (4, "4.0", True)])
+@pytest.mark.parametrize("shift, printed, ok", [(6.25, "6.2", False), (6, "6.0", False), (5.5, "5.5", False),
+                                                (5, "5.0", True), (4.5, "4.5", True), (4, "4.0", True)])
 def test_centroid_limit(tmp_path, axis, shift, printed, ok):
     rows = with_ring(["ABBA", "BAAB"])
     group = sites(rows, "A")
 
-    # The whole shift goes on one unit to keep the move on the 1 nm grid.
+    # The whole shift goes on one unit to keep the move on the 1 nm grid. A spread of
+    # 5 nm moves it 20 nm, and 6.25 nm moves it one 5 nm grid step further.
     move = [0, 0]
     move[axis] = int(shift * len(group))
     path = write_case(tmp_path / "shift.gds", "shift", rows, SPLIT, {group[0]: tuple(move)})
@@ -128,6 +132,71 @@ def test_shared_top_plate(tmp_path, core, ok):
 
 
 # ============================================================================
+# Groups apart
+# ============================================================================
+@pytest.mark.parametrize("kind, fingers, pattern, ok", [
+    ("nmos", 4, "ABBA",      True),
+    ("nmos", 4, "AABB",      False),
+    ("nmos", 4, "BBAA",      False),
+    ("pmos", 8, "AAAA/BBBB", False),
+    ("pmos", 8, "BBBB/AAAA", False),
+], ids=["ABBA", "AABB", "BBAA", "rows_AB", "rows_BA"])
+def test_pair_groups_apart(tmp_path, kind, fingers, pattern, ok):
+    pair = LoosePair(kind=kind, l=1.0, fingers=fingers, pattern=pattern)
+    report = check(gds(pair.write(tmp_path), pair.name), pair.name)
+
+    line = only(report, "set")
+    assert f"G1/D1,S x{fingers}" in line.text and f"G2/D2,S x{fingers}" in line.text
+    assert line.ok is ok
+    assert report.ok is ok
+
+
+@pytest.mark.parametrize("order", [(0, 0, 1, 1), (1, 1, 0, 0)], ids=["AABB", "BBAA"])
+def test_mirror_row_apart(tmp_path, order):
+    mirror = MirrorRowOrder(**MIRROR, mirror_order=order)
+    assert sorted(order) == sorted(mirror.order())
+    report = check(gds(mirror.write(tmp_path), mirror.name), mirror.name)
+
+    mirror_row, cascode_row = lines(report, "set")
+    assert "W=4 L=2" in mirror_row.text and "W=2 L=0.5" in cascode_row.text
+    assert not mirror_row.ok
+    assert float(mirror_row.text.split("centroid spread ")[1].split()[0]) > CENTROID_LIMIT_NM
+    assert cascode_row.ok
+    assert not report.ok
+
+
+@pytest.mark.parametrize("taps", [False, True], ids=["internal", "taps"])
+def test_rows_of_one_size_stay_apart(tmp_path, taps):
+    mirror = CascodeMirror(kind="nmos", w=2.0, l=1.0, w_cascode=2.0, l_cascode=1.0, taps=taps)
+    report = check(gds(mirror.write(tmp_path), mirror.name), mirror.name)
+
+    found = lines(report, "set")
+    assert [line.text.count(" x4") for line in found] == [2, 2]
+    assert report.ok, report.lines
+
+
+@pytest.mark.parametrize("core", [["AAAA", "BBBB"], ["BBBB", "AAAA"], ["AADBB", "AADBB"]],
+                         ids=["rows_AB", "rows_BA", "dummy_between"])
+def test_cap_groups_apart(tmp_path, core):
+    path = write_case(tmp_path / "apart.gds", "apart", with_ring(core), SPLIT)
+
+    line = only(check(path, "apart"), "set")
+    assert "TA/BA x4" in line.text and "TB/BB x4" in line.text
+    assert not line.ok
+
+
+def test_separate_arrays_stay_apart(tmp_path):
+    # two common-centroid arrays of one unit size, three empty sites apart
+    rows = [left + "..." + right for left, right in zip(with_ring(["ABBA", "BAAB"]), with_ring(["EFFE", "FEEF"]))]
+    nets = {**SPLIT, "E": ("TE", "BE"), "F": ("TF", "BF")}
+    path = write_case(tmp_path / "two.gds", "two", rows, nets)
+
+    found = lines(check(path, "two"), "set")
+    assert sorted(("TA/BA" in line.text, "TE/BE" in line.text) for line in found) == [(False, True), (True, False)]
+    assert all(line.ok for line in found), found
+
+
+# ============================================================================
 # Dummy ring of a catalogued array
 # ============================================================================
 def remove_unit(source, target, name, site):
@@ -168,6 +237,42 @@ def test_missing_active_unit(tmp_path, capsys):
     assert f"empty inner sites [{site}]" in printed
     assert "CP_T/CP_B x3" in printed
     assert not only(report, "set").ok
+
+
+def test_empty_inner_site_alone_fails(tmp_path):
+    path = write_case(tmp_path / "hole.gds", "hole", with_ring(["AB.BA", "BA.AB"]), SPLIT)
+
+    report = check(path, "hole")
+    assert only(report, "set").ok
+    array = only(report, "array")
+    assert "empty inner sites [(3, 1), (3, 2)]" in array.text
+    assert not array.ok and not report.ok
+
+
+@pytest.mark.parametrize("plates", [("VDD", "VSS"), ("VSS", "VDD"), ("VSS", "TX"), ("TX", "VSS")],
+                         ids=["vdd_vss", "vss_vdd", "vss_signal", "signal_vss"])
+def test_edge_unit_on_two_nets_is_active(tmp_path, plates):
+    rows = with_ring(["ABBA", "BAAB"])
+    rows[0] = "P" + rows[0][1:]
+    path = write_case(tmp_path / "edge.gds", "edge", rows, {**SPLIT, "P": plates})
+
+    array = only(check(path, "edge"), "array")
+    assert "active units on the edge at [(0, 3)]" in array.text
+    assert not array.ok
+
+
+@pytest.mark.parametrize("kind, key, dummy", [
+    ("cap",  ("VSS", "VSS"),                      True),
+    ("cap",  ("VDD", "VSS"),                      False),
+    ("cap",  ("VSS", "VDD"),                      False),
+    ("cap",  ("TA", "VSS"),                       False),
+    ("nmos", ("B", frozenset({"B"})),             True),
+    ("nmos", ("B", frozenset({"B", "VSS"})),      False),
+    ("nmos", ("VSS", frozenset({"VSS", "VDD"})),  False),
+    ("nmos", ("G1", frozenset({"G1"})),           False),
+])
+def test_dummy_rule(kind, key, dummy):
+    assert is_dummy(Unit(kind, (1.0, 1.0), key, db.Box())) is dummy
 
 
 # ============================================================================
@@ -258,6 +363,24 @@ def test_unusable_input(tmp_path, build, capsys, make):
 
 
 # ============================================================================
+# Port labels
+# ============================================================================
+LABELLED = [PAIR.name, next(cell.name for cell in cells() if isinstance(cell, GuardRing)),
+            next(cell.name for cell in cells() if isinstance(cell, CmosSwitch))]
+
+
+@pytest.mark.parametrize("name", LABELLED, ids=["pair", "ring", "switch"])
+def test_cell_without_labels_fails(build, edit_gds, capsys, name):
+    path = edit_gds(gds(build, name), name, strip_labels)
+
+    message = f"cell {name} carries no port label on Metal1 to TopMetal1"
+    with pytest.raises(CheckError, match=message):
+        check(path, name)
+    assert main([str(path), name]) != 0
+    assert f"matching: FAIL {path}: {message}" in capsys.readouterr().out
+
+
+# ============================================================================
 # Catalogue
 # ============================================================================
 @pytest.mark.parametrize("name", NAMES)
@@ -295,6 +418,32 @@ def test_small_dummy_move_keeps_lattice(tmp_path, move):
 
     array = only(check(path, "moved"), "array")
     assert "6x4 sites" in array.text and array.ok
+
+
+# A quarter pitch (950 nm) from its site still snaps; one 5 nm grid step more does not.
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("move, ok", [(PITCH // 4, True), (PITCH // 4 + 5, False)], ids=["quarter", "past"])
+def test_lattice_snap_limit(tmp_path, axis, move, ok):
+    rows = with_ring(CORE)
+    corner = (len(rows[0]) - 1, len(rows) - 1)
+    offset = [0, 0]
+    offset[axis] = move
+    path = write_case(tmp_path / "snap.gds", "snap", rows, NETS, offsets={corner: tuple(offset)})
+
+    array = only(check(path, "snap"), "array")
+    assert ("lies between sites" in array.text) is not ok
+    assert array.ok is ok
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("pattern", ["ABBA", "ABAB/BABA"], ids=["1d", "2d"])
+def test_row_end_without_dummy(tmp_path, end, pattern):
+    pair = LoosePair(kind="nmos", fingers=4 * pattern.count("/") + 4, pattern=pattern, bare_end=end)
+    report = check(gds(pair.write(tmp_path), pair.name), pair.name)
+
+    array = only(report, "array")
+    assert "dummies at both ends of 0" in array.text
+    assert not array.ok and not report.ok
 
 
 def test_array_without_dummies_fails(tmp_path):

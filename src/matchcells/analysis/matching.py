@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -162,8 +163,14 @@ def _differ(key_a, key_b):
     return sum(1 for a, b in zip(key_a, key_b) if a != b)
 
 
+def _pair(key_a, key_b):
+    """Two MOS groups with their own gates whose source/drain nets meet in one net."""
+    (gate_a, ends_a), (gate_b, ends_b) = key_a, key_b
+    return gate_a != gate_b and len(ends_a & ends_b) == 1
+
+
 def matched_sets(units):
-    """Groups of one kind and size that differ in one terminal, or interleave, joined."""
+    """Groups of one kind and size joined into matched sets, each set a list of (key, units)."""
     groups = {}
     for unit in units:
         if is_dummy(unit) or is_shorted(unit):
@@ -179,17 +186,56 @@ def matched_sets(units):
             key = parent[key]
         return key
 
-    for i, a in enumerate(keys):
-        for b in keys[i + 1:]:
-            if a[:2] != b[:2]:
-                continue
-            if _differ(a[2], b[2]) == 1 or boxes[a].overlaps(boxes[b]):
-                parent[find(a)] = find(b)
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    kin = [(a, b) for i, a in enumerate(keys) for b in keys[i + 1:] if a[:2] == b[:2]]
+
+    # one terminal apart
+    for a, b in kin:
+        if _differ(a[2], b[2]) == 1:
+            join(a, b)
+
+    # A differential pair differs in gate and drain, so it is joined on its common
+    # source wherever its groups sit. Groups already in a set above are left out, to
+    # keep a mirror or a switch from pairing with a device in series of the same size.
+    counts = Counter(find(key) for key in keys)
+    alone = {key for key in keys if counts[find(key)] == 1}
+    for a, b in kin:
+        if a in alone and b in alone and a[0] != "cap" and _pair(a[2], b[2]):
+            join(a, b)
+
+    # interleaved groups, and capacitor groups of one array
+    arrays = _arrays([unit for unit in units if unit.kind == "cap"])
+    for a, b in kin:
+        same_array = a[0] == "cap" and arrays[id(groups[a][0])] == arrays[id(groups[b][0])]
+        if boxes[a].overlaps(boxes[b]) or same_array:
+            join(a, b)
 
     sets = {}
     for key in keys:
         sets.setdefault(find(key), []).append(key)
     return [[(key, groups[key]) for key in members] for members in sets.values() if len(members) > 1]
+
+
+def _arrays(units):
+    """{id(unit): (size, array)} of capacitor units, taking units within one unit side as one array.
+
+    Capacitor groups with separate plates share no net, so the array they sit in,
+    dummies included, is what ties them into one set.
+    """
+    found = {}
+    for size in {unit.size for unit in units}:
+        members = [unit for unit in units if unit.size == size]
+        reach = min(min(unit.box.width(), unit.box.height()) for unit in members) // 2
+        region = db.Region()
+        for unit in members:
+            region.insert(unit.box.enlarged(reach, reach))
+        outlines = list(region.merged().each())
+        for unit in members:
+            found[id(unit)] = (size, next(i for i, outline in enumerate(outlines)
+                                          if outline.inside(unit.box.center())))
+    return found
 
 
 def _bbox(units):
@@ -344,12 +390,26 @@ def check_rings(layout, cell, units, tech=None):
     return lines
 
 
+# port labels
+def port_labels(layout, cell, tech=None):
+    """Names of the texts on the metal text layers of a cell and its children."""
+    tech = tech or get_tech()
+    names = set()
+    for name in METALS:
+        index = layout.find_layer(*tech.layer(name, "text"))
+        if index is not None:
+            names.update(text.string for text in db.Texts(cell.begin_shapes_rec(index)).each())
+    return names
+
+
 # the whole check
 def check(path, cell_name=None):
     tech = get_tech()
     layout, cell = load(path, cell_name)
     if cell.bbox().empty():
         raise CheckError(f"{path}: cell {cell.name} holds no shapes")
+    if not port_labels(layout, cell, tech):
+        raise CheckError(f"{path}: cell {cell.name} carries no port label on {METALS[0]} to {METALS[-1]}")
     units, _ = extract(layout, cell, tech)
     report = Report(cell.name)
     dbu = layout.dbu
