@@ -32,8 +32,9 @@ signoff: views
 	signoff run $(CONFIG)
 
 # OTA gain and offset against their hand values, after a signoff run
+# HAND_OPTIONS adds options to the run, for example --periods 2 for a short settle
 check-hand: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv
+	$(PYTHON) -m matchcells.analysis.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv $(HAND_OPTIONS)
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

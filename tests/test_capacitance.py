@@ -30,27 +30,28 @@ def measured():
 # ============================================================================
 def test_hand_value():
     assert ARRAY.unit == 6.0
-    assert UNIT_F == pytest.approx(54.96e-15, rel=1e-12)
-    assert kit_figures() == {"CJ": pytest.approx(AREA_F, rel=1e-12), "CJSW": pytest.approx(PERIMETER_F, rel=1e-12)}
+    assert UNIT_F == pytest.approx(54.96e-15, rel=1e-12, abs=0)
+    assert kit_figures() == {"CJ":   pytest.approx(AREA_F, rel=1e-12, abs=0),
+                             "CJSW": pytest.approx(PERIMETER_F, rel=1e-12, abs=0)}
     hand = hand_values(ARRAY)
     for group, count in zip(ARRAY.group_names(), ARRAY.group_counts()):
-        assert hand[group] == pytest.approx(count * UNIT_F, rel=1e-12), group
+        assert hand[group] == pytest.approx(count * UNIT_F, rel=1e-12, abs=0), group
 
 
 def test_groups_measure_count_units(measured):
     assert list(measured) == ARRAY.group_names() == ["CAP", "CAM", "CBP", "CBM", "CCP", "CCM"]
     for group, count in zip(ARRAY.group_names(), ARRAY.group_counts()):
-        assert measured[group] == pytest.approx(count * UNIT_F, rel=0.005), group
+        assert measured[group] == pytest.approx(count * UNIT_F, rel=0.005, abs=0), group
 
 
 def test_netlist_text_measures_alike(measured):
     alone = measure(ARRAY.netlist(), ARRAY.ports, groups=["CCM"])
-    assert alone == {"CCM": pytest.approx(measured["CCM"], rel=1e-9)}
+    assert alone == {"CCM": pytest.approx(measured["CCM"], rel=1e-9, abs=0)}
 
 
 def test_doubled_count_doubles():
     values = measure(CapArray(unit=6.0, groups=(("CA", 8), ("CB", 4))), groups=["CAP", "CBM"])
-    assert values["CAP"] / values["CBM"] == pytest.approx(2, rel=0.005)
+    assert values["CAP"] / values["CBM"] == pytest.approx(2, rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("group", ["CX", "CAP_T", "CAP_B", "CA", "VSS"])
@@ -67,7 +68,8 @@ CURRENT = "im_1 = -1.38129545793e-06"
 
 def test_parse():
     values = parse(f"No. of Data Rows : 1\n{CURRENT}\nim_2 = -2.76259091586e-06\n", ["CP", "CM"])
-    assert values == {"CP": pytest.approx(219.84e-15, rel=1e-9), "CM": pytest.approx(439.68e-15, rel=1e-9)}
+    assert values == {"CP": pytest.approx(219.84e-15, rel=1e-9, abs=0),
+                      "CM": pytest.approx(439.68e-15, rel=1e-9, abs=0)}
 
 
 @pytest.mark.parametrize("output, words", [

@@ -69,6 +69,18 @@ def test_problem_reported():
                                          "+1.5000 mV bare"]
 
 
+@pytest.mark.parametrize("dummies, bare, found", [
+    (-1.5,    1.5,    True),
+    (1.5,     -1.5,   True),
+    (-1.5,    -1.5,   True),
+    (-1.4999, 1.5,    False),
+    (1.5,     -1.4999, True),
+], ids=["equal", "equal-swapped", "same", "just-under", "just-over"])
+def test_problem_at_equal_steps(dummies, bare, found):
+    table = {NMOS.name: {(0.6, "dummies"): dummies, (0.6, "bare"): bare}}
+    assert bool(injection.problems(table)) is found
+
+
 def test_problem_on_missing_build():
     with pytest.raises(InjectionError, match="no bare"):
         injection.problems({NMOS.name: {(0.6, "dummies"): -2.0}})
@@ -86,6 +98,10 @@ def test_hand_check(results):
     (-27.0, -13.5, False),
     (13.5,  -13.5, False),
     (0.0,   -13.5, False),
+    (-10.0 * (1 + injection.BAND) + 1e-9, -10.0, True),
+    (-10.0 * (1 + injection.BAND) - 1e-9, -10.0, False),
+    (-10.0 * (1 - injection.BAND) - 1e-9, -10.0, True),
+    (-10.0 * (1 - injection.BAND) + 1e-9, -10.0, False),
 ])
 def test_band(simulated, hand_mv, expected):
     assert injection.agrees(simulated, hand_mv) is expected

@@ -187,12 +187,15 @@ def test_cap_groups_apart(tmp_path, core):
 
 def test_separate_arrays_stay_apart(tmp_path):
     # two common-centroid arrays of one unit size, three empty sites apart
-    rows = [left + "..." + right for left, right in zip(with_ring(["ABBA", "BAAB"]), with_ring(["EFFE", "FEEF"]))]
+    pairs = zip(with_ring(["ABBA", "BAAB"]), with_ring(["EFFE", "FEEF"]))
+    rows = [left + "..." + right for left, right in pairs]
     nets = {**SPLIT, "E": ("TE", "BE"), "F": ("TF", "BF")}
     path = write_case(tmp_path / "two.gds", "two", rows, nets)
 
     found = lines(check(path, "two"), "set")
-    assert sorted(("TA/BA" in line.text, "TE/BE" in line.text) for line in found) == [(False, True), (True, False)]
+    assert len(found) == 2
+    assert sum("TA/BA" in line.text for line in found) == sum("TE/BE" in line.text for line in found) == 1
+    assert not any("TA/BA" in line.text and "TE/BE" in line.text for line in found)
     assert all(line.ok for line in found), found
 
 

@@ -3,16 +3,21 @@
 # ============================================================================
 import math
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from matchcells.analysis import ota_checks
 from matchcells.analysis.ota_checks import (CORNERS, GAIN_BAND_DB, SIGMA_BAND, ChecksError, branch_units,
-                                            hand_checks, pair_units, parse, pelgrom)
+                                            gain_check, hand_checks, monte_carlo_sigma, pair_units, parse,
+                                            pelgrom, read_values, sigma_check)
 from matchcells.blocks.ota import Ota
 from matchcells.primitives import CascodeMirror, CcPair
 
+ROOT = Path(__file__).resolve().parent.parent
 OTA = Ota()
 DEVICES = ota_checks.devices(OTA)
 GROUPS = {"M1", "M2", "M3", "M4", "M5", "M6", "MA1", "MA2", "M9", "M10", "M7", "M8", "M0", "M0C",
@@ -143,6 +148,92 @@ def test_command_passes_on_good_values(tmp_path, point, hand, monkeypatch, capsy
     assert "dc_gain" in capsys.readouterr().out
 
 
+# limits of the checks themselves
+@pytest.mark.parametrize("hand_db, measured_db, passed", [
+    (70.0,  74.0,  True),
+    (74.0,  70.0,  True),
+    (70.0,  74.01, False),
+    (74.01, 70.0,  False),
+], ids=["at-band", "at-band-swapped", "past", "past-swapped"])
+def test_gain_check_at_band(hand_db, measured_db, passed):
+    assert GAIN_BAND_DB == 4.0
+    assert gain_check(hand_db, measured_db).passed is passed
+
+
+# 10 mV and 30 % give exactly 3 mV in binary, so the cases sit on the band itself
+@pytest.mark.parametrize("hand_mv, passed", [(13.0, True), (7.0, True), (13.01, False), (6.99, False)],
+                         ids=["at-band-over", "at-band-under", "past-over", "past-under"])
+def test_sigma_check_at_band(hand_mv, passed):
+    assert abs(13.0 - 10.0) == SIGMA_BAND * 10.0 == abs(7.0 - 10.0)
+    assert sigma_check(hand_mv, 10.0).passed is passed
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_offset_rows_must_be_two(tmp_path, count):
+    path = write_values(tmp_path, gain_db=80.0, sigma_mv=1.0)
+    rows = read_values(path)
+    assert monte_carlo_sigma(rows) == pytest.approx(1.0, rel=1e-12, abs=0)
+    rows["offset_3sigma"] = (rows["offset_3sigma"] * 2)[:count]
+    with pytest.raises(ChecksError, match=f"holds {count} offset_3sigma rows, not two"):
+        monte_carlo_sigma(rows)
+
+
+def test_gain_row_must_be_one(tmp_path):
+    path = write_values(tmp_path, gain_db=80.0, sigma_mv=1.0, garble="dc_gain,tt,81.0,dB,schematic")
+    with pytest.raises(ChecksError, match="holds 2 dc_gain rows at tt, not one"):
+        ota_checks.measured_gain(read_values(path))
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN"])
+def test_values_must_be_finite(tmp_path, value):
+    line = f"offset_samples,tt sample 1,{value},mV,schematic"
+    path = write_values(tmp_path, gain_db=80.0, sigma_mv=1.0, garble=line)
+    with pytest.raises(ChecksError, match="is not finite"):
+        read_values(path)
+
+
+# hand command exit status
+def made_up_point():
+    """A tt operating point from round figures, standing in for the op run."""
+    unit = {"ids": 1e-5, "vds": 0.3, "vdss": 0.1, "gm": 1e-4, "gds": 1e-7}
+    figures = {f"{quantity}_{device.label.lower()}": value
+               for device in DEVICES for quantity, value in unit.items()}
+    return ota_checks.OperatingPoint(CORNERS["tt"], ota_checks.rows_from(DEVICES, figures), {}, 0.0, OTA)
+
+
+@pytest.mark.parametrize("gain_off, sigma_off, status", [
+    (0.0,                0.0,              0),
+    (GAIN_BAND_DB + 1,   0.0,              1),
+    (-GAIN_BAND_DB - 1,  0.0,              1),
+    (0.0,                SIGMA_BAND + 0.1, 1),
+    (0.0,                -SIGMA_BAND - 0.1, 1),
+], ids=["both-pass", "gain-high", "gain-low", "sigma-high", "sigma-low"])
+def test_hand_command_status(tmp_path, monkeypatch, capsys, gain_off, sigma_off, status):
+    point = made_up_point()
+    monkeypatch.setattr(ota_checks, "operating_point", lambda *args, **options: point)
+    gain_db = ota_checks.hand_gain(point)["unloaded_db"]
+    sigma_mv = 1e3 * ota_checks.hand_offset(point)["total"]
+    path = write_values(tmp_path, gain_db=gain_db + gain_off, sigma_mv=sigma_mv / (1 + sigma_off))
+
+    assert ota_checks.main(["hand", "--values", str(path)]) == status
+    verdicts = [line.split()[-1] for line in capsys.readouterr().out.splitlines()
+                if line.startswith(("dc_gain", "offset_sigma"))]
+    assert verdicts == ["pass" if gain_off == 0 else "FAIL", "pass" if sigma_off == 0 else "FAIL"]
+
+
+def test_make_check_hand_fails(tmp_path):
+    # A short settle keeps the op run to a few seconds, and 20 dB fails at any settle.
+    folder = tmp_path / "signoff" / "matchcells" / "spec"
+    folder.mkdir(parents=True)
+    write_values(folder, gain_db=20.0, sigma_mv=1.0)
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), "-o", ".venv/.installed", "check-hand",
+                             f"BUILD={tmp_path}", f"PYTHON={sys.executable}", "HAND_OPTIONS=--periods 2"],
+                            capture_output=True, text=True)
+    gain = [line for line in result.stdout.splitlines() if line.startswith("dc_gain")]
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert len(gain) == 1 and gain[0].endswith("FAIL"), result.stdout
+
+
 # ============================================================================
 # ngspice output parser
 # ============================================================================
@@ -207,10 +298,10 @@ def test_totals_scale_with_netlist_count():
 # ============================================================================
 def test_pelgrom_pair_of_areas():
     # 3.9 mV um over 12 um^2 and 48 um^2: 3.9 * sqrt(1/12 + 1/48) = 1.2587 mV
-    assert pelgrom(0.0039, 12.0, 48.0) == pytest.approx(0.0039 * math.sqrt(1 / 12 + 1 / 48), rel=1e-12)
-    assert pelgrom(0.0039, 12.0, 48.0) == pytest.approx(1.2587e-3, rel=1e-4)
-    assert pelgrom(0.0022, 16.0) == pytest.approx(0.55e-3, rel=1e-12)
-    assert pelgrom(0.0022, 16.0, 16.0) == pytest.approx(math.sqrt(2) * 0.55e-3, rel=1e-12)
+    assert pelgrom(0.0039, 12.0, 48.0) == pytest.approx(0.0039 * math.sqrt(1 / 12 + 1 / 48), rel=1e-12, abs=0)
+    assert pelgrom(0.0039, 12.0, 48.0) == pytest.approx(1.2587e-3, rel=1e-4, abs=0)
+    assert pelgrom(0.0022, 16.0) == pytest.approx(0.55e-3, rel=1e-12, abs=0)
+    assert pelgrom(0.0022, 16.0, 16.0) == pytest.approx(math.sqrt(2) * 0.55e-3, rel=1e-12, abs=0)
 
 
 def test_mismatch_file_is_read(tmp_path):
@@ -226,6 +317,6 @@ def test_offset_terms(point):
     coefficients = {"nmos": 0.004, "pmos": 0.002}
     terms = ota_checks.hand_offset(point, coefficients)
     pair = point["M1"].device
-    assert terms["input pair M1/M2"] == pytest.approx(0.002 * math.sqrt(2 / pair.area), rel=1e-12)
+    assert terms["input pair M1/M2"] == pytest.approx(0.002 * math.sqrt(2 / pair.area), rel=1e-12, abs=0)
     parts = [value for name, value in terms.items() if name != "total"]
-    assert terms["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-12)
+    assert terms["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-12, abs=0)

@@ -5,6 +5,7 @@ import random
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from matchcells.analysis.ports import PortError, compare
@@ -91,6 +92,24 @@ def test_gds_label_missing(build, edit_gds):
 
     netlist, gds, lef = views(build, PAIR)
     assert compare(netlist, edit_gds(gds, PAIR, drop), lef, PAIR) == ["GDS labels lack ['G2']"]
+
+
+def test_gds_label_extra(build, edit_gds, tech):
+    def add(layout, cell):
+        centre = cell.bbox().center()
+        cell.shapes(layout.layer(*tech.layer("Metal3", "text"))).insert(db.Text("EXTRA", db.Trans(centre)))
+
+    netlist, gds, lef = views(build, PAIR)
+    assert compare(netlist, edit_gds(gds, PAIR, add), lef, PAIR) == ["GDS labels have extra ['EXTRA']"]
+
+
+def test_lef_pin_extra(build, tmp_path):
+    def add(text):
+        block = re.search(PIN_G1, text, flags=re.S).group(0)
+        return text.replace(block, block + block.replace("G1", "EXTRA"))
+
+    paths = replaced(build, tmp_path, PAIR, LEF, add)
+    assert compare(*paths, PAIR) == ["LEF pins have extra ['EXTRA']"]
 
 
 @pytest.mark.parametrize("view", [NETLIST, GDS, LEF], ids=["netlist", "gds", "lef"])
