@@ -157,8 +157,9 @@ def test_mirror_row_apart(tmp_path, order):
     assert sorted(order) == sorted(mirror.order())
     report = check(gds(mirror.write(tmp_path), mirror.name), mirror.name)
 
-    mirror_row, cascode_row = lines(report, "set")
-    assert "W=4 L=2" in mirror_row.text and "W=2 L=0.5" in cascode_row.text
+    found = {line.text.split(":")[0]: line for line in lines(report, "set")}
+    mirror_row, cascode_row = found.pop("nmos W=4 L=2"), found.pop("nmos W=2 L=0.5")
+    assert not found
     assert not mirror_row.ok
     assert float(mirror_row.text.split("centroid spread ")[1].split()[0]) > CENTROID_LIMIT_NM
     assert cascode_row.ok
