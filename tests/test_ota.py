@@ -41,13 +41,19 @@ def test_bias_replicates_folding_density():
     folding = 15e-6 / total_width(OTA.folding, 0)
     bias = 5e-6 / total_width(OTA.bias, 0)
     assert OTA.folding.w == OTA.bias.w
-    assert bias == pytest.approx(folding, rel=1e-9)
+    assert bias == pytest.approx(folding, rel=1e-9, abs=0)
 
 
 def test_source_ratios_follow_currents():
     unit = 5e-6 / OTA.sources.ratios[0]
     currents = [ratio * unit for ratio in OTA.sources.ratios]
-    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 2.5e-6, 2.5e-6])
+    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 2.5e-6, 2.5e-6], rel=1e-9, abs=0)
+
+
+def test_cascode_diode_tracks_the_cascodes():
+    diode = OTA.cascode_diode_p
+    assert diode.kind == "pmos" and diode.l == OTA.sources.l_cascode
+    assert round(diode.w / diode.fingers * 1000) % 5 == 0
 
 
 def test_default_equals_spec():

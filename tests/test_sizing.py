@@ -100,10 +100,10 @@ def test_sized_device_gives_its_target_gm(kind, length_um, gm_id, current_a):
     sizing = size.width_for(kind, length_um, gm_id, current_a)
     gm, ids = simulated(sizing)
     target = gm_id * current_a
-    assert gm == pytest.approx(target, rel=0.03), (
+    assert gm == pytest.approx(target, rel=0.03, abs=0), (
         f"{kind} L={length_um}u W={sizing.width_um}u VGS={sizing.vgs_v:.4f} V: gm {gm:.4e} S, "
         f"target {target:.4e} S")
-    assert ids == pytest.approx(current_a, rel=0.03)
+    assert ids == pytest.approx(current_a, rel=0.03, abs=0)
 
 
 # sizing results
@@ -112,8 +112,8 @@ def test_width_is_whole_fingers_on_the_grid():
     assert sizing.width_um == pytest.approx(sizing.fingers * sizing.finger_um)
     assert round(sizing.width_um * 1000) % 5 == 0
     assert sizing.gm_id >= 20
-    assert sizing.width_um * sizing.id_a_per_um == pytest.approx(8e-6)
-    assert sizing.gm_s == pytest.approx(sizing.gm_id * 8e-6)
+    assert sizing.width_um * sizing.id_a_per_um == pytest.approx(8e-6, rel=1e-6, abs=0)
+    assert sizing.gm_s == pytest.approx(sizing.gm_id * 8e-6, rel=1e-6, abs=0)
     assert 0 < sizing.vdsat_v < sizing.vgs_v
     assert sizing.gds_s > 0
 
@@ -125,7 +125,7 @@ def test_reverse_look_up_returns_the_target():
     point = size.operating_point("nmos", 2.0, exact_um, 16e-6)
     assert point.gm_id == pytest.approx(18, rel=1e-9)
     assert point.vgs_v == pytest.approx(target.vgs_v, rel=1e-9)
-    assert point.gm_s == pytest.approx(18 * 16e-6, rel=1e-9)
+    assert point.gm_s == pytest.approx(18 * 16e-6, rel=1e-9, abs=0)
 
 
 def test_saturation_voltage_gives_estimate_and_model_value():

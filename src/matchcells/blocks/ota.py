@@ -37,13 +37,12 @@ class OtaSpec:
     source_length: float = 2.0
     pmos_cascode_length: float = 0.5
     bias_cascode_length: float = 1.0
-    diode_length: float = 2.0
 
     pair_area: float = 16.0
     folding_area: float = 128.0
     source_area: float = 32.0
 
-    source_margin: float = 0.05
+    source_margin: float = 0.025
     body_shift: float = 0.03
     finger: float = 2.0
 
@@ -84,13 +83,12 @@ def _unit_current(currents):
 
 
 def _diode_width(kind, length, vgs, current, finger):
-    """Whole fingers, or one narrower finger where the diode needs less than one."""
+    """The width that carries current at vgs, in fingers no wider than finger."""
     branch = size.curve_for(kind, length, size.NOMINAL, size.SATURATED_VDS_V)
     width = current / size.point_at_vgs(branch, vgs).id_a_per_um
-    if width < finger:
-        return Diode(kind, max(0.3, round(width, 2)), length, 1)
-    fingers = math.ceil(width / finger - 1e-9)
-    return Diode(kind, fingers * finger, length, fingers)
+    fingers = max(1, math.ceil(width / finger - 1e-9))
+    each = max(0.3, round(width / fingers, 2))
+    return Diode(kind, round(each * fingers, 2), length, fingers)
 
 
 @dataclass(frozen=True)
@@ -216,6 +214,8 @@ class Ota:
         bias_finger = finger
 
         # PMOS cascode gate diode
+        # The diode has the cascodes' length, so its gate-source voltage follows
+        # theirs over the corners and the sources keep one margin at every corner.
         source_point = size.operating_point("pmos", spec.source_length, 4 * ratios[1] * source_finger,
                                             spec.output_current)
         pcascode = size.operating_point("pmos", spec.pmos_cascode_length, 4 * ratios[1] * source_finger,
@@ -234,7 +234,7 @@ class Ota:
                                   w_cascode=source_finger, l_cascode=spec.pmos_cascode_length, ratios=ratios),
             bias=CascodeMirror(kind="nmos", w=bias_finger, l=spec.folding_length, w_cascode=bias_finger,
                                l_cascode=spec.bias_cascode_length, ratios=(bias_ratio,) * 3, taps=True),
-            cascode_diode_p=_diode_width("pmos", spec.diode_length, vsg_cp, spec.ibias, finger),
+            cascode_diode_p=_diode_width("pmos", spec.pmos_cascode_length, vsg_cp, spec.ibias, finger),
             cmfb_caps=CapArray(unit=spec.cmfb_unit, groups=(("CC", spec.cmfb_cc), ("CS", spec.cmfb_cs))),
         )
 
