@@ -85,9 +85,9 @@ in the design and the test or run that will cover it.
        cost is near 25 µs of CPU per device and time step, which puts CI at
        140 to 170 CPU minutes, or 70 to 85 minutes on two cores.
      - high
-     - Every deck sets ``num_threads=1``, benches start from an ``.ic``, the
-       short forms are shortened and stretch rows run at tt only. The budget
-       is 100 CPU minutes.
+     - Every deck sets ``num_threads=1``, benches start from a settled
+       state, the short forms are shortened and stretch rows run at tt only.
+       The budget is 100 CPU minutes.
      - Timed run of the schematic biquad, and the whole CI timed under
        ``taskset -c 0,1``
      - open
@@ -96,25 +96,28 @@ in the design and the test or run that will cover it.
        of 1/(fs·Cs), near 8 MΩ at 62 fF. An OTA with 55 dB of unloaded gain
        then reads 52 dB in ``ota_dc``.
      - high
-     - The gain is measured with that load in place, as the OTA works in the
-       filter. Cs is one small unit, the unloaded gain is 60 dB or more and
-       the hand formula includes the load.
-     - ``dc_gain`` row in the signoff run of CI, and ``make check-hand``.
-       The bench reads the gain at the end of PH1, when the loop has settled
-       the charge that Cs took in PH2, so the measured gain equals the
-       unloaded gm1·Rout and does not change with Cs. The hand check
-       compares it with gm1·Rout, and the OTA design report gives both hand
-       values.
+     - The load does not apply to the settled output. Cs takes its charge in
+       PH2, and the OTA, with a UGB of about 20 MHz, replaces it long before
+       the end of PH1, where the gain is read. ``ota_dc`` read the same gain
+       with Cs of 2, 4 and 8 units. The gain row is therefore held to the
+       unloaded gm1·Rout, and gm1·(Rout ∥ 1/(fs·Cs)) is printed beside it as
+       the bound for an OTA that does not settle within a phase.
+     - ``dc_gain`` row in the signoff run of CI, and ``make check-hand``,
+       which compares the bench with gm1·Rout
      - covered on the schematic
    * - R7
      - The CMFB control node and the summing nodes have no DC path, so
        ``.op`` and ``.noise`` find no operating point.
      - medium
-     - Benches are transients that start from an ``.ic`` of a settled state.
-       gm and gds are read at the settled instant.
-     - Every OTA and biquad bench, each run as a transient. The OTA benches
-       exist and run in CI; the biquad benches do not exist yet.
-     - open
+     - Benches are transients that start from a settled state, and gm and
+       gds are read at the settled instant. The OTA benches take their
+       operating point with both clock phases closed, which ties the CMFB
+       capacitors to VCM and VBN at any corner, and open both phases within
+       2 ns.
+     - Every OTA bench, each run as a transient with its output common-mode
+       error held to 5 mV by a project goal. The biquad benches do not exist
+       yet.
+     - covered for the OTA, open for the biquad
    * - R8
      - A single 5 µA IBIAS tied to both OTA inputs leaves 2.5 µA for each.
        At the slow corner the UGB falls to 6 to 15 MHz and settling to 4 time
@@ -131,12 +134,16 @@ in the design and the test or run that will cover it.
        unit passes the matching checker.
      - medium
      - A matched set is formed by the units that share all terminal nets but
-       one, and that net splits the set into groups. Groups of one kind and
-       size whose units interleave are joined into the same set as well, so a
-       differential pair and the P and M groups of a capacitor array, which
-       differ in two nets, are still judged together.
-     - ``tests/test_matching.py``: ``test_mirror_branch_swap`` and
-       ``test_shared_top_plate``, run by pytest in CI
+       one, and that net splits the set into groups. MOS groups of one kind
+       and size that are in no such set are joined when their gates differ
+       and their sources and drains share exactly one net, which is the
+       common source of a differential pair. Capacitor groups of one unit
+       size are joined when they sit in one array. A cell with no port label
+       fails, because its nets cannot be named.
+     - ``tests/test_matching.py``: ``test_mirror_branch_swap``,
+       ``test_shared_top_plate``, ``test_pair_groups_apart``,
+       ``test_mirror_row_apart``, ``test_cap_groups_apart`` and
+       ``test_cell_without_labels_fails``, run by pytest in CI
      - covered
    * - R10
      - A CA unit removed through the CapArray parameters breaks the pattern
@@ -164,7 +171,118 @@ in the design and the test or run that will cover it.
      - ``output_noise`` stretch row
      - open
 
-3 Status
+3 Second review
+===============
+
+A second reading of the plan against the specification, after the OTA
+schematic existed, gave the three cases below. The first was run on the OTA at
+the crossings, where its gain held (83.4 dB at ss, 1.08 V, -40 °C) but its
+benches had read before the common mode settled. The other two concern the
+biquad, which is not built yet, so they stand in the pending list with the
+biquad's rows.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 5 30 8 27 24 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R13
+     - Each crossing of the operating conditions ran only the shortest bench
+       of each block. At ss, 1.08 V and -40 °C an OTA whose gain fell to
+       45 dB would still read a near-zero offset, and THD was never run cold
+       at the slow corner.
+     - high
+     - Every bench of a non-stretch row runs at every crossing and is held to
+       the locked limits.
+     - ``make crossings`` runs ``ota_dc``, ``ota_offset`` with five mismatch
+       seeds and ``ota_swing`` at the three CI corners and eight crossings
+       (table in the OTA design report). ``biquad_response`` and
+       ``biquad_thd`` join it with the biquad.
+     - covered for the OTA, open for the biquad
+   * - R14
+     - IBIAS flows into the NMOS diode of each OTA, but one NMOS 1:1:1 mirror
+       in the biquad would sink current from both OTA ports, so neither OTA
+       would get its bias.
+     - high
+     - IBIAS enters an NMOS CascodeMirror, and a PMOS CascodeMirror turns its
+       output round to source 5 µA into the IBIAS port of each OTA. The port
+       tables of both blocks give the current as flowing into the port.
+     - Operating-point run of the biquad with each OTA's bias current at
+       every corner, and the ``supply_current`` row
+     - open, the biquad is not built
+   * - R15
+     - ``biquad_psrr`` without mismatch passes by symmetry. An OTA offset of
+       4 mV that changes by 1 % over the 20 mV step gives 54 dB against the
+       60 dB row.
+     - medium
+     - The bench runs the kit's mismatch models at five fixed seeds, with the
+       same seed at both VDD levels, and reports the lowest value.
+     - ``psrr`` stretch row
+     - open, the biquad is not built
+
+4 Repairs of the generators and checks
+======================================
+
+A later review ran the generators, the matching checker and the project's own
+tests against inputs that nobody had chosen. Every finding below was fixed at
+its cause, and the test that covers it runs in CI.
+
+.. list-table:: Findings on the generators and checks
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Fix
+     - Covering test
+   * - A ring width of an odd multiple of 5 nm drew the ring tie of CcPair
+       and CascodeMirror off the grid.
+     - The tie sits on a grid point of the ring's centre line.
+     - ``tests/test_edges.py`` (``test_on_grid``), and the catalogue cells
+       ``cc_pair_n_w2_l0p5_f4_1d_rw1p115`` and
+       ``cascode_mirror_p_w2_l2_wc2_lc0p5_r1_1_rw0p525`` in the signoff run
+   * - CapArray units from 2.6 to about 4.9 µm put the TopMetal1 tab past the
+       plate's TopMetal1.
+     - The tab is moved inward onto the plate.
+     - ``test_tab_on_plate``, and ``cap_array_u3p405_cx4_d1`` in the signoff
+       run
+   * - Ring width, capacitor unit and guard-ring inner size had no maximum.
+     - Each has a bound from the kit's table (``M1_f_w``, ``cmim_maxC``,
+       ``ptap_maxLW``), checked before anything is drawn.
+     - ``test_ring_width_maximum``, ``test_unit_maximum``,
+       ``test_inner_maximum``, and ``cc_pair_p_w1_l0p13_f4_1d_rw10`` in the
+       signoff run
+   * - Two sizes 5 nm apart could give one cell name.
+     - Names are written from the integer nanometre value.
+     - ``test_names_apart_at_the_grid``,
+       ``test_name_tells_underscored_groups_apart``
+   * - CmosSwitch refused grid widths with a message that did not state its
+       rule.
+     - The message and the README give the rule (a multiple of 20 nm, or
+       40 nm below 1.2 µm).
+     - ``test_width_step_rejected``, ``test_width_step_accepted``
+   * - A 1-D pair swapped into AABB passed the matching checker.
+     - The pair rule of R9.
+     - ``test_pair_groups_apart``, ``test_mirror_row_apart``,
+       ``test_cap_groups_apart``
+   * - A GDS without port labels passed for a guard ring and a switch.
+     - A cell without a port label fails with that reason.
+     - ``test_cell_without_labels_fails``
+   * - Femtofarad asserts with a relative tolerance only, and small changes
+       to the check code that no test noticed.
+     - Absolute tolerances, and a test at each limit and just past it.
+     - ``test_hand_value``, ``test_centroid_limit``,
+       ``test_lattice_snap_limit``, ``test_row_end_without_dummy``,
+       ``test_dummy_rule``, ``test_gds_label_extra``,
+       ``test_problem_at_equal_steps``, ``test_gain_check_at_band``,
+       ``test_offset_rows_must_be_two``, ``test_values_must_be_finite``,
+       ``test_make_check_hand_fails``
+
+5 Status
 ========
 
 A row stays open until its covering test or run exists in the repository and
