@@ -21,7 +21,7 @@ VS vs 0 {vdiff}
 * settled nodes
 .save v(outp) v(outm) v(inp) v(inm) v(ibias)
 .save v(xdut.vcmfb) v(xdut.fm) v(xdut.fp) v(xdut.gam) v(xdut.gap) v(xdut.tail)
-.save v(xdut.vbp) v(xdut.vcp) v(xdut.vbn) v(xdut.xsp) v(xdut.ysp)
+.save v(xdut.vbp) v(xdut.vcp) v(xdut.vbn) v(xdut.xsp) v(xdut.ysp) i(vdd)
 
 * The run stops half a period after the reading so that the reading lies
 * inside the interval (a reading at the stop time is refused).
@@ -38,4 +38,7 @@ VS vs 0 {vdiff}
 .meas tran vcp   find v(xdut.vcp) at={tread}
 .meas tran vbn   find v(xdut.vbn) at={tread}
 .meas tran vxsp  find v(xdut.xsp) at={tread}
+
+* supply current over the last whole period, IBIAS included
+.meas tran idd_ua avg par('-1e6*i(vdd)') from={tread - period} to={tread}
 .end

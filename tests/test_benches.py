@@ -61,3 +61,8 @@ def test_include_read_in_place(tmp_path):
 def test_offset_bench_settled_at_slow_cold():
     run = ota_checks.simulate(BENCHES / "ota_offset.sp", SLOW_COLD, ["vos_mv", "vocm_error_mv"])
     assert 0 <= run.figures["vocm_error_mv"] <= 5
+
+
+def test_clock_frequency_read_through_the_include():
+    assert ota_checks.frequency() == pytest.approx(2e6, rel=1e-9, abs=0)
+    assert ota_checks.frequency(BENCHES / "ota_cm.sp") == pytest.approx(2e6, rel=1e-9, abs=0)

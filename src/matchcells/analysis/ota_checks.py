@@ -34,7 +34,8 @@ UGB_MIN_MHZ = 16.0
 PM_MIN_DEG = 55.0
 
 QUANTITIES = ("ids", "vds", "vdss", "gm", "gds")
-OP_NODES = ("vcmfb", "vocm", "vocm_prior", "vod", "vfold", "vgam", "vtail", "vbp", "vcp", "vbn", "vxsp")
+OP_NODES = ("vcmfb", "vocm", "vocm_prior", "vod", "vfold", "vgam", "vtail", "vbp", "vcp", "vbn", "vxsp",
+            "idd_ua")
 AC_FIGURES = ("vocm_dc", "vcmfb_dc", "a0_db", "ugb_mhz", "pm_deg")
 CM_FIGURES = ("cm_before", "cm_final", "cm_peak", "cm_area", "cm_tau")
 DC_FIGURES = ("vod1", "vod2", "vid1", "vid2", "vocm", "gain_db")
@@ -348,7 +349,8 @@ def op_table(point):
 # ============================================================================
 def frequency(bench=OP_DECK):
     """Clock frequency from the period parameter of a bench."""
-    match = re.search(r"^\.param\b.*?\bperiod\s*=\s*(\S+)", Path(bench).read_text(), re.IGNORECASE | re.MULTILINE)
+    text = "\n".join(bench_lines(bench))
+    match = re.search(r"^\.param\b.*?\bperiod\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
     if match is None:
         raise ChecksError(f"{bench}: no period parameter")
     return 1 / spice_number(match.group(1))
