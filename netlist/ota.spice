@@ -11,7 +11,7 @@ XSRC VBP VCP VDD VBP OUTM OUTP TAIL GAM GAP VDD cascode_mirror_p_w9_l2_wc9_lc0p5
 * mirror devices sit at VBN like the folding sources, and nothing waits on another bias
 XBIAS VBN IBIAS VSS IBIAS VBP VCP VBN NB1 NB2 VSS cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps
 * PMOS cascode gate diode
-XMCP VCP VCP VDD VDD sg13_lv_pmos w=2.78u l=0.5u ng=2
+XMCP VCP VCP VDD VDD sg13_lv_pmos w=2.62u l=0.5u ng=2
 * switched-capacitor common-mode feedback
 XCAPS VCMFB OUTP VCMFB OUTM XSP YSP XSM YSM VSS cap_array_u3_ccx8_csx4_d1
 XS1P YSP VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13

@@ -42,7 +42,7 @@ class OtaSpec:
     folding_area: float = 128.0
     source_area: float = 32.0
 
-    source_margin: float = 0.025
+    source_margin: float = 0.03
     body_shift: float = 0.03
     finger: float = 2.0
 
