@@ -7,22 +7,37 @@ import sys
 from matchcells.catalog import blocks, cells
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.build")
-    parser.add_argument("build", nargs="?", default="build", help="output folder")
-    parser.add_argument("--names", action="store_true", help="print the cell names only")
-    args = parser.parse_args(argv)
+def folder_name(text):
+    if not text.strip():
+        raise argparse.ArgumentTypeError("the output folder needs a name")
+    return text
 
-    for cell in cells():
-        if args.names:
+
+def parser():
+    options = argparse.ArgumentParser(prog="python -m matchcells.build", allow_abbrev=False,
+                                      description="Write the views of every catalogued cell.")
+    options.add_argument("--out", type=folder_name, default="build", metavar="FOLDER",
+                         help="output folder (default: build)")
+    options.add_argument("--names", action="store_true", help="print the cell names only")
+    return options
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+
+    # names only
+    if args.names:
+        for cell in cells():
             print(cell.name)
-            continue
-        cell.write(args.build)
+        return 0
+
+    # views
+    for cell in cells():
+        cell.write(args.out)
         print(f"built {cell.name}")
-    if not args.names:
-        for block in blocks():
-            block.write(args.build)
-            print(f"built {block.name} netlist")
+    for block in blocks():
+        block.write(args.out)
+        print(f"built {block.name} netlist")
     return 0
 
 

@@ -102,11 +102,21 @@ class Cell:
     def layout(self):
         canvas = Canvas(self.tech, self.name)
         pins = self.draw(canvas)
-        corner = canvas.top.bbox().p1
+
+        # drawing to the origin
+        bounds = canvas.top.bbox()
+        if bounds.empty():
+            raise RuntimeError(f"{self.name}: nothing was drawn")
+        corner = bounds.p1
+        if corner.x % GRID_NM or corner.y % GRID_NM:
+            raise RuntimeError(f"{self.name}: the drawing's lower left corner ({corner.x}, {corner.y}) nm "
+                               f"is off the {GRID_NM} nm grid")
         if corner.x or corner.y:
             shift = db.Trans(-corner.x, -corner.y)
             canvas.top.transform(shift)
             pins = {port: (metal, box.transformed(shift)) for port, (metal, box) in pins.items()}
+
+        # pins
         missing = [port for port in self.ports if port not in pins]
         if missing:
             raise RuntimeError(f"{self.name}: ports {missing} were not drawn")
@@ -120,7 +130,15 @@ class Cell:
         return lef_view.abstract(canvas, self._pins, self.generator)
 
     def write(self, build):
-        """Write gds/, netlist/ and lef/ under build; a failure leaves none of the three."""
+        """Write gds/, netlist/ and lef/ under build.
+
+        The three views are first written to part files beside their targets, which
+        they replace only when all three are complete. A failure before that point
+        (a folder in place of a view included) removes the part files, leaves every
+        earlier view as it was and raises the original error. A failure among the
+        replacements leaves the views replaced before it new and the rest as they
+        were. No view is ever deleted.
+        """
         build = Path(build)
         netlist = self.netlist()
         canvas = self.layout()
@@ -131,15 +149,21 @@ class Cell:
         try:
             for target in targets:
                 target.parent.mkdir(parents=True, exist_ok=True)
+                if target.is_dir():
+                    raise IsADirectoryError(f"{target} is a folder and cannot take a view")
             canvas.write(staged[0])
             staged[1].write_text(netlist)
             staged[2].write_text(lef)
             for part, target in zip(staged, targets):
                 os.replace(part, target)
-        except BaseException:
-            for path in staged + targets:
-                if path.is_file():
-                    path.unlink()
+        except BaseException as error:
+            # A part file that cannot be removed is noted on the error instead of
+            # raised, because the cleanup must neither stop early nor hide the cause.
+            for part in staged:
+                try:
+                    part.unlink(missing_ok=True)
+                except OSError as cleanup:
+                    error.add_note(f"{part} was left behind ({cleanup.strerror or cleanup})")
             raise
         return build
 
