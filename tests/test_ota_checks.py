@@ -2,6 +2,7 @@
 # test_ota_checks.py      OTA operating point, hand values and parsers
 # ============================================================================
 import math
+import random
 import re
 import subprocess
 import sys
@@ -219,6 +220,82 @@ def test_hand_command_status(tmp_path, monkeypatch, capsys, gain_off, sigma_off,
     verdicts = [line.split()[-1] for line in capsys.readouterr().out.splitlines()
                 if line.startswith(("dc_gain", "offset_sigma"))]
     assert verdicts == ["pass" if gain_off == 0 else "FAIL", "pass" if sigma_off == 0 else "FAIL"]
+
+
+def bad_values(folder, case):
+    """A values file that the hand command must refuse, and a fragment of its message."""
+    path = folder / "values.csv"
+    good = ["row,where,value,unit,netlist", "dc_gain,tt,80.0,dB,schematic",
+            'offset_3sigma,"tt, 3sigma of 40 samples",-3.1,mV,schematic',
+            'offset_3sigma,"tt, 3sigma of 40 samples",2.9,mV,schematic']
+    if case == "missing":
+        return path, "cannot read"
+    if case == "folder":
+        path.mkdir()
+        return path, "cannot read"
+    if case == "binary":
+        path.write_bytes(random.Random(1).randbytes(4096))
+        return path, "is not UTF-8 text"
+    if case == "nul":
+        path.write_bytes("\n".join(good).encode() + b"\n\0\0\0\n")
+        return path, "NUL bytes"
+    edits = {
+        "empty":         ([], "the header must hold row, where and value"),
+        "no header":     (good[1:], "the header must hold row, where and value"),
+        "no dc_gain":    ([good[0]] + good[2:], "holds 0 dc_gain rows at tt, not one"),
+        "no offset":     (good[:2], "holds 0 offset_3sigma rows, not two"),
+        "one offset":    (good[:3], "holds 1 offset_3sigma rows, not two"),
+        "short row":     (good + ["offset_samples,tt sample 1,0.4,mV"], "line 5: 4 fields under a header of 5"),
+        "long row":      (good + ["dc_gain,slow,75.0,dB,schematic,extra"], "line 5: 6 fields under a header of 5"),
+        "unquoted":      (good + ["offset_3sigma,tt, 3sigma,0.4,mV,schematic"], "line 5: 6 fields"),
+        "bad quoting":   (good + ['dc_gain,"slow"x,75.0,dB,schematic'], "line 5: "),
+        "garbled":       (good + ["offset_samples,tt sample 1,0.4x1,mV,schematic"], "is not a number"),
+        "not finite":    (good + ["offset_samples,tt sample 1,nan,mV,schematic"], "is not finite"),
+    }
+    lines, message = edits[case]
+    path.write_text("".join(line + "\n" for line in lines))
+    return path, message
+
+
+BAD_VALUES = ["missing", "folder", "binary", "nul", "empty", "no header", "no dc_gain", "no offset", "one offset",
+              "short row", "long row", "unquoted", "bad quoting", "garbled", "not finite"]
+
+
+@pytest.mark.parametrize("case", BAD_VALUES)
+def test_hand_command_refuses_values_before_simulating(tmp_path, monkeypatch, capsys, case):
+    def simulation(*args, **options):
+        raise AssertionError("a simulation started before the values file was checked")
+
+    monkeypatch.setattr(ota_checks, "simulate", simulation)
+    monkeypatch.setattr(ota_checks, "operating_point", simulation)
+    path, message = bad_values(tmp_path, case)
+    assert ota_checks.main(["hand", "--values", str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("FAIL "), lines
+    assert message in lines[0]
+
+
+def test_good_values_reach_the_simulation(tmp_path, monkeypatch, capsys):
+    path = write_values(tmp_path, gain_db=80.0, sigma_mv=1.0)
+    calls = []
+
+    def operating_point(*args, **options):
+        calls.append(args)
+        raise ChecksError("stopped at the op run")
+
+    monkeypatch.setattr(ota_checks, "operating_point", operating_point)
+    assert ota_checks.main(["hand", "--values", str(path)]) == 1
+    assert len(calls) == 1
+    assert capsys.readouterr().out == "FAIL stopped at the op run\n"
+
+
+def test_hand_command_line_refuses_binary_values(tmp_path):
+    path, _ = bad_values(tmp_path, "binary")
+    result = subprocess.run([sys.executable, "-m", "matchcells.analysis.ota_checks", "hand", "--values", str(path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stderr == ""
+    assert result.stdout.startswith("FAIL ") and "is not UTF-8 text" in result.stdout
 
 
 def test_make_check_hand_fails(tmp_path):

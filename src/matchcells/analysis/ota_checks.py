@@ -447,24 +447,43 @@ def hand_offset(point, coefficients=None):
 # sign-off figures and checks
 # ============================================================================
 def read_values(path):
-    """{row: [(where, value)]} of a sign-off values.csv; a missing file or bad number raises."""
+    """{row: [(where, value)]} of a sign-off values.csv; an unreadable file or a bad row raises."""
     path = Path(path)
+
+    # text
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise ChecksError(f"cannot read {path} ({error.strerror or error})") from None
-    reader = csv.DictReader(text.splitlines())
-    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise ChecksError(f"{path}: the header must hold row, where and value")
+    except UnicodeDecodeError as error:
+        raise ChecksError(f"{path} is not UTF-8 text (byte {error.start})") from None
+    if "\0" in text:
+        raise ChecksError(f"{path} holds NUL bytes and is not a text file")
+
+    # rows
+    reader = csv.reader(text.splitlines(), strict=True)
     rows = {}
-    for number, line in enumerate(reader, 2):
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise ChecksError(f"{path} line {number}: value {line['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ChecksError(f"{path} line {number}: value {line['value']!r} is not finite")
-        rows.setdefault(line["row"], []).append((line["where"], value))
+    try:
+        header = next(reader, None)
+        if header is None or not {"row", "where", "value"} <= set(header):
+            raise ChecksError(f"{path}: the header must hold row, where and value")
+        position = {name: header.index(name) for name in ("row", "where", "value")}
+        for fields in reader:
+            number = reader.line_num
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise ChecksError(f"{path} line {number}: {len(fields)} fields under a header of {len(header)}")
+            text_value = fields[position["value"]]
+            try:
+                value = float(text_value)
+            except ValueError:
+                raise ChecksError(f"{path} line {number}: value {text_value!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ChecksError(f"{path} line {number}: value {text_value!r} is not finite")
+            rows.setdefault(fields[position["row"]], []).append((fields[position["where"]], value))
+    except csv.Error as error:
+        raise ChecksError(f"{path} line {reader.line_num}: {error}") from None
     return rows
 
 
@@ -514,12 +533,22 @@ def sigma_check(hand_mv, monte_carlo_mv, band=SIGMA_BAND):
                  abs(hand_mv - monte_carlo_mv) <= band * monte_carlo_mv)
 
 
+def measured_figures(values_path, corner="tt"):
+    """dc_gain in dB at the corner and Monte Carlo offset sigma in mV from a sign-off values.csv."""
+    values = read_values(values_path)
+    return measured_gain(values, corner), monte_carlo_sigma(values)
+
+
+def checks_against(point, gain_db, sigma_mv):
+    """Gain and offset checks of an operating point against measured figures."""
+    gain = gain_check(hand_gain(point)["unloaded_db"], gain_db)
+    sigma = sigma_check(1e3 * hand_offset(point)["total"], sigma_mv)
+    return [gain, sigma]
+
+
 def hand_checks(point, values_path):
     """Gain and offset checks of a tt operating point against a sign-off values.csv."""
-    values = read_values(values_path)
-    gain = gain_check(hand_gain(point)["unloaded_db"], measured_gain(values, point.corner.name))
-    sigma = sigma_check(1e3 * hand_offset(point)["total"], monte_carlo_sigma(values))
-    return [gain, sigma]
+    return checks_against(point, *measured_figures(values_path, point.corner.name))
 
 
 # ============================================================================
@@ -592,7 +621,12 @@ def show_op(arguments):
 
 
 def show_hand(arguments):
-    point = operating_point(CORNERS["tt"], periods=arguments.periods)
+    # The values file is read before the op run, because a bad file would
+    # otherwise be found only after the simulation.
+    corner = CORNERS["tt"]
+    measured = measured_figures(arguments.values, corner.name)
+
+    point = operating_point(corner, periods=arguments.periods)
     gain = hand_gain(point)
     offset = hand_offset(point)
     print(f"hand gain at tt: {gain['unloaded_db']:.2f} dB unloaded, {gain['loaded_db']:.2f} dB loaded by "
@@ -602,7 +636,7 @@ def show_hand(arguments):
     print("hand offset sigma at tt, input-referred:")
     for name, value in offset.items():
         print(f"    {name:24} {value * 1e3:7.4f} mV")
-    checks = hand_checks(point, arguments.values)
+    checks = checks_against(point, *measured)
     for check in checks:
         print(check.line())
     return 0 if all(check.passed for check in checks) else 1
