@@ -22,7 +22,7 @@ $(VENV)/.installed: pyproject.toml
 
 # every view of every catalogued cell
 views: $(VENV)/.installed
-	$(PYTHON) -m matchcells.build $(BUILD)
+	$(PYTHON) -m matchcells.build --out $(BUILD)
 
 # matched sets, dummy rings and guard rings of every built cell
 check-matching: views

@@ -277,7 +277,7 @@ def test_failed_view_writes_nothing(tmp_path, monkeypatch, primitive, step):
     assert not any(tmp_path.iterdir())
 
 
-def test_failed_write_leaves_nothing(tmp_path):
+def test_folder_in_place_of_a_view_writes_nothing(tmp_path):
     cell = GuardRing()
     (tmp_path / "lef" / f"{cell.name}.lef").mkdir(parents=True)
     with pytest.raises(OSError):

@@ -2,6 +2,7 @@
 # ota.py                  folded-cascode OTA with SC common-mode feedback
 # ============================================================================
 import math
+import os
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -298,9 +299,15 @@ class Ota:
         return "\n".join(texts)
 
     def write(self, build):
+        """Write netlist/NAME.spice under build through a part file, so a failure leaves the old one."""
         build = Path(build)
         text = self.netlist()
         (build / "netlist").mkdir(parents=True, exist_ok=True)
         target = build / "netlist" / f"{self.name}.spice"
-        target.write_text(text)
+        part = target.with_name(f".part-{target.name}")
+        try:
+            part.write_text(text)
+            os.replace(part, target)
+        finally:
+            part.unlink(missing_ok=True)
         return target
