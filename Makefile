@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending check-matching check-hand commit-views clean
+.PHONY: all views signoff test pytest pending check-matching check-hand crossings margins commit-views clean
 
 all: views signoff
 
@@ -35,6 +35,14 @@ signoff: views
 # HAND_OPTIONS adds options to the run, for example --periods 2 for a short settle
 check-hand: $(VENV)/.installed
 	$(PYTHON) -m matchcells.analysis.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv $(HAND_OPTIONS)
+
+# OTA benches and saturation margins at the CI corners and the crossings,
+# several CPU minutes each, so neither is part of make test
+crossings: $(VENV)/.installed
+	$(PYTHON) -m matchcells.analysis.crossings run
+
+margins: $(VENV)/.installed
+	$(PYTHON) -m matchcells.analysis.crossings margins
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
