@@ -176,8 +176,10 @@ in the design and the test or run that will cover it.
 
 A second reading of the plan against the specification, after the OTA
 schematic existed, gave the three cases below. The first was run on the OTA at
-the crossings, where its gain held (83.4 dB at ss, 1.08 V, -40 °C) but its
-benches had read before the common mode settled. The other two concern the
+the crossings with ``make crossings``. Its gain held (83.27 dB at ss, 1.08 V,
+-40 °C, and 77.72 dB at the lowest crossing), but its benches had read before
+the common mode settled, and some devices keep less than 20 mV of saturation
+margin at the swing ends (Section 4). The other two concern the
 biquad, which is not built yet, so they stand in the pending list with the
 biquad's rows.
 
@@ -225,14 +227,16 @@ biquad's rows.
      - ``psrr`` stretch row
      - open, the biquad is not built
 
-4 Repairs of the generators and checks
-======================================
+4 Repairs
+=========
 
-A later review ran the generators, the matching checker and the project's own
-tests against inputs that nobody had chosen. Every finding below was fixed at
-its cause, and the test that covers it runs in CI.
+Later reviews ran the generators, the matching checker, the project's own
+tests and the OTA benches against inputs, corners and crossings that nobody had
+chosen. Every finding below was fixed at its cause or, where the supply leaves
+no room, listed with its figures. The tests named run in CI, and the make
+targets run outside it.
 
-.. list-table:: Findings on the generators and checks
+.. list-table:: Findings of the repairs
    :header-rows: 1
    :widths: 30 40 30
 
@@ -281,6 +285,34 @@ its cause, and the test that covers it runs in CI.
        ``test_problem_at_equal_steps``, ``test_gain_check_at_band``,
        ``test_offset_rows_must_be_two``, ``test_values_must_be_finite``,
        ``test_make_check_hand_fails``
+   * - The OTA benches started from ``.ic`` values of one tt run, and read
+       before the common mode settled at the crossings (``ota_offset`` 81.7 mV
+       of output common-mode error at ss, 1.08 V, -40 °C).
+     - Both clock phases are closed for the operating point, which sets the
+       CMFB charges at any corner. ``ota_offset`` reads after 8 periods, so a
+       mismatch sample has settled too. Supplies, references and the clock
+       are one pair of include files.
+     - Goals of 5 mV on ``vocm_error_mv`` in the signoff run,
+       ``make crossings``, ``tests/test_benches.py``
+   * - Devices at the swing ends ran out of saturation (M8 at the slow corner,
+       MRC at ff, 1.08 V, 85 °C), and the OTA report said that every device
+       was saturated.
+     - The PMOS cascode diode has the cascodes' length, so the sources keep
+       their margin over the corners. The shortfalls that the supply leaves
+       are listed with their figures in the OTA design report.
+     - ``make margins``, ``test_cascode_diode_tracks_the_cascodes``
+   * - ``python -m matchcells.build nosuchcell`` wrote views into a folder of
+       that name, and a failed write deleted earlier views.
+     - The folder is named by ``--out`` and other arguments are refused. A
+       failed write deletes only its own part files and raises its cause.
+     - ``test_bad_arguments_write_nothing``,
+       ``test_netlist_failure_keeps_views``,
+       ``test_cleanup_tries_every_part``, ``test_other_files_untouched``
+   * - ``ota_checks hand`` simulated before it read its values file, and a
+       binary file gave a traceback.
+     - The file is read and checked first.
+     - ``test_hand_command_refuses_values_before_simulating``,
+       ``test_hand_command_line_refuses_binary_values``
 
 5 Status
 ========

@@ -3,8 +3,8 @@
 .. OTA bench figures at the corner crossings
 .. ===========================================================================
 .. Written by ``make crossings`` from matchcells.analysis.crossings. Do not edit.
-.. Run on 2026-12-21 at 23:38 UTC with 4 workers on a machine of 8 cores,
-.. 2956 CPU s of ngspice in 814 s wall.
+.. Run on 2026-12-22 at 00:06 UTC with 4 workers on a machine of 8 cores,
+.. 2872 CPU s of ngspice in 740 s wall.
 
 ====================================
 Folded-cascode OTA: corner crossings
@@ -25,20 +25,20 @@ common-mode error of every run must be 5 mV or less.
 The table below gives the least gain, the Vos farthest from zero and the
 largest VOCM error of each corner.
 
-============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======================
+============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
 Corner        MOS  Cap  VDD (V)  Temp (C)  Gain (dB)  Vos (mV)  Swing gain (dB)  VOCM error (mV)  Verdict
-============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======================
-tt            tt   typ     1.20        27      81.37     1.766            80.73             3.85  pass
-slow          ss   wcs     1.08        85      78.10     1.714            72.99             3.41  pass
-fast          ff   bcs     1.32       -40      84.50     1.833            84.09             4.66  pass
-slow_cold     ss   wcs     1.08       -40      83.00     1.813            78.22             5.28  FAIL ota_offset_settled
-fast_hot_low  ff   bcs     1.08        85      77.54     1.711            72.57             4.61  pass
-ss_bcs        ss   bcs     1.08        85      78.10     1.714            73.00             3.67  pass
-ff_wcs        ff   wcs     1.32       -40      84.50     1.833            84.10             4.10  pass
-sf_cold       sf   typ     1.08       -40      82.91     1.816            80.48             2.39  pass
-sf_hot        sf   typ     1.08        85      78.05     1.708            73.11             3.32  pass
-fs_cold       fs   typ     1.08       -40      82.94     1.823            81.17             3.92  pass
-fs_hot        fs   typ     1.08        85      78.03     1.721            73.03             4.49  pass
-============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======================
+============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
+tt            tt   typ     1.20        27      81.57     1.766            80.94             2.99  pass
+slow          ss   wcs     1.08        85      78.29     1.715            72.97             2.41  pass
+fast          ff   bcs     1.32       -40      84.72     1.833            84.30             3.92  pass
+slow_cold     ss   wcs     1.08       -40      83.27     1.812            78.41             2.64  pass
+fast_hot_low  ff   bcs     1.08        85      77.72     1.711            72.59             4.30  pass
+ss_bcs        ss   bcs     1.08        85      78.29     1.715            72.98             2.58  pass
+ff_wcs        ff   wcs     1.32       -40      84.72     1.833            84.31             3.46  pass
+sf_cold       sf   typ     1.08       -40      83.18     1.816            80.73             1.67  pass
+sf_hot        sf   typ     1.08        85      78.25     1.708            73.12             2.48  pass
+fs_cold       fs   typ     1.08       -40      83.21     1.823            81.44             2.62  pass
+fs_hot        fs   typ     1.08        85      78.23     1.721            73.01             3.43  pass
+============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
 
-1 of 11 corners miss a limit (slow_cold).
+Every figure holds at all 11 corners.

@@ -59,6 +59,21 @@ diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/s
 values, and `python -m matchcells.analysis.ota_checks op|ac|cm --corner all` prints the OTA's
 operating point, its AC figures at 1.5 pF and its common-mode step response at the three corners.
 
+`make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
+CI corners and the eight crossings of the operating conditions, holds each figure to its locked
+limit and writes `doc/ota_crossings.rst`. `make margins` takes the OTA's operating point with the
+outputs balanced and at both swing ends at the same corners and writes `doc/ota_margins.rst`.
+They took 48 and 17 CPU minutes (12 and 5 minutes on four workers) and are not part of
+`make test`.
+
+The OTA decks in `benches/` share `ota_supply.inc` (supplies, references and the OTA) and
+`ota_clock.inc` (the two-phase clock). The clock starts with both phases closed, so every bench
+starts from the settled charge of the CMFB capacitors at any corner.
+
+`python -m matchcells.build --out FOLDER` writes every view of the catalogue into FOLDER (default
+`build`), and `--names` prints the cell names. A failed write leaves the earlier views of a cell
+in place.
+
 `make commit-views` copies the freshly built netlists and LEFs over the committed ones in
 `netlist/` and `lef/`, which signoff holds to the rebuilt views.
 
