@@ -47,7 +47,7 @@ in the design and the test or run that will cover it.
        voltage near 0.12 V. The high-swing bias adds at most 30 mV above that
        to each current source.
      - ``ota_swing`` bench at every corner in the signoff run of CI (stretch
-       row ``gain_at_swing``, 72.8 dB at the slow corner on the schematic),
+       row ``gain_at_swing``, 72.97 dB at the slow corner on the schematic),
        and the operating-point table of the OTA design report
      - covered on the schematic
    * - R2

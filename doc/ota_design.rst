@@ -38,8 +38,7 @@ reference of the CMFB and the settled VCMFB differs from it by less than
 MRC, a wide-swing diode that gives VBP) and the PMOS cascode diode MCP (VCP).
 MCP has the length of the PMOS cascodes (0.5 um) and carries IBIAS at a higher
 current density, so VCP follows their gate-source voltage over the corners and
-the PMOS sources keep a drain-source margin of 26 to 28 mV at the three
-corners.
+the PMOS sources keep 25 to 28 mV of drain-source margin at the three corners.
 Every current of the OTA then follows from IBIAS, and no branch waits on a
 bias that it supplies itself, so the bias cannot rest at zero current. The
 PMOS source mirror holds, in one interdigitated array, the reference, M9, M10,
@@ -208,9 +207,9 @@ at every corner and crossing (Section 6), well above the specification's
 ===============
 
 The specification's rows are held to the schematic until the OTA layout is
-drawn. The figures below come from
-``signoff run signoff/matchcells.toml --only spec,goals``, run on 2026-12-21
-at 23:40 UTC, whose ``spec/values.csv`` they copy.
+drawn. The figures below come from ``signoff run signoff/matchcells.toml``
+within ``make test``, run on 2026-12-22 and finished at 00:25 UTC, whose
+``spec/values.csv`` they copy.
 
 ====================================  ========  ========  ========  ==========
 Figure                                tt        slow      fast      Limit
@@ -218,7 +217,7 @@ Figure                                tt        slow      fast      Limit
 ota_dc gain_db                        81.57     78.29     84.72     55 or more
 ota_swing gain_at_swing_db (stretch)  80.94     72.97     84.30     55 or more
 ota_dc vocm_error_mv                  1.31      0.52      2.52      5 (goal)
-ota_offset vocm_error_mv              1.68      0.93      2.63      5 (goal)
+ota_offset vocm_error_mv              1.45      0.68      2.45      5 (goal)
 ota_swing vocm_error_mv               2.07      0.69      2.79      5 (goal)
 ====================================  ========  ========  ========  ==========
 
