@@ -66,3 +66,14 @@ def test_offset_bench_settled_at_slow_cold():
 def test_clock_frequency_read_through_the_include():
     assert ota_checks.frequency() == pytest.approx(2e6, rel=1e-9, abs=0)
     assert ota_checks.frequency(BENCHES / "ota_cm.sp") == pytest.approx(2e6, rel=1e-9, abs=0)
+
+
+def test_param_read_once_through_the_include(tmp_path):
+    assert ota_checks.bench_param(BENCHES / "ota_swing.sp", "vcm") == pytest.approx(0.6, rel=1e-9, abs=0)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param vcm=0.6\n.param vcm=0.5\n.end\n")
+    with pytest.raises(ChecksError, match="2 times"):
+        ota_checks.bench_param(deck, "vcm")
+    deck.write_text("title\n.param vcm=six\n.end\n")
+    with pytest.raises(ChecksError, match="not a number"):
+        ota_checks.bench_param(deck, "vcm")

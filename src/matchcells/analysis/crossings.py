@@ -14,10 +14,10 @@ from dataclasses import dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
-from matchcells.analysis.ota_checks import (BENCHES, CORNERS, OP_DECK, OP_NODES, QUANTITIES, ChecksError, Corner,
-                                            bench_lines, devices, probe_lines, rows_from, simulate)
+from matchcells.analysis.ota_checks import (BENCHES, CORNERS, OP_DECK, ChecksError, Corner, bench_param,
+                                            operating_point, simulate)
 from matchcells.blocks.ota import Ota
-from matchcells.tech import KitError, get_tech, spice_number
+from matchcells.tech import KitError, get_tech
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff" / "matchcells.toml"
@@ -420,33 +420,17 @@ class Level:
     cpu_s: float
 
 
-def bench_param(bench, name):
-    """Value of a .param of a bench, include files read in."""
-    pattern = re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
-    found = [match.group(1) for line in bench_lines(bench) if line.lower().startswith(".param")
-             for match in pattern.finditer(line)]
-    if len(found) != 1:
-        raise ChecksError(f"{bench} defines .param {name} {len(found)} times, not once")
-    try:
-        return spice_number(found[0])
-    except ValueError:
-        raise ChecksError(f"{bench}: .param {name}={found[0]} is not a number") from None
-
-
-def level_point(corner, vdiff, ota, found, runner=simulate):
-    names = list(OP_NODES) + [f"{quantity}_{device.label.lower()}" for device in found
-                              for quantity in QUANTITIES]
-    run = runner(OP_DECK, corner, names, ota, {"vdiff": vdiff}, probe_lines(found))
-    vocm, vod = run.figures["vocm"], run.figures["vod"]
-    return Level(corner, vdiff, rows_from(found, run.figures), vocm + vod / 2, vocm - vod / 2, run.cpu_s)
+def level_point(corner, vdiff, ota, runner=simulate):
+    point = operating_point(corner, ota, vdiff=vdiff, runner=runner)
+    vocm, vod = point.nodes["vocm"], point.nodes["vod"]
+    return Level(corner, vdiff, point.rows, vocm + vod / 2, vocm - vod / 2, point.cpu_s)
 
 
 def run_margins(corners, ota=None, runner=simulate, workers=WORKERS):
     ota = ota or Ota()
-    found = devices(ota)
     jobs = [(corner, vdiff) for corner in corners for vdiff in LEVELS_V]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: level_point(*job, ota, found, runner), jobs))
+        return list(pool.map(lambda job: level_point(*job, ota, runner), jobs))
 
 
 def margin_mv(row):

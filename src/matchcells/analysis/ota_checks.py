@@ -320,12 +320,15 @@ def rows_from(found, figures):
     return rows
 
 
-def operating_point(corner, ota=None, periods=None):
+def operating_point(corner, ota=None, periods=None, vdiff=None, runner=None):
+    """Settled device figures, with the outputs apart by vdiff where it is given."""
     ota = ota or Ota()
     found = devices(ota)
     names = list(OP_NODES) + [f"{quantity}_{device.label.lower()}" for device in found for quantity in QUANTITIES]
     params = {"settle": periods} if periods else {}
-    run = simulate(OP_DECK, corner, names, ota, params, probe_lines(found))
+    if vdiff is not None:
+        params["vdiff"] = vdiff
+    run = (runner or simulate)(OP_DECK, corner, names, ota, params, probe_lines(found))
     nodes = {name: run.figures[name] for name in OP_NODES}
     return OperatingPoint(corner, rows_from(found, run.figures), nodes, run.cpu_s, ota)
 
@@ -347,13 +350,22 @@ def op_table(point):
 # ============================================================================
 # gain hand calculation
 # ============================================================================
+def bench_param(bench, name):
+    """Value of a .param of a bench, include files read in."""
+    pattern = re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
+    found = [match.group(1) for line in bench_lines(bench) if line.lower().startswith(".param")
+             for match in pattern.finditer(line)]
+    if len(found) != 1:
+        raise ChecksError(f"{bench} defines .param {name} {len(found)} times, not once")
+    try:
+        return spice_number(found[0])
+    except ValueError:
+        raise ChecksError(f"{bench}: .param {name}={found[0]} is not a number") from None
+
+
 def frequency(bench=OP_DECK):
     """Clock frequency from the period parameter of a bench."""
-    text = "\n".join(bench_lines(bench))
-    match = re.search(r"^\.param\b.*?\bperiod\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
-    if match is None:
-        raise ChecksError(f"{bench}: no period parameter")
-    return 1 / spice_number(match.group(1))
+    return 1 / bench_param(bench, "period")
 
 
 def sampling_capacitance(ota, corner):

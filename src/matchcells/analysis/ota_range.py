@@ -6,14 +6,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from matchcells.analysis.ota_checks import BENCHES, CORNERS, WORKERS, ChecksError, simulate
+from matchcells.analysis.ota_checks import BENCHES, CORNERS, WORKERS, ChecksError, bench_param, simulate
 from matchcells.blocks.ota import Ota
 
 SWING_DECK = BENCHES / "ota_swing.sp"
 FIGURES = ("gain_high_db", "gain_low_db")
 LEVELS_V = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40)
 STEP_V = 0.02
-VCM = 0.6
 GAIN_MIN_DB = 55.0
 
 
@@ -34,6 +33,7 @@ def sweep(corner_name="slow", levels=LEVELS_V, ota=None, runner=simulate):
         raise ChecksError("no output level to sweep")
     corner = CORNERS[corner_name]
     ota = ota or Ota()
+    vcm = bench_param(SWING_DECK, "vcm")
 
     def one(level):
         run = runner(SWING_DECK, corner, FIGURES, ota=ota, params={"vhigh": level, "vdelta": STEP_V / 2})
@@ -41,8 +41,8 @@ def sweep(corner_name="slow", levels=LEVELS_V, ota=None, runner=simulate):
         if missing:
             raise ChecksError(f"the swing bench at {level:g} V printed no {missing}")
         share = run.cpu_s / 2
-        return [Point(level, VCM + level / 2, VCM - level / 2, run.figures["gain_high_db"], share),
-                Point(-level, VCM - level / 2, VCM + level / 2, run.figures["gain_low_db"], share)]
+        return [Point(level, vcm + level / 2, vcm - level / 2, run.figures["gain_high_db"], share),
+                Point(-level, vcm - level / 2, vcm + level / 2, run.figures["gain_low_db"], share)]
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         points = [point for pair in pool.map(one, levels) for point in pair]
