@@ -3,9 +3,10 @@
 # ============================================================================
 import pytest
 
+from matchcells.cell import name_tag
 from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, GuardRing
 from matchcells.primitives.cascode_mirror import MAX_RATIO
-from matchcells.primitives.guard_ring import _tag, inner_maximum_um, ring_maximum_nm, ring_minimum_nm
+from matchcells.primitives.guard_ring import inner_maximum_um, ring_maximum_nm, ring_minimum_nm
 from matchcells.tech import get_tech, nm
 
 
@@ -242,14 +243,14 @@ def test_names_apart_at_the_grid(primitive, name, low, high):
 
 @pytest.mark.parametrize("value_nm", [5, 130, 555, 1000, 1115, 10000, 999995, 1000000, 1000005, 9998795])
 def test_tag_exact(value_nm):
-    text = _tag(value_nm / 1000)
+    text = name_tag(value_nm / 1000)
     assert round(float(text.replace("p", ".")) * 1000) == value_nm
-    assert text != _tag((value_nm + 5) / 1000)
+    assert text != name_tag((value_nm + 5) / 1000)
 
 
 @pytest.mark.parametrize("value, text", [(2.0, "2"), (0.5, "0p5"), (0.13, "0p13"), (0.555, "0p555"), (10.0, "10")])
 def test_tag_keeps_catalogue_names(value, text):
-    assert _tag(value) == text
+    assert name_tag(value) == text
 
 
 # nothing written on failure

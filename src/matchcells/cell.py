@@ -33,8 +33,13 @@ def check_integer(name, value, minimum=None, maximum=None):
 
 
 def show_um(value_um):
-    """A bound in um to the nm, without trailing zeros."""
+    """A length in um to the nm, without trailing zeros."""
     return f"{value_um:.3f}".rstrip("0").rstrip(".")
+
+
+def name_tag(value_um):
+    """A length in um as written in cell names, exact to the nm (1p115 for 1.115)."""
+    return show_um(value_um).replace(".", "p")
 
 
 def check_length(name, value_um, minimum_um, grid_nm=GRID_NM, maximum_um=None, bound="the kit minimum",
@@ -173,4 +178,4 @@ def snap(value_nm):
 
 
 __all__ = ["Cell", "check_number", "check_integer", "check_length", "check_finger_width",
-           "check_choice", "check_kit", "nm", "show_um", "snap"]
+           "check_choice", "check_kit", "name_tag", "nm", "show_um", "snap"]

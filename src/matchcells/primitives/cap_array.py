@@ -6,9 +6,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_integer, check_kit, check_length, show_um
+from matchcells.cell import Cell, check_integer, check_kit, check_length, name_tag, show_um
 from matchcells.primitives.cascode_mirror import interleave
-from matchcells.primitives.guard_ring import _tag
 from matchcells.tech import CAP_MODEL, GRID_NM, nm, snap_up
 from matchcells.views.mosrow import TRACK, WIRE
 
@@ -163,7 +162,7 @@ class CapArray(Cell):
     def name(self):
         # underscores within a group name are doubled, so no two group lists read alike
         groups = "_".join(f"{name.lower().replace('_', '__')}x{count}" for name, count in self.groups)
-        return f"cap_array_u{_tag(self.unit)}_{groups}_d{self.dummy_ring}"
+        return f"cap_array_u{name_tag(self.unit)}_{groups}_d{self.dummy_ring}"
 
     @property
     def ports(self):

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_choice, check_finger_width, check_integer, check_kit, check_length
+from matchcells.cell import (Cell, check_choice, check_finger_width, check_integer, check_kit, check_length,
+                             name_tag)
 from matchcells.primitives.cc_pair import RING_MARGIN, check_common_centroid
-from matchcells.primitives.guard_ring import (_tag, check_ring_width, draw_ring, dummy_suffix, ring_centre,
+from matchcells.primitives.guard_ring import (check_ring_width, draw_ring, dummy_suffix, ring_centre,
                                                 ring_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
@@ -74,8 +75,8 @@ class CascodeMirror(Cell):
     @property
     def name(self):
         ratio = "_".join(str(r) for r in self.ratios)
-        return (f"cascode_mirror_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
-                f"_wc{_tag(self.w_cascode)}_lc{_tag(self.l_cascode)}_r{ratio}"
+        return (f"cascode_mirror_{self.kind[0]}_w{name_tag(self.w)}_l{name_tag(self.l)}"
+                f"_wc{name_tag(self.w_cascode)}_lc{name_tag(self.l_cascode)}_r{ratio}"
                 f"{'_taps' if self.taps else ''}{'_split' if self.split_cascode else ''}{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
 
     @property

@@ -7,8 +7,8 @@ from fractions import Fraction
 import klayout.db as db
 
 from matchcells.cell import (Cell, check_choice, check_finger_width, check_integer, check_kit,
-                             check_length)
-from matchcells.primitives.guard_ring import (_tag, check_ring_width, draw_ring, dummy_suffix, ring_centre,
+                             check_length, name_tag)
+from matchcells.primitives.guard_ring import (check_ring_width, draw_ring, dummy_suffix, ring_centre,
                                                 ring_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
@@ -103,7 +103,7 @@ class CcPair(Cell):
     @property
     def name(self):
         style = self.pattern if self.pattern in ("1d", "2d") else self.pattern.replace("/", "_")
-        return (f"cc_pair_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}"
+        return (f"cc_pair_{self.kind[0]}_w{name_tag(self.w)}_l{name_tag(self.l)}"
                 f"_f{self.fingers}_{style}{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
 
     @property

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_choice, check_kit, check_length, check_number, show_um
+from matchcells.cell import Cell, check_choice, check_kit, check_length, check_number, name_tag, show_um
 from matchcells.primitives.cc_pair import RING_MARGIN
-from matchcells.primitives.guard_ring import _tag, check_ring_width, draw_ring, ring_suffix
+from matchcells.primitives.guard_ring import check_ring_width, draw_ring, ring_suffix
 from matchcells.tech import GRID_NM, MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
@@ -66,9 +66,9 @@ class CmosSwitch(Cell):
     @property
     def name(self):
         if self.style == "nmos":
-            return f"nmos_switch_w{_tag(self.w_n)}_l{_tag(self.l_n)}{ring_suffix(self.ring_width)}"
-        return (f"cmos_switch_wn{_tag(self.w_n)}_ln{_tag(self.l_n)}"
-                f"_wp{_tag(self.w_p)}_lp{_tag(self.l_p)}{ring_suffix(self.ring_width)}")
+            return f"nmos_switch_w{name_tag(self.w_n)}_l{name_tag(self.l_n)}{ring_suffix(self.ring_width)}"
+        return (f"cmos_switch_wn{name_tag(self.w_n)}_ln{name_tag(self.l_n)}"
+                f"_wp{name_tag(self.w_p)}_lp{name_tag(self.l_p)}{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):

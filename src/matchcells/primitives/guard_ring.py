@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.cell import Cell, check_choice, check_kit, check_length, check_number
+from matchcells.cell import Cell, check_choice, check_kit, check_length, check_number, name_tag
 from matchcells.tech import GRID_NM, nm
 
 WELL_MARGIN = 240
@@ -125,7 +125,7 @@ class GuardRing(Cell):
 
     @property
     def name(self):
-        return (f"guard_ring_{self.kind}_{_tag(self.inner_width)}x{_tag(self.inner_height)}"
+        return (f"guard_ring_{self.kind}_{name_tag(self.inner_width)}x{name_tag(self.inner_height)}"
                 f"{ring_suffix(self.ring_width)}")
 
     @property
@@ -143,14 +143,8 @@ class GuardRing(Cell):
         return {"B": ("Metal1", side)}
 
 
-def _tag(value):
-    """A length in um as written in cell names, exact to the nm (1p115 for 1.115)."""
-    whole, part = divmod(nm(value), 1000)
-    return f"{whole}p{part:03d}".rstrip("0") if part else f"{whole}"
-
-
 def ring_suffix(ring_width, default=0.6):
-    return "" if nm(ring_width) == nm(default) else f"_rw{_tag(ring_width)}"
+    return "" if nm(ring_width) == nm(default) else f"_rw{name_tag(ring_width)}"
 
 
 def dummy_suffix(dummies, default=1):
