@@ -109,7 +109,7 @@ def first_unit(part, pattern):
 
 
 def pair_units(pair):
-    return pair.fingers // 2
+    return pair.fingers // pair.unit_fingers
 
 
 def branch_units(mirror, branch):
@@ -142,12 +142,14 @@ def devices(ota=None):
 
     def pair_device(label, role, instance, part, side):
         unit = first_unit(part, f"XM{side}")
-        found.append(Device(label, role, f"{instance}.{unit}", part.kind, pair_units(part), 2 * part.w, part.l))
+        found.append(Device(label, role, f"{instance}.{unit}", part.kind, pair_units(part),
+                            part.unit_fingers * part.w, part.l))
 
     def mirror_device(label, role, instance, part, branch, row):
         unit = first_unit(part, f"XM{row}{branch}_")
         w, l = (part.w, part.l) if row == "M" else (part.w_cascode, part.l_cascode)
-        found.append(Device(label, role, f"{instance}.{unit}", part.kind, branch_units(part, branch), 2 * w, l))
+        found.append(Device(label, role, f"{instance}.{unit}", part.kind, branch_units(part, branch),
+                            part.unit_fingers * w, l))
 
     # signal path, OUTM half then OUTP half
     pair_device("M1", "input pair, INP", "xpair", pair, side_on(nets, "xpair", "G", "INP"))

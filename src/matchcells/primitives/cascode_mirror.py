@@ -9,12 +9,14 @@ from matchcells.cell import (Cell, check_choice, check_finger_width, check_integ
                              name_tag)
 from matchcells.primitives.cc_pair import RING_MARGIN, check_common_centroid
 from matchcells.primitives.guard_ring import (check_ring_width, draw_ring, dummy_suffix, ring_centre,
-                                                ring_suffix)
+                                                ring_suffix, unit_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
 
 MAX_RATIO = 16
+UNIT_FINGERS = (2, 4)
+MAX_ROW_PAIRS = 4
 
 
 def interleave(ratios):
@@ -30,9 +32,32 @@ def interleave(ratios):
     return half + half[::-1]
 
 
+def spread(counts):
+    """One row holding branch i counts[i] times, spread evenly."""
+    return interleave(counts)[: sum(counts)]
+
+
+def mirror_orders(ratios, row_pairs):
+    """Branch order of each mirror row, every branch common-centroid over the rows.
+
+    One row is a palindrome of 2*ratios[i] units a branch. Over an even number of
+    rows each row holds 2*ratios[i]/row_pairs units of branch i and every second row
+    is the first reversed, so row k and row row_pairs-1-k are point-symmetric about
+    the array centre.
+    """
+    if row_pairs == 1:
+        return [interleave(ratios)]
+    base = spread([2 * ratio // row_pairs for ratio in ratios])
+    return [base if k % 2 == 0 else base[::-1] for k in range(row_pairs)]
+
+
 @dataclass(frozen=True)
 class CascodeMirror(Cell):
-    """Mirror row and cascode row, each branch i holding 2*ratios[i] two-finger units."""
+    """Mirror and cascode rows, each branch i holding 2*ratios[i] units of unit_fingers fingers.
+
+    row_pairs splits the units over that many mirror/cascode row pairs, each cascode
+    unit above its mirror unit, with every branch common-centroid in both directions.
+    """
 
     kind: str = "nmos"
     w: float = 2.0
@@ -43,6 +68,8 @@ class CascodeMirror(Cell):
     dummies: int = 1
     taps: bool = False
     split_cascode: bool = False
+    unit_fingers: int = 2
+    row_pairs: int = 1
     ring_width: float = 0.6
     kit: str = "ihp-sg13g2"
 
@@ -61,23 +88,42 @@ class CascodeMirror(Cell):
             check_integer(f"ratios[{index}]", ratio, minimum=1, maximum=MAX_RATIO)
         object.__setattr__(self, "ratios", tuple(self.ratios))
         check_integer("dummies", self.dummies, minimum=1, maximum=4)
+        check_integer("unit_fingers", self.unit_fingers)
+        if self.unit_fingers not in UNIT_FINGERS:
+            raise ValueError(f"unit_fingers={self.unit_fingers} is not one of {list(UNIT_FINGERS)}")
+        check_integer("row_pairs", self.row_pairs, minimum=1, maximum=MAX_ROW_PAIRS)
+        if self.row_pairs > 1:
+            if self.row_pairs % 2:
+                raise ValueError(f"row_pairs={self.row_pairs} must be 1 or even, so the rows pair off "
+                                 f"point-symmetric about the array centre")
+            for index, ratio in enumerate(self.ratios):
+                if 2 * ratio % self.row_pairs:
+                    raise ValueError(f"ratios[{index}]={ratio}: its {2 * ratio} units do not split evenly "
+                                     f"over row_pairs={self.row_pairs}")
         for flag in ("taps", "split_cascode"):
             if not isinstance(getattr(self, flag), bool):
                 raise ValueError(f"{flag}={getattr(self, flag)!r} is not a bool")
         ring = "ntap" if self.kind == "pmos" else "ptap"
         check_ring_width(tech, ring, self.ring_width)
         letters = [chr(ord("A") + i) for i in range(len(self.ratios))]
-        check_common_centroid("ratios", ["".join(letters[i] for i in self.order())], letters)
+        rows = ["".join(letters[i] for i in order) for order in self.orders()]
+        check_common_centroid("ratios", rows, letters)
 
     def order(self):
+        """Branch order of the single mirror row of one row pair."""
         return interleave(self.ratios)
+
+    def orders(self):
+        return [self.order()] if self.row_pairs == 1 else mirror_orders(self.ratios, self.row_pairs)
 
     @property
     def name(self):
         ratio = "_".join(str(r) for r in self.ratios)
         return (f"cascode_mirror_{self.kind[0]}_w{name_tag(self.w)}_l{name_tag(self.l)}"
                 f"_wc{name_tag(self.w_cascode)}_lc{name_tag(self.l_cascode)}_r{ratio}"
-                f"{'_taps' if self.taps else ''}{'_split' if self.split_cascode else ''}{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
+                f"{'_taps' if self.taps else ''}{'_split' if self.split_cascode else ''}{unit_suffix(self.unit_fingers)}"
+                f"{'' if self.row_pairs == 1 else f'_rp{self.row_pairs}'}{dummy_suffix(self.dummies)}"
+                f"{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):
@@ -88,14 +134,16 @@ class CascodeMirror(Cell):
 
     def unit_rows(self):
         dummy = (Unit("B", "B", "B", "dummy"),) * self.dummies
-        order = self.order()
-        mirror = tuple(Unit("G", f"N{i}", "S", f"M{i}") for i in order)
-        cascode = tuple(Unit(f"GC{i}" if self.split_cascode else "GC", f"D{i}", f"N{i}", f"C{i}")
-                        for i in order)
-        return [dummy + mirror + dummy, dummy + cascode + dummy]
+        rows = []
+        for order in self.orders():
+            mirror = tuple(Unit("G", f"N{i}", "S", f"M{i}") for i in order)
+            cascode = tuple(Unit(f"GC{i}" if self.split_cascode else "GC", f"D{i}", f"N{i}", f"C{i}")
+                            for i in order)
+            rows += [dummy + mirror + dummy, dummy + cascode + dummy]
+        return rows
 
     def sizes(self):
-        return [(self.w, self.l), (self.w_cascode, self.l_cascode)]
+        return [(self.w, self.l), (self.w_cascode, self.l_cascode)] * self.row_pairs
 
     def devices(self):
         model = MOS_MODELS[self.kind]
@@ -103,16 +151,16 @@ class CascodeMirror(Cell):
         count = {}
         for row, (units, (w, l)) in enumerate(zip(self.unit_rows(), self.sizes())):
             for unit in units:
-                tag = unit.role if unit.role != "dummy" else ("DM", "DC")[row]
+                tag = unit.role if unit.role != "dummy" else ("DM", "DC")[row % 2]
                 count[tag] = count.get(tag, 0) + 1
                 lines.append(spice.mos_line(f"M{tag}_{count[tag]}", unit.drain, unit.gate, unit.source,
-                                            "B", model, 2 * w, l, 2))
+                                            "B", model, self.unit_fingers * w, l, self.unit_fingers))
         return lines
 
     def draw(self, canvas):
         ring = int(round(self.ring_width * 1000))
         start = ring + RING_MARGIN
-        rows = [Row(int(round(w * 1000)), int(round(l * 1000)), units)
+        rows = [Row(int(round(w * 1000)), int(round(l * 1000)), units, fingers=self.unit_fingers)
                 for units, (w, l) in zip(self.unit_rows(), self.sizes())]
         router = MosRows(canvas, self.kind, rows, ring_net="B")
         router.build(start, start)

@@ -9,13 +9,14 @@ import klayout.db as db
 from matchcells.cell import (Cell, check_choice, check_finger_width, check_integer, check_kit,
                              check_length, name_tag)
 from matchcells.primitives.guard_ring import (check_ring_width, draw_ring, dummy_suffix, ring_centre,
-                                                ring_suffix)
+                                                ring_suffix, unit_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 from matchcells.views.mosrow import MosRows, Row, Unit
 
 RING_MARGIN = 800
 MAX_FINGERS = 64
+UNIT_FINGERS = (2, 4)
 
 
 def centroid(rows, letter):
@@ -44,22 +45,23 @@ def _show(point):
     return f"({float(point[0]):g}, {float(point[1]):g})"
 
 
-def pair_pattern(style, units):
+def pair_pattern(style, units, unit_fingers=2):
     """ABBA rows for 1d, cross-coupled rows for 2d, with units per side."""
-    if style == "1d":
-        if units % 2:
-            raise ValueError(f"pattern='1d' needs an even unit count per side, got {units} "
-                             f"({2 * units} fingers)")
-        return ["ABBA" * (units // 2)]
     if units % 2:
-        raise ValueError(f"pattern='2d' needs an even unit count per side, got {units} "
-                         f"({2 * units} fingers)")
+        raise ValueError(f"pattern={style!r} needs an even unit count per side, got {units} "
+                         f"({unit_fingers * units} fingers)")
+    if style == "1d":
+        return ["ABBA" * (units // 2)]
     return ["AB" * (units // 2), "BA" * (units // 2)]
 
 
 @dataclass(frozen=True)
 class CcPair(Cell):
-    """Differential pair of two-finger unit devices in a common-centroid pattern."""
+    """Differential pair of unit devices of unit_fingers fingers in a common-centroid pattern.
+
+    fingers counts the fingers of one side; pattern is "1d", "2d" or rows of A and B
+    joined by "/", one letter a unit.
+    """
 
     kind: str = "nmos"
     w: float = 2.0
@@ -67,17 +69,21 @@ class CcPair(Cell):
     fingers: int = 4
     pattern: str = "1d"
     dummies: int = 1
+    unit_fingers: int = 2
     ring_width: float = 0.6
     kit: str = "ihp-sg13g2"
 
     def __post_init__(self):
         tech = check_kit(self.kit)
         check_choice("kind", self.kind, set(MOS_MODELS))
+        check_integer("unit_fingers", self.unit_fingers)
+        if self.unit_fingers not in UNIT_FINGERS:
+            raise ValueError(f"unit_fingers={self.unit_fingers} is not one of {list(UNIT_FINGERS)}")
         check_finger_width("w", self.w, tech.limit_um(f"{self.kind}_minW"), tech.limit_um(f"{self.kind}_maxW"))
         check_length("l", self.l, tech.limit_um(f"{self.kind}_minL"), maximum_um=tech.limit_um(f"{self.kind}_maxL"))
-        check_integer("fingers", self.fingers, minimum=4, maximum=MAX_FINGERS)
-        if self.fingers % 2:
-            raise ValueError(f"fingers={self.fingers} must be even (two-finger units)")
+        check_integer("fingers", self.fingers, minimum=2 * self.unit_fingers, maximum=MAX_FINGERS)
+        if self.fingers % self.unit_fingers:
+            raise ValueError(f"fingers={self.fingers} is not a whole number of {self.unit_fingers}-finger units")
         check_integer("dummies", self.dummies, minimum=1, maximum=4)
         ring = "ntap" if self.kind == "pmos" else "ptap"
         check_ring_width(tech, ring, self.ring_width)
@@ -86,9 +92,9 @@ class CcPair(Cell):
         object.__setattr__(self, "_rows", self.rows())
 
     def rows(self):
-        units = self.fingers // 2
+        units = self.fingers // self.unit_fingers
         if self.pattern in ("1d", "2d"):
-            rows = pair_pattern(self.pattern, units)
+            rows = pair_pattern(self.pattern, units, self.unit_fingers)
         else:
             rows = self.pattern.split("/")
             if any(set(row) - {"A", "B"} for row in rows):
@@ -104,7 +110,8 @@ class CcPair(Cell):
     def name(self):
         style = self.pattern if self.pattern in ("1d", "2d") else self.pattern.replace("/", "_")
         return (f"cc_pair_{self.kind[0]}_w{name_tag(self.w)}_l{name_tag(self.l)}"
-                f"_f{self.fingers}_{style}{dummy_suffix(self.dummies)}{ring_suffix(self.ring_width)}")
+                f"_f{self.fingers}_{style}{unit_suffix(self.unit_fingers)}{dummy_suffix(self.dummies)}"
+                f"{ring_suffix(self.ring_width)}")
 
     @property
     def ports(self):
@@ -125,15 +132,15 @@ class CcPair(Cell):
                 tag = "D" if unit.role == "dummy" else unit.role
                 count[tag] = count.get(tag, 0) + 1
                 lines.append(spice.mos_line(f"M{tag}{count[tag]}", unit.drain, unit.gate, unit.source,
-                                            "B", model, 2 * self.w, self.l, 2))
+                                            "B", model, self.unit_fingers * self.w, self.l, self.unit_fingers))
         return lines
 
     def draw(self, canvas):
         ring = int(round(self.ring_width * 1000))
         start = ring + RING_MARGIN
         size = (int(round(self.w * 1000)), int(round(self.l * 1000)))
-        rows = MosRows(canvas, self.kind, [Row(*size, tuple(units)) for units in self.unit_rows()],
-                       ring_net="B")
+        rows = MosRows(canvas, self.kind, [Row(*size, tuple(units), fingers=self.unit_fingers)
+                                           for units in self.unit_rows()], ring_net="B")
         rows.build(start, start)
         rows.finish(ring_x=ring_centre(ring))
         inner = db.Box(ring, ring, rows.x_right + RING_MARGIN, rows.y_top + RING_MARGIN)

@@ -149,3 +149,7 @@ def ring_suffix(ring_width, default=0.6):
 
 def dummy_suffix(dummies, default=1):
     return "" if dummies == default else f"_dm{dummies}"
+
+
+def unit_suffix(unit_fingers, default=2):
+    return "" if unit_fingers == default else f"_u{unit_fingers}"

@@ -29,6 +29,7 @@ class Row:
     units: tuple
     kind: str = ""
     gap: int = 0
+    fingers: int = 2
 
 
 @dataclass
@@ -44,15 +45,20 @@ def unit_params(w_finger_nm, l_nm, fingers=2):
 
 
 class Device:
-    """Geometry of one kit PCell variant, read from its own shapes."""
+    """Geometry of one kit PCell variant, read from its own shapes.
 
-    def __init__(self, canvas, kind, cell):
+    The Metal1 strips alternate source and drain from the left, so a unit of
+    n fingers has n + 1 strips, source at both ends.
+    """
+
+    def __init__(self, canvas, kind, cell, fingers=2):
         self.cell = cell
         self.canvas = canvas
         poly = self._boxes("GatPoly")
         strips = sorted(box.center().x for box in self._boxes("Metal1"))
-        if len(strips) != 3 or len(poly) != 2:
-            raise RuntimeError(f"unexpected {kind} PCell: {len(strips)} strips, {len(poly)} gates")
+        if len(strips) != fingers + 1 or len(poly) != fingers:
+            raise RuntimeError(f"unexpected {kind} PCell of {fingers} fingers: {len(strips)} strips, "
+                               f"{len(poly)} gates")
         self.active = db.Region(self._boxes("Activ")).bbox()
         self.strips = strips
         self.gate_x1 = min(box.left for box in poly)
@@ -91,14 +97,14 @@ class MosRows:
         self.unit_boxes = []
         self.spans = []
 
-    def device(self, kind, w_finger_nm, l_nm):
-        key = (kind, w_finger_nm, l_nm)
+    def device(self, kind, w_finger_nm, l_nm, fingers=2):
+        key = (kind, w_finger_nm, l_nm, fingers)
         if key not in self.devices:
             cell = self.canvas.layout.create_cell(kind, self.library.name(),
-                                                  unit_params(w_finger_nm, l_nm))
+                                                  unit_params(w_finger_nm, l_nm, fingers))
             if cell is None:
                 raise RuntimeError(f"kit PCell {kind} did not build")
-            self.devices[key] = Device(self.canvas, kind, cell)
+            self.devices[key] = Device(self.canvas, kind, cell, fingers)
         return self.devices[key]
 
     # placement and routing
@@ -114,7 +120,7 @@ class MosRows:
     def _row(self, row, x0, y):
         canvas = self.canvas
         kind = row.kind or self.kind
-        devices = [self.device(kind, unit.w_finger or row.w_finger, row.length) for unit in row.units]
+        devices = [self.device(kind, unit.w_finger or row.w_finger, row.length, row.fingers) for unit in row.units]
         sd_nets = _ordered({net for unit in row.units for net in (unit.drain, unit.source)})
         gate_nets = _ordered({unit.gate for unit in row.units})
         y += row.gap
@@ -146,7 +152,7 @@ class MosRows:
             bar_y1 = row_y + device.bar_bottom
             gate_y = bar_y1 + BAR // 2
             canvas.rect("GatPoly", x + device.gate_x1, row_y + device.poly_top, x + device.gate_x2, bar_y1 + BAR)
-            xc = x + device.strips[1]
+            xc = x + device.strips[len(device.strips) // 2]
             canvas.contact(xc, gate_y)
             canvas.rect("Metal1", xc - WIRE // 2, gate_y - WIRE // 2, xc + WIRE // 2, gate_y + WIRE // 2)
             canvas.via("Metal1", "Metal2", xc, gate_y, pads=False)
@@ -154,7 +160,8 @@ class MosRows:
             stubs.setdefault(("gate", unit.gate), []).append(xc)
 
             # source and drain strips down
-            for strip, net in zip(device.strips, (unit.source, unit.drain, unit.source)):
+            for index, strip in enumerate(device.strips):
+                net = unit.drain if index % 2 else unit.source
                 xs = x + strip
                 canvas.via("Metal1", "Metal2", xs, via_y + device.active.bottom, pads=("Metal1",))
                 self._stub(xs, via_y + device.active.bottom, sd_tracks[net])
