@@ -12,7 +12,7 @@ CLM outm 0 1p
 EP inp 0 vol='v(outm) - vcmi + v(vs)/2'
 EM inm 0 vol='v(outp) - vcmi - v(vs)/2'
 
-.param settle=8
+.param settle=12
 VS vs 0 0
 
 * with unity feedback the differential output equals the offset

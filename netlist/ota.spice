@@ -1,17 +1,17 @@
 * Written by matchcells (matchcells.blocks.ota); rebuild with make views, do not edit.
 .subckt ota VDD VSS INP INM OUTP OUTM VCM IBIAS PH1 PH1B PH2 PH2B
 * input pair M1 (INP) and M2 (INM)
-XPAIR FM FP INP INM TAIL VDD cc_pair_p_w2_l1_f36_2d
+XPAIR FM FP INP INM TAIL VDD cc_pair_p_w8p75_l1_f8_2d_u4
 * folding sources M3/M4 under CMFB control, NMOS cascodes M5/M6 regulated by MA1/MA2
-XFOLD VCMFB GAM GAP VSS OUTM OUTP FM FP VSS cascode_mirror_n_w2_l2_wc0p555_lc1_r9_9_taps_split
-XBOOST GAM GAP FM FP VSS VSS cc_pair_n_w2_l1_f4_1d
+XFOLD VCMFB GAM GAP VSS OUTM OUTP FM FP VSS cascode_mirror_n_w6_l2_wc1p67_lc1_r3_3_taps_split
+XBOOST GAM GAP FM FP VSS VSS cc_pair_n_w4_l1_f4_1d
 * PMOS sources M9/M10, cascodes M7/M8, tail M0 and booster loads
-XSRC VBP VCP VDD VBP OUTM OUTP TAIL GAM GAP VDD cascode_mirror_p_w9_l2_wc9_lc0p5_r2_2_2_8_1_1
+XSRC VBP VCP VDD VBP OUTM OUTP TAIL GAM GAP VDD cascode_mirror_p_w9_l1_wc8p5_lc0p5_r1_1_1_4_1_1_rp2
 * bias reference: IBIAS through a self-biased cascode into the diode VBN, so the feeds'
 * mirror devices sit at VBN like the folding sources, and nothing waits on another bias
-XBIAS VBN IBIAS VSS IBIAS VBP VCP VBN NB1 NB2 VSS cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps
+XBIAS VBN IBIAS VSS IBIAS VBP VCP VBN NB1 NB2 VSS cascode_mirror_n_w6_l2_wc6_lc1_r1_1_1_taps
 * PMOS cascode gate diode
-XMCP VCP VCP VDD VDD sg13_lv_pmos w=2.62u l=0.5u ng=2
+XMCP VCP VCP VDD VDD sg13_lv_pmos w=1.91u l=0.5u ng=1
 * switched-capacitor common-mode feedback
 XCAPS VCMFB OUTP VCMFB OUTM XSP YSP XSM YSM VSS cap_array_u3_ccx8_csx4_d1
 XS1P YSP VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
@@ -25,254 +25,126 @@ XS4M XSM VCMFB PH2 PH2B VSS nmos_switch_w1_l0p13
 .ends ota
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cc_pair_p_w2_l1_f36_2d D1 D2 G1 G2 S B
-XMD1 B B B B sg13_lv_pmos w=4u l=1u ng=2
-XMA1 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB1 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA2 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB2 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA3 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB3 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA4 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB4 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA5 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB5 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA6 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB6 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA7 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB7 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA8 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB8 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA9 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB9 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMD2 B B B B sg13_lv_pmos w=4u l=1u ng=2
-XMD3 B B B B sg13_lv_pmos w=4u l=1u ng=2
-XMB10 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA10 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB11 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA11 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB12 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA12 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB13 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA13 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB14 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA14 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB15 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA15 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB16 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA16 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB17 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA17 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMB18 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
-XMA18 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
-XMD4 B B B B sg13_lv_pmos w=4u l=1u ng=2
-.ends cc_pair_p_w2_l1_f36_2d
+.subckt cc_pair_p_w8p75_l1_f8_2d_u4 D1 D2 G1 G2 S B
+XMD1 B B B B sg13_lv_pmos w=35u l=1u ng=4
+XMA1 D1 G1 S B sg13_lv_pmos w=35u l=1u ng=4
+XMB1 D2 G2 S B sg13_lv_pmos w=35u l=1u ng=4
+XMD2 B B B B sg13_lv_pmos w=35u l=1u ng=4
+XMD3 B B B B sg13_lv_pmos w=35u l=1u ng=4
+XMB2 D2 G2 S B sg13_lv_pmos w=35u l=1u ng=4
+XMA2 D1 G1 S B sg13_lv_pmos w=35u l=1u ng=4
+XMD4 B B B B sg13_lv_pmos w=35u l=1u ng=4
+.ends cc_pair_p_w8p75_l1_f8_2d_u4
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cascode_mirror_n_w2_l2_wc0p555_lc1_r9_9_taps_split G GC0 GC1 S D0 D1 N0 N1 B
-XMDM_1 B B B B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_1 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_1 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_2 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_2 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_3 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_3 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_4 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_4 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_5 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_5 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_6 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_6 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_7 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_7 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_8 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_8 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_9 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_9 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_10 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_10 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_11 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_11 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_12 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_12 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_13 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_13 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_14 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_14 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_15 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_15 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_16 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_16 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_17 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_17 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_18 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_18 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMDM_2 B B B B sg13_lv_nmos w=4u l=2u ng=2
-XMDC_1 B B B B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_1 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_1 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_2 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_2 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_3 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_3 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_4 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_4 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_5 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_5 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_6 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_6 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_7 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_7 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_8 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_8 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_9 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_9 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_10 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_10 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_11 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_11 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_12 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_12 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_13 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_13 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_14 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_14 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_15 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_15 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_16 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_16 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_17 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_17 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC1_18 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMC0_18 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
-XMDC_2 B B B B sg13_lv_nmos w=1.11u l=1u ng=2
-.ends cascode_mirror_n_w2_l2_wc0p555_lc1_r9_9_taps_split
+.subckt cascode_mirror_n_w6_l2_wc1p67_lc1_r3_3_taps_split G GC0 GC1 S D0 D1 N0 N1 B
+XMDM_1 B B B B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_1 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_1 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_2 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_2 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_3 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_3 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_4 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_4 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_5 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_5 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_6 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_6 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMDM_2 B B B B sg13_lv_nmos w=12u l=2u ng=2
+XMDC_1 B B B B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC0_1 D0 GC0 N0 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC1_1 D1 GC1 N1 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC0_2 D0 GC0 N0 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC1_2 D1 GC1 N1 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC0_3 D0 GC0 N0 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC1_3 D1 GC1 N1 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC1_4 D1 GC1 N1 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC0_4 D0 GC0 N0 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC1_5 D1 GC1 N1 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC0_5 D0 GC0 N0 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC1_6 D1 GC1 N1 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMC0_6 D0 GC0 N0 B sg13_lv_nmos w=3.34u l=1u ng=2
+XMDC_2 B B B B sg13_lv_nmos w=3.34u l=1u ng=2
+.ends cascode_mirror_n_w6_l2_wc1p67_lc1_r3_3_taps_split
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cc_pair_n_w2_l1_f4_1d D1 D2 G1 G2 S B
-XMD1 B B B B sg13_lv_nmos w=4u l=1u ng=2
-XMA1 D1 G1 S B sg13_lv_nmos w=4u l=1u ng=2
-XMB1 D2 G2 S B sg13_lv_nmos w=4u l=1u ng=2
-XMB2 D2 G2 S B sg13_lv_nmos w=4u l=1u ng=2
-XMA2 D1 G1 S B sg13_lv_nmos w=4u l=1u ng=2
-XMD2 B B B B sg13_lv_nmos w=4u l=1u ng=2
-.ends cc_pair_n_w2_l1_f4_1d
+.subckt cc_pair_n_w4_l1_f4_1d D1 D2 G1 G2 S B
+XMD1 B B B B sg13_lv_nmos w=8u l=1u ng=2
+XMA1 D1 G1 S B sg13_lv_nmos w=8u l=1u ng=2
+XMB1 D2 G2 S B sg13_lv_nmos w=8u l=1u ng=2
+XMB2 D2 G2 S B sg13_lv_nmos w=8u l=1u ng=2
+XMA2 D1 G1 S B sg13_lv_nmos w=8u l=1u ng=2
+XMD2 B B B B sg13_lv_nmos w=8u l=1u ng=2
+.ends cc_pair_n_w4_l1_f4_1d
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cascode_mirror_p_w9_l2_wc9_lc0p5_r2_2_2_8_1_1 G GC S D0 D1 D2 D3 D4 D5 B
-XMDM_1 B B B B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_1 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM0_1 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_2 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM1_1 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM2_1 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_3 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_4 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM4_1 N4 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM5_1 N5 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_5 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_6 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM0_2 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM1_2 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_7 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM2_2 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_8 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_9 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM2_3 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_10 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM1_3 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM0_3 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_11 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_12 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM5_2 N5 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM4_2 N4 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_13 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_14 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM2_4 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM1_4 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_15 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM0_4 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMM3_16 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
-XMDM_2 B B B B sg13_lv_pmos w=18u l=2u ng=2
-XMDC_1 B B B B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_1 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC0_1 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_2 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC1_1 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC2_1 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_3 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_4 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC4_1 D4 GC N4 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC5_1 D5 GC N5 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_5 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_6 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC0_2 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC1_2 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_7 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC2_2 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_8 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_9 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC2_3 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_10 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC1_3 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC0_3 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_11 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_12 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC5_2 D5 GC N5 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC4_2 D4 GC N4 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_13 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_14 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC2_4 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC1_4 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_15 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC0_4 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMC3_16 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
-XMDC_2 B B B B sg13_lv_pmos w=18u l=0.5u ng=2
-.ends cascode_mirror_p_w9_l2_wc9_lc0p5_r2_2_2_8_1_1
+.subckt cascode_mirror_p_w9_l1_wc8p5_lc0p5_r1_1_1_4_1_1_rp2 G GC S D0 D1 D2 D3 D4 D5 B
+XMDM_1 B B B B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_1 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM0_1 N0 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM1_1 N1 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_2 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM2_1 N2 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM4_1 N4 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_3 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM5_1 N5 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_4 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMDM_2 B B B B sg13_lv_pmos w=18u l=1u ng=2
+XMDC_1 B B B B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_1 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC0_1 D0 GC N0 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC1_1 D1 GC N1 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_2 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC2_1 D2 GC N2 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC4_1 D4 GC N4 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_3 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC5_1 D5 GC N5 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_4 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMDC_2 B B B B sg13_lv_pmos w=17u l=0.5u ng=2
+XMDM_3 B B B B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_5 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM5_2 N5 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_6 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM4_2 N4 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM2_2 N2 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_7 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM1_2 N1 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM0_2 N0 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMM3_8 N3 G S B sg13_lv_pmos w=18u l=1u ng=2
+XMDM_4 B B B B sg13_lv_pmos w=18u l=1u ng=2
+XMDC_3 B B B B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_5 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC5_2 D5 GC N5 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_6 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC4_2 D4 GC N4 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC2_2 D2 GC N2 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_7 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC1_2 D1 GC N1 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC0_2 D0 GC N0 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMC3_8 D3 GC N3 B sg13_lv_pmos w=17u l=0.5u ng=2
+XMDC_4 B B B B sg13_lv_pmos w=17u l=0.5u ng=2
+.ends cascode_mirror_p_w9_l1_wc8p5_lc0p5_r1_1_1_4_1_1_rp2
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps G GC S D0 D1 D2 N0 N1 N2 B
-XMDM_1 B B B B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_1 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_1 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM2_1 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_2 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_2 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM2_2 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_3 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_3 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM2_3 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM2_4 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_4 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_4 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM2_5 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_5 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_5 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM2_6 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM1_6 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMM0_6 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
-XMDM_2 B B B B sg13_lv_nmos w=4u l=2u ng=2
-XMDC_1 B B B B sg13_lv_nmos w=4u l=1u ng=2
-XMC0_1 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
-XMC1_1 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
-XMC2_1 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
-XMC0_2 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
-XMC1_2 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
-XMC2_2 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
-XMC0_3 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
-XMC1_3 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
-XMC2_3 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
-XMC2_4 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
-XMC1_4 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
-XMC0_4 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
-XMC2_5 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
-XMC1_5 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
-XMC0_5 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
-XMC2_6 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
-XMC1_6 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
-XMC0_6 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
-XMDC_2 B B B B sg13_lv_nmos w=4u l=1u ng=2
-.ends cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps
+.subckt cascode_mirror_n_w6_l2_wc6_lc1_r1_1_1_taps G GC S D0 D1 D2 N0 N1 N2 B
+XMDM_1 B B B B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_1 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_1 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM2_1 N2 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM2_2 N2 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM1_2 N1 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMM0_2 N0 G S B sg13_lv_nmos w=12u l=2u ng=2
+XMDM_2 B B B B sg13_lv_nmos w=12u l=2u ng=2
+XMDC_1 B B B B sg13_lv_nmos w=12u l=1u ng=2
+XMC0_1 D0 GC N0 B sg13_lv_nmos w=12u l=1u ng=2
+XMC1_1 D1 GC N1 B sg13_lv_nmos w=12u l=1u ng=2
+XMC2_1 D2 GC N2 B sg13_lv_nmos w=12u l=1u ng=2
+XMC2_2 D2 GC N2 B sg13_lv_nmos w=12u l=1u ng=2
+XMC1_2 D1 GC N1 B sg13_lv_nmos w=12u l=1u ng=2
+XMC0_2 D0 GC N0 B sg13_lv_nmos w=12u l=1u ng=2
+XMDC_2 B B B B sg13_lv_nmos w=12u l=1u ng=2
+.ends cascode_mirror_n_w6_l2_wc6_lc1_r1_1_1_taps
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
 .subckt cap_array_u3_ccx8_csx4_d1 CCP_T CCP_B CCM_T CCM_B CSP_T CSP_B CSM_T CSM_B VSS

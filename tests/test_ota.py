@@ -14,7 +14,7 @@ OTA = Ota.from_spec()
 
 def total_width(mirror, branch, row="mirror"):
     finger = mirror.w if row == "mirror" else mirror.w_cascode
-    return 4 * mirror.ratios[branch] * finger
+    return 2 * mirror.ratios[branch] * mirror.unit_fingers * finger
 
 
 # areas and gm/ID of the plan's sizing table
@@ -30,7 +30,7 @@ def test_minimum_areas():
     ("pmos", 1.0, OTA.pair.w * OTA.pair.fingers, 10e-6, 18),
     ("nmos", 2.0, total_width(OTA.folding, 0), 15e-6, 18),
     ("nmos", 1.0, total_width(OTA.folding, 0, "cascode"), 5e-6, 18),
-    ("pmos", 2.0, total_width(OTA.sources, 1), 5e-6, 18),
+    ("pmos", OTA.sources.l, total_width(OTA.sources, 1), 5e-6, 18),
     ("pmos", 0.5, total_width(OTA.sources, 1, "cascode"), 5e-6, 18),
 ])
 def test_stack_gm_id(kind, length, width, current, bound):
@@ -47,7 +47,7 @@ def test_bias_replicates_folding_density():
 def test_source_ratios_follow_currents():
     unit = 5e-6 / OTA.sources.ratios[0]
     currents = [ratio * unit for ratio in OTA.sources.ratios]
-    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 2.5e-6, 2.5e-6], rel=1e-9, abs=0)
+    assert currents == pytest.approx([5e-6, 5e-6, 5e-6, 20e-6, 5e-6, 5e-6], rel=1e-9, abs=0)
 
 
 def test_cascode_diode_tracks_the_cascodes():
@@ -105,8 +105,31 @@ def test_gm_id_beyond_table():
 
 
 def test_folding_ratio_bound():
-    with pytest.raises(ValueError, match="over the bound of 32"):
+    with pytest.raises(ValueError, match="151:50 units, over the bound of 16"):
         Ota.from_spec(OtaSpec(pair_current=10.1e-6))
+
+
+@pytest.mark.parametrize("field, value, part", [
+    ("source_area", 100.0, "PMOS source width 100 um over 4 fingers needs 25 um fingers"),
+    ("pmos_cascode_gm_id", 27.0, "PMOS cascode width 58 um over 4 fingers needs 14.5 um fingers"),
+])
+def test_finger_over_kit_maximum(field, value, part):
+    with pytest.raises(ValueError, match=f"{part}, over the kit maximum 10 um"):
+        Ota.from_spec(OtaSpec(**{field: value}))
+
+
+def test_fingers_at_kit_maximum_pass():
+    ota = Ota.from_spec(OtaSpec(source_area=40.0))
+    assert ota.sources.w == 10.0
+
+
+# units and instances
+def test_fewest_units():
+    assert OTA.pair.unit_fingers == 4 and OTA.pair.fingers // OTA.pair.unit_fingers == 2
+    assert OTA.folding.ratios == (3, 3) and OTA.bias.ratios == (1, 1, 1)
+    assert OTA.sources.ratios == (1, 1, 1, 4, 1, 1)
+    for part in (OTA.pair, OTA.folding, OTA.boosters, OTA.sources, OTA.bias):
+        assert part.w <= 10.0 and part.w * 1000 % 5 == 0
 
 
 @pytest.mark.parametrize("field, value", [

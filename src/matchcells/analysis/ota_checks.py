@@ -7,11 +7,12 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from matchcells.analysis.capacitance import CORNER as CAP_TYPICAL
 from matchcells.analysis.capacitance import CapacitanceError, kit_figures
+from matchcells.analysis.floorplan import FloorplanError, flat_devices
 from matchcells import spicerun
 from matchcells.blocks.ota import Ota
 from matchcells.tech import MOS_MODELS, get_tech, spice_number
@@ -23,6 +24,7 @@ OP_DECK = BENCHES / "ota_op.sp"
 AC_DECK = BENCHES / "ota_ac.sp"
 CM_DECK = BENCHES / "ota_cm.sp"
 DC_DECK = BENCHES / "ota_dc.sp"
+OFFSET_DECK = BENCHES / "ota_offset.sp"
 VALUES = ROOT / "build" / "signoff" / "matchcells" / "spec" / "values.csv"
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 
@@ -616,6 +618,27 @@ def dc_gain(corner, ota=None):
     return {**run.figures, "cpu_s": run.cpu_s}
 
 
+@dataclass(frozen=True)
+class NetlistFile:
+    """An OTA netlist read from a file, in place of the one the dataclass writes."""
+
+    path: Path
+
+    def netlist(self):
+        text = Path(self.path).read_text()
+        if not re.search(r"^\.subckt\s+ota\s", text, re.IGNORECASE | re.MULTILINE):
+            raise ChecksError(f"{self.path} holds no ota subcircuit")
+        return text
+
+
+def sample_cost(ota=None, seed=1):
+    """Offset and CPU seconds of one ota_offset run on the kit's tt mismatch models."""
+    corner = CORNERS["tt"]
+    corner = replace(corner, name=f"tt_seed{seed}", mos=f"{corner.mos}_mismatch")
+    run = simulate(OFFSET_DECK, corner, ("vos_mv",), ota, extra=(f".option seed={seed}",))
+    return {"vos_mv": run.figures["vos_mv"], "cpu_s": run.cpu_s}
+
+
 # ============================================================================
 # command line
 # ============================================================================
@@ -688,6 +711,19 @@ def show_dc(arguments):
     return 0
 
 
+def show_cost(arguments):
+    ota = NetlistFile(Path(arguments.netlist)) if arguments.netlist else Ota()
+    try:
+        text = ota.netlist()
+        mos, _ = flat_devices(text, "ota")
+    except (OSError, FloorplanError) as error:
+        raise ChecksError(str(error)) from None
+    result = sample_cost(ota, arguments.seed)
+    print(f"{mos} MOS instances, ota_offset at tt seed {arguments.seed}: vos {result['vos_mv']:.3f} mV in "
+          f"{result['cpu_s']:.1f} CPU s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.ota_checks")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -697,6 +733,10 @@ def main(argv=None):
         if name != "dc":
             command.add_argument("--periods", type=int, default=None)
         command.set_defaults(action=action)
+    cost = commands.add_parser("cost")
+    cost.add_argument("--netlist", default=None)
+    cost.add_argument("--seed", type=int, default=1)
+    cost.set_defaults(action=show_cost)
     hand = commands.add_parser("hand")
     hand.add_argument("--values", default=str(VALUES))
     hand.add_argument("--periods", type=int, default=None)

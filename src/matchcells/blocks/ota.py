@@ -9,10 +9,12 @@ from pathlib import Path
 
 from matchcells.cell import check_finger_width, check_integer, check_kit, check_length, check_number
 from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch
+from matchcells.primitives.cascode_mirror import MAX_RATIO
 from matchcells.sizing import size
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
 
+PAIR_UNIT_FINGERS = 4
 PORTS = ["VDD", "VSS", "INP", "INM", "OUTP", "OUTM", "VCM", "IBIAS", "PH1", "PH1B", "PH2", "PH2B"]
 
 
@@ -23,29 +25,32 @@ class OtaSpec:
     ibias: float = 5e-6
     pair_current: float = 10e-6
     output_current: float = 5e-6
-    booster_current: float = 2.5e-6
+    booster_current: float = 5e-6
 
     pair_gm_id: float = 22.0
     stack_gm_id: float = 18.0
     cascode_gm_id: float = 25.0
-    booster_gm_id: float = 20.0
+    pmos_cascode_gm_id: float = 25.0
+    booster_gm_id: float = 24.0
     source_gm_id: float = 22.0
 
     pair_length: float = 1.0
     folding_length: float = 2.0
     cascode_length: float = 1.0
     booster_length: float = 1.0
-    source_length: float = 2.0
+    source_length: float = 1.0
     pmos_cascode_length: float = 0.5
     bias_cascode_length: float = 1.0
 
     pair_area: float = 16.0
-    folding_area: float = 128.0
+    folding_area: float = 144.0
     source_area: float = 32.0
 
     source_margin: float = 0.03
     body_shift: float = 0.03
     finger: float = 2.0
+
+    source_row_pairs: int = 2
 
     cmfb_unit: float = 3.0
     cmfb_cc: int = 8
@@ -55,6 +60,8 @@ class OtaSpec:
         for name, value in self.__dict__.items():
             if name.startswith("cmfb_c"):
                 check_integer(name, value, minimum=2)
+            elif name == "source_row_pairs":
+                check_integer(name, value, minimum=1)
             else:
                 check_number(name, value)
                 if value < 0:
@@ -68,9 +75,13 @@ def _snap_um(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
 
 
-def _fingers_for(width, finger, multiple):
-    fingers = math.ceil(width / finger - 1e-9)
-    return multiple * math.ceil(fingers / multiple)
+def _finger_um(part, width, fingers, widest):
+    """Finger width on the 5 nm grid that spreads width over fingers, at least 0.3 um."""
+    finger = max(0.3, math.ceil(width / fingers / 0.005 - 1e-6) * 0.005)
+    if finger > widest + 1e-9:
+        raise ValueError(f"{part} width {width:g} um over {fingers} fingers needs {finger:g} um fingers, "
+                         f"over the kit maximum {widest:g} um")
+    return round(finger, 3)
 
 
 def _unit_current(currents):
@@ -174,68 +185,80 @@ class Ota:
 
     @classmethod
     def from_spec(cls, spec=None, name="ota"):
-        """Size every part from the gm/ID tables at the typical corner."""
+        """Size every part from the gm/ID tables at the typical corner.
+
+        Each part takes the fewest units that keep its groups common-centroid, and
+        fingers as wide as the kit allows before a unit count grows: a matched pair
+        of two four-finger units a side, mirror branches of two units a ratio step.
+        """
         spec = spec or OtaSpec()
         if not isinstance(spec, OtaSpec):
             raise ValueError(f"spec={spec!r} is not an OtaSpec")
-        finger = spec.finger
+        tech = check_kit("ihp-sg13g2")
+        widest = {kind: tech.limit_um(f"{kind}_maxW") for kind in ("nmos", "pmos")}
         folding_current = spec.pair_current + spec.output_current
 
-        # input pair, common-centroid in two rows
-        pair = size.width_for("pmos", spec.pair_length, spec.pair_gm_id, spec.pair_current)
-        pair_width = max(pair.width_um, spec.pair_area / spec.pair_length)
-        pair_fingers = _fingers_for(pair_width, finger, 4)
+        # input pair, cross-coupled in two rows of four-finger units
+        pair_width = max(size.width_for("pmos", spec.pair_length, spec.pair_gm_id, spec.pair_current).width_um,
+                         spec.pair_area / spec.pair_length)
+        pair_units = 2 * math.ceil(pair_width / (2 * PAIR_UNIT_FINGERS * widest["pmos"]) - 1e-9)
+        pair_finger = _finger_um("pair", pair_width, pair_units * PAIR_UNIT_FINGERS, widest["pmos"])
 
-        # folding sources and their regulated cascodes, 4*ratio*w a branch
+        # folding sources and their regulated cascodes
         # The bias reference replicates the folding sources' current density in the same
-        # 2 um fingers, so the branch ratios follow folding_current/ibias exactly.
-        fold = size.width_for("nmos", spec.folding_length, spec.stack_gm_id, folding_current)
-        fold_width = max(fold.width_um, spec.folding_area / spec.folding_length)
+        # fingers, so the branch ratios follow folding_current/ibias exactly.
+        fold_width = max(size.width_for("nmos", spec.folding_length, spec.stack_gm_id, folding_current).width_um,
+                         spec.folding_area / spec.folding_length)
         share = Fraction(round(folding_current * 1e12), round(spec.ibias * 1e12))
-        steps = max(1, math.ceil(fold_width / (4 * finger) / share.numerator - 1e-9))
+        steps = max(1, math.ceil(fold_width / (4 * share.numerator * widest["nmos"]) - 1e-9))
         fold_ratio, bias_ratio = share.numerator * steps, share.denominator * steps
-        if fold_ratio > 32 or bias_ratio > 32:
+        if fold_ratio > MAX_RATIO or bias_ratio > MAX_RATIO:
             raise ValueError(f"folding current {folding_current:g} A over ibias {spec.ibias:g} A needs "
-                             f"{fold_ratio}:{bias_ratio} units, over the bound of 32")
-        fold_width = 4 * fold_ratio * finger
+                             f"{fold_ratio}:{bias_ratio} units, over the bound of {MAX_RATIO}")
+        fold_finger = _finger_um("folding", fold_width, 4 * fold_ratio, widest["nmos"])
         cascode = size.width_for("nmos", spec.cascode_length, spec.cascode_gm_id, spec.output_current)
-        cascode_finger = _snap_um(max(cascode.width_um / (4 * fold_ratio), 0.3))
+        cascode_finger = _finger_um("NMOS cascode", cascode.width_um, 4 * fold_ratio, widest["nmos"])
+
+        # boosters, ABBA in one row
         booster = size.width_for("nmos", spec.booster_length, spec.booster_gm_id, spec.booster_current)
-        booster_fingers = _fingers_for(booster.width_um, finger, 4)
+        booster_units = 2 * math.ceil(booster.width_um / (4 * widest["nmos"]) - 1e-9)
+        booster_finger = _finger_um("booster", booster.width_um, 2 * booster_units, widest["nmos"])
 
         # PMOS source mirror: reference, M9, M10, tail, two booster loads
         currents = [spec.ibias, spec.output_current, spec.output_current, 2 * spec.pair_current,
                     spec.booster_current, spec.booster_current]
         unit = _unit_current(currents)
         ratios = tuple(round(current / unit) for current in currents)
-        source = size.width_for("pmos", spec.source_length, spec.source_gm_id, unit)
-        source_finger = _snap_um(max(source.width_um, spec.source_area / spec.source_length * unit
-                                     / spec.output_current) / 4)
-
-        bias_finger = finger
+        source = size.width_for("pmos", spec.source_length, spec.source_gm_id, spec.output_current)
+        source_width = max(source.width_um, spec.source_area / spec.source_length)
+        source_finger = _finger_um("PMOS source", source_width, 4 * ratios[1], widest["pmos"])
+        pcascode = size.width_for("pmos", spec.pmos_cascode_length, spec.pmos_cascode_gm_id, spec.output_current)
+        pcascode_finger = _finger_um("PMOS cascode", pcascode.width_um, 4 * ratios[1], widest["pmos"])
 
         # PMOS cascode gate diode
         # The diode has the cascodes' length, so its gate-source voltage follows
         # theirs over the corners and the sources keep one margin at every corner.
         source_point = size.operating_point("pmos", spec.source_length, 4 * ratios[1] * source_finger,
                                             spec.output_current)
-        pcascode = size.operating_point("pmos", spec.pmos_cascode_length, 4 * ratios[1] * source_finger,
-                                        spec.output_current)
-        vsg_cp = pcascode.vgs_v + spec.body_shift + source_point.vdsat_v + spec.source_margin
+        cascode_point = size.operating_point("pmos", spec.pmos_cascode_length, 4 * ratios[1] * pcascode_finger,
+                                             spec.output_current)
+        vsg_cp = cascode_point.vgs_v + spec.body_shift + source_point.vdsat_v + spec.source_margin
 
         return cls(
             name=name,
-            pair=CcPair(kind="pmos", w=finger, l=spec.pair_length, fingers=pair_fingers, pattern="2d"),
-            folding=CascodeMirror(kind="nmos", w=finger, l=spec.folding_length, w_cascode=cascode_finger,
+            pair=CcPair(kind="pmos", w=pair_finger, l=spec.pair_length, fingers=pair_units * PAIR_UNIT_FINGERS,
+                        pattern="2d", unit_fingers=PAIR_UNIT_FINGERS),
+            folding=CascodeMirror(kind="nmos", w=fold_finger, l=spec.folding_length, w_cascode=cascode_finger,
                                   l_cascode=spec.cascode_length, ratios=(fold_ratio, fold_ratio), taps=True,
                                   split_cascode=True),
-            boosters=CcPair(kind="nmos", w=finger, l=spec.booster_length, fingers=booster_fingers,
+            boosters=CcPair(kind="nmos", w=booster_finger, l=spec.booster_length, fingers=2 * booster_units,
                             pattern="1d"),
             sources=CascodeMirror(kind="pmos", w=source_finger, l=spec.source_length,
-                                  w_cascode=source_finger, l_cascode=spec.pmos_cascode_length, ratios=ratios),
-            bias=CascodeMirror(kind="nmos", w=bias_finger, l=spec.folding_length, w_cascode=bias_finger,
+                                  w_cascode=pcascode_finger, l_cascode=spec.pmos_cascode_length, ratios=ratios,
+                                  row_pairs=spec.source_row_pairs),
+            bias=CascodeMirror(kind="nmos", w=fold_finger, l=spec.folding_length, w_cascode=fold_finger,
                                l_cascode=spec.bias_cascode_length, ratios=(bias_ratio,) * 3, taps=True),
-            cascode_diode_p=_diode_width("pmos", spec.pmos_cascode_length, vsg_cp, spec.ibias, finger),
+            cascode_diode_p=_diode_width("pmos", spec.pmos_cascode_length, vsg_cp, spec.ibias, spec.finger),
             cmfb_caps=CapArray(unit=spec.cmfb_unit, groups=(("CC", spec.cmfb_cc), ("CS", spec.cmfb_cs))),
         )
 

@@ -1,0 +1,338 @@
+* OTA netlist as matchcells.blocks.ota wrote it at commit 3bb7bc0, before the OTA was
+* re-sized for area and instance count; the instance-count reference of the design report.
+.subckt ota VDD VSS INP INM OUTP OUTM VCM IBIAS PH1 PH1B PH2 PH2B
+* input pair M1 (INP) and M2 (INM)
+XPAIR FM FP INP INM TAIL VDD cc_pair_p_w2_l1_f36_2d
+* folding sources M3/M4 under CMFB control, NMOS cascodes M5/M6 regulated by MA1/MA2
+XFOLD VCMFB GAM GAP VSS OUTM OUTP FM FP VSS cascode_mirror_n_w2_l2_wc0p555_lc1_r9_9_taps_split
+XBOOST GAM GAP FM FP VSS VSS cc_pair_n_w2_l1_f4_1d
+* PMOS sources M9/M10, cascodes M7/M8, tail M0 and booster loads
+XSRC VBP VCP VDD VBP OUTM OUTP TAIL GAM GAP VDD cascode_mirror_p_w9_l2_wc9_lc0p5_r2_2_2_8_1_1
+* bias reference: IBIAS through a self-biased cascode into the diode VBN, so the feeds'
+* mirror devices sit at VBN like the folding sources, and nothing waits on another bias
+XBIAS VBN IBIAS VSS IBIAS VBP VCP VBN NB1 NB2 VSS cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps
+* PMOS cascode gate diode
+XMCP VCP VCP VDD VDD sg13_lv_pmos w=2.62u l=0.5u ng=2
+* switched-capacitor common-mode feedback
+XCAPS VCMFB OUTP VCMFB OUTM XSP YSP XSM YSM VSS cap_array_u3_ccx8_csx4_d1
+XS1P YSP VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
+XS1M YSM VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
+XS2P YSP OUTP PH2 PH2B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
+XS2M YSM OUTM PH2 PH2B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
+XS3P XSP VBN PH1 PH1B VSS nmos_switch_w1_l0p13
+XS3M XSM VBN PH1 PH1B VSS nmos_switch_w1_l0p13
+XS4P XSP VCMFB PH2 PH2B VSS nmos_switch_w1_l0p13
+XS4M XSM VCMFB PH2 PH2B VSS nmos_switch_w1_l0p13
+.ends ota
+
+.subckt cc_pair_p_w2_l1_f36_2d D1 D2 G1 G2 S B
+XMD1 B B B B sg13_lv_pmos w=4u l=1u ng=2
+XMA1 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB1 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA2 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB2 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA3 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB3 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA4 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB4 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA5 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB5 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA6 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB6 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA7 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB7 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA8 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB8 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA9 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB9 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMD2 B B B B sg13_lv_pmos w=4u l=1u ng=2
+XMD3 B B B B sg13_lv_pmos w=4u l=1u ng=2
+XMB10 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA10 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB11 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA11 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB12 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA12 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB13 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA13 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB14 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA14 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB15 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA15 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB16 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA16 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB17 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA17 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMB18 D2 G2 S B sg13_lv_pmos w=4u l=1u ng=2
+XMA18 D1 G1 S B sg13_lv_pmos w=4u l=1u ng=2
+XMD4 B B B B sg13_lv_pmos w=4u l=1u ng=2
+.ends cc_pair_p_w2_l1_f36_2d
+
+.subckt cascode_mirror_n_w2_l2_wc0p555_lc1_r9_9_taps_split G GC0 GC1 S D0 D1 N0 N1 B
+XMDM_1 B B B B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_1 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_1 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_2 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_2 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_3 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_3 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_4 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_4 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_5 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_5 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_6 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_6 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_7 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_7 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_8 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_8 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_9 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_9 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_10 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_10 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_11 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_11 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_12 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_12 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_13 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_13 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_14 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_14 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_15 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_15 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_16 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_16 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_17 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_17 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_18 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_18 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMDM_2 B B B B sg13_lv_nmos w=4u l=2u ng=2
+XMDC_1 B B B B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_1 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_1 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_2 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_2 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_3 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_3 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_4 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_4 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_5 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_5 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_6 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_6 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_7 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_7 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_8 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_8 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_9 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_9 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_10 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_10 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_11 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_11 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_12 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_12 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_13 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_13 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_14 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_14 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_15 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_15 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_16 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_16 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_17 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_17 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC1_18 D1 GC1 N1 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMC0_18 D0 GC0 N0 B sg13_lv_nmos w=1.11u l=1u ng=2
+XMDC_2 B B B B sg13_lv_nmos w=1.11u l=1u ng=2
+.ends cascode_mirror_n_w2_l2_wc0p555_lc1_r9_9_taps_split
+
+.subckt cc_pair_n_w2_l1_f4_1d D1 D2 G1 G2 S B
+XMD1 B B B B sg13_lv_nmos w=4u l=1u ng=2
+XMA1 D1 G1 S B sg13_lv_nmos w=4u l=1u ng=2
+XMB1 D2 G2 S B sg13_lv_nmos w=4u l=1u ng=2
+XMB2 D2 G2 S B sg13_lv_nmos w=4u l=1u ng=2
+XMA2 D1 G1 S B sg13_lv_nmos w=4u l=1u ng=2
+XMD2 B B B B sg13_lv_nmos w=4u l=1u ng=2
+.ends cc_pair_n_w2_l1_f4_1d
+
+.subckt cascode_mirror_p_w9_l2_wc9_lc0p5_r2_2_2_8_1_1 G GC S D0 D1 D2 D3 D4 D5 B
+XMDM_1 B B B B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_1 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM0_1 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_2 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM1_1 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM2_1 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_3 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_4 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM4_1 N4 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM5_1 N5 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_5 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_6 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM0_2 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM1_2 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_7 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM2_2 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_8 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_9 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM2_3 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_10 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM1_3 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM0_3 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_11 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_12 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM5_2 N5 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM4_2 N4 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_13 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_14 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM2_4 N2 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM1_4 N1 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_15 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM0_4 N0 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMM3_16 N3 G S B sg13_lv_pmos w=18u l=2u ng=2
+XMDM_2 B B B B sg13_lv_pmos w=18u l=2u ng=2
+XMDC_1 B B B B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_1 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC0_1 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_2 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC1_1 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC2_1 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_3 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_4 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC4_1 D4 GC N4 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC5_1 D5 GC N5 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_5 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_6 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC0_2 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC1_2 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_7 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC2_2 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_8 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_9 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC2_3 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_10 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC1_3 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC0_3 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_11 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_12 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC5_2 D5 GC N5 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC4_2 D4 GC N4 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_13 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_14 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC2_4 D2 GC N2 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC1_4 D1 GC N1 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_15 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC0_4 D0 GC N0 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMC3_16 D3 GC N3 B sg13_lv_pmos w=18u l=0.5u ng=2
+XMDC_2 B B B B sg13_lv_pmos w=18u l=0.5u ng=2
+.ends cascode_mirror_p_w9_l2_wc9_lc0p5_r2_2_2_8_1_1
+
+.subckt cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps G GC S D0 D1 D2 N0 N1 N2 B
+XMDM_1 B B B B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_1 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_1 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM2_1 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_2 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_2 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM2_2 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_3 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_3 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM2_3 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM2_4 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_4 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_4 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM2_5 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_5 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_5 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM2_6 N2 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM1_6 N1 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMM0_6 N0 G S B sg13_lv_nmos w=4u l=2u ng=2
+XMDM_2 B B B B sg13_lv_nmos w=4u l=2u ng=2
+XMDC_1 B B B B sg13_lv_nmos w=4u l=1u ng=2
+XMC0_1 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
+XMC1_1 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
+XMC2_1 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
+XMC0_2 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
+XMC1_2 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
+XMC2_2 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
+XMC0_3 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
+XMC1_3 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
+XMC2_3 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
+XMC2_4 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
+XMC1_4 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
+XMC0_4 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
+XMC2_5 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
+XMC1_5 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
+XMC0_5 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
+XMC2_6 D2 GC N2 B sg13_lv_nmos w=4u l=1u ng=2
+XMC1_6 D1 GC N1 B sg13_lv_nmos w=4u l=1u ng=2
+XMC0_6 D0 GC N0 B sg13_lv_nmos w=4u l=1u ng=2
+XMDC_2 B B B B sg13_lv_nmos w=4u l=1u ng=2
+.ends cascode_mirror_n_w2_l2_wc2_lc1_r3_3_3_taps
+
+.subckt cap_array_u3_ccx8_csx4_d1 CCP_T CCP_B CCM_T CCM_B CSP_T CSP_B CSM_T CSM_B VSS
+XCD_1 VSS VSS cap_cmim w=3u l=3u
+XCD_2 VSS VSS cap_cmim w=3u l=3u
+XCD_3 VSS VSS cap_cmim w=3u l=3u
+XCD_4 VSS VSS cap_cmim w=3u l=3u
+XCD_5 VSS VSS cap_cmim w=3u l=3u
+XCD_6 VSS VSS cap_cmim w=3u l=3u
+XCD_7 VSS VSS cap_cmim w=3u l=3u
+XCD_8 VSS VSS cap_cmim w=3u l=3u
+XCCCP_1 CCP_T CCP_B cap_cmim w=3u l=3u
+XCCCM_1 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCSP_1 CSP_T CSP_B cap_cmim w=3u l=3u
+XCCCM_2 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCCP_2 CCP_T CCP_B cap_cmim w=3u l=3u
+XCD_9 VSS VSS cap_cmim w=3u l=3u
+XCD_10 VSS VSS cap_cmim w=3u l=3u
+XCCSM_1 CSM_T CSM_B cap_cmim w=3u l=3u
+XCCCP_3 CCP_T CCP_B cap_cmim w=3u l=3u
+XCCCM_3 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCSM_2 CSM_T CSM_B cap_cmim w=3u l=3u
+XCCSP_2 CSP_T CSP_B cap_cmim w=3u l=3u
+XCD_11 VSS VSS cap_cmim w=3u l=3u
+XCD_12 VSS VSS cap_cmim w=3u l=3u
+XCCCP_4 CCP_T CCP_B cap_cmim w=3u l=3u
+XCCCM_4 CCM_T CCM_B cap_cmim w=3u l=3u
+XCD_13 VSS VSS cap_cmim w=3u l=3u
+XCCCM_5 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCCP_5 CCP_T CCP_B cap_cmim w=3u l=3u
+XCD_14 VSS VSS cap_cmim w=3u l=3u
+XCD_15 VSS VSS cap_cmim w=3u l=3u
+XCCSP_3 CSP_T CSP_B cap_cmim w=3u l=3u
+XCCSM_3 CSM_T CSM_B cap_cmim w=3u l=3u
+XCCCM_6 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCCP_6 CCP_T CCP_B cap_cmim w=3u l=3u
+XCCSM_4 CSM_T CSM_B cap_cmim w=3u l=3u
+XCD_16 VSS VSS cap_cmim w=3u l=3u
+XCD_17 VSS VSS cap_cmim w=3u l=3u
+XCCCP_7 CCP_T CCP_B cap_cmim w=3u l=3u
+XCCCM_7 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCSP_4 CSP_T CSP_B cap_cmim w=3u l=3u
+XCCCM_8 CCM_T CCM_B cap_cmim w=3u l=3u
+XCCCP_8 CCP_T CCP_B cap_cmim w=3u l=3u
+XCD_18 VSS VSS cap_cmim w=3u l=3u
+XCD_19 VSS VSS cap_cmim w=3u l=3u
+XCD_20 VSS VSS cap_cmim w=3u l=3u
+XCD_21 VSS VSS cap_cmim w=3u l=3u
+XCD_22 VSS VSS cap_cmim w=3u l=3u
+XCD_23 VSS VSS cap_cmim w=3u l=3u
+XCD_24 VSS VSS cap_cmim w=3u l=3u
+XCD_25 VSS VSS cap_cmim w=3u l=3u
+.ends cap_array_u3_ccx8_csx4_d1
+
+.subckt cmos_switch_wn1_ln0p13_wp2_lp0p13 A B PH PHB VDD VSS
+XMN B PH A VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XMNDA A PHB A VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
+XMNDB B PHB B VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
+XMP B PHB A VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XMPDA A PH A VDD sg13_lv_pmos w=1u l=0.13u ng=2
+XMPDB B PH B VDD sg13_lv_pmos w=1u l=0.13u ng=2
+.ends cmos_switch_wn1_ln0p13_wp2_lp0p13
+
+.subckt nmos_switch_w1_l0p13 A B PH PHB VSS
+XMN B PH A VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XMNDA A PHB A VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
+XMNDB B PHB B VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
+.ends nmos_switch_w1_l0p13

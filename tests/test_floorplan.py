@@ -1,0 +1,131 @@
+# ============================================================================
+# test_floorplan.py       OTA placement, budget and instance count
+# ============================================================================
+from pathlib import Path
+
+import pytest
+
+from matchcells.analysis.floorplan import (CHANNEL_UM, FloorplanError, budget, flat_devices, main, part_boxes,
+                                           place)
+from matchcells.analysis.ota_checks import ChecksError, NetlistFile
+from matchcells.analysis.ota_checks import main as checks_main
+from matchcells.blocks.ota import Ota
+
+CASES = Path(__file__).parent / "cases"
+NESTED = """
+.subckt leaf A B
+XM1 A B B B sg13_lv_nmos w=1u l=1u ng=2
+XM2 A A B B sg13_lv_pmos w=1u l=1u ng=2
+XC1 A B cap_cmim w=3u l=3u
+.ends leaf
+.subckt top A B
+X1 A B leaf
+X2 B A leaf
+XM9 A B A B sg13_lv_nmos w=2u l=1u ng=4
+.ends top
+"""
+
+
+# instance count
+def test_nested_count():
+    assert flat_devices(NESTED, "top") == (5, 2)
+    assert flat_devices(NESTED, "leaf") == (2, 1)
+
+
+def test_count_against_parts():
+    ota = Ota()
+    body = ota.netlist().split(".ends ota")[0]
+    parts = {part.name: part for part in ota.parts()}
+    expected = sum(len(parts[line.split()[-1]].devices()) for line in body.splitlines()
+                   if line.startswith("X") and line.split()[-1] in parts)
+    mos = sum(1 for line in body.splitlines() if line.startswith("X") and "sg13_lv_" in line)
+    caps = len(ota.cmfb_caps.devices())
+    assert flat_devices(ota.netlist(), "ota") == (expected - caps + mos, caps)
+
+
+def test_count_before_and_after():
+    before = (CASES / "ota_before_resize.spice").read_text()
+    assert flat_devices(before, "ota") == (267, 49)
+    assert flat_devices(Ota().netlist(), "ota")[0] == 139
+
+
+@pytest.mark.parametrize("text, words", [
+    (NESTED, "no subcircuit nothere"),
+    (NESTED.replace("X2 B A leaf", "X2 B A leef"), "X2 names no known subcircuit"),
+    (NESTED.replace("X2 B A leaf", "R2 B A 1k"), "unexpected element R2"),
+    (NESTED.replace("XM1 A B B B sg13_lv_nmos", "X3 A B top"), "instantiates itself"),
+], ids=["missing", "unknown", "element", "loop"])
+def test_count_rejects(text, words):
+    top = "nothere" if words.startswith("no subcircuit") else "top"
+    with pytest.raises(FloorplanError, match=words):
+        flat_devices(text, top)
+
+
+# placement
+BOXES = {"a": ("cell_a", 10.0, 4.0), "b": ("cell_b", 6.0, 8.0), "c": ("cell_c", 3.0, 2.0)}
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_row_takes_the_taller_part(first, second):
+    placed, width, height = place(BOXES, ((((first, 1, 1), (second, 1, 1)),) + (((("c", 1, 1),),))),
+                                  channel=CHANNEL_UM)
+    assert width == pytest.approx(3 * CHANNEL_UM + 16.0, rel=0, abs=1e-9)
+    assert height == pytest.approx(3 * CHANNEL_UM + 8.0 + 2.0, rel=0, abs=1e-9)
+    spots = {item.label: (item.x, item.y) for item in placed}
+    assert spots["c"] == (CHANNEL_UM, CHANNEL_UM)
+    assert spots[first][0] == CHANNEL_UM
+    assert spots["a"][1] + 4.0 == pytest.approx(height - CHANNEL_UM, rel=0, abs=1e-9)
+
+
+def test_grid_of_copies():
+    boxes = {"s": ("switch", 5.0, 7.0)}
+    placed, width, height = place(boxes, ((("s", 2, 2),),), channel=1.0, copies={"s": 4})
+    assert (width, height) == (1.0 + 2 * 5.0 + 1.0 + 1.0, 1.0 + 2 * 7.0 + 1.0 + 1.0)
+    assert placed[0].area == 4 * 35.0
+
+
+@pytest.mark.parametrize("placement, words", [
+    (((("a", 1, 1), ("b", 1, 1), ("d", 1, 1)),), "names d"),
+    (((("a", 1, 1), ("b", 1, 1)),), "holds 0 of c"),
+    (((("a", 1, 1), ("b", 1, 1), ("c", 2, 1)),), "holds 2 of c"),
+], ids=["unknown", "missing", "doubled"])
+def test_placement_rejects(placement, words):
+    with pytest.raises(FloorplanError, match=words):
+        place(BOXES, placement)
+
+
+def test_budget_by_hand():
+    figures = budget(4000.0)
+    assert figures["left_um2"] == 20000.0 - 8000.0
+    assert figures["target_um2"] == (20000.0 - 7800.0 - 2200.0) / 2
+
+
+def test_ota_parts_all_placed():
+    boxes = part_boxes(Ota())
+    placed, width, height = place(boxes)
+    assert sum(item.copies for item in placed) == 15
+    parts = sum(item.area for item in placed)
+    assert 0 < parts < width * height
+
+
+# command lines
+def test_count_command(capsys):
+    assert main(["--netlist", str(CASES / "ota_before_resize.spice")]) == 0
+    assert "instances 267 MOS, 49 cap_cmim" in capsys.readouterr().out
+
+
+def test_count_command_missing_file(capsys, tmp_path):
+    assert main(["--netlist", str(tmp_path / "none.spice")]) == 1
+    assert capsys.readouterr().out.startswith("FAIL")
+
+
+def test_netlist_file_without_ota(tmp_path):
+    path = tmp_path / "leaf.spice"
+    path.write_text(NESTED)
+    with pytest.raises(ChecksError, match="holds no ota subcircuit"):
+        NetlistFile(path).netlist()
+
+
+def test_cost_command_missing_file(capsys, tmp_path):
+    assert checks_main(["cost", "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert capsys.readouterr().out.startswith("FAIL")
