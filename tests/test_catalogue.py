@@ -38,6 +38,15 @@ def test_catalogue_holds_the_edges():
     assert any(nm(getattr(cell, "ring_width", 0)) == widest for cell in catalogue)
 
 
+def test_catalogue_holds_row_pairs_and_four_finger_units():
+    catalogue = cells()
+    assert any(isinstance(cell, CascodeMirror) and cell.row_pairs > 1 for cell in catalogue)
+    assert any(isinstance(cell, CascodeMirror) and cell.unit_fingers == 4 for cell in catalogue)
+    for pattern in ("1d", "2d"):
+        assert any(isinstance(cell, CcPair) and cell.unit_fingers == 4 and cell.pattern == pattern
+                   for cell in catalogue)
+
+
 def test_every_fault_patch_says_it_is_deliberate():
     for fault in config().get("fault", []):
         first = (ROOT / fault["patch"]).read_text().splitlines()[0]

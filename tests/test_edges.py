@@ -57,6 +57,63 @@ def test_off_grid_found():
 
 
 # ============================================================================
+# Four-finger units and row pairs
+# ============================================================================
+def unit_geometry(canvas):
+    """(Activ box, Metal1 strip centres) of every unit device placed in the top cell."""
+    found = []
+    for instance in canvas.top.each_inst():
+        cell = instance.cell
+        activ = db.Region(cell.begin_shapes_rec(canvas.index("Activ"))).bbox().transformed(instance.trans)
+        strips = db.Region(cell.begin_shapes_rec(canvas.index("Metal1"))).merged().transformed(instance.trans)
+        found.append((activ, sorted(polygon.bbox().center().x for polygon in strips.each())))
+    return found
+
+
+GATE_CONTACTS = [
+    CcPair(kind="nmos", fingers=8, unit_fingers=4),
+    CcPair(kind="pmos", w=8.75, l=1.0, fingers=8, pattern="2d", unit_fingers=4),
+    CcPair(kind="nmos", w=0.15, l=0.13, fingers=8, unit_fingers=4),
+    CcPair(kind="nmos", fingers=4),
+    CascodeMirror(kind="pmos", ratios=(1, 2), unit_fingers=4, row_pairs=2),
+]
+
+
+@pytest.mark.parametrize("cell", GATE_CONTACTS, ids=label)
+def test_gate_contact_over_middle_strip(cell):
+    canvas = cell.layout()
+    gate_poly = db.Region(canvas.top.shapes(canvas.index("GatPoly")))
+    contacts = db.Region(canvas.top.shapes(canvas.index("Cont"))).interacting(gate_poly)
+    units = unit_geometry(canvas)
+    assert contacts.count() == len(units)
+    for activ, strips in units:
+        assert len(strips) == cell.unit_fingers + 1
+        middle = strips[len(strips) // 2]
+        assert middle == activ.center().x
+        over = [box.center() for box in (polygon.bbox() for polygon in contacts.each())
+                if activ.left <= box.center().x <= activ.right and box.bottom > activ.top]
+        lowest = min(point.y for point in over)
+        assert [point.x for point in over if point.y == lowest] == [middle]
+
+
+@pytest.mark.parametrize("row_pairs", [1, 2, 4])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_tie_bar_between_row_pairs(kind, row_pairs):
+    canvas = CascodeMirror(kind=kind, ratios=(2, 2), row_pairs=row_pairs).layout()
+    activ = db.Region(canvas.top.begin_shapes_rec(canvas.index("Activ"))).merged()
+    gate_poly = db.Region(canvas.top.begin_shapes_rec(canvas.index("GatPoly")))
+    taps = list(activ.not_interacting(gate_poly).each())
+    assert len(taps) == 1
+    assert taps[0].holes() == row_pairs
+
+    # each opening holds one mirror row and its cascode row
+    rows = {activ.bottom for activ, _ in unit_geometry(canvas)}
+    for hole in range(row_pairs):
+        opening = db.Polygon(list(taps[0].each_point_hole(hole)))
+        assert len([y for y in rows if opening.bbox().bottom < y < opening.bbox().top]) == 2
+
+
+# ============================================================================
 # TopMetal1 tab of small cmim units
 # ============================================================================
 def tab_units():

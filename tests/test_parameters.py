@@ -100,6 +100,61 @@ def test_pair_choices(params, words):
     rejected(CcPair, words, **params)
 
 
+# unit fingers and row pairs
+@pytest.mark.parametrize("value", [3, 6])
+@pytest.mark.parametrize("primitive", [CcPair, CascodeMirror], ids=label)
+def test_unit_fingers_choices(primitive, value):
+    rejected(primitive, [f"unit_fingers={value}", "[2, 4]"], unit_fingers=value)
+
+
+@pytest.mark.parametrize("primitive, params", [
+    (CcPair,        {"fingers": 8}),
+    (CascodeMirror, {}),
+], ids=label)
+def test_unit_fingers_accepted(primitive, params):
+    assert primitive(unit_fingers=4, **params).unit_fingers == 4
+
+
+@pytest.mark.parametrize("row_pairs, ratios, words", [
+    (0, (2, 2), ["row_pairs=0", "minimum 1"]),
+    (3, (3, 3), ["row_pairs=3", "1 or even"]),
+    (5, (5, 5), ["row_pairs=5", "maximum 4"]),
+], ids=label)
+def test_row_pairs_choices(row_pairs, ratios, words):
+    rejected(CascodeMirror, words, ratios=ratios, row_pairs=row_pairs)
+
+
+@pytest.mark.parametrize("row_pairs", [1, 2, 4])
+def test_row_pairs_accepted(row_pairs):
+    assert len(CascodeMirror(ratios=(2, 2), row_pairs=row_pairs).orders()) == row_pairs
+
+
+@pytest.mark.parametrize("ratios, words", [
+    ((1, 2), ["ratios[0]=1", "its 2 units", "row_pairs=4"]),
+    ((2, 1), ["ratios[1]=1", "its 2 units", "row_pairs=4"]),
+    ((3, 2), ["ratios[0]=3", "its 6 units", "row_pairs=4"]),
+    ((2, 3), ["ratios[1]=3", "its 6 units", "row_pairs=4"]),
+], ids=label)
+def test_ratio_not_split_over_row_pairs(ratios, words):
+    rejected(CascodeMirror, words, ratios=ratios, row_pairs=4)
+    CascodeMirror(ratios=ratios, row_pairs=2)
+
+
+@pytest.mark.parametrize("fingers, words", [
+    (10, ["fingers=10", "a multiple of 4", "unit_fingers=4"]),
+    (14, ["fingers=14", "a multiple of 4", "unit_fingers=4"]),
+    (6,  ["fingers=6", "minimum 8"]),
+    (12, ["pattern='1d'", "got 3", "12 fingers"]),
+], ids=label)
+def test_pair_fingers_in_four_finger_units(fingers, words):
+    rejected(CcPair, words, fingers=fingers, unit_fingers=4)
+
+
+@pytest.mark.parametrize("fingers", [8, 16, 64])
+def test_pair_four_finger_units_accepted(fingers):
+    assert CcPair(fingers=fingers, unit_fingers=4).rows() == ["ABBA" * (fingers // 8)]
+
+
 # guard ring box and width
 @pytest.mark.parametrize("name", ["inner_width", "inner_height"])
 def test_inner_box(name):
@@ -192,6 +247,12 @@ def test_good_ratios(ratios):
     (CascodeMirror, "ratios",      (True, 1)),
     (CascodeMirror, "ratios",      (1.0, 1)),
     (CascodeMirror, "dummies",     False),
+    (CcPair,        "unit_fingers", "4"),
+    (CcPair,        "unit_fingers", 4.0),
+    (CascodeMirror, "unit_fingers", True),
+    (CascodeMirror, "row_pairs",   "2"),
+    (CascodeMirror, "row_pairs",   2.0),
+    (CascodeMirror, "row_pairs",   None),
     (GuardRing,     "inner_width", "10"),
     (GuardRing,     "ring_width",  True),
 ], ids=label)
@@ -215,10 +276,19 @@ def test_garbled_unchecked(primitive, name, value):
     (CcPair,        {"dummies": 2}),
     (CcPair,        {"ring_width": 1.0}),
     (CascodeMirror, {"dummies": 2}),
+    (CascodeMirror, {"unit_fingers": 4}),
+    (CascodeMirror, {"row_pairs": 2}),
     (GuardRing,     {"ring_width": 1.0}),
 ], ids=label)
 def test_name_tells_parameters_apart(primitive, params):
     assert primitive(**params).name != primitive().name
+
+
+def test_name_tells_units_and_row_pairs_apart():
+    assert CcPair(fingers=8, unit_fingers=4).name != CcPair(fingers=8).name
+    names = {CascodeMirror(ratios=(2, 2), unit_fingers=units, row_pairs=pairs).name
+             for units in (2, 4) for pairs in (1, 2, 4)}
+    assert len(names) == 6
 
 
 # names one grid step apart
@@ -259,6 +329,11 @@ def test_tag_keeps_catalogue_names(value, text):
     (CcPair,        {"w": "2u"}),
     (CascodeMirror, {"ratios": (1,)}),
     (GuardRing,     {"inner_width": 0}),
+    (CcPair,        {"unit_fingers": 3}),
+    (CcPair,        {"fingers": 10, "unit_fingers": 4}),
+    (CascodeMirror, {"unit_fingers": 6}),
+    (CascodeMirror, {"row_pairs": 3}),
+    (CascodeMirror, {"ratios": (1, 1), "row_pairs": 4}),
 ], ids=label)
 def test_rejected_cell_writes_nothing(tmp_path, primitive, params):
     with pytest.raises(ValueError):

@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import pytest
 
-from matchcells.primitives.cascode_mirror import interleave
+from matchcells.primitives.cascode_mirror import interleave, mirror_orders
 from matchcells.primitives.cc_pair import centroid, check_common_centroid, pair_pattern
 
 
@@ -40,6 +40,27 @@ def test_interleave(ratios):
     for letter in letters:
         assert centroid(rows, letter) == middle(rows)
     check_common_centroid("ratios", rows, letters)
+
+
+# mirror rows over row pairs
+@pytest.mark.parametrize("ratios, row_pairs", [
+    ((1, 1), 2), ((3, 3), 2), ((1, 1, 1, 4, 1, 1), 2), ((2, 2), 4), ((2, 2, 4), 4), ((4, 2), 4), ((1, 3), 2),
+], ids=str)
+def test_mirror_orders(ratios, row_pairs):
+    orders = mirror_orders(ratios, row_pairs)
+    letters = [chr(ord("A") + branch) for branch in range(len(ratios))]
+    rows = ["".join(letters[branch] for branch in order) for order in orders]
+    assert len(rows) == row_pairs
+    for order in orders:
+        assert [order.count(branch) for branch in range(len(ratios))] == [2 * r // row_pairs for r in ratios]
+    assert orders[::2] == [orders[0]] * (row_pairs // 2)
+    assert orders[1::2] == [orders[0][::-1]] * (row_pairs // 2)
+    for letter in letters:
+        assert centroid(rows, letter) == middle(rows)
+
+
+def test_mirror_orders_one_row_pair_is_interleave():
+    assert mirror_orders((2, 3, 1), 1) == [interleave((2, 3, 1))]
 
 
 # patterns that must fail

@@ -10,6 +10,7 @@ import pytest
 
 from matchcells.analysis.ports import PortError, compare
 from matchcells.catalog import blocks, cells
+from matchcells.primitives import CascodeMirror, CcPair
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = [cell.name for cell in cells()]
@@ -56,6 +57,36 @@ def test_netlist_devices(build, name):
     devices = [line.split() for line in lines if line[:1].upper() in ("X", "M")]
     models = [words[5] if len(words) > 5 and words[5].startswith("sg13") else words[3] for words in devices]
     assert set(models) <= {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+
+
+# instances of row pairs and four-finger units, row by row
+ROWS_AND_UNITS = [
+    (CcPair(kind="pmos", w=8.75, l=1.0, fingers=8, pattern="2d", unit_fingers=4),     2, 2, ("35u",),          4),
+    (CcPair(kind="nmos", w=2.0, l=0.5, fingers=8, pattern="1d", unit_fingers=4),      1, 4, ("8u",),           4),
+    (CascodeMirror(kind="nmos", w=5.335, l=2.0, w_cascode=1.67, l_cascode=1.0, ratios=(3, 3), taps=True,
+                   split_cascode=True, unit_fingers=4, row_pairs=2),                  4, 6, ("21.34u", "6.68u"), 4),
+    (CascodeMirror(kind="pmos", w=9.0, l=1.0, w_cascode=8.5, l_cascode=0.5, ratios=(1, 1, 1, 4, 1, 1),
+                   row_pairs=2),                                                      4, 9, ("18u", "17u"),    2),
+    (CascodeMirror(kind="nmos", w=2.0, l=1.0, w_cascode=1.5, l_cascode=0.5, ratios=(2, 2, 4),
+                   row_pairs=4),                                                      8, 4, ("4u", "3u"),      2),
+    (CascodeMirror(kind="nmos", w=4.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 2),
+                   unit_fingers=4),                                                   2, 6, ("16u", "8u"),     4),
+]
+
+
+@pytest.mark.parametrize("cell, rows, units, widths, fingers", ROWS_AND_UNITS,
+                         ids=[case[0].name for case in ROWS_AND_UNITS])
+def test_netlist_rows(cell, rows, units, widths, fingers):
+    instances = [line.split() for line in cell.netlist().splitlines() if line.startswith("X")]
+    width = units + 2 * cell.dummies
+    assert len(instances) == rows * width
+    for row in range(rows):
+        names = [words[0] for words in instances[row * width:(row + 1) * width]]
+        dummies = [name for name in names if name.startswith("XMD")]
+        assert names[:cell.dummies] + names[-cell.dummies:] == dummies, names
+        for words in instances[row * width:(row + 1) * width]:
+            assert words[6] == f"w={widths[row % len(widths)]}"
+            assert words[8] == f"ng={fingers}"
 
 
 # broken views

@@ -23,6 +23,14 @@ def cells():
         CcPair(kind="pmos", w=1.0, l=0.13, fingers=4, pattern="1d", ring_width=10.0),
         CascodeMirror(kind="pmos", w=2.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 1), ring_width=0.525),
         CapArray(unit=3.405, groups=(("C", 4),)),
+
+        # row pairs and four-finger units
+        CascodeMirror(kind="pmos", w=9.0, l=1.0, w_cascode=8.5, l_cascode=0.5, ratios=(1, 1, 1, 4, 1, 1),
+                      row_pairs=2),
+        CascodeMirror(kind="nmos", w=5.335, l=2.0, w_cascode=1.67, l_cascode=1.0, ratios=(3, 3), taps=True,
+                      split_cascode=True, unit_fingers=4, row_pairs=2),
+        CcPair(kind="pmos", w=8.75, l=1.0, fingers=8, pattern="2d", unit_fingers=4),
+        CcPair(kind="nmos", w=2.0, l=0.5, fingers=8, pattern="1d", unit_fingers=4),
     ]
 
 

@@ -8,11 +8,11 @@ import klayout.db as db
 from matchcells.cell import (Cell, check_choice, check_finger_width, check_integer, check_kit, check_length,
                              name_tag)
 from matchcells.primitives.cc_pair import RING_MARGIN, check_common_centroid
-from matchcells.primitives.guard_ring import (check_ring_width, draw_ring, dummy_suffix, ring_centre,
+from matchcells.primitives.guard_ring import (check_ring_width, draw_bars, draw_ring, dummy_suffix, ring_centre,
                                                 ring_suffix, unit_suffix)
 from matchcells.tech import MOS_MODELS
 from matchcells.views import spice
-from matchcells.views.mosrow import MosRows, Row, Unit
+from matchcells.views.mosrow import TRACK, MosRows, Row, Unit
 
 MAX_RATIO = 16
 UNIT_FINGERS = (2, 4)
@@ -160,13 +160,24 @@ class CascodeMirror(Cell):
     def draw(self, canvas):
         ring = int(round(self.ring_width * 1000))
         start = ring + RING_MARGIN
-        rows = [Row(int(round(w * 1000)), int(round(l * 1000)), units, fingers=self.unit_fingers)
-                for units, (w, l) in zip(self.unit_rows(), self.sizes())]
+
+        # A tie bar of the ring runs between row pairs, because without it the middle
+        # of a tall PMOS array lies beyond the kit's latch-up distance LU.a from the ring.
+        bar_gap = ring + 2 * TRACK
+        rows = []
+        for index, (units, (w, l)) in enumerate(zip(self.unit_rows(), self.sizes())):
+            gap = bar_gap if index and index % 2 == 0 else 0
+            rows.append(Row(int(round(w * 1000)), int(round(l * 1000)), units, gap=gap, fingers=self.unit_fingers))
         router = MosRows(canvas, self.kind, rows, ring_net="B")
         router.build(start, start)
         router.finish(ring_x=ring_centre(ring))
+        bars = [router.spans[index - 1][1] + TRACK for index in range(2, len(rows), 2)]
+
+        # ring
         inner = db.Box(ring, ring, router.x_right + RING_MARGIN, router.y_top + RING_MARGIN)
-        side = draw_ring(canvas, "ntap" if self.kind == "pmos" else "ptap", inner, ring)
+        tap = "ntap" if self.kind == "pmos" else "ptap"
+        side = draw_ring(canvas, tap, inner, ring)
+        draw_bars(canvas, tap, inner, ring, bars)
         pins = {net: ("Metal3", router.port_box(net)) for net in self.ports if net != "B"}
         pins["B"] = ("Metal1", side)
         return pins

@@ -83,7 +83,9 @@ class CcPair(Cell):
         check_length("l", self.l, tech.limit_um(f"{self.kind}_minL"), maximum_um=tech.limit_um(f"{self.kind}_maxL"))
         check_integer("fingers", self.fingers, minimum=2 * self.unit_fingers, maximum=MAX_FINGERS)
         if self.fingers % self.unit_fingers:
-            raise ValueError(f"fingers={self.fingers} is not a whole number of {self.unit_fingers}-finger units")
+            multiple = "even" if self.unit_fingers == 2 else f"a multiple of {self.unit_fingers}"
+            raise ValueError(f"fingers={self.fingers} must be {multiple}, a whole number of "
+                             f"unit_fingers={self.unit_fingers} units")
         check_integer("dummies", self.dummies, minimum=1, maximum=4)
         ring = "ntap" if self.kind == "pmos" else "ptap"
         check_ring_width(tech, ring, self.ring_width)

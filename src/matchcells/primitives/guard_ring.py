@@ -98,6 +98,33 @@ def draw_ring(canvas, kind, inner, width):
     return sides[0]
 
 
+def bar_contacts(inner, width, bottom):
+    """Contact centres on the centre line of a bar across inner, at the pitch of the ring's bottom side."""
+    half = width // 2
+    xa, xb = inner.left - half, inner.right + half
+    count = max(1, (xb - xa) // CONTACT_PITCH)
+    y = _snap(bottom + width / 2)
+    return [(_snap(xa + (xb - xa) * i / count), y) for i in range(1, count)]
+
+
+def draw_bars(canvas, kind, inner, width, bottoms):
+    """Tie bars of the ring's width across inner, from the given bottom edges.
+
+    Each bar meets both sides of the ring drawn around inner, so ring and bars
+    form one tap.
+    """
+    for bottom in bottoms:
+        bar = db.Box(inner.left, bottom, inner.right, bottom + width)
+        for name in ("Activ", "Metal1") + (("Substrate",) if kind == "ptap" else ()):
+            canvas.rect(name, bar.left, bar.bottom, bar.right, bar.top)
+        if kind == "ptap":
+            canvas.rect("pSD", bar.left, bar.bottom - SELECT_MARGIN, bar.right, bar.top + SELECT_MARGIN)
+        else:
+            canvas.rect("nBuLay", bar.left, bar.bottom - WELL_MARGIN, bar.right, bar.top + WELL_MARGIN)
+        for x, y in bar_contacts(inner, width, bottom):
+            canvas.contact(x, y)
+
+
 @dataclass(frozen=True)
 class GuardRing(Cell):
     """A closed tap ring around an empty box of inner_width by inner_height um."""

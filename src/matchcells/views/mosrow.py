@@ -79,7 +79,7 @@ class Device:
 
 
 class MosRows:
-    """Rows of two-finger devices with M2 stubs, M3 buses and M4 straps.
+    """Rows of unit devices with M2 stubs, M3 buses and M4 straps.
 
     Each row has a source/drain channel below it and a gate channel above it, so the
     stubs of one row never meet those of another. Nets found in more than one channel

@@ -13,8 +13,8 @@ The primitives built so far are listed below. Every parameter set that is signed
 
 | Class          | Cell name          | Layout                                                                  |
 |----------------|--------------------|-------------------------------------------------------------------------|
-| `CcPair`       | `cc_pair_*`        | two-finger units in a 1-D ABBA or 2-D cross-coupled pattern, dummies at every row end, inside a guard ring |
-| `CascodeMirror`| `cascode_mirror_*` | mirror and cascode rows, branches interdigitated as a palindrome, dummies at row ends, inside a guard ring |
+| `CcPair`       | `cc_pair_*`        | two- or four-finger units in a 1-D ABBA or 2-D cross-coupled pattern, dummies at every row end, inside a guard ring |
+| `CascodeMirror`| `cascode_mirror_*` | mirror and cascode rows of two- or four-finger units in one, two or four row pairs, branches interdigitated as a palindrome or as an order and its reverse, dummies at row ends, inside a guard ring with a tie bar between row pairs |
 | `GuardRing`    | `guard_ring_*`     | closed ptap or ntap ring of Activ, implant, contacts and Metal1          |
 | `CapArray`     | `cap_array_*`      | cap_cmim units, every group point-symmetric about the array centre, full dummy ring on VSS |
 | `CmosSwitch`   | `cmos_switch_*`, `nmos_switch_*` | transmission gate or NMOS switch with a half-width dummy on each side, driven by the opposite phase |
