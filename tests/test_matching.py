@@ -1,6 +1,7 @@
 # ============================================================================
 # test_matching.py        matching checker cases
 # ============================================================================
+import dataclasses
 import itertools
 import random
 from fractions import Fraction
@@ -10,7 +11,7 @@ import pytest
 
 from cases.layout_edits import strip_labels
 from cases.matching_cases import GAP_NM, RIM_NM, UNIT_NM, sites, with_ring, write_case
-from cases.mos_cases import LoosePair, MirrorRowOrder
+from cases.mos_cases import LoosePair, MirrorRowOrder, MirrorRowsOrder
 from matchcells.analysis.matching import CENTROID_LIMIT_NM, CheckError, Unit, check, is_dummy, main, spread_nm
 from matchcells.catalog import cells
 from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, GuardRing
@@ -282,8 +283,11 @@ def test_dummy_rule(kind, key, dummy):
 # ============================================================================
 # Guard ring gaps
 # ============================================================================
-def cut_ring(tech, layers):
-    """Return an edit opening one contact pitch across the right side of the ring."""
+def cut_ring(tech, layers, height=None):
+    """Return an edit opening one contact pitch across the right side of the ring.
+
+    The gap is centred on the ring's middle, or at height (a Fraction) of its outer box.
+    """
     pitch = 370
 
     def cut(layout, cell):
@@ -292,6 +296,8 @@ def cut_ring(tech, layers):
         outer = ring.bbox()
         inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
         middle = outer.center().y
+        if height is not None:
+            middle = outer.bottom + outer.height() * height.numerator // height.denominator
         gap = db.Region(db.Box(inner.right - 100, middle - pitch // 2, outer.right + 100, middle + pitch // 2))
 
         for name in layers:
@@ -329,6 +335,31 @@ def test_ring_gap_both_layers(build, edit_gds, tech):
     assert any("Activ open, Metal1 open" in text for text in texts)
     assert "12 gates lie in no closed guard ring" in texts
     assert not report.ok
+
+
+# The tie bar of a two-row-pair mirror closes the ring's upper half on its own, so a
+# gap in the lower half must still leave the lower row pair in no closed ring.
+ROW_PAIR_MIRROR = next(cell for cell in cells() if isinstance(cell, CascodeMirror) and cell.row_pairs == 2)
+
+
+@pytest.mark.parametrize("layers", [["Activ"], ["Metal1"], ["Activ", "Metal1"]], ids="_".join)
+def test_ring_gap_below_tie_bar(build, edit_gds, tech, layers):
+    name = ROW_PAIR_MIRROR.name
+    path = edit_gds(gds(build, name), name, cut_ring(tech, layers, Fraction(1, 4)))
+
+    report = check(path, name)
+    lower = fingers(ROW_PAIR_MIRROR) // 2
+    texts = [line.text for line in lines(report, "ring") if not line.ok]
+    assert f"{lower} gates lie in no closed guard ring" in texts
+    assert not report.ok
+
+
+def test_ring_gap_at_tie_bar_stays_closed(build, edit_gds, tech):
+    # the bar is wider than the gap, so the ring still closes through the bar's end
+    name = ROW_PAIR_MIRROR.name
+    path = edit_gds(gds(build, name), name, cut_ring(tech, ["Activ", "Metal1"]))
+
+    assert check(path, name).ok
 
 
 # ============================================================================
@@ -439,10 +470,12 @@ def test_lattice_snap_limit(tmp_path, axis, move, ok):
     assert array.ok is ok
 
 
+@pytest.mark.parametrize("unit_fingers", [2, 4], ids=["u2", "u4"])
 @pytest.mark.parametrize("end", ["left", "right"])
 @pytest.mark.parametrize("pattern", ["ABBA", "ABAB/BABA"], ids=["1d", "2d"])
-def test_row_end_without_dummy(tmp_path, end, pattern):
-    pair = LoosePair(kind="nmos", fingers=4 * pattern.count("/") + 4, pattern=pattern, bare_end=end)
+def test_row_end_without_dummy(tmp_path, end, pattern, unit_fingers):
+    fingers = unit_fingers * (2 * pattern.count("/") + 2)
+    pair = LoosePair(kind="nmos", fingers=fingers, pattern=pattern, bare_end=end, unit_fingers=unit_fingers)
     report = check(gds(pair.write(tmp_path), pair.name), pair.name)
 
     array = only(report, "array")
@@ -490,4 +523,136 @@ def test_inner_ring_gap_inside_closed_ring(build, edit_gds, tech):
     rings = lines(report, "ring")
     assert any("Activ closed, Metal1 closed" in line.text for line in rings)
     assert any("Activ open, Metal1 open" in line.text for line in rings)
+    assert not report.ok
+
+
+# ============================================================================
+# Row pairs and four-finger units
+# ============================================================================
+NEW_SHAPES = {
+    "mirror_rp2":    CascodeMirror(kind="pmos", w=9.0, l=1.0, w_cascode=8.5, l_cascode=0.5,
+                                   ratios=(1, 1, 1, 4, 1, 1), taps=True, row_pairs=2),
+    "mirror_rp4":    CascodeMirror(kind="nmos", w=2.0, l=1.0, w_cascode=2.0, l_cascode=0.5,
+                                   ratios=(2, 2, 4), taps=True, row_pairs=4),
+    "mirror_u4":     CascodeMirror(kind="nmos", w=4.0, l=2.0, w_cascode=2.0, l_cascode=0.5,
+                                   ratios=(1, 2), taps=True, unit_fingers=4),
+    "mirror_u4_rp2": CascodeMirror(kind="nmos", w=5.335, l=2.0, w_cascode=1.67, l_cascode=1.0, ratios=(3, 3),
+                                   taps=True, split_cascode=True, unit_fingers=4, row_pairs=2),
+    "pair_u4_2d":    CcPair(kind="pmos", w=8.75, l=1.0, fingers=8, pattern="2d", unit_fingers=4),
+    "pair_u4_1d":    CcPair(kind="nmos", w=2.0, l=0.5, fingers=8, pattern="1d", unit_fingers=4),
+}
+
+
+def plain(cell):
+    """The one-row-pair, two-finger shape of the same sizes and ratios or fingers."""
+    if isinstance(cell, CascodeMirror):
+        return dataclasses.replace(cell, unit_fingers=2, row_pairs=1)
+    return dataclasses.replace(cell, unit_fingers=2)
+
+
+def groups(report):
+    """{family: {group key: fingers}} of every matched set of a report."""
+    found = {}
+    for line in lines(report, "set"):
+        family, members, _ = line.text.split(": ")
+        assert family not in found, report.lines
+        found[family] = {key: int(count) for key, count in
+                         (member.rsplit(" x", 1) for member in members.split(" | "))}
+    return found
+
+
+def fingers(cell):
+    return sum(int(line.rsplit("ng=", 1)[1]) for line in cell.devices())
+
+
+def row_count(cell):
+    return cell.row_pairs if isinstance(cell, CascodeMirror) else len(cell.rows())
+
+
+@pytest.mark.parametrize("name", NEW_SHAPES)
+def test_new_shape_same_sets(tmp_path, name):
+    cell = NEW_SHAPES[name]
+    reference = plain(cell)
+    found = groups(check(gds(cell.write(tmp_path / "new"), cell.name), cell.name))
+    expected = groups(check(gds(reference.write(tmp_path / "plain"), reference.name), reference.name))
+
+    # a pair keeps its fingers a side; a mirror keeps its units, so its fingers scale
+    scale = cell.unit_fingers // 2 if isinstance(cell, CascodeMirror) else 1
+    assert found == {family: {key: scale * count for key, count in members.items()}
+                     for family, members in expected.items()}
+    if isinstance(cell, CascodeMirror):
+        for members in found.values():
+            assert sorted(members.values()) == sorted(2 * ratio * cell.unit_fingers for ratio in cell.ratios)
+    else:
+        assert [set(members.values()) for members in found.values()] == [{cell.fingers}]
+
+
+@pytest.mark.parametrize("name", NEW_SHAPES)
+def test_new_shape_passes(tmp_path, name):
+    cell = NEW_SHAPES[name]
+    report = check(gds(cell.write(tmp_path), cell.name), cell.name)
+
+    assert report.ok, report.lines
+    assert len(lines(report, "set")) == (2 if isinstance(cell, CascodeMirror) else 1)
+    for line in lines(report, "set"):
+        assert "centroid spread 0.0 nm" in line.text
+    families = lines(report, "array")
+    assert len(families) == len(lines(report, "set"))
+    rows = row_count(cell)
+    assert all(f"{rows} rows, dummies at both ends of {rows}" in line.text for line in families), families
+    ring = only(report, "ring")
+    assert f"Activ closed, Metal1 closed, {fingers(cell)} gates inside" in ring.text
+
+
+def unreversed(cell, row):
+    """Mirror orders of cell with one row pair given the base order in place of its reverse."""
+    orders = [tuple(order) for order in cell.orders()]
+    assert orders[row] == orders[0][::-1] != orders[0]
+    orders[row] = orders[0]
+    return tuple(orders)
+
+
+@pytest.mark.parametrize("name, row", [("mirror_rp2", 1), ("mirror_rp4", 1), ("mirror_rp4", 3),
+                                       ("mirror_u4_rp2", 1)],
+                         ids=["rp2", "rp4_second", "rp4_last", "u4_rp2"])
+def test_row_not_reversed(tmp_path, name, row):
+    base = NEW_SHAPES[name]
+    mirror = MirrorRowsOrder(**{field.name: getattr(base, field.name) for field in dataclasses.fields(base)},
+                             mirror_orders=unreversed(base, row))
+    report = check(gds(mirror.write(tmp_path), mirror.name), mirror.name)
+
+    mirror_size = f"{base.kind} W={base.w:g} L={base.l:g}"
+    found = {line.text.split(":")[0]: line for line in lines(report, "set")}
+    assert set(found) == set(groups(check(gds(base.write(tmp_path / "base"), base.name), base.name)))
+    mirror_row = found.pop(mirror_size)
+    assert not mirror_row.ok
+    assert float(mirror_row.text.split("centroid spread ")[1].split()[0]) > CENTROID_LIMIT_NM
+    assert all(line.ok for line in found.values())
+    assert all(line.ok for line in report.lines if line.what != "set")
+    assert not report.ok
+
+
+@pytest.mark.parametrize("order", [(0, 0, 1, 1, 1, 1), (1, 1, 1, 1, 0, 0)], ids=["AABBBB", "BBBBAA"])
+def test_u4_mirror_row_apart(tmp_path, order):
+    base = NEW_SHAPES["mirror_u4"]
+    mirror = MirrorRowOrder(**{field.name: getattr(base, field.name) for field in dataclasses.fields(base)},
+                            mirror_order=order)
+    assert sorted(order) == sorted(mirror.order())
+    report = check(gds(mirror.write(tmp_path), mirror.name), mirror.name)
+
+    found = {line.text.split(":")[0]: line for line in lines(report, "set")}
+    assert not found.pop("nmos W=4 L=2").ok
+    assert [line.ok for line in found.values()] == [True]
+    assert not report.ok
+
+
+@pytest.mark.parametrize("kind, pattern", [("nmos", "AABB"), ("nmos", "BBAA"), ("pmos", "AB/AB"), ("pmos", "BA/BA")],
+                         ids=["AABB", "BBAA", "AB_AB", "BA_BA"])
+def test_u4_pair_apart(tmp_path, kind, pattern):
+    pair = LoosePair(kind=kind, l=1.0, fingers=8, pattern=pattern, unit_fingers=4)
+    report = check(gds(pair.write(tmp_path), pair.name), pair.name)
+
+    line = only(report, "set")
+    assert "G1/D1,S x8" in line.text and "G2/D2,S x8" in line.text
+    assert not line.ok
     assert not report.ok

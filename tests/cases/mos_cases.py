@@ -35,3 +35,18 @@ class MirrorRowOrder(CascodeMirror):
         ends = mirror[:self.dummies]
         units = {unit.role: unit for unit in mirror[self.dummies:-self.dummies]}
         return [ends + tuple(units[f"M{branch}"] for branch in self.mirror_order) + ends, cascode]
+
+
+@dataclass(frozen=True)
+class MirrorRowsOrder(CascodeMirror):
+    """Mirror of row pairs whose mirror rows follow their own branch orders; the cascode rows keep the generator's."""
+
+    mirror_orders: tuple = ()
+
+    def unit_rows(self):
+        rows = super().unit_rows()
+        ends = rows[0][:self.dummies]
+        units = {unit.role: unit for row in rows[::2] for unit in row[self.dummies:-self.dummies]}
+        for pair, order in enumerate(self.mirror_orders):
+            rows[2 * pair] = ends + tuple(units[f"M{branch}"] for branch in order) + ends
+        return rows

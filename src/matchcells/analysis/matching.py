@@ -355,6 +355,15 @@ def _ring_like(polygon):
                                    and polygon.area() < 0.5 * box.area())
 
 
+def _openings(polygons):
+    """The areas that the holes of polygons enclose."""
+    region = db.Region()
+    for polygon in polygons:
+        for hole in range(polygon.holes()):
+            region.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+    return region
+
+
 def check_rings(layout, cell, units, tech=None):
     tech = tech or get_tech()
     region = {}
@@ -379,12 +388,15 @@ def check_rings(layout, cell, units, tech=None):
                 f"{'closed' if activ_closed else 'open'}, Metal1 {'closed' if metal_closed else 'open'}, "
                 f"{len(inside)} gates inside")
         lines.append(Line("ring", text, activ_closed and metal_closed))
+
+        # A ring with tie bars stays closed where a side is cut between two bars, so a
+        # gate counts as enclosed only inside a loop that both layers close.
         if activ_closed and metal_closed:
-            closed.append(hull)
+            closed.append(_openings([tap]) & _openings(metal.each()))
 
     # a ring cut in both layers leaves devices that no loop surrounds
-    outside = [unit for unit in gates if not any(hull.interacting(db.Region(unit.box)).count()
-                                                 for hull in closed)]
+    outside = [unit for unit in gates if not any(opening.interacting(db.Region(unit.box)).count()
+                                                 for opening in closed)]
     if outside:
         lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
     return lines
