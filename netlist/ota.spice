@@ -13,7 +13,7 @@ XBIAS VBN IBIAS VSS IBIAS VBP VCP VBN NB1 NB2 VSS cascode_mirror_n_w6_l2_wc6_lc1
 * PMOS cascode gate diode
 XMCP VCP VCP VDD VDD sg13_lv_pmos w=1.91u l=0.5u ng=1
 * switched-capacitor common-mode feedback
-XCAPS VCMFB OUTP VCMFB OUTM XSP YSP XSM YSM VSS cap_array_u3_ccx8_csx4_d1
+XCAPS VCMFB OUTP VCMFB OUTM XSP YSP XSM YSM VSS cap_array_u4p25_ccx4_csx2_d1
 XS1P YSP VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
 XS1M YSM VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
 XS2P YSP OUTP PH2 PH2B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
@@ -147,57 +147,38 @@ XMDC_2 B B B B sg13_lv_nmos w=12u l=1u ng=2
 .ends cascode_mirror_n_w6_l2_wc6_lc1_r1_1_1_taps
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cap_array_u3_ccx8_csx4_d1 CCP_T CCP_B CCM_T CCM_B CSP_T CSP_B CSM_T CSM_B VSS
-XCD_1 VSS VSS cap_cmim w=3u l=3u
-XCD_2 VSS VSS cap_cmim w=3u l=3u
-XCD_3 VSS VSS cap_cmim w=3u l=3u
-XCD_4 VSS VSS cap_cmim w=3u l=3u
-XCD_5 VSS VSS cap_cmim w=3u l=3u
-XCD_6 VSS VSS cap_cmim w=3u l=3u
-XCD_7 VSS VSS cap_cmim w=3u l=3u
-XCD_8 VSS VSS cap_cmim w=3u l=3u
-XCCCP_1 CCP_T CCP_B cap_cmim w=3u l=3u
-XCCCM_1 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCSP_1 CSP_T CSP_B cap_cmim w=3u l=3u
-XCCCM_2 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCCP_2 CCP_T CCP_B cap_cmim w=3u l=3u
-XCD_9 VSS VSS cap_cmim w=3u l=3u
-XCD_10 VSS VSS cap_cmim w=3u l=3u
-XCCSM_1 CSM_T CSM_B cap_cmim w=3u l=3u
-XCCCP_3 CCP_T CCP_B cap_cmim w=3u l=3u
-XCCCM_3 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCSM_2 CSM_T CSM_B cap_cmim w=3u l=3u
-XCCSP_2 CSP_T CSP_B cap_cmim w=3u l=3u
-XCD_11 VSS VSS cap_cmim w=3u l=3u
-XCD_12 VSS VSS cap_cmim w=3u l=3u
-XCCCP_4 CCP_T CCP_B cap_cmim w=3u l=3u
-XCCCM_4 CCM_T CCM_B cap_cmim w=3u l=3u
-XCD_13 VSS VSS cap_cmim w=3u l=3u
-XCCCM_5 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCCP_5 CCP_T CCP_B cap_cmim w=3u l=3u
-XCD_14 VSS VSS cap_cmim w=3u l=3u
-XCD_15 VSS VSS cap_cmim w=3u l=3u
-XCCSP_3 CSP_T CSP_B cap_cmim w=3u l=3u
-XCCSM_3 CSM_T CSM_B cap_cmim w=3u l=3u
-XCCCM_6 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCCP_6 CCP_T CCP_B cap_cmim w=3u l=3u
-XCCSM_4 CSM_T CSM_B cap_cmim w=3u l=3u
-XCD_16 VSS VSS cap_cmim w=3u l=3u
-XCD_17 VSS VSS cap_cmim w=3u l=3u
-XCCCP_7 CCP_T CCP_B cap_cmim w=3u l=3u
-XCCCM_7 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCSP_4 CSP_T CSP_B cap_cmim w=3u l=3u
-XCCCM_8 CCM_T CCM_B cap_cmim w=3u l=3u
-XCCCP_8 CCP_T CCP_B cap_cmim w=3u l=3u
-XCD_18 VSS VSS cap_cmim w=3u l=3u
-XCD_19 VSS VSS cap_cmim w=3u l=3u
-XCD_20 VSS VSS cap_cmim w=3u l=3u
-XCD_21 VSS VSS cap_cmim w=3u l=3u
-XCD_22 VSS VSS cap_cmim w=3u l=3u
-XCD_23 VSS VSS cap_cmim w=3u l=3u
-XCD_24 VSS VSS cap_cmim w=3u l=3u
-XCD_25 VSS VSS cap_cmim w=3u l=3u
-.ends cap_array_u3_ccx8_csx4_d1
+.subckt cap_array_u4p25_ccx4_csx2_d1 CCP_T CCP_B CCM_T CCM_B CSP_T CSP_B CSM_T CSM_B VSS
+XCD_1 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_2 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_3 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_4 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_5 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_6 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_7 VSS VSS cap_cmim w=4.25u l=4.25u
+XCCCP_1 CCP_T CCP_B cap_cmim w=4.25u l=4.25u
+XCCCM_1 CCM_T CCM_B cap_cmim w=4.25u l=4.25u
+XCCCM_2 CCM_T CCM_B cap_cmim w=4.25u l=4.25u
+XCCCP_2 CCP_T CCP_B cap_cmim w=4.25u l=4.25u
+XCD_8 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_9 VSS VSS cap_cmim w=4.25u l=4.25u
+XCCSP_1 CSP_T CSP_B cap_cmim w=4.25u l=4.25u
+XCCSM_1 CSM_T CSM_B cap_cmim w=4.25u l=4.25u
+XCCSM_2 CSM_T CSM_B cap_cmim w=4.25u l=4.25u
+XCCSP_2 CSP_T CSP_B cap_cmim w=4.25u l=4.25u
+XCD_10 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_11 VSS VSS cap_cmim w=4.25u l=4.25u
+XCCCP_3 CCP_T CCP_B cap_cmim w=4.25u l=4.25u
+XCCCM_3 CCM_T CCM_B cap_cmim w=4.25u l=4.25u
+XCCCM_4 CCM_T CCM_B cap_cmim w=4.25u l=4.25u
+XCCCP_4 CCP_T CCP_B cap_cmim w=4.25u l=4.25u
+XCD_12 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_13 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_14 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_15 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_16 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_17 VSS VSS cap_cmim w=4.25u l=4.25u
+XCD_18 VSS VSS cap_cmim w=4.25u l=4.25u
+.ends cap_array_u4p25_ccx4_csx2_d1
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
 .subckt cmos_switch_wn1_ln0p13_wp2_lp0p13 A B PH PHB VDD VSS

@@ -5,7 +5,7 @@ from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, G
 
 
 def cells():
-    return [
+    listed = [
         CcPair(kind="nmos", w=2.0, l=0.5, fingers=4, pattern="1d"),
         CcPair(kind="pmos", w=2.0, l=1.0, fingers=8, pattern="2d"),
         CascodeMirror(kind="nmos", w=4.0, l=2.0, w_cascode=2.0, l_cascode=0.5, ratios=(1, 1)),
@@ -32,6 +32,19 @@ def cells():
         CcPair(kind="pmos", w=8.75, l=1.0, fingers=8, pattern="2d", unit_fingers=4),
         CcPair(kind="nmos", w=2.0, l=0.5, fingers=8, pattern="1d", unit_fingers=4),
     ]
+
+    # the OTA's own parts, signed off before its layout places them
+    names = {cell.name for cell in listed}
+    for part in ota_parts():
+        if part.name not in names:
+            listed.append(part)
+            names.add(part.name)
+    return listed
+
+
+def ota_parts():
+    from matchcells.blocks.ota import Ota
+    return Ota.from_spec().parts()
 
 
 def blocks():

@@ -52,9 +52,9 @@ class OtaSpec:
 
     source_row_pairs: int = 2
 
-    cmfb_unit: float = 3.0
-    cmfb_cc: int = 8
-    cmfb_cs: int = 4
+    cmfb_unit: float = 4.25
+    cmfb_cc: int = 4
+    cmfb_cs: int = 2
 
     def __post_init__(self):
         for name, value in self.__dict__.items():
