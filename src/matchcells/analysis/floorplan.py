@@ -21,13 +21,13 @@ FILTER_CAPACITORS_UM2 = 7800.0
 FILTER_SWITCHES_CLOCK_UM2 = 2200.0
 OTAS_PER_FILTER = 2
 
-# PMOS sources under VDD at the top with the CMFB beside them, the folding mirror
-# between the sources and the input pair; each entry is a part and its columns and
-# rows of copies
+# PMOS sources and their cascode diode under VDD at the top, the input pair and
+# the bias in the middle, the folding mirror and the CMFB capacitors over VSS;
+# each entry is a part and its columns and rows of copies
 PLACEMENT = (
-    (("sources", 1, 1), ("cmfb_caps", 1, 1), ("signal_switch", 1, 4)),
-    (("folding", 1, 1), ("bias_switch", 2, 2), ("cascode_diode_p", 1, 1)),
+    (("sources", 1, 1), ("signal_switch", 2, 2), ("cascode_diode_p", 1, 1)),
     (("pair", 1, 1), ("boosters", 1, 1), ("bias", 1, 1)),
+    (("folding", 1, 1), ("cmfb_caps", 1, 1), ("bias_switch", 1, 4)),
 )
 COPIES = {"signal_switch": 4, "bias_switch": 4}
 
@@ -204,7 +204,8 @@ def report(ota=None):
         f"channels, {100 * parts / area:.0f} % filled",
         f"instances {mos} MOS, {caps} cap_cmim",
         f"filter {FILTER_AREA_UM2:.0f} um2 less {OTAS_PER_FILTER} OTAs leaves {figures['left_um2']:.0f} um2 for "
-        f"capacitors ({FILTER_CAPACITORS_UM2:.0f}), switches and clock ({FILTER_SWITCHES_CLOCK_UM2:.0f})",
+        f"capacitors ({FILTER_CAPACITORS_UM2:.0f}), switches and clock ({FILTER_SWITCHES_CLOCK_UM2:.0f}), "
+        f"{'enough' if figures['left_um2'] >= FILTER_CAPACITORS_UM2 + FILTER_SWITCHES_CLOCK_UM2 else 'too little'}",
         f"OTA area target {figures['target_um2']:.0f} um2",
     ]
     return lines

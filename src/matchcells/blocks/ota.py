@@ -50,7 +50,8 @@ class OtaSpec:
     body_shift: float = 0.03
     finger: float = 2.0
 
-    source_row_pairs: int = 2
+    folding_row_pairs: int = 2
+    source_row_pairs: int = 1
 
     cmfb_unit: float = 4.25
     cmfb_cc: int = 4
@@ -60,7 +61,7 @@ class OtaSpec:
         for name, value in self.__dict__.items():
             if name.startswith("cmfb_c"):
                 check_integer(name, value, minimum=2)
-            elif name == "source_row_pairs":
+            elif name.endswith("_row_pairs"):
                 check_integer(name, value, minimum=1)
             else:
                 check_number(name, value)
@@ -250,7 +251,7 @@ class Ota:
                         pattern="2d", unit_fingers=PAIR_UNIT_FINGERS),
             folding=CascodeMirror(kind="nmos", w=fold_finger, l=spec.folding_length, w_cascode=cascode_finger,
                                   l_cascode=spec.cascode_length, ratios=(fold_ratio, fold_ratio), taps=True,
-                                  split_cascode=True),
+                                  split_cascode=True, row_pairs=spec.folding_row_pairs),
             boosters=CcPair(kind="nmos", w=booster_finger, l=spec.booster_length, fingers=2 * booster_units,
                             pattern="1d"),
             sources=CascodeMirror(kind="pmos", w=source_finger, l=spec.source_length,
