@@ -3,8 +3,8 @@
 .. OTA bench figures at the corner crossings
 .. ===========================================================================
 .. Written by ``make crossings`` from matchcells.analysis.crossings. Do not edit.
-.. Run on 2026-12-22 at 00:06 UTC with 4 workers on a machine of 8 cores,
-.. 2872 CPU s of ngspice in 740 s wall.
+.. Run on 2026-12-22 at 01:47 UTC with 4 workers on a machine of 8 cores,
+.. 1577 CPU s of ngspice in 451 s wall.
 
 ====================================
 Folded-cascode OTA: corner crossings
@@ -28,17 +28,17 @@ largest VOCM error of each corner.
 ============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
 Corner        MOS  Cap  VDD (V)  Temp (C)  Gain (dB)  Vos (mV)  Swing gain (dB)  VOCM error (mV)  Verdict
 ============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
-tt            tt   typ     1.20        27      81.57     1.766            80.94             2.99  pass
-slow          ss   wcs     1.08        85      78.29     1.715            72.97             2.41  pass
-fast          ff   bcs     1.32       -40      84.72     1.833            84.30             3.92  pass
-slow_cold     ss   wcs     1.08       -40      83.27     1.812            78.41             2.64  pass
-fast_hot_low  ff   bcs     1.08        85      77.72     1.711            72.59             4.30  pass
-ss_bcs        ss   bcs     1.08        85      78.29     1.715            72.98             2.58  pass
-ff_wcs        ff   wcs     1.32       -40      84.72     1.833            84.31             3.46  pass
-sf_cold       sf   typ     1.08       -40      83.18     1.816            80.73             1.67  pass
-sf_hot        sf   typ     1.08        85      78.25     1.708            73.12             2.48  pass
-fs_cold       fs   typ     1.08       -40      83.21     1.823            81.44             2.62  pass
-fs_hot        fs   typ     1.08        85      78.23     1.721            73.01             3.43  pass
+tt            tt   typ     1.20        27      78.83    -0.979            78.02             1.98  pass
+slow          ss   wcs     1.08        85      75.69    -1.002            69.37             1.20  pass
+fast          ff   bcs     1.32       -40      81.60    -0.954            81.13             2.80  pass
+slow_cold     ss   wcs     1.08       -40      79.24    -0.944            75.84             2.04  pass
+fast_hot_low  ff   bcs     1.08        85      75.08    -1.012            69.12             4.19  pass
+ss_bcs        ss   bcs     1.08        85      75.69    -1.002            69.37             1.28  pass
+ff_wcs        ff   wcs     1.32       -40      81.60    -0.954            81.13             2.48  pass
+sf_cold       sf   typ     1.08       -40      79.29    -0.944            76.76             0.89  pass
+sf_hot        sf   typ     1.08        85      75.75    -0.999            69.62             1.81  pass
+fs_cold       fs   typ     1.08       -40      79.27    -0.951            76.93             1.37  pass
+fs_hot        fs   typ     1.08        85      75.61    -1.010            69.32             2.18  pass
 ============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
 
 Every figure holds at all 11 corners.

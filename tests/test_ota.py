@@ -91,6 +91,8 @@ def test_no_multiplier_on_own_subcircuits():
     ("pair_gm_id", "22", ["pair_gm_id='22'", "not a number"]),
     ("cmfb_cs", 1, ["cmfb_cs=1", "minimum 2"]),
     ("cmfb_cc", 2.0, ["cmfb_cc=2.0", "not an integer"]),
+    ("folding_row_pairs", 0, ["folding_row_pairs=0", "minimum 1"]),
+    ("source_row_pairs", 2.0, ["source_row_pairs=2.0", "not an integer"]),
 ])
 def test_spec_rejects(field, value, words):
     with pytest.raises(ValueError) as error:
@@ -116,6 +118,11 @@ def test_folding_ratio_bound():
 def test_finger_over_kit_maximum(field, value, part):
     with pytest.raises(ValueError, match=f"{part}, over the kit maximum 10 um"):
         Ota.from_spec(OtaSpec(**{field: value}))
+
+
+def test_row_pairs_that_do_not_split():
+    with pytest.raises(ValueError, match="row_pairs=3 must be 1 or even"):
+        Ota.from_spec(OtaSpec(folding_row_pairs=3))
 
 
 def test_fingers_at_kit_maximum_pass():

@@ -121,7 +121,8 @@ class CascodeMirror(Cell):
         ratio = "_".join(str(r) for r in self.ratios)
         return (f"cascode_mirror_{self.kind[0]}_w{name_tag(self.w)}_l{name_tag(self.l)}"
                 f"_wc{name_tag(self.w_cascode)}_lc{name_tag(self.l_cascode)}_r{ratio}"
-                f"{'_taps' if self.taps else ''}{'_split' if self.split_cascode else ''}{unit_suffix(self.unit_fingers)}"
+                f"{'_taps' if self.taps else ''}{'_split' if self.split_cascode else ''}"
+                f"{unit_suffix(self.unit_fingers)}"
                 f"{'' if self.row_pairs == 1 else f'_rp{self.row_pairs}'}{dummy_suffix(self.dummies)}"
                 f"{ring_suffix(self.ring_width)}")
 

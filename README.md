@@ -37,7 +37,8 @@ draws a finger under 0.3 µm with contacts only when it is a multiple of 10 nm.
 The first block is the fully differential folded-cascode OTA (`matchcells.blocks.ota.Ota`), sized
 from an `OtaSpec` through the gm/ID tables in `src/matchcells/sizing/tables` and built from the
 primitives above. Its netlist is written to `netlist/ota.spice`; its layout is not drawn yet, so
-its rows are held to the schematic. The design and its figures are in `doc/ota_design.rst`.
+its rows are held to the schematic. Its parts are in the catalogue, so signoff draws and checks
+each of them already. The design, its floorplan and its figures are in `doc/ota_design.rst`.
 
 ## 2 Set-up and use
 
@@ -58,12 +59,17 @@ diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/s
 `make check-hand` compares the OTA's gain and offset from the last signoff run with their hand
 values, and `python -m matchcells.analysis.ota_checks op|ac|cm --corner all` prints the OTA's
 operating point, its AC figures at 1.5 pF and its common-mode step response at the three corners.
+`python -m matchcells.analysis.floorplan` places the OTA's parts as its layout will place them and
+prints their boxes, the block area, the area budget of the filter and the MOS instance count of the
+flattened netlist (`--netlist FILE` counts another netlist). `python -m
+matchcells.analysis.ota_checks cost [--netlist FILE]` runs one `ota_offset` mismatch sample at tt
+and prints its CPU seconds beside the instance count.
 
 `make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
 CI corners and the eight crossings of the operating conditions, holds each figure to its locked
 limit and writes `doc/ota_crossings.rst`. `make margins` takes the OTA's operating point with the
 outputs balanced and at both swing ends at the same corners and writes `doc/ota_margins.rst`.
-They took 48 and 17 CPU minutes (12 and 5 minutes on four workers) and are not part of
+They took 26 and 7 CPU minutes (8 and 2 minutes on four workers) and are not part of
 `make test`.
 
 The OTA decks in `benches/` share `ota_supply.inc` (supplies, references and the OTA) and
