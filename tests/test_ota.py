@@ -156,22 +156,10 @@ def test_spec_type():
         Ota.from_spec({"ibias": 5e-6})
 
 
-# netlist file
-def test_write_replaces_the_netlist(tmp_path):
-    target = OTA.write(tmp_path)
-    assert target.read_text() == OTA.netlist()
-    assert [path.name for path in target.parent.iterdir()] == ["ota.spice"]
-
-
-def test_failed_write_keeps_the_old_netlist(tmp_path, monkeypatch):
-    target = OTA.write(tmp_path)
-    target.write_text("earlier netlist\n")
-
-    def fail(source, destination):
-        raise OSError("disk full")
-
-    monkeypatch.setattr("matchcells.blocks.ota.os.replace", fail)
-    with pytest.raises(OSError, match="disk full"):
-        OTA.write(tmp_path)
-    assert target.read_text() == "earlier netlist\n"
-    assert [path.name for path in target.parent.iterdir()] == ["ota.spice"]
+# instances
+def test_instances_follow_the_netlist():
+    found = OTA.instances()
+    assert found["XPAIR"] == ("pair", dict(zip(OTA.pair.ports, ["FM", "FP", "INP", "INM", "TAIL", "VDD"])))
+    assert sorted(name for name, (label, _) in found.items() if label == "signal_switch") == \
+        ["XS1M", "XS1P", "XS2M", "XS2P"]
+    assert len(found) == 14

@@ -37,7 +37,7 @@ def main(argv=None):
         print(f"built {cell.name}")
     for block in blocks():
         block.write(args.out)
-        print(f"built {block.name} netlist")
+        print(f"built {block.name}")
     return 0
 
 

@@ -4,131 +4,17 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
-
-import klayout.db as db
 
 from matchcells.blocks.ota import Ota
-from matchcells.primitives.cc_pair import RING_MARGIN
-from matchcells.tech import MOS_MODELS, get_tech
-from matchcells.views.mosrow import unit_params
+from matchcells.blocks.ota_layout import CHANNEL_UM, PlacementError, part_boxes, place
+from matchcells.tech import MOS_MODELS
 
-# Each channel holds six Metal2 or Metal3 tracks at the 0.6 um pitch of the primitives'
-# buses, which carries the nets that one part hands to its neighbours.
-CHANNEL_UM = 4.0
 FILTER_AREA_UM2 = 20000.0
 FILTER_CAPACITORS_UM2 = 7800.0
 FILTER_SWITCHES_CLOCK_UM2 = 2200.0
 OTAS_PER_FILTER = 2
 
-# PMOS sources and their cascode diode under VDD at the top, the input pair and
-# the bias in the middle, the folding mirror and the CMFB capacitors over VSS;
-# each entry is a part and its columns and rows of copies
-PLACEMENT = (
-    (("sources", 1, 1), ("signal_switch", 2, 2), ("cascode_diode_p", 1, 1)),
-    (("pair", 1, 1), ("boosters", 1, 1), ("bias", 1, 1)),
-    (("folding", 1, 1), ("cmfb_caps", 1, 1), ("bias_switch", 1, 4)),
-)
-COPIES = {"signal_switch": 4, "bias_switch": 4}
-
-
-class FloorplanError(RuntimeError):
-    pass
-
-
-@dataclass
-class Placed:
-    label: str
-    cell: str
-    width: float
-    height: float
-    x: float
-    y: float
-    columns: int = 1
-    rows: int = 1
-
-    @property
-    def copies(self):
-        return self.columns * self.rows
-
-    @property
-    def area(self):
-        return self.width * self.height * self.copies
-
-
-# ============================================================================
-# part boxes
-# ============================================================================
-def diode_box(diode, tech=None):
-    """Box in um of the cascode diode's kit PCell inside a ring of the primitives' width."""
-    tech = tech or get_tech()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(diode.kind, tech.pcell_library().name(),
-                              unit_params(round(diode.w / diode.fingers * 1000), round(diode.l * 1000),
-                                          diode.fingers))
-    if cell is None:
-        raise FloorplanError(f"kit PCell {diode.kind} did not build")
-    box = cell.dbbox()
-    border = 2 * (0.6 + RING_MARGIN / 1000)
-    return box.width() + border, box.height() + border
-
-
-def part_boxes(ota):
-    """{label: (cell name, width um, height um)} of every part the OTA places."""
-    boxes = {}
-    for label in ("pair", "folding", "boosters", "sources", "bias", "cmfb_caps", "signal_switch",
-                  "bias_switch"):
-        part = getattr(ota, label)
-        canvas = part.layout()
-        box = canvas.top.dbbox()
-        boxes[label] = (part.name, box.width(), box.height())
-    diode = ota.cascode_diode_p
-    boxes["cascode_diode_p"] = (f"{diode.kind} W={diode.w:g} L={diode.l:g}", *diode_box(diode))
-    return boxes
-
-
-# ============================================================================
-# placement
-# ============================================================================
-def place(boxes, placement=PLACEMENT, channel=CHANNEL_UM, copies=None):
-    """Parts placed in rows from the top, a channel between parts and around the block.
-
-    Returns the placed parts and the block's width and height in um.
-    """
-    copies = COPIES if copies is None else copies
-    seen = {}
-    for row in placement:
-        for label, columns, rows in row:
-            if label not in boxes:
-                raise FloorplanError(f"placement names {label}, which the OTA does not hold")
-            seen[label] = seen.get(label, 0) + columns * rows
-    for label in boxes:
-        if seen.get(label, 0) != copies.get(label, 1):
-            raise FloorplanError(f"placement holds {seen.get(label, 0)} of {label}, the OTA "
-                                 f"{copies.get(label, 1)}")
-
-    shelves = []
-    for row in placement:
-        x = channel
-        items = []
-        for label, columns, rows in row:
-            cell, width, height = boxes[label]
-            items.append(Placed(label, cell, width, height, x, 0.0, columns, rows))
-            x += columns * width + (columns - 1) * channel + channel
-        height = max(item.rows * item.height + (item.rows - 1) * channel for item in items)
-        shelves.append((items, x, height))
-
-    total_height = channel + sum(height + channel for _, _, height in shelves)
-    top = total_height - channel
-    placed = []
-    for items, _, height in shelves:
-        for item in items:
-            item.y = top - (item.rows * item.height + (item.rows - 1) * channel)
-            placed.append(item)
-        top -= height + channel
-    total_width = max(x for _, x, _ in shelves)
-    return placed, total_width, total_height
+FloorplanError = PlacementError
 
 
 # ============================================================================

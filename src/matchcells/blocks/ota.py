@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
-from matchcells.cell import check_finger_width, check_integer, check_kit, check_length, check_number
+from matchcells.blocks import ota_layout
+from matchcells.cell import Cell, check_finger_width, check_integer, check_kit, check_length, check_number
 from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch
 from matchcells.primitives.cascode_mirror import MAX_RATIO
 from matchcells.sizing import size
@@ -115,7 +116,7 @@ class Diode:
 
 
 @dataclass(frozen=True)
-class Ota:
+class Ota(Cell):
     """Fully differential folded cascode, PMOS input pair, high-swing bias, SC CMFB.
 
     Device names follow the reference circuit: M1/M2 input pair, M3/M4 folding
@@ -322,16 +323,22 @@ class Ota:
             texts.append(part.netlist())
         return "\n".join(texts)
 
-    def write(self, build):
-        """Write netlist/NAME.spice under build through a part file, so a failure leaves the old one."""
-        build = Path(build)
-        text = self.netlist()
-        (build / "netlist").mkdir(parents=True, exist_ok=True)
-        target = build / "netlist" / f"{self.name}.spice"
-        part = target.with_name(f".part-{target.name}")
-        try:
-            part.write_text(text)
-            os.replace(part, target)
-        finally:
-            part.unlink(missing_ok=True)
-        return target
+    def instances(self):
+        """{instance: (part field, {port: net})} of every primitive instance, from the netlist lines."""
+        fields = {"XPAIR": "pair", "XFOLD": "folding", "XBOOST": "boosters", "XSRC": "sources", "XBIAS": "bias",
+                  "XCAPS": "cmfb_caps"}
+        found = {}
+        for line in self.devices():
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0] == "XMCP":
+                continue
+            name = words[0]
+            label = fields.get(name) or ("signal_switch" if name[:3] in ("XS1", "XS2") else "bias_switch")
+            part = getattr(self, label)
+            if words[-1] != part.name or len(words) - 2 != len(part.ports):
+                raise RuntimeError(f"{name} does not instantiate {part.name} with its {len(part.ports)} ports")
+            found[name] = (label, dict(zip(part.ports, words[1:-1])))
+        return found
+
+    def draw(self, canvas):
+        return ota_layout.draw(self, canvas)

@@ -61,6 +61,7 @@ class Device:
                                f"{len(poly)} gates")
         self.active = db.Region(self._boxes("Activ")).bbox()
         self.strips = strips
+        self.gates = sorted(box.center().x for box in poly)
         self.gate_x1 = min(box.left for box in poly)
         self.gate_x2 = max(box.right for box in poly)
         self.poly_top = max(box.top for box in poly)
@@ -152,7 +153,9 @@ class MosRows:
             bar_y1 = row_y + device.bar_bottom
             gate_y = bar_y1 + BAR // 2
             canvas.rect("GatPoly", x + device.gate_x1, row_y + device.poly_top, x + device.gate_x2, bar_y1 + BAR)
-            xc = x + device.strips[len(device.strips) // 2]
+            # An odd unit has a gate, not a strip, at its middle, and the contact sits on it.
+            middle = len(device.gates) // 2
+            xc = x + (device.gates[middle] if len(device.gates) % 2 else device.strips[middle])
             canvas.contact(xc, gate_y)
             canvas.rect("Metal1", xc - WIRE // 2, gate_y - WIRE // 2, xc + WIRE // 2, gate_y + WIRE // 2)
             canvas.via("Metal1", "Metal2", xc, gate_y, pads=False)

@@ -1,0 +1,173 @@
+# ============================================================================
+# test_ota_layout.py      OTA placement, routing and drawn views
+# ============================================================================
+import klayout.db as db
+import pytest
+
+from matchcells.blocks.ota import Ota
+from matchcells.blocks.ota_layout import COPIES, LEFT_PORTS, PLACEMENT, RIGHT_PORTS, part_boxes, place
+from matchcells.tech import get_tech
+from matchcells.views.gds import Canvas, read_cell
+from matchcells.views.lef import read_pins
+from matchcells.views.maze import PITCH, Maze, Pin, RouteError
+
+OTA = Ota()
+
+
+@pytest.fixture(scope="module")
+def written(build):
+    """The views that the session's build holds, the OTA's among them."""
+    return build
+
+
+# drawn views
+def test_views_written(written):
+    assert (written / "netlist" / "ota.spice").read_text() == OTA.netlist()
+    assert sorted(read_pins((written / "lef" / "ota.lef").read_text())) == sorted(OTA.ports)
+    layout, cell = read_cell(written / "gds" / "ota.gds", "ota")
+    labels = set()
+    for metal in ("Metal3", "Metal4"):
+        index = layout.find_layer(*get_tech().layer(metal, "text"))
+        if index is not None:
+            labels |= {shape.text.string for shape in cell.shapes(index).each()}
+    assert labels == set(OTA.ports)
+
+
+def test_every_part_placed_once_a_copy(written):
+    layout, cell = read_cell(written / "gds" / "ota.gds", "ota")
+    placed = {}
+    for instance in cell.each_inst():
+        name = instance.cell.name
+        placed[name] = placed.get(name, 0) + 1
+    for label in ("pair", "folding", "boosters", "sources", "bias", "cmfb_caps"):
+        assert placed[getattr(OTA, label).name] == 1
+    for label, count in COPIES.items():
+        assert placed[getattr(OTA, label).name] == count
+
+
+def test_ports_at_the_sides(written):
+    layout, cell = read_cell(written / "gds" / "ota.gds", "ota")
+    width = cell.bbox().width()
+    index = layout.find_layer(*get_tech().layer("Metal4", "text"))
+    sides = {shape.text.string: shape.text.x for shape in cell.shapes(index).each()}
+    assert all(sides[port] < width / 10 for port in LEFT_PORTS)
+    assert all(sides[port] > width * 9 / 10 for port in RIGHT_PORTS)
+
+
+def test_placement_covers_every_part():
+    placed, width, height = place(part_boxes(OTA))
+    assert sorted(item.label for item in placed) == sorted(label for row in PLACEMENT for label, _, _ in row)
+
+
+# router on a small canvas
+def canvas_with(*boxes):
+    canvas = Canvas(get_tech(), "maze")
+    for metal, box in boxes:
+        canvas.rect(metal, box.left, box.bottom, box.right, box.top)
+    return canvas
+
+
+def test_two_pins_joined():
+    left = db.Box(0, 2850, 1200, 3150)
+    right = db.Box(9000, 2850, 10200, 3150)
+    canvas = canvas_with(("Metal3", left), ("Metal3", right))
+    maze = Maze(canvas, db.Box(0, 0, 12000, 12000))
+    maze.route("A", [Pin("A", "Metal3", left), Pin("A", "Metal3", right)])
+    metal = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal4"))).merged()
+    cuts = db.Region(canvas.top.begin_shapes_rec(canvas.index("Via3")))
+    assert cuts.count() >= 2
+    assert metal.interacting(db.Region(left)).count() or cuts.interacting(db.Region(left)).count()
+
+
+def test_second_net_keeps_clear_of_the_first():
+    pins = {"A": (db.Box(0, 2850, 1200, 3150), db.Box(9000, 2850, 10200, 3150)),
+            "B": (db.Box(0, 8850, 1200, 9150), db.Box(9000, 8850, 10200, 9150))}
+    canvas = canvas_with(*[("Metal3", box) for pair in pins.values() for box in pair])
+    maze = Maze(canvas, db.Box(0, 0, 12000, 12000))
+    nets = {net: [Pin(net, "Metal3", box) for box in boxes] for net, boxes in pins.items()}
+    maze.reserve(nets)
+    for net in ("A", "B"):
+        maze.route(net, nets[net])
+    for metal in ("Metal3", "Metal4"):
+        region = db.Region(canvas.top.begin_shapes_rec(canvas.index(metal))).merged()
+        assert region.space_check(210).is_empty()
+        assert region.notch_check(210).is_empty()
+    metal3 = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal3"))).merged()
+    metal4 = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal4"))).merged()
+    # the two nets share no Metal3 or Metal4 piece
+    for region in (metal3, metal4):
+        for polygon in region.each():
+            touched = {net for net, boxes in pins.items()
+                       if db.Region(polygon).interacting(db.Region(list(boxes))).count()}
+            assert len(touched) <= 1
+
+
+def test_walled_pin_has_no_access():
+    pin = db.Box(4000, 4850, 4600, 5150)
+    walls = [("Metal4", db.Box(3000, 3000, 6000, 7000))]
+    canvas = canvas_with(("Metal3", pin), *walls)
+    maze = Maze(canvas, db.Box(0, 0, 12000, 12000))
+    other = db.Box(9000, 2850, 10200, 3150)
+    canvas.rect("Metal3", other.left, other.bottom, other.right, other.top)
+    with pytest.raises(RouteError, match="no free access"):
+        maze.route("A", [Pin("A", "Metal3", pin), Pin("A", "Metal3", other)])
+
+
+def test_enclosed_pin_has_no_path():
+    # a Metal4 ring around the pin's landing leaves its access but no way out
+    pin = db.Box(5400, 5850, 6600, 6150)
+    ring = [db.Box(3600, 3600, 8400, 4200), db.Box(3600, 7800, 8400, 8400), db.Box(3600, 3600, 4200, 8400),
+            db.Box(7800, 3600, 8400, 8400)]
+    cover = db.Box(3600, 3600, 8400, 8400)
+    other = db.Box(10800, 850, 12000, 1150)
+    canvas = canvas_with(("Metal3", pin), ("Metal3", other), *[("Metal4", box) for box in ring],
+                         ("Metal3", db.Box(3600, 3600, 8400, 5000)), ("Metal3", db.Box(3600, 7000, 8400, 8400)),
+                         ("Metal3", db.Box(3600, 5000, 4800, 7000)), ("Metal3", db.Box(7200, 5000, 8400, 7000)))
+    maze = Maze(canvas, db.Box(0, 0, 13200, 13200))
+    assert cover.contains(pin.center())
+    with pytest.raises(RouteError, match="no path"):
+        maze.route("A", [Pin("A", "Metal3", pin), Pin("A", "Metal3", other)])
+
+
+def test_one_pin_is_refused():
+    canvas = canvas_with(("Metal3", db.Box(0, 2850, 1200, 3150)))
+    maze = Maze(canvas, db.Box(0, 0, 6000, 6000))
+    with pytest.raises(RouteError, match="1 pin"):
+        maze.route("A", [Pin("A", "Metal3", db.Box(0, 2850, 1200, 3150))])
+
+
+def test_pitch_keeps_pads_apart():
+    pad = get_tech().rule("Vn_a") + 2 * get_tech().rule("Vn_c1")
+    assert PITCH - max(pad, 380) >= get_tech().rule("Mn_b")
+
+
+def test_same_net_gap_closed_other_net_left():
+    canvas = canvas_with(("Metal3", db.Box(0, 0, 380, 380)), ("Metal3", db.Box(500, 0, 880, 380)),
+                         ("Metal3", db.Box(1500, 0, 1880, 380)))
+    maze = Maze(canvas, db.Box(0, 0, 6000, 6000))
+    maze._close_gaps({"Metal3": [db.Box(0, 0, 380, 380), db.Box(500, 0, 880, 380)]})
+    region = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal3"))).merged()
+    assert region.count() == 2
+    assert region.space_check(210).is_empty()
+
+
+def test_fill_never_reaches_another_net():
+    # the gap between the first two pads is too close to the third, another net's
+    canvas = canvas_with(("Metal3", db.Box(0, 0, 380, 380)), ("Metal3", db.Box(500, 0, 880, 380)),
+                         ("Metal3", db.Box(440, 500, 820, 880)))
+    maze = Maze(canvas, db.Box(0, 0, 6000, 6000))
+    maze._close_gaps({"Metal3": [db.Box(0, 0, 380, 380), db.Box(500, 0, 880, 380)]})
+    region = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal3"))).merged()
+    assert region.count() == 3
+
+
+# matched sets of the drawn OTA
+def test_matching_on_the_ota(written):
+    from matchcells.analysis.matching import check
+
+    report = check(written / "gds" / "ota.gds", "ota")
+    sets = [line.text for line in report.lines if line.what == "set"]
+    assert report.ok, [str(line) for line in report.lines if not line.ok]
+    assert any(text.startswith("pmos W=8.75 L=1") and "INP/" in text and "INM/" in text for text in sets)
+    assert any(text.startswith("cap ") for text in sets)
+    assert not any("PH" in text for text in sets)
