@@ -4,6 +4,7 @@
 VENV   ?= .venv
 PYTHON := $(VENV)/bin/python
 CELLS   = $(shell PYTHONPATH=src $(PYTHON) -m matchcells.build --names 2>/dev/null)
+BLOCKS  = ota
 
 # the sources of this tree win over any installed copy, so a planted fault takes effect
 export PYTHONPATH := $(CURDIR)/src
@@ -26,7 +27,7 @@ views: $(VENV)/.installed
 
 # matched sets, dummy rings and guard rings of every built cell
 check-matching: views
-	$(PYTHON) -m matchcells.analysis.matching --each $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+	$(PYTHON) -m matchcells.analysis.matching --each $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
 
 signoff: views
 	signoff run $(CONFIG)

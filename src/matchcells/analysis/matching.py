@@ -169,13 +169,19 @@ def _pair(key_a, key_b):
     return gate_a != gate_b and len(ends_a & ends_b) == 1
 
 
-def matched_sets(units):
-    """Groups of one kind and size joined into matched sets, each set a list of (key, units)."""
+def matched_sets(units, rings=None):
+    """Groups of one kind and size joined into matched sets, each set a list of (key, units).
+
+    rings maps id(unit) to the guard ring around a MOS unit. Units in different rings
+    belong to different parts of a block, so they never join one set.
+    """
+    rings = rings or {}
     groups = {}
     for unit in units:
         if is_dummy(unit) or is_shorted(unit):
             continue
-        groups.setdefault((unit.kind, unit.size, unit.key), []).append(unit)
+        place = None if unit.kind == "cap" else rings.get(id(unit))
+        groups.setdefault((unit.kind, unit.size, unit.key, place), []).append(unit)
 
     keys = list(groups)
     boxes = {key: _bbox(groups[key]) for key in keys}
@@ -189,7 +195,7 @@ def matched_sets(units):
     def join(a, b):
         parent[find(a)] = find(b)
 
-    kin = [(a, b) for i, a in enumerate(keys) for b in keys[i + 1:] if a[:2] == b[:2]]
+    kin = [(a, b) for i, a in enumerate(keys) for b in keys[i + 1:] if a[:2] == b[:2] and a[3] == b[3]]
 
     # one terminal apart
     for a, b in kin:
@@ -364,7 +370,21 @@ def _openings(polygons):
     return region
 
 
-def check_rings(layout, cell, units, tech=None):
+def ring_places(units, openings):
+    """{id(unit): index of the closed ring opening around it} for MOS units inside one."""
+    places = {}
+    for unit in units:
+        if unit.kind == "cap":
+            continue
+        for index, opening in enumerate(openings):
+            if opening.interacting(db.Region(unit.box)).count():
+                places[id(unit)] = index
+                break
+    return places
+
+
+def check_rings(layout, cell, units, tech=None, openings=None):
+    """Lines on every ring; the openings of the closed ones are appended to openings."""
     tech = tech or get_tech()
     region = {}
     for name in ("Activ", "GatPoly", "Metal1"):
@@ -399,6 +419,8 @@ def check_rings(layout, cell, units, tech=None):
                                                  for opening in closed)]
     if outside:
         lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
+    if openings is not None:
+        openings.extend(closed)
     return lines
 
 
@@ -425,11 +447,14 @@ def check(path, cell_name=None):
     units, _ = extract(layout, cell, tech)
     report = Report(cell.name)
     dbu = layout.dbu
+    openings = []
+    ring_lines = check_rings(layout, cell, units, tech, openings)
+    sets = matched_sets(units, ring_places(units, openings))
 
-    for members in matched_sets(units):
+    for members in sets:
         centres = [centroid(group) for _, group in members]
         spread = spread_nm(centres, dbu)
-        kind, size, _ = members[0][0]
+        kind, size = members[0][0][:2]
         label = " | ".join(f"{_label(key[2])} x{len(group)}" for key, group in members)
         size_text = f"A={size[0]:g}" if kind == "cap" else f"W={size[0]:g} L={size[1]:g}"
         report.lines.append(Line("set", f"{kind} {size_text}: {label}: centroid spread {spread:.1f} nm "
@@ -438,14 +463,14 @@ def check(path, cell_name=None):
     families = {}
     for unit in units:
         families.setdefault((unit.kind, unit.size), []).append(unit)
-    matched = {(key[0], key[1]) for members in matched_sets(units) for key, _ in members}
+    matched = {(key[0], key[1]) for members in sets for key, _ in members}
     for (kind, size), members in families.items():
         if kind == "cap" and (size in {s for k, s in matched if k == "cap"} or any(map(is_dummy, members))):
             report.lines.append(check_array(members))
         elif kind != "cap" and ((kind, size) in matched or any(map(is_dummy, members))):
             report.lines.append(check_row_ends(members))
 
-    report.lines.extend(check_rings(layout, cell, units, tech))
+    report.lines.extend(ring_lines)
     return report
 
 
