@@ -186,10 +186,10 @@ two-finger units cost less area than four-finger units of the same width.
 3.2 Floorplan
 -------------
 
-The floorplan places the parts as the layout will place them, in three rows
+The floorplan places the parts as the layout of Section 9 places them, in three rows
 from VDD down to VSS with a 4 um routing channel between parts and around the
-block. Each channel holds six Metal2 or Metal3 tracks at the 0.6 um pitch of
-the primitives' buses. The boxes are those of the drawn primitives. The table
+block. Each channel holds six Metal3 or Metal4 tracks at the router's 0.6 um
+pitch (Section 9). The boxes are those of the drawn primitives. The table
 below comes from ``python -m matchcells.analysis.floorplan``, run on
 2026-12-22 on the final sizing.
 
@@ -198,7 +198,7 @@ Part             Copies  Box (um)      Place (um)      Area (um²)
 ===============  ======  ============  ==============  =========
 sources          1       76.4 x 38.9   4.0, 92.8       2973
 signal switches  4       11.0 x 16.8   84.4, 94.1      742
-MCP              1       4.6 x 5.3     114.4, 126.4    25
+MCP              1       5.4 x 8.6     114.4, 123.2    46
 input pair       1       31.1 x 32.3   4.0, 56.5       1006
 boosters         1       23.3 x 12.6   39.1, 76.2      295
 bias             1       48.4 x 27.6   66.4, 61.2      1336
@@ -207,17 +207,18 @@ CMFB capacitors  1       41.3 x 48.5   59.4, 4.0       2002
 bias switches    4       7.9 x 7.3     104.7, 11.1     232
 ===============  ======  ============  ==============  =========
 
-The parts sum to 10,827 um², against about 18,700 um² for the parts of the
-first sizing, and the block takes 123.0 x 135.8 um = 16,700 um² with its
+The parts sum to 10,848 um², against about 18,700 um² for the parts of the
+first sizing, and the block takes 123.8 x 135.8 um = 16,803 um² with its
 channels, 65 % of it filled. The folding mirror in two row pairs and the
-source mirror in one gave the smallest box of the placements tried. The
-other way round, the block takes 18,129 um².
+source mirror in one gave the smallest box of the placements tried. In the
+same rows, the source mirror in two row pairs and the folding mirror in one
+take 25,266 um².
 
 The filter holds two OTAs in its area stretch row of 20,000 um², besides
 about 7,800 um² of capacitors and about 2,200 um² of switches and clock. The
 area target of one OTA is therefore (20,000 − 7,800 − 2,200)/2 = 5,000 um²,
-and the floorplan above is 3.3 times that. Two OTAs of this floorplan alone
-take 33,400 um², so the filter's area row will be a stretch miss unless the
+and the floorplan above is 3.4 times that. Two OTAs of this floorplan alone
+take 33,606 um², so the filter's area row will be a stretch miss unless the
 OTA shrinks. The area goes to three things. Each MOS part spends about half
 its height on the bus channels of its rows (17.5 um of the source mirror's
 38.9 um is active), the dummy units take from a tenth (sources) to half (input
@@ -485,14 +486,139 @@ make crossings, 3 corners and 8 crossings  1577              451           2872
 make margins, 3 levels at 11 corners       418               113           1006
 =========================================  ================  ============  ===================
 
-9 Open items
-============
+9 Layout
+========
 
-The OTA layout, its extraction and the rows held to the schematic
-(``dc_gain``, ``offset_3sigma``, ``offset_samples``) stay in the pending list
-until the layout issue. The swing-end shortfalls of Section 4.1 stay listed
+``Ota.layout()`` (``matchcells.blocks.ota_layout``) places the parts of
+Section 1 as subcells at the places of the floorplan of Section 3.2 and joins
+them with a grid router (``matchcells.views.maze``). The cascode diode MCP is
+drawn in the top cell in its own ntap ring. Every port is a Metal4 pad at a
+side of the block, labelled in the top cell, and the LEF pins are written from
+the same list. VSS, IBIAS, INM, INP and VDD enter at the left, and the clocks,
+VCM, OUTM and OUTP at the right, beside the switches that the clocks drive.
+
+The router works on a 0.6 um grid on Metal3 and Metal4, with 0.3 um wires and
+0.38 um cut pads, so neighbouring tracks keep the 0.21 um spacing. Each pin is
+reached by a cut stack from its own metal and a short jog to the grid, and a
+few such accesses are held for every pin before the first wire is drawn,
+because the tracks of the capacitor array leave only a handful. Wires keep
+clear of every shape already drawn, and a gap under 0.21 um between shapes of
+one net is filled. The clocks are routed first and keep out of the input pair
+and the capacitor array. The capacitor plates of the CMFB (XSP, XSM, YSP,
+YSM) and VCMFB follow and keep one track from the clock wires and from each
+other, outside the switches and the array.
+
+The layout is not yet in ``signoff/matchcells.toml``, so the OTA's rows stay
+held to the schematic. It was checked once by signoff with a copy of that
+configuration that gives the OTA its layout, its LEF and parasitics "c". That
+run (``signoff run`` on a copy named otadrawn, finished on 2026-12-22 at
+03:16 UTC, with the layout of this report) gave the results below.
+
+==============================  ====================================================
+Check                           Result
+==============================  ====================================================
+drc                             pass, 26 of 26 cells
+lvs                             the OTA matches with pins and device sizes
+pex, lef, rebuilt               pass
+drawn area (ota.area_um2)       16,453 um², against the floorplan's 16,803 um²
+dc_gain, extracted              78.83, 75.69 and 81.61 dB at tt, slow and fast (55 or more)
+offset_3sigma, extracted        −2.63 to 2.43 mV, sigma 0.844 mV (6 mV)
+offset_samples, extracted       −1.73 to 1.57 mV over 40 samples (−6 to 6 mV)
+gain_at_swing, extracted        68.26 dB or more (stretch, 55 or more)
+output CM error, extracted      ota_dc 3.30 to 8.27, ota_offset 1.99 to 6.31, ota_swing 8.12 to 13.03 mV
+                                (goals 5 mV), missed
+fault half_width_input          caught by offset_samples: 11.45 to 14.92 mV over the 40 samples
+==============================  ====================================================
+
+``make check-matching`` reads the drawn OTA and finds nine matched sets, all
+with a centroid spread of 0.0 nm: the input pair, the boosters, the folding
+sources and their cascodes, the bias mirror and its cascodes, the PMOS sources
+and their cascodes, and the CMFB capacitors. Matched sets are sought within
+each guard ring, so the eight CMFB switches, which share nets but sit in rings
+of their own, form no set across switches.
+
+9.1 Extracted figures
+---------------------
+
+The extracted capacitance of each port net is compared below with a hand value
+from the drawn metal and field poly (``python -m matchcells.analysis.netcap``),
+which takes the area, perimeter and sidewall values of the kit's Magic extract
+tech. The check fails outside 0.67 to 1.5 of the hand value, which would catch
+a doubled or missing wire. The input nets read about 30 % over the hand value,
+because the hand value leaves out the overlap of the gate poly with the well
+and with Metal1.
+
+======  ==========  ==============  =====
+Net     Hand (fF)   Extracted (fF)  Ratio
+======  ==========  ==============  =====
+INP     24.93       33.72           1.35
+INM     26.45       33.30           1.26
+OUTP    138.43      119.70          0.86
+OUTM    115.26      101.37          0.88
+======  ==========  ==============  =====
+
+The AC bench of Section 5 was run on the extracted netlist with the operating
+point of the schematic. The UGB at 1.5 pF falls by about 5 %, and the phase
+margin by less than 0.5°.
+
+======  ===================  ===================  ================  ================
+Corner  UGB schematic (MHz)  UGB extracted (MHz)  PM schematic (°)  PM extracted (°)
+======  ===================  ===================  ================  ================
+tt      21.31                20.16                80.6              80.2
+slow    18.26                17.28                81.0              80.4
+fast    25.96                24.52                79.9              79.7
+======  ===================  ===================  ================  ================
+
+The nominal extracted offset (``ota_offset`` without mismatch) is −2.2 nV at
+tt, 9.7 nV at slow and −7.1 nV at fast, far under the 0.2 mV of the plan.
+Parasitics "c" extract no wire resistance, so this figure shows the symmetry
+of the drawn devices and capacitances only.
+
+9.2 Output common mode after extraction
+---------------------------------------
+
+The extracted OTA misses the 5 mV goals on the output common-mode error, which
+is why the layout is not yet signed off. The parasitic capacitance on the CMFB
+capacitor plates moves the charge that the switches leave on them each period.
+On the first routing (clocks from the left, no keep-out), taking every
+parasitic capacitor off the four plates brought ``ota_swing`` at fast from
+9.87 mV to 3.41 mV, taking off only their couplings to the clocks brought it
+to 7.84 mV, and taking off every coupling of VCMFB left it at 11.06 mV. The
+three routings tried gave the largest errors below, in mV, over the three CI
+corners. The first and the last row come from signoff runs, the middle one
+from the project's runner on signoff's extraction of that routing.
+
+===========================================  =========  ======  ==========
+Routing                                      ota_swing  ota_dc  ota_offset
+===========================================  =========  ======  ==========
+clocks from the left, no keep-out            9.87       4.40    4.13
+CMFB nets first, one track from every net    26.15      20.79   18.71
+clocks first, CMFB nets one track from them  13.03      8.27    6.31
+===========================================  =========  ======  ==========
+
+The largest couplings left on those nets in the last routing are 3.4 fF from
+PH2 to XSM and 2.7 fF from PH2 to VCMFB, the nets that the switch S4M joins
+while PH2 is high, and 4.2 fF between XSM and YSP. The next steps are routing the two halves as
+mirror images, ordering the capacitor array's tracks so that no plate of one
+side neighbours a plate of the other, and balancing the couplings of PH and
+PHB inside the switches.
+
+With parasitics "rc" one ``ota_offset`` sample took about 150 CPU s, twelve
+times the schematic's and three times the figure with "c", so the 40 samples
+of the offset rows alone would take about 100 CPU minutes, over the CI
+budget. The sign-off run above uses "c".
+
+10 Open items
+=============
+
+The OTA layout is drawn and clean in drc and lvs, and its extraction meets the
+rows, but it enters the signoff configuration only once the output
+common-mode goals hold after extraction (Section 9.2). Until then the rows
+(``dc_gain``, ``offset_3sigma``, ``offset_samples``) and the fault
+``half_width_input`` stay in the pending list, and the rows are held to the
+schematic. The swing-end shortfalls of Section 4.1 stay listed
 there. A booster whose folding node follows a reference is the change that
-would remove most of them. The floorplan of Section 3.2 is 3.3 times the
+would remove most of them. The floorplan of Section 3.2 is 3.4 times the
 area target of 5,000 um², so the filter's area row is expected to be a
 stretch miss. The slew rate is set by the 5 uA of M9 and M10, about 3.3 V/us
 into 1.5 pF, which the biquad's settling figure will show. The crossings of

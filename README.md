@@ -36,9 +36,12 @@ draws a finger under 0.3 µm with contacts only when it is a multiple of 10 nm.
 
 The first block is the fully differential folded-cascode OTA (`matchcells.blocks.ota.Ota`), sized
 from an `OtaSpec` through the gm/ID tables in `src/matchcells/sizing/tables` and built from the
-primitives above. Its netlist is written to `netlist/ota.spice`; its layout is not drawn yet, so
-its rows are held to the schematic. Its parts are in the catalogue, so signoff draws and checks
-each of them already. The design, its floorplan and its figures are in `doc/ota_design.rst`.
+primitives above. Its netlist is written to `netlist/ota.spice`. Its layout is drawn by
+`make views` (the parts placed as subcells and joined by a grid router on Metal3 and Metal4), and
+`make check-matching` checks its matched sets, but it is not yet in the signoff configuration, so
+its rows are held to the schematic (see `doc/ota_design.rst`, Section 9). Its parts are in the
+catalogue, so signoff draws and checks each of them. The design, its floorplan, its layout and its
+figures are in `doc/ota_design.rst`.
 
 ## 2 Set-up and use
 
@@ -51,7 +54,8 @@ environment in `.venv`. The two commands are:
 | `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
 | `make test` | runs pytest, builds every view, runs the matching checker, signoff whole and the OTA hand checks, and prints the pending list |
 
-`make check-matching` runs the matching checker on every built cell. It reads only the GDS and
+`make check-matching` runs the matching checker on every built cell and on the OTA. Matched sets are
+sought within each guard ring, so two separate parts of a block never form one set. It reads only the GDS and
 its port labels, and reports each matched set with the spread of its group centroids (limit
 5 nm), each array with its perimeter dummies, and each guard ring with the closure of its
 diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
@@ -63,7 +67,10 @@ operating point, its AC figures at 1.5 pF and its common-mode step response at t
 prints their boxes, the block area, the area budget of the filter and the MOS instance count of the
 flattened netlist (`--netlist FILE` counts another netlist). `python -m
 matchcells.analysis.ota_checks cost [--netlist FILE]` runs one `ota_offset` mismatch sample at tt
-and prints its CPU seconds beside the instance count.
+and prints its CPU seconds beside the instance count. `python -m matchcells.analysis.netcap GDS
+NETLIST` compares the capacitance that an extraction gives each port net of the OTA with a hand
+value from the drawn metal and field poly, using the area, perimeter and sidewall values of the
+kit's Magic extract tech.
 
 `make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
 CI corners and the eight crossings of the operating conditions, holds each figure to its locked
