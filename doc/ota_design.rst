@@ -598,10 +598,15 @@ clocks first, CMFB nets one track from them  13.03      8.27    6.31
 
 The largest couplings left on those nets in the last routing are 3.4 fF from
 PH2 to XSM and 2.7 fF from PH2 to VCMFB, the nets that the switch S4M joins
-while PH2 is high, and 4.2 fF between XSM and YSP. The next steps are routing the two halves as
-mirror images, ordering the capacitor array's tracks so that no plate of one
-side neighbours a plate of the other, and balancing the couplings of PH and
-PHB inside the switches.
+while PH2 is high, and 4.2 fF between XSM and YSP. On that routing the error
+of ``ota_swing`` at fast (13.03 mV) fell to 8.27 mV without the couplings
+between the clocks and the CMFB nets and to 6.96 mV without the other
+couplings of the four plates, but rose to 17.24 mV without the clock couplings
+of VCMFB alone. The error is therefore a balance of several couplings rather
+than one stray capacitor. The next steps are routing the two halves as
+mirror images with each clock beside its complement, ordering the capacitor
+array's tracks so that no plate of one side neighbours a plate of the other,
+and balancing the couplings of PH and PHB inside the switches.
 
 With parasitics "rc" one ``ota_offset`` sample took about 150 CPU s, twelve
 times the schematic's and three times the figure with "c", so the 40 samples
