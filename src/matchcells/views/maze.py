@@ -10,16 +10,11 @@ import numpy as np
 from matchcells.tech import GRID_NM, snap_up
 from matchcells.views.gds import METALS
 
+# Wires of 0.3 um on a 0.6 um grid leave room for a cut pad beside a wire.
 PITCH = 600
 WIRE = 300
 LAYERS = ("Metal3", "Metal4")
 VERTICAL = "Metal4"
-
-# A grid point is free when a via pad (380 nm) on it keeps the Metal spacing (210 nm)
-# to every shape of another net; 400 nm covers both with the pad's half.
-CLEAR = 400
-SPACING = 210
-PAD_HALF = 190
 
 ACCESS_TRIES = 24
 GAP_PASSES = 3
@@ -35,7 +30,7 @@ class RouteError(RuntimeError):
 
 @dataclass
 class Pin:
-    """A shape of a net on one metal, reached by a cut stack and a jog on Metal4."""
+    """A shape of a net on one metal, reached by a cut stack and a short jog to the grid."""
 
     net: str
     metal: str
@@ -54,6 +49,13 @@ class Maze:
         self.reserved = {}
         self.claims = {}
         self.drawn = {}
+
+        # A grid point is free when a cut pad on it keeps the Metal3/Metal4 spacing to
+        # every shape of another net.
+        tech = canvas.tech
+        self.spacing = tech.rule("Mn_b")
+        self.pad_half = canvas.pad_size(LAYERS[0], tech.rule("Vn_a"), tech.rule("Vn_c1")) // 2
+        self.clear = self.pad_half + self.spacing
 
     # grid
     def point(self, i, j):
@@ -74,7 +76,7 @@ class Maze:
     def _blocked(self, others):
         grid = np.zeros((self.columns, self.rows), dtype=bool)
         for polygon in others.each():
-            box = polygon.bbox().enlarged(CLEAR, CLEAR)
+            box = polygon.bbox().enlarged(self.clear, self.clear)
             i1 = max(0, -(-(box.left - self.x0) // PITCH))
             i2 = min(self.columns - 1, (box.right - self.x0) // PITCH)
             j1 = max(0, -(-(box.bottom - self.y0) // PITCH))
@@ -93,11 +95,12 @@ class Maze:
         landing = self._landing(pin)
         low_metal, high_metal = sorted((METALS.index(pin.metal), METALS.index(landing)))
         boxes = {}
+        half = self.pad_half
         for metal in METALS[low_metal:high_metal + 1]:
-            boxes.setdefault(metal, []).append(db.Box(x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF))
+            boxes.setdefault(metal, []).append(db.Box(x - half, y - half, x + half, y + half))
         # The jog is as wide as the pads, so two pads close together leave no notch.
         low, high = sorted((y, landing_y))
-        boxes[landing].append(db.Box(x - PAD_HALF, low - PAD_HALF, x + PAD_HALF, high + PAD_HALF))
+        boxes[landing].append(db.Box(x - half, low - half, x + half, high + half))
         return boxes
 
     def _accesses(self, pin, own):
@@ -106,14 +109,14 @@ class Maze:
         landing = LAYERS.index(self._landing(pin))
         y = pin.box.center().y
         if pin.box.height() > pin.box.width():
-            ys = range(pin.box.bottom + PAD_HALF, pin.box.top - PAD_HALF + 1, PITCH)
+            ys = range(pin.box.bottom + self.pad_half, pin.box.top - self.pad_half + 1, PITCH)
         else:
             ys = [y]
         metals = sorted((METALS.index(pin.metal), METALS.index(LAYERS[landing])))
         others = {metal: self._others(metal, own.get(metal, db.Region()))
                   for metal in METALS[metals[0]:metals[1] + 1]}
-        i1 = max(0, -(-(pin.box.left + PAD_HALF - self.x0) // PITCH))
-        i2 = min(self.columns - 1, (pin.box.right - PAD_HALF - self.x0) // PITCH)
+        i1 = max(0, -(-(pin.box.left + self.pad_half - self.x0) // PITCH))
+        i2 = min(self.columns - 1, (pin.box.right - self.pad_half - self.x0) // PITCH)
         stride = max(1, (i2 - i1 + 1) // ACCESS_TRIES)
         for i in range(i1, i2 + 1, stride):
             x = self.x0 + i * PITCH
@@ -122,7 +125,7 @@ class Maze:
                     if not 0 <= j < self.rows:
                         continue
                     boxes = self._stack(pin, x, y, self.y0 + j * PITCH)
-                    if all(not others[metal].interacting(db.Region(box).sized(SPACING - 1)).count()
+                    if all(not others[metal].interacting(db.Region(box).sized(self.spacing - 1)).count()
                            for metal, items in boxes.items() for box in items):
                         found.append(((landing, i, j), (x, y, pin, boxes)))
         return found
@@ -247,7 +250,7 @@ class Maze:
         """Draw the wires, cuts and accesses of one net; returns its new shapes by metal."""
         canvas = self.canvas
         half = WIRE // 2
-        pad = self.canvas.pad_size(LAYERS[0], self.canvas.tech.rule("Vn_a"), self.canvas.tech.rule("Vn_c1")) // 2
+        pad = self.pad_half
         drawn = {}
         for path in paths:
             for (la, ia, ja), (lb, ib, jb) in zip(path, path[1:]):
@@ -282,13 +285,13 @@ class Maze:
                 every = db.Region(self.canvas.top.begin_shapes_rec(self.canvas.index(metal))).merged()
                 net = every.interacting(new)
                 others = every.not_interacting(new)
-                faults = net.space_check(SPACING) + net.notch_check(SPACING)
+                faults = net.space_check(self.spacing) + net.notch_check(self.spacing)
                 if faults.is_empty():
                     break
                 for pair in faults.each():
                     box = pair.bbox()
                     fill = db.Box(box.left // GRID_NM * GRID_NM, box.bottom // GRID_NM * GRID_NM,
                                   snap_up(box.right, GRID_NM), snap_up(box.top, GRID_NM))
-                    clear = not others.interacting(db.Region(fill).sized(SPACING - 1)).count()
+                    clear = not others.interacting(db.Region(fill).sized(self.spacing - 1)).count()
                     if fill.width() and fill.height() and clear:
                         new.insert(self.canvas.rect(metal, fill.left, fill.bottom, fill.right, fill.top))
