@@ -141,24 +141,19 @@ def test_pitch_keeps_pads_apart():
     assert PITCH - max(pad, 380) >= get_tech().rule("Mn_b")
 
 
-def test_same_net_gap_closed_other_net_left():
-    canvas = canvas_with(("Metal3", db.Box(0, 0, 380, 380)), ("Metal3", db.Box(500, 0, 880, 380)),
-                         ("Metal3", db.Box(1500, 0, 1880, 380)))
+# The first two pads are one net 0.12 um apart; a third pad of another net sits
+# either far off, so the gap is filled, or over the gap, so it is left.
+@pytest.mark.parametrize("other, pieces", [(db.Box(1500, 0, 1880, 380), 2), (db.Box(440, 500, 820, 880), 3)],
+                         ids=["filled", "left"])
+def test_same_net_gap(other, pieces):
+    pads = [db.Box(0, 0, 380, 380), db.Box(500, 0, 880, 380)]
+    canvas = canvas_with(*[("Metal3", box) for box in pads + [other]])
     maze = Maze(canvas, db.Box(0, 0, 6000, 6000))
-    maze._close_gaps({"Metal3": [db.Box(0, 0, 380, 380), db.Box(500, 0, 880, 380)]})
+    maze._close_gaps({"Metal3": pads})
     region = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal3"))).merged()
-    assert region.count() == 2
-    assert region.space_check(210).is_empty()
-
-
-def test_fill_never_reaches_another_net():
-    # the gap between the first two pads is too close to the third, another net's
-    canvas = canvas_with(("Metal3", db.Box(0, 0, 380, 380)), ("Metal3", db.Box(500, 0, 880, 380)),
-                         ("Metal3", db.Box(440, 500, 820, 880)))
-    maze = Maze(canvas, db.Box(0, 0, 6000, 6000))
-    maze._close_gaps({"Metal3": [db.Box(0, 0, 380, 380), db.Box(500, 0, 880, 380)]})
-    region = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal3"))).merged()
-    assert region.count() == 3
+    assert region.count() == pieces
+    if pieces == 2:
+        assert region.space_check(210).is_empty()
 
 
 # matched sets of the drawn OTA

@@ -2,7 +2,6 @@
 # floorplan.py            OTA part boxes, placement and instance count
 # ============================================================================
 import argparse
-import re
 import sys
 
 from matchcells.blocks.ota import Ota

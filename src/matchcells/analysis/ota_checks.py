@@ -87,17 +87,10 @@ class Device:
 
 def wiring(ota):
     """{instance: {port: net}} of every primitive instance in the OTA."""
-    parts = {part.name: part for part in ota.parts()}
-    nets = {}
-    for line in ota.devices():
-        words = line.split()
-        if not words or words[0].startswith("*") or words[-1] not in parts:
-            continue
-        ports = parts[words[-1]].ports
-        if len(words) - 2 != len(ports):
-            raise ChecksError(f"{words[0]} lists {len(words) - 2} nets for {len(ports)} ports")
-        nets[words[0].lower()] = dict(zip(ports, words[1:-1]))
-    return nets
+    try:
+        return {name.lower(): ports for name, (_, ports) in ota.instances().items()}
+    except RuntimeError as error:
+        raise ChecksError(str(error)) from None
 
 
 def first_unit(part, pattern):

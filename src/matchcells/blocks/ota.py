@@ -2,10 +2,8 @@
 # ota.py                  folded-cascode OTA with SC common-mode feedback
 # ============================================================================
 import math
-import os
 from dataclasses import dataclass, field
 from fractions import Fraction
-from pathlib import Path
 
 from matchcells.blocks import ota_layout
 from matchcells.cell import Cell, check_finger_width, check_integer, check_kit, check_length, check_number
