@@ -19,7 +19,7 @@ VS vs 0 pwl(0 {-vstep} {settle*period} {-vstep} {settle*period+edge} {vstep})
 * outputs and inputs at the end of PH1 in the last period of each level
 .param tread1={settle*period - period/2 - gap}
 .param tread2={2*settle*period - period/2 - gap}
-.tran 1n {2*settle*period}
+.tran 5n {2*settle*period}
 .meas tran vod1 find par('v(outp)-v(outm)') at={tread1}
 .meas tran vod2 find par('v(outp)-v(outm)') at={tread2}
 .meas tran vid1 find par('v(inp)-v(inm)') at={tread1}

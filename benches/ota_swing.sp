@@ -20,7 +20,7 @@ VS vs 0 pwl(0 {vhigh-vdelta} {settle*period} {vhigh-vdelta} {settle*period+edge}
 + {2*settle*period} {vhigh+vdelta} {2*settle*period+edge} {-vhigh+vdelta}
 + {3*settle*period} {-vhigh+vdelta} {3*settle*period+edge} {-vhigh-vdelta})
 
-.tran 1n {4*settle*period}
+.tran 5n {4*settle*period}
 .meas tran vod1 find par('v(outp)-v(outm)') at={1*settle*period - period/2 - gap}
 .meas tran vod2 find par('v(outp)-v(outm)') at={2*settle*period - period/2 - gap}
 .meas tran vod3 find par('v(outp)-v(outm)') at={3*settle*period - period/2 - gap}

@@ -320,25 +320,32 @@ swing ends stays at 69.12 dB or more at every corner and crossing (Section
 5 Bench figures
 ===============
 
-The specification's rows are held to the schematic until the OTA layout is
-drawn. The figures below come from ``signoff run signoff/matchcells.toml``,
-run on 2026-12-22 and finished at 01:44 UTC on the final sizing, whose
-``spec/values.csv`` they copy.
+The specification's rows are measured on the OTA as drawn and extracted with
+wire resistance (Section 9). The extracted figures below come from ``signoff
+run signoff/matchcells.toml`` (parasitics "rc"), started on 2026-12-22 at
+05:03 UTC, whose ``spec/values.csv`` and run logs they copy. The schematic
+figures beside them come from ``signoff sim signoff/matchcells.toml BENCH
+--schematic`` for ``ota_dc``, ``ota_swing`` and ``ota_offset`` (40 samples),
+run on the same day between 05:15 and 05:18 UTC with the same benches.
 
-====================================  ========  ========  ========  ==========
-Figure                                tt        slow      fast      Limit
-====================================  ========  ========  ========  ==========
-ota_dc gain_db                        78.83     75.69     81.60     55 or more
-ota_swing gain_at_swing_db (stretch)  78.02     69.37     81.13     55 or more
-ota_dc vocm_error_mv                  1.05      0.24      2.34      5 (goal)
-ota_offset vocm_error_mv              1.07      0.22      2.12      5 (goal)
-ota_swing vocm_error_mv               1.98      0.33      2.46      5 (goal)
-====================================  ========  ========  ========  ==========
+====================================  =============  =============  =============  ==========
+Figure, schematic / extracted         tt             slow           fast           Limit
+====================================  =============  =============  =============  ==========
+ota_dc gain_db                        78.83 / 78.69  75.69 / 75.60  81.60 / 81.44  55 or more
+ota_swing gain_at_swing_db (stretch)  78.02 / 77.48  69.36 / 68.65  81.13 / 80.76  55 or more
+ota_dc vocm_error_mv                  1.05 / 1.37    0.24 / 0.80    2.22 / 2.98    5 (goal)
+ota_offset vocm_error_mv              1.07 / 1.02    0.22 / 0.69    2.12 / 2.70    5 (goal)
+ota_swing vocm_error_mv               1.90 / 1.71    0.33 / 2.01    2.46 / 3.01    5 (goal)
+====================================  =============  =============  =============  ==========
 
-``ota_offset`` over 40 mismatch samples at tt gives a mean of −0.005 mV, a
-sigma of 0.798 mV, a range of −1.75 to 2.25 mV for single samples, and mean
-± 3 sigma of −2.40 to 2.39 mV, against the specification's 6 mV and the goal
-of 3 mV. The first sizing gave a sigma of 0.742 mV. A run of the same devices
+Over the 40 mismatch samples at tt, ``ota_offset`` gives on the extracted OTA
+a mean of −0.128 mV, a sigma of 0.845 mV, single samples from −1.76 to
+1.54 mV and mean ± 3 sigma from −2.66 to 2.41 mV. On the schematic the same
+seeds give a sigma of 0.798 mV, samples from −1.75 to 2.25 mV and mean ± 3
+sigma from −2.40 to 2.39 mV. Both hold the specification's 6 mV and the goal
+of 3 mV.
+
+The schematic's sigma was 0.742 mV in the first sizing. A run of the same devices
 with the source mirror in two row pairs, which draws the kit's mismatch in
 another order, gave 0.958 mV (mean ± 3 sigma −2.77 to 2.98 mV), so the
 40-sample estimate moves by about 10 % between orders, as its statistics
@@ -353,15 +360,23 @@ output common-mode error at a bench's readings, and project goals hold it to
 5 mV. With the earlier ``.ic`` values of one tt run, ``ota_offset`` read
 81.7 mV at ss, 1.08 V, -40 °C and 96.2 mV at ff, 1.08 V, 85 °C.
 
-``ota_offset`` reads after 12 periods. After 8, the re-sized OTA left up to
-6.7 mV of output common-mode error at ss, 1.08 V, -40 °C with mismatch (seeds
-1 and 3 of five). The start ties VCMFB to VBN, while with mismatch the
+``ota_offset`` reads after 8 periods, and the crossings study (Section 6) runs
+it for 12. After 8, the re-sized OTA left up to 6.7 mV of output common-mode
+error at ss, 1.08 V, -40 °C with mismatch (seeds 1 and 3 of five), which
+only the study judges; the rows judge the offset, and the common mode without
+mismatch. The start ties VCMFB to VBN, while with mismatch the
 folding sources need a VCMFB about 1 mV away from VBN (``op`` run at that
 crossing, seed 1). Because the CMFB couples only about 0.15 of the output
 onto VCMFB, that difference first appears at the output several times over,
 and the refresh of Cs removes it over the following periods. At 12 periods
 the same five samples read 2.19 mV or less, and their offsets moved by less
-than 1 uV.
+than 1 uV. On the extraction with wire resistance, eight samples at tt read
+the same offsets to 0.1 uV after 8 and after 12 periods (−1.6398 to 1.3254 mV
+against −1.6399 to 1.3254 mV), and the nominal common mode after 8 periods
+was 0.70, 0.88 and 2.30 mV at tt, slow and fast, against 1.02, 0.69 and 2.70 mV
+after 12 (``signoff sim`` at 05:25 to 05:30 UTC on 2026-12-22). The 8-period
+reading cuts a third of the offset samples' time, which the CI budget needs
+(Section 8.1).
 
 Over the whole output range at the slow corner the incremental gain stays at
 69.34 dB or more. The sweep below comes from
@@ -473,7 +488,8 @@ the final sizing, and by the project's runners for their own benches. The
 figures of the first sizing are given beside them. ``signoff`` runs the 40
 offset samples eight at a time, and CPU seconds grow by about a factor of two
 when every core of the machine is busy, so the figures are a guide to the
-budget rather than a fixed cost.
+budget rather than a fixed cost. They were taken before the benches' time step
+changed (Section 8.1).
 
 =========================================  ================  ============  ===================
 Run                                        CPU seconds       Wall seconds  First sizing, CPU s
@@ -486,6 +502,40 @@ make crossings, 3 corners and 8 crossings  1577              451           2872
 make margins, 3 levels at 11 corners       418               113           1006
 =========================================  ================  ============  ===================
 
+8.1 Extracted runs and the time step
+------------------------------------
+
+The extraction with wire resistance holds 2,331 resistors and 1,201
+capacitors. One ``ota_offset`` run at fast on it took about 124 CPU s with a
+1 ns step, against 46 CPU s on the extraction without resistance (the two
+started together at 04:31 UTC on the routing before the changes of Section
+9.2), so the 40 offset samples and the fault that repeats them would not fit
+the CI budget. ngspice keeps its step
+at or under the ``.tran`` step, and the benches gave 1 ns there, which held
+the runs to one time point a nanosecond (6,546 points in the run without
+resistance, with the matrix load taking 34 of its 38 s).
+``ota_dc``, ``ota_offset`` and ``ota_swing`` now give 5 ns; the clock edges
+(1 ns) are still breakpoints, and the error control sets the step around them.
+
+The two steps were compared on the same extraction (without resistance) and
+seeds, with ``signoff sim`` between 04:47 and 04:58 UTC. The offset of eight
+mismatch samples at tt was the same to 0.1 uV (−1.6088 to 1.3557 mV with
+either step), ``ota_dc`` gain moved by 0.003 dB or less at the three corners,
+and ``gain_at_swing`` by less than 0.3 dB. The output common-mode error moved
+by up to 0.5 mV. That is the size of its numerical spread: one nominal
+``ota_offset`` run at fast read 597.43, 597.91, 597.46 and 597.46 mV with steps
+of 0.5, 1, 2 and 5 ns, and 597.92 and 597.89 mV at 1 and 5 ns with reltol
+1e-4, so the common-mode figures carry about ±0.3 mV of simulator error at any
+step. The schematic figures of Section 5 (5 ns) equal those of the earlier
+1 ns runs within 0.12 mV and 0.01 dB, and the offset samples to the printed
+digit.
+
+With 5 ns, one ``ota_offset`` run on the extraction with resistance took 38 s
+at tt alone on the machine (1,648 time points; 15.6 s of matrix load and
+18.5 s of factoring), and one on the extraction without resistance 16 s
+(1,857 points). ngspice's KLU solver, tried once, failed on the extraction
+with a singular matrix at the first step, so the default solver stays.
+
 9 Layout
 ========
 
@@ -494,25 +544,42 @@ Section 1 as subcells at the places of the floorplan of Section 3.2 and joins
 them with a grid router (``matchcells.views.maze``). The cascode diode MCP is
 drawn in the top cell in its own ntap ring. Every port is a Metal4 pad at a
 side of the block, labelled in the top cell, and the LEF pins are written from
-the same list. VSS, IBIAS, INM, INP and VDD enter at the left, and the clocks,
-VCM, OUTM and OUTP at the right, beside the switches that the clocks drive.
+the same list (the port table is in Section 2). VSS, IBIAS, INM, INP and VDD
+enter at the left, and the clocks, VCM, OUTM and OUTP at the right, beside the
+switches that the clocks drive.
 
-The router works on a 0.6 um grid on Metal3 and Metal4, with 0.3 um wires and
-0.38 um cut pads, so neighbouring tracks keep the 0.21 um spacing. Each pin is
-reached by a cut stack from its own metal and a short jog to the grid, and a
-few such accesses are held for every pin before the first wire is drawn,
-because the tracks of the capacitor array leave only a handful. Wires keep
-clear of every shape already drawn, and a gap under 0.21 um between shapes of
-one net is filled. The clocks are routed first and keep out of the input pair
-and the capacitor array. The capacitor plates of the CMFB (XSP, XSM, YSP,
-YSM) and VCMFB follow and keep one track from the clock wires and from each
-other, outside the switches and the array.
+The router works on a 0.6 um grid on Metal3 (run horizontal) and Metal4 (run
+vertical), with 0.3 um wires and 0.38 um cut pads, so neighbouring tracks keep
+the 0.21 um spacing. Each pin is reached by a cut stack from its own metal and
+a short jog to the grid. A few such accesses are held for every pin before the
+first wire is drawn, because the tracks of the capacitor array leave only a
+handful, and a held access also holds every grid point where another net's pad
+would come too close to its pads and jog. Wires keep clear of every shape
+already drawn, and a gap under 0.21 um between shapes of one net is filled.
 
-The layout is not yet in ``signoff/matchcells.toml``, so the OTA's rows stay
-held to the schematic. It was checked once by signoff with a copy of that
-configuration that gives the OTA its layout, its LEF and parasitics "c". That
-run (``signoff run`` on a copy named otadrawn, finished on 2026-12-22 at
-03:16 UTC, with the layout of this report) gave the results below.
+The clocks are routed first and keep out of the input pair and the capacitor
+array. The capacitor plates of the CMFB (XSP, XSM, YSP, YSM) and VCMFB follow.
+Each keeps two empty tracks from every clock wire that it would run beside,
+that is a clock wire on its own layer or one on the other layer that runs in
+its own layer's direction, and one empty track inside the switches; it may
+cross a clock wire of the other direction. The CMFB nets keep one empty track
+from each other in the same way. Section 9.2 gives the reasons.
+
+The capacitor array routes its plates to Metal4 tracks under each row, in the
+order P bottom plate, P top plate of each group, then VSS, then the M top and
+bottom plates of the groups backwards (for the OTA: OUTP, VCMFB, YSP, XSP,
+VSS, XSM, YSM, VCMFB, OUTM). The list reads the same with P and M exchanged
+and reversed, so each plate's track has its twin's neighbours. A row that
+holds a unit of either side of a group carries the tracks of both sides, and
+every track runs the whole row and crosses every strap, so a P plate and its M
+twin see wiring of one length. Before, the tracks were in name order, ran
+only as far as their units, and put XSM beside YSP.
+
+9.1 Sign-off
+------------
+
+The OTA is in ``signoff/matchcells.toml`` with its layout, its LEF and
+parasitics "rc". The run of Section 5 gave the results below.
 
 ==============================  ====================================================
 Check                           Result
@@ -520,24 +587,106 @@ Check                           Result
 drc                             pass, 26 of 26 cells
 lvs                             the OTA matches with pins and device sizes
 pex, lef, rebuilt               pass
-drawn area (ota.area_um2)       16,453 um², against the floorplan's 16,803 um²
-dc_gain, extracted              78.83, 75.69 and 81.61 dB at tt, slow and fast (55 or more)
-offset_3sigma, extracted        −2.63 to 2.43 mV, sigma 0.844 mV (6 mV)
-offset_samples, extracted       −1.73 to 1.57 mV over 40 samples (−6 to 6 mV)
-gain_at_swing, extracted        68.26 dB or more (stretch, 55 or more)
-output CM error, extracted      ota_dc 3.30 to 8.27, ota_offset 1.99 to 6.31, ota_swing 8.12 to 13.03 mV
-                                (goals 5 mV), missed
-fault half_width_input          caught by offset_samples: 11.45 to 14.92 mV over the 40 samples
+drawn area (ota.area_um2)       16,453 um², goal 16,803 um² (the floorplan's block)
+dc_gain                         78.69, 75.60 and 81.44 dB at tt, slow and fast (55 or more)
+offset_3sigma                   −2.66 to 2.41 mV, sigma 0.845 mV (6 mV)
+offset_samples                  −1.76 to 1.54 mV over 40 samples (−6 to 6 mV)
+gain_at_swing (stretch)         68.65 dB or more (55 or more)
+output CM goals                 ota_dc 2.98, ota_offset 2.70, ota_swing 3.01 mV at most (5 mV)
+fault half_width_input          caught by offset_samples: 11.49 to 14.97 mV over the 40 samples
 ==============================  ====================================================
+
+The drawn area is 3.3 times the 5,000 um² that the filter's area row leaves
+to one OTA (Section 3.2), which the filter's area row will show.
 
 ``make check-matching`` reads the drawn OTA and finds nine matched sets, all
 with a centroid spread of 0.0 nm: the input pair, the boosters, the folding
 sources and their cascodes, the bias mirror and its cascodes, the PMOS sources
-and their cascodes, and the CMFB capacitors. Matched sets are sought within
-each guard ring, so the eight CMFB switches, which share nets but sit in rings
-of their own, form no set across switches.
+and their cascodes, and the CMFB capacitors (Cc four units and Cs two units a
+side). Matched sets are sought within each guard ring, so the eight CMFB
+switches, which share nets but sit in rings of their own, form no set across
+switches.
 
-9.1 Extracted figures
+The plan asks for the two signal halves routed as mirror images. The grid
+router draws one net at a time, over a placement whose halves are not mirror
+images, so this is not met. ``python -m matchcells.analysis.twins`` measures
+the routed length of each net and its twin (merged wire area over the wire
+width); its run on 2026-12-22 on the layout of this report gave:
+
+==========  ===================  ===================  ===================
+Twins       Metal3 (um), P / M   Metal4 (um), P / M   Largest difference
+==========  ===================  ===================  ===================
+INP, INM    18.5 / 24.4          59.4 / 62.9          6.0 um
+OUTP, OUTM  145.5 / 150.3        124.1 / 123.4        4.8 um
+FP, FM      23.0 / 20.6          77.8 / 78.0          2.4 um
+GAP, GAM    18.3 / 12.8          96.8 / 89.7          7.1 um
+XSP, XSM    23.1 / 27.4          32.4 / 47.7          15.3 um
+YSP, YSM    29.9 / 52.6          95.1 / 98.3          22.8 um
+==========  ===================  ===================  ===================
+
+The nets of the input pair and the outputs differ by under 10 %, and the
+extracted offset without mismatch (Section 9.3) stays far under the plan's
+0.2 mV. The CMFB plates differ most. Mirror-image routing stays open
+(Section 10).
+
+9.2 Output common mode after extraction
+---------------------------------------
+
+The first routing missed the 5 mV goals after extraction (up to 13.0 mV in
+``ota_swing`` at fast). The SC CMFB sets the output common mode by a charge
+balance: VCMFB holds its charge through PH1, and in PH2 it joins the X plates
+of the two Cs, which PH1 set to VBN. In the periodic steady state the charge
+on the X plates at the end of PH1 equals that at the end of PH2. For every
+capacitor C between an X plate and another node, that gives
+
+    Vocm − VCM = (VCMFB − VBN)·(1 + Cx/Cy) − (Cyp − Cym)/Cy · Vod/2 + Qinj/Cy
+
+where Cy is all capacitance from the X plates to YSP and YSM (Cs and its
+strays, Cyp and Cym the parts to each), Cx the rest of the X plates'
+capacitance, and Qinj the charge that the clocks move onto the X plates and
+VCMFB each period and do not take back. Cc does not enter. So two kinds of
+stray count: an X plate's coupling to the Y plate of the other side, which
+turns the differential output into common mode, and a clock's coupling to an
+X plate or to VCMFB that its complement does not cancel.
+
+Both were read off the first extractions. Taking out single clock couplings
+of the first routing moved the common mode of ``ota_offset`` at fast by 5 to
+8 mV for each fF: PH2 to XSM −6.3 mV/fF, PH2B to XSM +5.9, PH1 to XSM +7.8,
+PH1B to XSM −7.8, PH2 to VCMFB +5.0 and PH2B to VCMFB −5.0 (about 1.3 fC at
+1.32 V over the 130 fF of Cy, as the formula gives). On that routing PH2 came
+3.4 fF from XSM and 2.7 fF from VCMFB, against 0.04 fF for PH2 to XSP. In
+``ota_swing`` the common mode moved by 17.6 mV between vod = +0.4 and −0.4 V,
+which the formula gives for Cyp − Cym = 5.3 fF: XSM lay beside YSP in the
+capacitor array (4.2 fF), and XSP beside nothing of the M side.
+
+The three changes and what they gave, on the extraction without wire
+resistance and at fast (the worst corner of each), with the benches' earlier
+1 ns step: the first row from the signoff run on a copy of the configuration
+that finished at 03:16 UTC, the others from ``signoff sim`` of the three
+benches between 04:20 and 04:50 UTC on 2026-12-22.
+
+============================================  =========  ======  ==========
+Routing                                       ota_swing  ota_dc  ota_offset
+============================================  =========  ======  ==========
+first: CMFB nets one track from clocks        13.03      8.27    6.31
+CMFB nets two tracks from clocks, by layer    11.83      5.04    2.40
+capacitor array tracks in twin order          4.68       4.03    3.60
+one track from clocks inside the switches     2.59       2.27    2.09
+============================================  =========  ======  ==========
+
+The first and second rows are the first and a later routing with the tracks of
+the array in name order; the third reorders those tracks, and the fourth adds
+the keep-out inside the switches. On the last routing, PH2 is 1.05 fF from
+VCMFB and PH2B 0.51 fF, the X to Y couplings are 8.46 + 0.23 fF to YSP
+against 8.16 + 0.24 fF to YSM, and each clock is 0.3 fF or less from each X
+plate. The array's order since gained VSS between the P and M tracks, which
+left these couplings within 0.1 fF. In the signoff run (with wire resistance)
+Vocm − VCM of ``ota_offset`` at fast is −2.70 mV, against +2.12 mV on the
+schematic, so the strays still move the common mode by about 4.8 mV there;
+the 0.54 fF by which PH2 outweighs PH2B on VCMFB accounts for about 2.7 mV of
+it at 5 mV/fF.
+
+9.3 Extracted figures
 ---------------------
 
 The extracted capacitance of each port net is compared below with a hand value
@@ -546,85 +695,52 @@ which takes the area, perimeter and sidewall values of the kit's Magic extract
 tech. The check fails outside 0.67 to 1.5 of the hand value, which would catch
 a doubled or missing wire. The input nets read about 30 % over the hand value,
 because the hand value leaves out the overlap of the gate poly with the well
-and with Metal1.
+and with Metal1. The run on the signoff extraction (with wire resistance, whose
+pieces of a net it sums) gave the same values as the extraction without.
 
 ======  ==========  ==============  =====
 Net     Hand (fF)   Extracted (fF)  Ratio
 ======  ==========  ==============  =====
 INP     24.93       33.72           1.35
 INM     26.45       33.30           1.26
-OUTP    138.43      119.70          0.86
-OUTM    115.26      101.37          0.88
+OUTP    132.29      118.62          0.90
+OUTM    124.31      112.10          0.90
 ======  ==========  ==============  =====
 
-The AC bench of Section 5 was run on the extracted netlist with the operating
-point of the schematic. The UGB at 1.5 pF falls by about 5 %, and the phase
-margin by less than 0.5°.
+``python -m matchcells.analysis.ota_checks ac --corner all --netlist`` with
+the signoff extraction (with wire resistance) runs the AC bench of Section 5
+on it at the operating point of the schematic. The UGB at 1.5 pF falls by
+about 5.5 %, and the phase margin by under 1°.
 
 ======  ===================  ===================  ================  ================
 Corner  UGB schematic (MHz)  UGB extracted (MHz)  PM schematic (°)  PM extracted (°)
 ======  ===================  ===================  ================  ================
-tt      21.31                20.16                80.6              80.2
-slow    18.26                17.28                81.0              80.4
-fast    25.96                24.52                79.9              79.7
+tt      21.31                20.14                80.6              79.8
+slow    18.26                17.27                81.0              80.0
+fast    25.96                24.49                79.9              79.3
 ======  ===================  ===================  ================  ================
 
-The nominal extracted offset (``ota_offset`` without mismatch) is −2.2 nV at
-tt, 9.7 nV at slow and −7.1 nV at fast, far under the 0.2 mV of the plan.
-Parasitics "c" extract no wire resistance, so this figure shows the symmetry
-of the drawn devices and capacitances only.
-
-9.2 Output common mode after extraction
----------------------------------------
-
-The extracted OTA misses the 5 mV goals on the output common-mode error, which
-is why the layout is not yet signed off. The parasitic capacitance on the CMFB
-capacitor plates moves the charge that the switches leave on them each period.
-On the first routing (clocks from the left, no keep-out), taking every
-parasitic capacitor off the four plates brought ``ota_swing`` at fast from
-9.87 mV to 3.41 mV, taking off only their couplings to the clocks brought it
-to 7.84 mV, and taking off every coupling of VCMFB left it at 11.06 mV. The
-three routings tried gave the largest errors below, in mV, over the three CI
-corners. The first and the last row come from signoff runs, the middle one
-from the project's runner on signoff's extraction of that routing.
-
-===========================================  =========  ======  ==========
-Routing                                      ota_swing  ota_dc  ota_offset
-===========================================  =========  ======  ==========
-clocks from the left, no keep-out            9.87       4.40    4.13
-CMFB nets first, one track from every net    26.15      20.79   18.71
-clocks first, CMFB nets one track from them  13.03      8.27    6.31
-===========================================  =========  ======  ==========
-
-The largest couplings left on those nets in the last routing are 3.4 fF from
-PH2 to XSM and 2.7 fF from PH2 to VCMFB, the nets that the switch S4M joins
-while PH2 is high, and 4.2 fF between XSM and YSP. On that routing the error
-of ``ota_swing`` at fast (13.03 mV) fell to 8.27 mV without the couplings
-between the clocks and the CMFB nets and to 6.96 mV without the other
-couplings of the four plates, but rose to 17.24 mV without the clock couplings
-of VCMFB alone. The error is therefore a balance of several couplings rather
-than one stray capacitor. The next steps are routing the two halves as
-mirror images with each clock beside its complement, ordering the capacitor
-array's tracks so that no plate of one side neighbours a plate of the other,
-and balancing the couplings of PH and PHB inside the switches.
-
-With parasitics "rc" one ``ota_offset`` sample took about 150 CPU s, twelve
-times the schematic's and three times the figure with "c", so the 40 samples
-of the offset rows alone would take about 100 CPU minutes, over the CI
-budget. The sign-off run above uses "c".
+The extracted offset without mismatch (the nominal ``ota_offset`` runs of the
+signoff run) is −26.7 uV at all three corners, under the plan's 0.2 mV. The
+same value at every corner points to a resistive drop rather than a device
+asymmetry; the extraction without resistance gave a few nV.
 
 10 Open items
 =============
 
-The OTA layout is drawn and clean in drc and lvs, and its extraction meets the
-rows, but it enters the signoff configuration only once the output
-common-mode goals hold after extraction (Section 9.2). Until then the rows
-(``dc_gain``, ``offset_3sigma``, ``offset_samples``) and the fault
-``half_width_input`` stay in the pending list, and the rows are held to the
-schematic. The swing-end shortfalls of Section 4.1 stay listed
-there. A booster whose folding node follows a reference is the change that
-would remove most of them. The floorplan of Section 3.2 is 3.4 times the
-area target of 5,000 um², so the filter's area row is expected to be a
-stretch miss. The slew rate is set by the 5 uA of M9 and M10, about 3.3 V/us
-into 1.5 pF, which the biquad's settling figure will show. The crossings of
-the biquad wait for its benches.
+The OTA's rows are met on the extraction with wire resistance at the three
+corners, and the output common-mode goals hold there. What stays open:
+
+- Mirror-image routing of the two halves (Section 9.1): the twins differ by
+  up to 23 um of wire; listed in ``signoff/pending`` as ``layout:ota_twins``.
+- The swing-end shortfalls of Section 4.1, listed under ``study:crossings``.
+  A booster whose folding node follows a reference is the change that would
+  remove most of them.
+- The area: 3.3 times the 5,000 um² target, so the filter's area row is
+  expected to be a stretch miss.
+- The slew rate is set by the 5 uA of M9 and M10, about 3.3 V/us into 1.5 pF,
+  which the biquad's settling figure will show. The crossings of the biquad
+  wait for its benches.
+- The clock couplings left on VCMFB (PH2 1.05 fF against PH2B 0.51 fF) are the
+  largest part of the extracted common-mode error at fast. Routing each clock
+  beside its complement would cancel them.

@@ -22,7 +22,7 @@ MACRO cap_array_u3p405_cx4_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 6.505 8.260 27.375 8.560 ;
+        RECT 1.300 9.460 28.575 9.760 ;
     END
   END CP_B
   PIN CP_T
@@ -30,98 +30,104 @@ MACRO cap_array_u3p405_cx4_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.795 7.660 27.975 7.960 ;
+        RECT 1.300 8.860 28.575 9.160 ;
     END
   END CP_T
-  PIN CM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 11.710 9.460 26.175 9.760 ;
-    END
-  END CM_B
   PIN CM_T
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 13.000 8.860 26.775 9.160 ;
+        RECT 1.300 7.660 28.575 7.960 ;
     END
   END CM_T
+  PIN CM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.300 7.060 28.575 7.360 ;
+    END
+  END CM_B
   OBS
     LAYER Metal3 ;
+      RECT 28.235 7.020 28.615 7.400 ;
+      RECT 28.275 7.400 28.575 16.440 ;
+      RECT 28.235 16.440 28.615 16.820 ;
+      RECT 28.275 16.820 28.575 25.860 ;
+      RECT 28.235 25.860 28.615 26.240 ;
       RECT 27.635 7.620 28.015 8.000 ;
-      RECT 27.675 8.000 27.975 18.240 ;
-      RECT 27.635 18.240 28.015 18.620 ;
-      RECT 27.675 18.620 27.975 26.460 ;
+      RECT 27.675 8.000 27.975 17.040 ;
+      RECT 27.635 17.040 28.015 17.420 ;
+      RECT 27.675 17.420 27.975 26.460 ;
       RECT 27.635 26.460 28.015 26.840 ;
-      RECT 27.035 8.220 27.415 8.600 ;
-      RECT 27.075 8.600 27.375 18.840 ;
-      RECT 27.035 18.840 27.415 19.220 ;
-      RECT 27.075 19.220 27.375 27.060 ;
-      RECT 27.035 27.060 27.415 27.440 ;
       RECT 26.435 8.820 26.815 9.200 ;
-      RECT 26.475 9.200 26.775 27.660 ;
+      RECT 26.475 9.200 26.775 18.240 ;
+      RECT 26.435 18.240 26.815 18.620 ;
+      RECT 26.475 18.620 26.775 27.660 ;
       RECT 26.435 27.660 26.815 28.040 ;
       RECT 25.835 9.420 26.215 9.800 ;
-      RECT 25.875 9.800 26.175 28.260 ;
+      RECT 25.875 9.800 26.175 18.840 ;
+      RECT 25.835 18.840 26.215 19.220 ;
+      RECT 25.875 19.220 26.175 28.260 ;
       RECT 25.835 28.260 26.215 28.640 ;
-      RECT 28.235 0.000 28.615 0.380 ;
-      RECT 28.275 0.380 28.575 7.020 ;
-      RECT 28.235 7.020 28.615 7.400 ;
-      RECT 28.275 7.400 28.575 17.640 ;
-      RECT 28.235 17.640 28.615 18.020 ;
-      RECT 28.275 18.020 28.575 25.860 ;
-      RECT 28.235 25.860 28.615 26.240 ;
-      RECT 28.275 26.240 28.575 37.680 ;
-      RECT 28.235 37.680 28.615 38.060 ;
+      RECT 27.035 0.000 27.415 0.380 ;
+      RECT 27.075 0.380 27.375 8.220 ;
+      RECT 27.035 8.220 27.415 8.600 ;
+      RECT 27.075 8.600 27.375 17.640 ;
+      RECT 27.035 17.640 27.415 18.020 ;
+      RECT 27.075 18.020 27.375 27.060 ;
+      RECT 27.035 27.060 27.415 27.440 ;
+      RECT 27.075 27.440 27.375 37.680 ;
+      RECT 27.035 37.680 27.415 38.060 ;
     LAYER Metal4 ;
-      RECT 28.235 0.000 28.615 0.040 ;
-      RECT 28.575 0.040 28.615 0.340 ;
-      RECT 28.235 0.340 28.615 0.380 ;
+      RECT 27.035 0.000 27.415 0.040 ;
+      RECT 27.035 0.340 27.415 0.380 ;
       RECT 28.235 7.020 28.615 7.060 ;
-      RECT 1.300 7.060 28.615 7.360 ;
+      RECT 28.575 7.060 28.615 7.360 ;
       RECT 28.235 7.360 28.615 7.400 ;
       RECT 27.635 7.620 28.015 7.660 ;
-      RECT 27.975 7.660 28.015 7.960 ;
       RECT 27.635 7.960 28.015 8.000 ;
       RECT 27.035 8.220 27.415 8.260 ;
-      RECT 27.375 8.260 27.415 8.560 ;
+      RECT 1.300 8.260 28.575 8.560 ;
       RECT 27.035 8.560 27.415 8.600 ;
       RECT 26.435 8.820 26.815 8.860 ;
-      RECT 26.775 8.860 26.815 9.160 ;
       RECT 26.435 9.160 26.815 9.200 ;
       RECT 25.835 9.420 26.215 9.460 ;
-      RECT 26.175 9.460 26.215 9.760 ;
       RECT 25.835 9.760 26.215 9.800 ;
-      RECT 28.235 17.640 28.615 17.680 ;
-      RECT 1.300 17.680 28.615 17.980 ;
-      RECT 28.235 17.980 28.615 18.020 ;
-      RECT 27.635 18.240 28.015 18.280 ;
-      RECT 7.795 18.280 28.015 18.580 ;
-      RECT 27.635 18.580 28.015 18.620 ;
-      RECT 27.035 18.840 27.415 18.880 ;
-      RECT 6.505 18.880 27.415 19.180 ;
-      RECT 27.035 19.180 27.415 19.220 ;
+      RECT 28.235 16.440 28.615 16.480 ;
+      RECT 1.300 16.480 28.615 16.780 ;
+      RECT 28.235 16.780 28.615 16.820 ;
+      RECT 27.635 17.040 28.015 17.080 ;
+      RECT 1.300 17.080 28.575 17.380 ;
+      RECT 27.635 17.380 28.015 17.420 ;
+      RECT 27.035 17.640 27.415 17.680 ;
+      RECT 1.300 17.680 28.575 17.980 ;
+      RECT 27.035 17.980 27.415 18.020 ;
+      RECT 26.435 18.240 26.815 18.280 ;
+      RECT 1.300 18.280 28.575 18.580 ;
+      RECT 26.435 18.580 26.815 18.620 ;
+      RECT 25.835 18.840 26.215 18.880 ;
+      RECT 1.300 18.880 28.575 19.180 ;
+      RECT 25.835 19.180 26.215 19.220 ;
       RECT 28.235 25.860 28.615 25.900 ;
       RECT 1.300 25.900 28.615 26.200 ;
       RECT 28.235 26.200 28.615 26.240 ;
       RECT 27.635 26.460 28.015 26.500 ;
-      RECT 18.205 26.500 28.015 26.800 ;
+      RECT 1.300 26.500 28.575 26.800 ;
       RECT 27.635 26.800 28.015 26.840 ;
       RECT 27.035 27.060 27.415 27.100 ;
-      RECT 16.915 27.100 27.415 27.400 ;
+      RECT 1.300 27.100 28.575 27.400 ;
       RECT 27.035 27.400 27.415 27.440 ;
       RECT 26.435 27.660 26.815 27.700 ;
-      RECT 7.795 27.700 26.815 28.000 ;
+      RECT 1.300 27.700 28.575 28.000 ;
       RECT 26.435 28.000 26.815 28.040 ;
       RECT 25.835 28.260 26.215 28.300 ;
-      RECT 6.505 28.300 26.215 28.600 ;
+      RECT 1.300 28.300 28.575 28.600 ;
       RECT 25.835 28.600 26.215 28.640 ;
-      RECT 28.235 37.680 28.615 37.720 ;
-      RECT 1.300 37.720 28.615 38.020 ;
-      RECT 28.235 38.020 28.615 38.060 ;
+      RECT 27.035 37.680 27.415 37.720 ;
+      RECT 1.300 37.720 28.575 38.020 ;
+      RECT 27.035 38.020 27.415 38.060 ;
     LAYER Metal5 ;
       RECT 2.590 0.040 2.890 1.110 ;
       RECT 2.420 1.110 3.060 1.750 ;
@@ -143,25 +149,25 @@ MACRO cap_array_u3p405_cx4_d1
       RECT 15.615 2.000 20.220 6.605 ;
       RECT 22.120 0.040 22.420 2.000 ;
       RECT 20.820 2.000 25.425 6.605 ;
-      RECT 2.590 7.060 2.890 10.530 ;
+      RECT 2.590 8.260 2.890 10.530 ;
       RECT 2.420 10.530 3.060 11.170 ;
-      RECT 7.795 7.660 8.095 10.530 ;
+      RECT 7.795 8.860 8.095 10.530 ;
       RECT 7.625 10.530 8.265 11.170 ;
-      RECT 13.000 8.860 13.300 10.530 ;
+      RECT 13.000 7.660 13.300 10.530 ;
       RECT 12.830 10.530 13.470 11.170 ;
-      RECT 18.205 8.860 18.505 10.530 ;
+      RECT 18.205 7.660 18.505 10.530 ;
       RECT 18.035 10.530 18.675 11.170 ;
-      RECT 23.410 7.060 23.710 10.530 ;
+      RECT 23.410 8.260 23.710 10.530 ;
       RECT 23.240 10.530 23.880 11.170 ;
-      RECT 1.300 7.060 1.600 11.420 ;
+      RECT 1.300 8.260 1.600 11.420 ;
       RECT 0.000 11.420 4.605 16.025 ;
-      RECT 6.505 8.260 6.805 11.420 ;
+      RECT 6.505 9.460 6.805 11.420 ;
       RECT 5.205 11.420 9.810 16.025 ;
-      RECT 11.710 9.460 12.010 11.420 ;
+      RECT 11.710 7.060 12.010 11.420 ;
       RECT 10.410 11.420 15.015 16.025 ;
-      RECT 16.915 9.460 17.215 11.420 ;
+      RECT 16.915 7.060 17.215 11.420 ;
       RECT 15.615 11.420 20.220 16.025 ;
-      RECT 22.120 7.060 22.420 11.420 ;
+      RECT 22.120 8.260 22.420 11.420 ;
       RECT 20.820 11.420 25.425 16.025 ;
       RECT 2.590 17.680 2.890 19.950 ;
       RECT 2.420 19.950 3.060 20.590 ;
@@ -183,25 +189,25 @@ MACRO cap_array_u3p405_cx4_d1
       RECT 15.615 20.840 20.220 25.445 ;
       RECT 22.120 17.680 22.420 20.840 ;
       RECT 20.820 20.840 25.425 25.445 ;
-      RECT 2.590 25.900 2.890 29.370 ;
+      RECT 2.590 27.100 2.890 29.370 ;
       RECT 2.420 29.370 3.060 30.010 ;
-      RECT 7.795 27.700 8.095 29.370 ;
+      RECT 7.795 26.500 8.095 29.370 ;
       RECT 7.625 29.370 8.265 30.010 ;
-      RECT 13.000 27.700 13.300 29.370 ;
+      RECT 13.000 26.500 13.300 29.370 ;
       RECT 12.830 29.370 13.470 30.010 ;
-      RECT 18.205 26.500 18.505 29.370 ;
+      RECT 18.205 27.700 18.505 29.370 ;
       RECT 18.035 29.370 18.675 30.010 ;
-      RECT 23.410 25.900 23.710 29.370 ;
+      RECT 23.410 27.100 23.710 29.370 ;
       RECT 23.240 29.370 23.880 30.010 ;
-      RECT 1.300 25.900 1.600 30.260 ;
+      RECT 1.300 27.100 1.600 30.260 ;
       RECT 0.000 30.260 4.605 34.865 ;
-      RECT 6.505 28.300 6.805 30.260 ;
+      RECT 6.505 25.900 6.805 30.260 ;
       RECT 5.205 30.260 9.810 34.865 ;
-      RECT 11.710 28.300 12.010 30.260 ;
+      RECT 11.710 25.900 12.010 30.260 ;
       RECT 10.410 30.260 15.015 34.865 ;
-      RECT 16.915 27.100 17.215 30.260 ;
+      RECT 16.915 28.300 17.215 30.260 ;
       RECT 15.615 30.260 20.220 34.865 ;
-      RECT 22.120 25.900 22.420 30.260 ;
+      RECT 22.120 27.100 22.420 30.260 ;
       RECT 20.820 30.260 25.425 34.865 ;
       RECT 2.590 37.720 2.890 38.790 ;
       RECT 2.420 38.790 3.060 39.430 ;

@@ -22,7 +22,7 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.560 9.100 37.650 9.400 ;
+        RECT 1.510 10.300 41.250 10.600 ;
     END
   END CCP_B
   PIN CCP_T
@@ -30,31 +30,31 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.685 8.500 38.250 8.800 ;
+        RECT 1.510 9.700 41.250 10.000 ;
     END
   END CCP_T
-  PIN CCM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 13.610 10.300 36.450 10.600 ;
-    END
-  END CCM_B
   PIN CCM_T
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 15.735 9.700 37.050 10.000 ;
+        RECT 1.510 8.500 41.250 8.800 ;
     END
   END CCM_T
+  PIN CCM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.510 7.900 41.250 8.200 ;
+    END
+  END CCM_B
   PIN CSP_B
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 7.560 19.360 40.050 19.660 ;
+        RECT 1.510 20.560 41.250 20.860 ;
     END
   END CSP_B
   PIN CSP_T
@@ -62,104 +62,96 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.685 18.760 40.650 19.060 ;
+        RECT 1.510 19.960 41.250 20.260 ;
     END
   END CSP_T
-  PIN CSM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 13.610 20.560 38.850 20.860 ;
-    END
-  END CSM_B
   PIN CSM_T
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 15.735 19.960 39.450 20.260 ;
+        RECT 1.510 18.760 41.250 19.060 ;
     END
   END CSM_T
+  PIN CSM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.510 18.160 41.250 18.460 ;
+    END
+  END CSM_B
   OBS
     LAYER Metal3 ;
-      RECT 40.310 18.720 40.690 19.100 ;
-      RECT 39.710 19.320 40.090 19.700 ;
-      RECT 39.110 19.920 39.490 20.300 ;
-      RECT 38.510 20.520 38.890 20.900 ;
-      RECT 37.910 8.460 38.290 8.840 ;
-      RECT 37.950 8.840 38.250 28.980 ;
-      RECT 37.910 28.980 38.290 29.360 ;
-      RECT 37.310 9.060 37.690 9.440 ;
-      RECT 37.350 9.440 37.650 29.580 ;
-      RECT 37.310 29.580 37.690 29.960 ;
+      RECT 39.710 18.120 40.090 18.500 ;
+      RECT 39.110 18.720 39.490 19.100 ;
+      RECT 37.910 19.920 38.290 20.300 ;
+      RECT 37.310 20.520 37.690 20.900 ;
+      RECT 40.910 7.860 41.290 8.240 ;
+      RECT 40.950 8.240 41.250 28.380 ;
+      RECT 40.910 28.380 41.290 28.760 ;
+      RECT 40.310 8.460 40.690 8.840 ;
+      RECT 40.350 8.840 40.650 28.980 ;
+      RECT 40.310 28.980 40.690 29.360 ;
       RECT 36.710 9.660 37.090 10.040 ;
       RECT 36.750 10.040 37.050 30.180 ;
       RECT 36.710 30.180 37.090 30.560 ;
       RECT 36.110 10.260 36.490 10.640 ;
       RECT 36.150 10.640 36.450 30.780 ;
       RECT 36.110 30.780 36.490 31.160 ;
-      RECT 40.910 0.000 41.290 0.380 ;
-      RECT 40.950 0.380 41.250 7.860 ;
-      RECT 40.910 7.860 41.290 8.240 ;
-      RECT 40.950 8.240 41.250 18.120 ;
-      RECT 40.910 18.120 41.290 18.500 ;
-      RECT 40.950 18.500 41.250 28.380 ;
-      RECT 40.910 28.380 41.290 28.760 ;
-      RECT 40.950 28.760 41.250 41.040 ;
-      RECT 40.910 41.040 41.290 41.420 ;
+      RECT 38.510 0.000 38.890 0.380 ;
+      RECT 38.550 0.380 38.850 9.060 ;
+      RECT 38.510 9.060 38.890 9.440 ;
+      RECT 38.550 9.440 38.850 19.320 ;
+      RECT 38.510 19.320 38.890 19.700 ;
+      RECT 38.550 19.700 38.850 29.580 ;
+      RECT 38.510 29.580 38.890 29.960 ;
+      RECT 38.550 29.960 38.850 41.040 ;
+      RECT 38.510 41.040 38.890 41.420 ;
     LAYER Metal4 ;
-      RECT 40.910 0.000 41.290 0.040 ;
-      RECT 41.250 0.040 41.290 0.340 ;
-      RECT 40.910 0.340 41.290 0.380 ;
+      RECT 38.510 0.000 38.890 0.040 ;
+      RECT 38.510 0.340 38.890 0.380 ;
       RECT 40.910 7.860 41.290 7.900 ;
-      RECT 1.510 7.900 41.290 8.200 ;
+      RECT 41.250 7.900 41.290 8.200 ;
       RECT 40.910 8.200 41.290 8.240 ;
-      RECT 37.910 8.460 38.290 8.500 ;
-      RECT 38.250 8.500 38.290 8.800 ;
-      RECT 37.910 8.800 38.290 8.840 ;
-      RECT 37.310 9.060 37.690 9.100 ;
-      RECT 37.650 9.100 37.690 9.400 ;
-      RECT 37.310 9.400 37.690 9.440 ;
+      RECT 40.310 8.460 40.690 8.500 ;
+      RECT 40.310 8.800 40.690 8.840 ;
+      RECT 38.510 9.060 38.890 9.100 ;
+      RECT 1.510 9.100 41.250 9.400 ;
+      RECT 38.510 9.400 38.890 9.440 ;
       RECT 36.710 9.660 37.090 9.700 ;
-      RECT 37.050 9.700 37.090 10.000 ;
       RECT 36.710 10.000 37.090 10.040 ;
       RECT 36.110 10.260 36.490 10.300 ;
-      RECT 36.450 10.300 36.490 10.600 ;
       RECT 36.110 10.600 36.490 10.640 ;
-      RECT 40.910 18.120 41.290 18.160 ;
-      RECT 1.510 18.160 41.290 18.460 ;
-      RECT 40.910 18.460 41.290 18.500 ;
-      RECT 40.310 18.720 40.690 18.760 ;
-      RECT 40.650 18.760 40.690 19.060 ;
-      RECT 40.310 19.060 40.690 19.100 ;
-      RECT 39.710 19.320 40.090 19.360 ;
-      RECT 40.050 19.360 40.090 19.660 ;
-      RECT 39.710 19.660 40.090 19.700 ;
-      RECT 39.110 19.920 39.490 19.960 ;
-      RECT 39.450 19.960 39.490 20.260 ;
-      RECT 39.110 20.260 39.490 20.300 ;
-      RECT 38.510 20.520 38.890 20.560 ;
-      RECT 38.850 20.560 38.890 20.860 ;
-      RECT 38.510 20.860 38.890 20.900 ;
+      RECT 39.710 18.120 40.090 18.160 ;
+      RECT 39.710 18.460 40.090 18.500 ;
+      RECT 39.110 18.720 39.490 18.760 ;
+      RECT 39.110 19.060 39.490 19.100 ;
+      RECT 38.510 19.320 38.890 19.360 ;
+      RECT 1.510 19.360 41.250 19.660 ;
+      RECT 38.510 19.660 38.890 19.700 ;
+      RECT 37.910 19.920 38.290 19.960 ;
+      RECT 37.910 20.260 38.290 20.300 ;
+      RECT 37.310 20.520 37.690 20.560 ;
+      RECT 37.310 20.860 37.690 20.900 ;
       RECT 40.910 28.380 41.290 28.420 ;
       RECT 1.510 28.420 41.290 28.720 ;
       RECT 40.910 28.720 41.290 28.760 ;
-      RECT 37.910 28.980 38.290 29.020 ;
-      RECT 9.685 29.020 38.290 29.320 ;
-      RECT 37.910 29.320 38.290 29.360 ;
-      RECT 37.310 29.580 37.690 29.620 ;
-      RECT 7.560 29.620 37.690 29.920 ;
-      RECT 37.310 29.920 37.690 29.960 ;
+      RECT 40.310 28.980 40.690 29.020 ;
+      RECT 1.510 29.020 41.250 29.320 ;
+      RECT 40.310 29.320 40.690 29.360 ;
+      RECT 38.510 29.580 38.890 29.620 ;
+      RECT 1.510 29.620 41.250 29.920 ;
+      RECT 38.510 29.920 38.890 29.960 ;
       RECT 36.710 30.180 37.090 30.220 ;
-      RECT 15.735 30.220 37.090 30.520 ;
+      RECT 1.510 30.220 41.250 30.520 ;
       RECT 36.710 30.520 37.090 30.560 ;
       RECT 36.110 30.780 36.490 30.820 ;
-      RECT 13.610 30.820 36.490 31.120 ;
+      RECT 1.510 30.820 41.250 31.120 ;
       RECT 36.110 31.120 36.490 31.160 ;
-      RECT 40.910 41.040 41.290 41.080 ;
-      RECT 1.510 41.080 41.290 41.380 ;
-      RECT 40.910 41.380 41.290 41.420 ;
+      RECT 38.510 41.040 38.890 41.080 ;
+      RECT 1.510 41.080 41.250 41.380 ;
+      RECT 38.510 41.380 38.890 41.420 ;
     LAYER Metal5 ;
       RECT 0.000 22.520 5.450 27.970 ;
       RECT 6.050 22.520 11.500 27.970 ;
@@ -167,17 +159,17 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
       RECT 18.150 22.520 23.600 27.970 ;
       RECT 24.200 22.520 29.650 27.970 ;
       RECT 30.250 22.520 35.700 27.970 ;
-      RECT 21.785 30.220 22.085 31.890 ;
+      RECT 21.785 29.020 22.085 31.890 ;
       RECT 21.615 31.890 22.255 32.530 ;
-      RECT 27.835 29.020 28.135 31.890 ;
+      RECT 27.835 30.220 28.135 31.890 ;
       RECT 27.665 31.890 28.305 32.530 ;
-      RECT 33.885 28.420 34.185 31.890 ;
+      RECT 33.885 29.620 34.185 31.890 ;
       RECT 33.715 31.890 34.355 32.530 ;
-      RECT 19.660 30.820 19.960 32.780 ;
+      RECT 19.660 28.420 19.960 32.780 ;
       RECT 18.150 32.780 23.600 38.230 ;
-      RECT 25.710 29.620 26.010 32.780 ;
+      RECT 25.710 30.820 26.010 32.780 ;
       RECT 24.200 32.780 29.650 38.230 ;
-      RECT 31.760 28.420 32.060 32.780 ;
+      RECT 31.760 29.620 32.060 32.780 ;
       RECT 30.250 32.780 35.700 38.230 ;
       RECT 21.785 41.080 22.085 42.150 ;
       RECT 21.615 42.150 22.255 42.790 ;
@@ -197,11 +189,11 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
       RECT 9.515 42.150 10.155 42.790 ;
       RECT 15.735 41.080 16.035 42.150 ;
       RECT 15.565 42.150 16.205 42.790 ;
-      RECT 1.510 28.420 1.810 32.780 ;
+      RECT 1.510 29.620 1.810 32.780 ;
       RECT 0.000 32.780 5.450 38.230 ;
-      RECT 7.560 29.620 7.860 32.780 ;
+      RECT 7.560 30.820 7.860 32.780 ;
       RECT 6.050 32.780 11.500 38.230 ;
-      RECT 13.610 30.820 13.910 32.780 ;
+      RECT 13.610 28.420 13.910 32.780 ;
       RECT 12.100 32.780 17.550 38.230 ;
       RECT 1.510 41.080 1.810 43.040 ;
       RECT 0.000 43.040 5.450 48.490 ;
@@ -209,26 +201,26 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
       RECT 6.050 43.040 11.500 48.490 ;
       RECT 13.610 41.080 13.910 43.040 ;
       RECT 12.100 43.040 17.550 48.490 ;
-      RECT 3.635 28.420 3.935 31.890 ;
+      RECT 3.635 29.620 3.935 31.890 ;
       RECT 3.465 31.890 4.105 32.530 ;
-      RECT 9.685 29.020 9.985 31.890 ;
+      RECT 9.685 30.220 9.985 31.890 ;
       RECT 9.515 31.890 10.155 32.530 ;
-      RECT 15.735 30.220 16.035 31.890 ;
+      RECT 15.735 29.020 16.035 31.890 ;
       RECT 15.565 31.890 16.205 32.530 ;
       RECT 6.050 12.260 11.500 17.710 ;
-      RECT 13.610 10.300 13.910 12.260 ;
+      RECT 13.610 7.900 13.910 12.260 ;
       RECT 12.100 12.260 17.550 17.710 ;
-      RECT 3.635 18.160 3.935 21.630 ;
+      RECT 3.635 19.360 3.935 21.630 ;
       RECT 3.465 21.630 4.105 22.270 ;
-      RECT 9.685 18.760 9.985 21.630 ;
+      RECT 9.685 19.960 9.985 21.630 ;
       RECT 9.515 21.630 10.155 22.270 ;
-      RECT 15.735 19.960 16.035 21.630 ;
+      RECT 15.735 18.760 16.035 21.630 ;
       RECT 15.565 21.630 16.205 22.270 ;
-      RECT 1.510 18.160 1.810 22.520 ;
+      RECT 1.510 19.360 1.810 22.520 ;
       RECT 3.635 0.040 3.935 1.110 ;
-      RECT 7.560 19.360 7.860 22.520 ;
+      RECT 7.560 20.560 7.860 22.520 ;
       RECT 3.465 1.110 4.105 1.750 ;
-      RECT 13.610 20.560 13.910 22.520 ;
+      RECT 13.610 18.160 13.910 22.520 ;
       RECT 9.685 0.040 9.985 1.110 ;
       RECT 9.515 1.110 10.155 1.750 ;
       RECT 15.735 0.040 16.035 1.110 ;
@@ -239,41 +231,41 @@ MACRO cap_array_u4p25_ccx4_csx2_d1
       RECT 6.050 2.000 11.500 7.450 ;
       RECT 13.610 0.040 13.910 2.000 ;
       RECT 12.100 2.000 17.550 7.450 ;
-      RECT 3.635 7.900 3.935 11.370 ;
+      RECT 3.635 9.100 3.935 11.370 ;
       RECT 3.465 11.370 4.105 12.010 ;
-      RECT 9.685 8.500 9.985 11.370 ;
+      RECT 9.685 9.700 9.985 11.370 ;
       RECT 9.515 11.370 10.155 12.010 ;
-      RECT 15.735 9.700 16.035 11.370 ;
+      RECT 15.735 8.500 16.035 11.370 ;
       RECT 15.565 11.370 16.205 12.010 ;
-      RECT 1.510 7.900 1.810 12.260 ;
+      RECT 1.510 9.100 1.810 12.260 ;
       RECT 0.000 12.260 5.450 17.710 ;
-      RECT 7.560 9.100 7.860 12.260 ;
-      RECT 21.785 19.960 22.085 21.630 ;
+      RECT 7.560 10.300 7.860 12.260 ;
+      RECT 21.785 18.760 22.085 21.630 ;
       RECT 21.615 21.630 22.255 22.270 ;
-      RECT 27.835 18.760 28.135 21.630 ;
+      RECT 27.835 19.960 28.135 21.630 ;
       RECT 27.665 21.630 28.305 22.270 ;
-      RECT 33.885 18.160 34.185 21.630 ;
+      RECT 33.885 19.360 34.185 21.630 ;
       RECT 33.715 21.630 34.355 22.270 ;
-      RECT 21.785 9.700 22.085 11.370 ;
+      RECT 21.785 8.500 22.085 11.370 ;
       RECT 21.615 11.370 22.255 12.010 ;
-      RECT 27.835 8.500 28.135 11.370 ;
+      RECT 27.835 9.700 28.135 11.370 ;
       RECT 27.665 11.370 28.305 12.010 ;
-      RECT 33.885 7.900 34.185 11.370 ;
+      RECT 33.885 9.100 34.185 11.370 ;
       RECT 33.715 11.370 34.355 12.010 ;
-      RECT 19.660 20.560 19.960 22.520 ;
+      RECT 19.660 18.160 19.960 22.520 ;
       RECT 19.660 0.040 19.960 2.000 ;
-      RECT 25.710 19.360 26.010 22.520 ;
+      RECT 25.710 20.560 26.010 22.520 ;
       RECT 18.150 2.000 23.600 7.450 ;
-      RECT 31.760 18.160 32.060 22.520 ;
+      RECT 31.760 19.360 32.060 22.520 ;
       RECT 25.710 0.040 26.010 2.000 ;
       RECT 24.200 2.000 29.650 7.450 ;
       RECT 31.760 0.040 32.060 2.000 ;
       RECT 30.250 2.000 35.700 7.450 ;
-      RECT 19.660 10.300 19.960 12.260 ;
+      RECT 19.660 7.900 19.960 12.260 ;
       RECT 18.150 12.260 23.600 17.710 ;
-      RECT 25.710 9.100 26.010 12.260 ;
+      RECT 25.710 10.300 26.010 12.260 ;
       RECT 24.200 12.260 29.650 17.710 ;
-      RECT 31.760 7.900 32.060 12.260 ;
+      RECT 31.760 9.100 32.060 12.260 ;
       RECT 30.250 12.260 35.700 17.710 ;
       RECT 21.785 0.040 22.085 1.110 ;
       RECT 21.615 1.110 22.255 1.750 ;

@@ -22,7 +22,7 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.750 15.650 71.550 15.950 ;
+        RECT 1.950 16.850 77.550 17.150 ;
     END
   END CAP_B
   PIN CAP_T
@@ -30,31 +30,15 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 12.750 15.050 72.150 15.350 ;
+        RECT 1.950 16.250 77.550 16.550 ;
     END
   END CAP_T
-  PIN CAM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 17.550 16.850 70.350 17.150 ;
-    END
-  END CAM_B
-  PIN CAM_T
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 20.550 16.250 70.950 16.550 ;
-    END
-  END CAM_T
   PIN CBP_B
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.350 13.250 73.950 13.550 ;
+        RECT 1.950 15.650 77.550 15.950 ;
     END
   END CBP_B
   PIN CBP_T
@@ -62,47 +46,15 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 28.350 12.650 74.550 12.950 ;
+        RECT 1.950 15.050 77.550 15.350 ;
     END
   END CBP_T
-  PIN CBM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 33.150 14.450 72.750 14.750 ;
-    END
-  END CBM_B
-  PIN CBM_T
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 36.150 13.850 73.350 14.150 ;
-    END
-  END CBM_T
-  PIN CCM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 56.550 12.050 75.150 12.350 ;
-    END
-  END CCM_B
-  PIN CCM_T
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 59.550 11.450 75.750 11.750 ;
-    END
-  END CCM_T
   PIN CCP_B
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.750 28.860 76.350 29.160 ;
+        RECT 1.950 14.450 77.550 14.750 ;
     END
   END CCP_B
   PIN CCP_T
@@ -110,424 +62,499 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 12.750 28.260 76.950 28.560 ;
+        RECT 1.950 13.850 77.550 14.150 ;
     END
   END CCP_T
+  PIN CCM_T
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 12.650 77.550 12.950 ;
+    END
+  END CCM_T
+  PIN CCM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 12.050 77.550 12.350 ;
+    END
+  END CCM_B
+  PIN CBM_T
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 11.450 77.550 11.750 ;
+    END
+  END CBM_T
+  PIN CBM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 10.850 77.550 11.150 ;
+    END
+  END CBM_B
+  PIN CAM_T
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 10.250 77.550 10.550 ;
+    END
+  END CAM_T
+  PIN CAM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 9.650 77.550 9.950 ;
+    END
+  END CAM_B
   OBS
     LAYER Metal3 ;
+      RECT 77.250 43.610 77.550 60.040 ;
       RECT 76.650 44.210 76.950 60.640 ;
       RECT 76.050 44.810 76.350 61.240 ;
       RECT 75.450 45.410 75.750 61.840 ;
       RECT 74.850 46.010 75.150 62.440 ;
       RECT 74.250 46.610 74.550 63.040 ;
-      RECT 73.650 47.210 73.950 63.640 ;
       RECT 73.050 47.810 73.350 64.240 ;
       RECT 72.450 48.410 72.750 64.840 ;
       RECT 71.850 49.010 72.150 65.440 ;
       RECT 71.250 49.610 71.550 66.040 ;
       RECT 70.650 50.210 70.950 66.640 ;
       RECT 70.050 50.810 70.350 67.240 ;
-      RECT 77.250 43.610 77.550 60.040 ;
-      RECT 75.410 95.460 75.790 95.840 ;
-      RECT 76.610 78.650 76.990 79.030 ;
-      RECT 74.810 62.440 75.190 62.820 ;
-      RECT 74.850 62.820 75.150 80.450 ;
-      RECT 74.810 80.450 75.190 80.830 ;
-      RECT 74.850 80.830 75.150 96.060 ;
-      RECT 74.810 96.060 75.190 96.440 ;
-      RECT 76.610 60.640 76.990 61.020 ;
-      RECT 74.210 63.040 74.590 63.420 ;
-      RECT 74.250 63.420 74.550 81.050 ;
-      RECT 74.210 81.050 74.590 81.430 ;
-      RECT 74.250 81.430 74.550 96.660 ;
-      RECT 74.210 96.660 74.590 97.040 ;
+      RECT 73.650 47.210 73.950 63.640 ;
       RECT 76.010 61.240 76.390 61.620 ;
-      RECT 73.610 63.640 73.990 64.020 ;
-      RECT 73.650 64.020 73.950 81.650 ;
-      RECT 73.610 81.650 73.990 82.030 ;
-      RECT 73.650 82.030 73.950 97.260 ;
-      RECT 73.610 97.260 73.990 97.640 ;
-      RECT 76.050 61.620 76.350 79.250 ;
-      RECT 73.010 64.240 73.390 64.620 ;
-      RECT 73.050 64.620 73.350 82.250 ;
-      RECT 73.010 82.250 73.390 82.630 ;
-      RECT 73.050 82.630 73.350 97.860 ;
-      RECT 73.010 97.860 73.390 98.240 ;
-      RECT 76.010 79.250 76.390 79.630 ;
-      RECT 72.410 64.840 72.790 65.220 ;
-      RECT 72.450 65.220 72.750 82.850 ;
-      RECT 72.410 82.850 72.790 83.230 ;
-      RECT 72.450 83.230 72.750 98.460 ;
-      RECT 72.410 98.460 72.790 98.840 ;
-      RECT 76.650 61.020 76.950 78.650 ;
-      RECT 71.810 65.440 72.190 65.820 ;
-      RECT 71.850 65.820 72.150 83.450 ;
-      RECT 71.810 83.450 72.190 83.830 ;
-      RECT 71.850 83.830 72.150 99.060 ;
-      RECT 71.810 99.060 72.190 99.440 ;
+      RECT 76.050 61.620 76.350 78.050 ;
+      RECT 76.010 78.050 76.390 78.430 ;
+      RECT 76.050 78.430 76.350 94.860 ;
+      RECT 76.010 94.860 76.390 95.240 ;
+      RECT 77.210 76.850 77.590 77.230 ;
       RECT 75.410 61.840 75.790 62.220 ;
-      RECT 71.210 66.040 71.590 66.420 ;
-      RECT 71.250 66.420 71.550 84.050 ;
-      RECT 71.210 84.050 71.590 84.430 ;
-      RECT 71.250 84.430 71.550 99.660 ;
-      RECT 71.210 99.660 71.590 100.040 ;
-      RECT 75.450 62.220 75.750 79.850 ;
-      RECT 70.610 66.640 70.990 67.020 ;
-      RECT 70.650 67.020 70.950 100.260 ;
-      RECT 70.610 100.260 70.990 100.640 ;
-      RECT 75.410 79.850 75.790 80.230 ;
-      RECT 70.010 67.240 70.390 67.620 ;
-      RECT 70.050 67.620 70.350 100.860 ;
-      RECT 70.010 100.860 70.390 101.240 ;
-      RECT 75.450 80.230 75.750 95.460 ;
+      RECT 75.450 62.220 75.750 78.650 ;
+      RECT 75.410 78.650 75.790 79.030 ;
+      RECT 75.450 79.030 75.750 95.460 ;
+      RECT 75.410 95.460 75.790 95.840 ;
+      RECT 77.250 77.230 77.550 93.660 ;
+      RECT 74.810 62.440 75.190 62.820 ;
+      RECT 74.850 62.820 75.150 79.250 ;
+      RECT 74.810 79.250 75.190 79.630 ;
+      RECT 74.850 79.630 75.150 96.060 ;
+      RECT 74.810 96.060 75.190 96.440 ;
+      RECT 77.210 93.660 77.590 94.040 ;
+      RECT 74.210 63.040 74.590 63.420 ;
+      RECT 74.250 63.420 74.550 79.850 ;
+      RECT 74.210 79.850 74.590 80.230 ;
+      RECT 74.250 80.230 74.550 96.660 ;
+      RECT 74.210 96.660 74.590 97.040 ;
       RECT 77.210 60.040 77.590 60.420 ;
-      RECT 77.250 60.420 77.550 78.050 ;
-      RECT 77.210 78.050 77.590 78.430 ;
-      RECT 77.250 78.430 77.550 94.860 ;
-      RECT 77.210 94.860 77.590 95.240 ;
-      RECT 77.250 95.240 77.550 117.670 ;
-      RECT 77.210 117.670 77.590 118.050 ;
-      RECT 72.450 32.800 72.750 48.030 ;
+      RECT 73.010 64.240 73.390 64.620 ;
+      RECT 73.050 64.620 73.350 81.050 ;
+      RECT 73.010 81.050 73.390 81.430 ;
+      RECT 73.050 81.430 73.350 97.860 ;
+      RECT 73.010 97.860 73.390 98.240 ;
+      RECT 76.610 60.640 76.990 61.020 ;
+      RECT 72.410 64.840 72.790 65.220 ;
+      RECT 72.450 65.220 72.750 81.650 ;
+      RECT 72.410 81.650 72.790 82.030 ;
+      RECT 72.450 82.030 72.750 98.460 ;
+      RECT 72.410 98.460 72.790 98.840 ;
+      RECT 76.650 61.020 76.950 77.450 ;
+      RECT 71.810 65.440 72.190 65.820 ;
+      RECT 71.850 65.820 72.150 82.250 ;
+      RECT 71.810 82.250 72.190 82.630 ;
+      RECT 71.850 82.630 72.150 99.060 ;
+      RECT 71.810 99.060 72.190 99.440 ;
+      RECT 76.610 77.450 76.990 77.830 ;
+      RECT 71.210 66.040 71.590 66.420 ;
+      RECT 71.250 66.420 71.550 82.850 ;
+      RECT 71.210 82.850 71.590 83.230 ;
+      RECT 71.250 83.230 71.550 99.660 ;
+      RECT 71.210 99.660 71.590 100.040 ;
+      RECT 76.650 77.830 76.950 94.260 ;
+      RECT 70.610 66.640 70.990 67.020 ;
+      RECT 70.650 67.020 70.950 83.450 ;
+      RECT 70.610 83.450 70.990 83.830 ;
+      RECT 70.650 83.830 70.950 100.260 ;
+      RECT 70.610 100.260 70.990 100.640 ;
+      RECT 76.610 94.260 76.990 94.640 ;
+      RECT 70.010 67.240 70.390 67.620 ;
+      RECT 70.050 67.620 70.350 84.050 ;
+      RECT 70.010 84.050 70.390 84.430 ;
+      RECT 70.050 84.430 70.350 100.860 ;
+      RECT 70.010 100.860 70.390 101.240 ;
+      RECT 77.250 60.420 77.550 76.850 ;
+      RECT 73.610 63.640 73.990 64.020 ;
+      RECT 73.650 64.020 73.950 80.450 ;
+      RECT 73.610 80.450 73.990 80.830 ;
+      RECT 73.650 80.830 73.950 97.260 ;
+      RECT 73.610 97.260 73.990 97.640 ;
+      RECT 73.650 97.640 73.950 117.670 ;
+      RECT 73.610 117.670 73.990 118.050 ;
+      RECT 72.450 31.600 72.750 48.030 ;
       RECT 72.410 48.030 72.790 48.410 ;
-      RECT 74.210 30.620 74.590 31.000 ;
-      RECT 74.250 31.000 74.550 46.230 ;
-      RECT 74.210 46.230 74.590 46.610 ;
-      RECT 76.010 44.430 76.390 44.810 ;
-      RECT 76.650 28.600 76.950 43.830 ;
-      RECT 76.610 43.830 76.990 44.210 ;
-      RECT 71.810 15.010 72.190 15.390 ;
-      RECT 71.850 15.390 72.150 33.020 ;
-      RECT 71.810 33.020 72.190 33.400 ;
-      RECT 71.850 33.400 72.150 48.630 ;
-      RECT 71.810 48.630 72.190 49.010 ;
-      RECT 76.610 28.220 76.990 28.600 ;
-      RECT 76.010 28.820 76.390 29.200 ;
+      RECT 76.010 10.810 76.390 11.190 ;
+      RECT 76.050 11.190 76.350 27.620 ;
       RECT 74.810 12.010 75.190 12.390 ;
-      RECT 73.610 13.210 73.990 13.590 ;
-      RECT 73.650 13.590 73.950 31.220 ;
-      RECT 73.610 31.220 73.990 31.600 ;
-      RECT 71.210 15.610 71.590 15.990 ;
-      RECT 71.250 15.990 71.550 33.620 ;
-      RECT 71.210 33.620 71.590 34.000 ;
-      RECT 71.250 34.000 71.550 49.230 ;
-      RECT 71.210 49.230 71.590 49.610 ;
-      RECT 73.650 31.600 73.950 46.830 ;
-      RECT 73.610 46.830 73.990 47.210 ;
-      RECT 74.850 12.390 75.150 30.020 ;
-      RECT 74.810 30.020 75.190 30.400 ;
-      RECT 74.850 30.400 75.150 45.630 ;
+      RECT 74.850 12.390 75.150 28.820 ;
+      RECT 74.810 28.820 75.190 29.200 ;
+      RECT 74.850 29.200 75.150 45.630 ;
+      RECT 71.810 15.010 72.190 15.390 ;
+      RECT 71.850 15.390 72.150 31.820 ;
+      RECT 71.810 31.820 72.190 32.200 ;
+      RECT 71.850 32.200 72.150 48.630 ;
+      RECT 71.810 48.630 72.190 49.010 ;
       RECT 74.810 45.630 75.190 46.010 ;
-      RECT 70.610 16.210 70.990 16.590 ;
-      RECT 70.650 16.590 70.950 49.830 ;
-      RECT 70.610 49.830 70.990 50.210 ;
-      RECT 75.410 11.410 75.790 11.790 ;
-      RECT 75.450 11.790 75.750 29.420 ;
-      RECT 73.010 13.810 73.390 14.190 ;
-      RECT 73.050 14.190 73.350 31.820 ;
-      RECT 70.010 16.810 70.390 17.190 ;
-      RECT 70.050 17.190 70.350 50.430 ;
-      RECT 70.010 50.430 70.390 50.810 ;
-      RECT 73.010 31.820 73.390 32.200 ;
-      RECT 73.050 32.200 73.350 47.430 ;
-      RECT 73.010 47.430 73.390 47.810 ;
-      RECT 75.410 29.420 75.790 29.800 ;
-      RECT 77.210 0.000 77.590 0.380 ;
-      RECT 77.250 0.380 77.550 10.810 ;
-      RECT 77.210 10.810 77.590 11.190 ;
-      RECT 77.250 11.190 77.550 27.620 ;
-      RECT 77.210 27.620 77.590 28.000 ;
-      RECT 77.250 28.000 77.550 43.230 ;
-      RECT 77.210 43.230 77.590 43.610 ;
-      RECT 75.450 29.800 75.750 45.030 ;
-      RECT 75.410 45.030 75.790 45.410 ;
-      RECT 76.050 29.200 76.350 44.430 ;
+      RECT 76.010 27.620 76.390 28.000 ;
+      RECT 76.050 28.000 76.350 44.430 ;
+      RECT 76.010 44.430 76.390 44.810 ;
+      RECT 76.650 10.590 76.950 27.020 ;
+      RECT 76.610 27.020 76.990 27.400 ;
+      RECT 71.210 15.610 71.590 15.990 ;
+      RECT 71.250 15.990 71.550 32.420 ;
+      RECT 71.210 32.420 71.590 32.800 ;
+      RECT 71.250 32.800 71.550 49.230 ;
+      RECT 71.210 49.230 71.590 49.610 ;
+      RECT 76.650 27.400 76.950 43.830 ;
       RECT 74.210 12.610 74.590 12.990 ;
-      RECT 74.250 12.990 74.550 30.620 ;
+      RECT 74.250 12.990 74.550 29.420 ;
+      RECT 74.210 29.420 74.590 29.800 ;
+      RECT 74.250 29.800 74.550 46.230 ;
+      RECT 74.210 46.230 74.590 46.610 ;
+      RECT 70.610 16.210 70.990 16.590 ;
+      RECT 70.650 16.590 70.950 33.020 ;
+      RECT 70.610 33.020 70.990 33.400 ;
+      RECT 70.650 33.400 70.950 49.830 ;
+      RECT 70.610 49.830 70.990 50.210 ;
+      RECT 76.610 43.830 76.990 44.210 ;
+      RECT 77.250 9.990 77.550 26.420 ;
+      RECT 77.210 26.420 77.590 26.800 ;
+      RECT 75.410 11.410 75.790 11.790 ;
+      RECT 75.450 11.790 75.750 28.220 ;
+      RECT 75.410 28.220 75.790 28.600 ;
+      RECT 70.010 16.810 70.390 17.190 ;
+      RECT 70.050 17.190 70.350 33.620 ;
+      RECT 70.010 33.620 70.390 34.000 ;
+      RECT 70.050 34.000 70.350 50.430 ;
+      RECT 70.010 50.430 70.390 50.810 ;
+      RECT 73.010 13.810 73.390 14.190 ;
+      RECT 73.050 14.190 73.350 30.620 ;
+      RECT 73.010 30.620 73.390 31.000 ;
+      RECT 73.050 31.000 73.350 47.430 ;
+      RECT 73.010 47.430 73.390 47.810 ;
+      RECT 75.450 28.600 75.750 45.030 ;
+      RECT 73.610 0.000 73.990 0.380 ;
+      RECT 73.650 0.380 73.950 13.210 ;
+      RECT 73.610 13.210 73.990 13.590 ;
+      RECT 73.650 13.590 73.950 30.020 ;
+      RECT 73.610 30.020 73.990 30.400 ;
+      RECT 73.650 30.400 73.950 46.830 ;
+      RECT 73.610 46.830 73.990 47.210 ;
+      RECT 75.410 45.030 75.790 45.410 ;
+      RECT 77.250 26.800 77.550 43.230 ;
+      RECT 77.210 43.230 77.590 43.610 ;
+      RECT 77.210 9.610 77.590 9.990 ;
+      RECT 76.610 10.210 76.990 10.590 ;
       RECT 72.410 14.410 72.790 14.790 ;
-      RECT 72.450 14.790 72.750 32.420 ;
-      RECT 72.410 32.420 72.790 32.800 ;
+      RECT 72.450 14.790 72.750 31.220 ;
+      RECT 72.410 31.220 72.790 31.600 ;
     LAYER Metal4 ;
-      RECT 1.950 10.850 77.590 11.150 ;
-      RECT 1.950 27.660 77.590 27.960 ;
-      RECT 20.550 29.460 75.790 29.760 ;
-      RECT 17.550 30.060 75.190 30.360 ;
-      RECT 36.150 33.060 72.190 33.360 ;
-      RECT 33.150 33.660 71.590 33.960 ;
+      RECT 1.950 13.250 77.550 13.550 ;
+      RECT 1.950 26.460 77.590 26.760 ;
+      RECT 1.950 27.060 77.550 27.360 ;
+      RECT 1.950 27.660 77.550 27.960 ;
+      RECT 1.950 28.260 77.550 28.560 ;
+      RECT 1.950 28.860 77.550 29.160 ;
+      RECT 1.950 29.460 77.550 29.760 ;
+      RECT 1.950 30.060 77.550 30.360 ;
+      RECT 1.950 30.660 77.550 30.960 ;
+      RECT 1.950 31.260 77.550 31.560 ;
+      RECT 1.950 31.860 77.550 32.160 ;
+      RECT 1.950 32.460 77.550 32.760 ;
+      RECT 1.950 33.060 77.550 33.360 ;
+      RECT 1.950 33.660 77.550 33.960 ;
       RECT 1.950 43.270 77.590 43.570 ;
-      RECT 36.150 43.870 76.990 44.170 ;
-      RECT 33.150 44.470 76.390 44.770 ;
-      RECT 20.550 46.270 74.590 46.570 ;
-      RECT 17.550 46.870 73.990 47.170 ;
-      RECT 28.350 47.470 73.390 47.770 ;
-      RECT 25.350 48.070 72.790 48.370 ;
-      RECT 12.750 49.870 70.990 50.170 ;
-      RECT 9.750 50.470 70.390 50.770 ;
+      RECT 1.950 43.870 77.550 44.170 ;
+      RECT 1.950 44.470 77.550 44.770 ;
+      RECT 1.950 45.070 77.550 45.370 ;
+      RECT 1.950 45.670 77.550 45.970 ;
+      RECT 1.950 46.270 77.550 46.570 ;
+      RECT 1.950 46.870 77.550 47.170 ;
+      RECT 1.950 47.470 77.550 47.770 ;
+      RECT 1.950 48.070 77.550 48.370 ;
+      RECT 1.950 48.670 77.550 48.970 ;
+      RECT 1.950 49.270 77.550 49.570 ;
+      RECT 1.950 49.870 77.550 50.170 ;
+      RECT 1.950 50.470 77.550 50.770 ;
       RECT 1.950 60.080 77.590 60.380 ;
-      RECT 36.150 60.680 76.990 60.980 ;
-      RECT 33.150 61.280 76.390 61.580 ;
-      RECT 12.750 61.880 75.790 62.180 ;
-      RECT 9.750 62.480 75.190 62.780 ;
-      RECT 20.550 65.480 72.190 65.780 ;
-      RECT 17.550 66.080 71.590 66.380 ;
-      RECT 28.350 66.680 70.990 66.980 ;
-      RECT 25.350 67.280 70.390 67.580 ;
-      RECT 1.950 78.090 77.590 78.390 ;
-      RECT 28.350 78.690 76.990 78.990 ;
-      RECT 25.350 79.290 76.390 79.590 ;
-      RECT 12.750 81.090 74.590 81.390 ;
-      RECT 9.750 81.690 73.990 81.990 ;
-      RECT 20.550 82.290 73.390 82.590 ;
-      RECT 17.550 82.890 72.790 83.190 ;
-      RECT 36.150 83.490 72.190 83.790 ;
-      RECT 33.150 84.090 71.590 84.390 ;
-      RECT 1.950 94.900 77.590 95.200 ;
-      RECT 12.750 95.500 75.790 95.800 ;
-      RECT 9.750 96.100 75.190 96.400 ;
-      RECT 36.150 97.900 73.390 98.200 ;
-      RECT 33.150 98.500 72.790 98.800 ;
-      RECT 20.550 99.100 72.190 99.400 ;
-      RECT 17.550 99.700 71.590 100.000 ;
-      RECT 28.350 100.300 70.990 100.600 ;
-      RECT 25.350 100.900 70.390 101.200 ;
-      RECT 1.950 117.710 77.590 118.010 ;
-      RECT 76.610 60.980 76.990 61.020 ;
-      RECT 71.810 65.780 72.190 65.820 ;
-      RECT 71.210 66.040 71.590 66.080 ;
-      RECT 76.010 61.240 76.390 61.280 ;
-      RECT 71.210 66.380 71.590 66.420 ;
-      RECT 70.610 66.640 70.990 66.680 ;
-      RECT 77.210 60.380 77.590 60.420 ;
-      RECT 70.610 66.980 70.990 67.020 ;
-      RECT 70.010 67.240 70.390 67.280 ;
-      RECT 76.010 61.580 76.390 61.620 ;
-      RECT 70.010 67.580 70.390 67.620 ;
-      RECT 77.210 78.050 77.590 78.090 ;
-      RECT 75.410 61.840 75.790 61.880 ;
-      RECT 77.210 78.390 77.590 78.430 ;
-      RECT 76.610 78.650 76.990 78.690 ;
-      RECT 76.610 60.640 76.990 60.680 ;
-      RECT 76.610 78.990 76.990 79.030 ;
-      RECT 76.010 79.250 76.390 79.290 ;
-      RECT 75.410 62.180 75.790 62.220 ;
-      RECT 76.010 79.590 76.390 79.630 ;
-      RECT 75.410 79.850 75.790 79.890 ;
-      RECT 51.750 79.890 75.790 80.190 ;
-      RECT 75.410 80.190 75.790 80.230 ;
-      RECT 74.810 80.450 75.190 80.490 ;
-      RECT 48.750 80.490 75.190 80.790 ;
-      RECT 74.810 80.790 75.190 80.830 ;
-      RECT 74.210 81.050 74.590 81.090 ;
-      RECT 74.810 62.440 75.190 62.480 ;
-      RECT 74.210 81.390 74.590 81.430 ;
-      RECT 73.610 81.650 73.990 81.690 ;
+      RECT 1.950 60.680 77.550 60.980 ;
+      RECT 1.950 61.280 77.550 61.580 ;
+      RECT 1.950 61.880 77.550 62.180 ;
+      RECT 1.950 62.480 77.550 62.780 ;
+      RECT 1.950 63.080 77.550 63.380 ;
+      RECT 1.950 63.680 77.550 63.980 ;
+      RECT 1.950 64.280 77.550 64.580 ;
+      RECT 1.950 64.880 77.550 65.180 ;
+      RECT 1.950 65.480 77.550 65.780 ;
+      RECT 1.950 66.080 77.550 66.380 ;
+      RECT 1.950 66.680 77.550 66.980 ;
+      RECT 1.950 67.280 77.550 67.580 ;
+      RECT 1.950 76.890 77.590 77.190 ;
+      RECT 1.950 77.490 77.550 77.790 ;
+      RECT 1.950 78.090 77.550 78.390 ;
+      RECT 1.950 78.690 77.550 78.990 ;
+      RECT 1.950 79.290 77.550 79.590 ;
+      RECT 1.950 79.890 77.550 80.190 ;
+      RECT 1.950 80.490 77.550 80.790 ;
+      RECT 1.950 81.090 77.550 81.390 ;
+      RECT 1.950 81.690 77.550 81.990 ;
+      RECT 1.950 82.290 77.550 82.590 ;
+      RECT 1.950 82.890 77.550 83.190 ;
+      RECT 1.950 83.490 77.550 83.790 ;
+      RECT 1.950 84.090 77.550 84.390 ;
+      RECT 1.950 93.700 77.590 94.000 ;
+      RECT 1.950 94.300 77.550 94.600 ;
+      RECT 1.950 94.900 77.550 95.200 ;
+      RECT 1.950 95.500 77.550 95.800 ;
+      RECT 1.950 96.100 77.550 96.400 ;
+      RECT 1.950 96.700 77.550 97.000 ;
+      RECT 1.950 97.300 77.550 97.600 ;
+      RECT 1.950 97.900 77.550 98.200 ;
+      RECT 1.950 98.500 77.550 98.800 ;
+      RECT 1.950 99.100 77.550 99.400 ;
+      RECT 1.950 99.700 77.550 100.000 ;
+      RECT 1.950 100.300 77.550 100.600 ;
+      RECT 1.950 100.900 77.550 101.200 ;
+      RECT 1.950 117.710 77.550 118.010 ;
       RECT 77.210 60.040 77.590 60.080 ;
-      RECT 73.610 81.990 73.990 82.030 ;
-      RECT 73.010 82.250 73.390 82.290 ;
+      RECT 77.210 77.190 77.590 77.230 ;
+      RECT 76.610 77.450 76.990 77.490 ;
       RECT 74.810 62.780 75.190 62.820 ;
-      RECT 73.010 82.590 73.390 82.630 ;
-      RECT 72.410 82.850 72.790 82.890 ;
+      RECT 76.610 77.790 76.990 77.830 ;
+      RECT 76.010 78.050 76.390 78.090 ;
       RECT 74.210 63.040 74.590 63.080 ;
-      RECT 72.410 83.190 72.790 83.230 ;
-      RECT 71.810 83.450 72.190 83.490 ;
-      RECT 51.750 63.080 74.590 63.380 ;
-      RECT 71.810 83.790 72.190 83.830 ;
-      RECT 71.210 84.050 71.590 84.090 ;
+      RECT 76.010 78.390 76.390 78.430 ;
+      RECT 75.410 78.650 75.790 78.690 ;
+      RECT 76.610 60.980 76.990 61.020 ;
+      RECT 75.410 78.990 75.790 79.030 ;
+      RECT 74.810 79.250 75.190 79.290 ;
       RECT 74.210 63.380 74.590 63.420 ;
-      RECT 71.210 84.390 71.590 84.430 ;
-      RECT 77.210 94.860 77.590 94.900 ;
+      RECT 74.810 79.590 75.190 79.630 ;
+      RECT 74.210 79.850 74.590 79.890 ;
       RECT 73.610 63.640 73.990 63.680 ;
-      RECT 77.210 95.200 77.590 95.240 ;
+      RECT 74.210 80.190 74.590 80.230 ;
+      RECT 73.610 80.450 73.990 80.490 ;
+      RECT 76.010 61.240 76.390 61.280 ;
+      RECT 73.610 80.790 73.990 80.830 ;
+      RECT 73.010 81.050 73.390 81.090 ;
+      RECT 73.610 63.980 73.990 64.020 ;
+      RECT 73.010 81.390 73.390 81.430 ;
+      RECT 72.410 81.650 72.790 81.690 ;
+      RECT 73.010 64.240 73.390 64.280 ;
+      RECT 72.410 81.990 72.790 82.030 ;
+      RECT 71.810 82.250 72.190 82.290 ;
+      RECT 77.210 60.380 77.590 60.420 ;
+      RECT 71.810 82.590 72.190 82.630 ;
+      RECT 71.210 82.850 71.590 82.890 ;
+      RECT 73.010 64.580 73.390 64.620 ;
+      RECT 71.210 83.190 71.590 83.230 ;
+      RECT 70.610 83.450 70.990 83.490 ;
+      RECT 72.410 64.840 72.790 64.880 ;
+      RECT 70.610 83.790 70.990 83.830 ;
+      RECT 70.010 84.050 70.390 84.090 ;
+      RECT 76.010 61.580 76.390 61.620 ;
+      RECT 70.010 84.390 70.390 84.430 ;
+      RECT 77.210 93.660 77.590 93.700 ;
+      RECT 72.410 65.180 72.790 65.220 ;
+      RECT 77.210 94.000 77.590 94.040 ;
+      RECT 76.610 94.260 76.990 94.300 ;
+      RECT 71.810 65.440 72.190 65.480 ;
+      RECT 76.610 94.600 76.990 94.640 ;
+      RECT 76.010 94.860 76.390 94.900 ;
+      RECT 75.410 61.840 75.790 61.880 ;
+      RECT 76.010 95.200 76.390 95.240 ;
       RECT 75.410 95.460 75.790 95.500 ;
-      RECT 48.750 63.680 73.990 63.980 ;
+      RECT 71.810 65.780 72.190 65.820 ;
       RECT 75.410 95.800 75.790 95.840 ;
       RECT 74.810 96.060 75.190 96.100 ;
-      RECT 73.610 63.980 73.990 64.020 ;
+      RECT 71.210 66.040 71.590 66.080 ;
       RECT 74.810 96.400 75.190 96.440 ;
       RECT 74.210 96.660 74.590 96.700 ;
-      RECT 43.950 96.700 74.590 97.000 ;
+      RECT 76.610 60.640 76.990 60.680 ;
       RECT 74.210 97.000 74.590 97.040 ;
       RECT 73.610 97.260 73.990 97.300 ;
-      RECT 40.950 97.300 73.990 97.600 ;
+      RECT 71.210 66.380 71.590 66.420 ;
       RECT 73.610 97.600 73.990 97.640 ;
       RECT 73.010 97.860 73.390 97.900 ;
-      RECT 73.010 64.240 73.390 64.280 ;
+      RECT 70.610 66.640 70.990 66.680 ;
       RECT 73.010 98.200 73.390 98.240 ;
       RECT 72.410 98.460 72.790 98.500 ;
-      RECT 43.950 64.280 73.390 64.580 ;
+      RECT 75.410 62.180 75.790 62.220 ;
       RECT 72.410 98.800 72.790 98.840 ;
       RECT 71.810 99.060 72.190 99.100 ;
-      RECT 73.010 64.580 73.390 64.620 ;
+      RECT 70.610 66.980 70.990 67.020 ;
       RECT 71.810 99.400 72.190 99.440 ;
       RECT 71.210 99.660 71.590 99.700 ;
-      RECT 72.410 64.840 72.790 64.880 ;
+      RECT 70.010 67.240 70.390 67.280 ;
       RECT 71.210 100.000 71.590 100.040 ;
       RECT 70.610 100.260 70.990 100.300 ;
-      RECT 40.950 64.880 72.790 65.180 ;
+      RECT 74.810 62.440 75.190 62.480 ;
       RECT 70.610 100.600 70.990 100.640 ;
       RECT 70.010 100.860 70.390 100.900 ;
-      RECT 72.410 65.180 72.790 65.220 ;
+      RECT 70.010 67.580 70.390 67.620 ;
       RECT 70.010 101.200 70.390 101.240 ;
-      RECT 77.210 117.670 77.590 117.710 ;
-      RECT 71.810 65.440 72.190 65.480 ;
-      RECT 77.210 118.010 77.590 118.050 ;
-      RECT 70.610 16.210 70.990 16.250 ;
-      RECT 70.950 16.250 70.990 16.550 ;
-      RECT 70.610 16.550 70.990 16.590 ;
-      RECT 70.010 16.810 70.390 16.850 ;
-      RECT 70.350 16.850 70.390 17.150 ;
-      RECT 70.010 17.150 70.390 17.190 ;
-      RECT 77.210 27.620 77.590 27.660 ;
-      RECT 77.550 0.040 77.590 0.340 ;
-      RECT 77.210 27.960 77.590 28.000 ;
-      RECT 76.610 28.220 76.990 28.260 ;
-      RECT 76.950 28.260 76.990 28.560 ;
-      RECT 76.610 28.560 76.990 28.600 ;
-      RECT 76.010 28.820 76.390 28.860 ;
-      RECT 76.350 28.860 76.390 29.160 ;
-      RECT 76.010 29.160 76.390 29.200 ;
-      RECT 75.410 29.420 75.790 29.460 ;
-      RECT 77.210 0.340 77.590 0.380 ;
-      RECT 75.410 29.760 75.790 29.800 ;
-      RECT 74.810 30.020 75.190 30.060 ;
-      RECT 77.210 10.810 77.590 10.850 ;
-      RECT 74.810 30.360 75.190 30.400 ;
-      RECT 74.210 30.620 74.590 30.660 ;
-      RECT 59.550 30.660 74.590 30.960 ;
-      RECT 74.210 30.960 74.590 31.000 ;
-      RECT 73.610 31.220 73.990 31.260 ;
-      RECT 56.550 31.260 73.990 31.560 ;
-      RECT 73.610 31.560 73.990 31.600 ;
-      RECT 73.010 31.820 73.390 31.860 ;
-      RECT 51.750 31.860 73.390 32.160 ;
-      RECT 73.010 32.160 73.390 32.200 ;
-      RECT 72.410 32.420 72.790 32.460 ;
-      RECT 48.750 32.460 72.790 32.760 ;
-      RECT 72.410 32.760 72.790 32.800 ;
-      RECT 71.810 33.020 72.190 33.060 ;
-      RECT 77.210 0.000 77.590 0.040 ;
-      RECT 71.810 33.360 72.190 33.400 ;
-      RECT 71.210 33.620 71.590 33.660 ;
-      RECT 77.210 11.150 77.590 11.190 ;
-      RECT 71.210 33.960 71.590 34.000 ;
+      RECT 73.610 117.670 73.990 117.710 ;
+      RECT 77.210 76.850 77.590 76.890 ;
+      RECT 73.610 118.010 73.990 118.050 ;
+      RECT 70.010 33.620 70.390 33.660 ;
+      RECT 74.210 12.610 74.590 12.650 ;
+      RECT 70.010 33.960 70.390 34.000 ;
       RECT 77.210 43.230 77.590 43.270 ;
-      RECT 75.410 11.410 75.790 11.450 ;
+      RECT 74.210 12.950 74.590 12.990 ;
       RECT 77.210 43.570 77.590 43.610 ;
       RECT 76.610 43.830 76.990 43.870 ;
-      RECT 75.750 11.450 75.790 11.750 ;
+      RECT 73.610 13.210 73.990 13.250 ;
       RECT 76.610 44.170 76.990 44.210 ;
       RECT 76.010 44.430 76.390 44.470 ;
-      RECT 75.410 11.750 75.790 11.790 ;
+      RECT 73.610 0.000 73.990 0.040 ;
       RECT 76.010 44.770 76.390 44.810 ;
       RECT 75.410 45.030 75.790 45.070 ;
-      RECT 59.550 45.070 75.790 45.370 ;
+      RECT 73.610 13.550 73.990 13.590 ;
       RECT 75.410 45.370 75.790 45.410 ;
       RECT 74.810 45.630 75.190 45.670 ;
-      RECT 56.550 45.670 75.190 45.970 ;
+      RECT 73.010 13.810 73.390 13.850 ;
       RECT 74.810 45.970 75.190 46.010 ;
       RECT 74.210 46.230 74.590 46.270 ;
-      RECT 74.810 12.010 75.190 12.050 ;
+      RECT 73.010 14.150 73.390 14.190 ;
       RECT 74.210 46.570 74.590 46.610 ;
       RECT 73.610 46.830 73.990 46.870 ;
-      RECT 75.150 12.050 75.190 12.350 ;
+      RECT 72.410 14.410 72.790 14.450 ;
       RECT 73.610 47.170 73.990 47.210 ;
       RECT 73.010 47.430 73.390 47.470 ;
-      RECT 74.810 12.350 75.190 12.390 ;
+      RECT 72.410 14.750 72.790 14.790 ;
       RECT 73.010 47.770 73.390 47.810 ;
       RECT 72.410 48.030 72.790 48.070 ;
-      RECT 74.210 12.610 74.590 12.650 ;
+      RECT 71.810 15.010 72.190 15.050 ;
       RECT 72.410 48.370 72.790 48.410 ;
       RECT 71.810 48.630 72.190 48.670 ;
-      RECT 51.750 48.670 72.190 48.970 ;
+      RECT 71.810 15.350 72.190 15.390 ;
       RECT 71.810 48.970 72.190 49.010 ;
       RECT 71.210 49.230 71.590 49.270 ;
-      RECT 48.750 49.270 71.590 49.570 ;
+      RECT 71.210 15.610 71.590 15.650 ;
       RECT 71.210 49.570 71.590 49.610 ;
       RECT 70.610 49.830 70.990 49.870 ;
-      RECT 74.550 12.650 74.590 12.950 ;
+      RECT 71.210 15.950 71.590 15.990 ;
       RECT 70.610 50.170 70.990 50.210 ;
       RECT 70.010 50.430 70.390 50.470 ;
-      RECT 74.210 12.950 74.590 12.990 ;
+      RECT 70.610 16.210 70.990 16.250 ;
       RECT 70.010 50.770 70.390 50.810 ;
-      RECT 73.610 13.210 73.990 13.250 ;
-      RECT 73.950 13.250 73.990 13.550 ;
-      RECT 73.610 13.550 73.990 13.590 ;
-      RECT 73.010 13.810 73.390 13.850 ;
-      RECT 73.350 13.850 73.390 14.150 ;
-      RECT 73.010 14.150 73.390 14.190 ;
-      RECT 72.410 14.410 72.790 14.450 ;
-      RECT 72.750 14.450 72.790 14.750 ;
-      RECT 72.410 14.750 72.790 14.790 ;
-      RECT 71.810 15.010 72.190 15.050 ;
-      RECT 72.150 15.050 72.190 15.350 ;
-      RECT 71.810 15.350 72.190 15.390 ;
-      RECT 71.210 15.610 71.590 15.650 ;
-      RECT 71.550 15.650 71.590 15.950 ;
-      RECT 71.210 15.950 71.590 15.990 ;
+      RECT 70.610 16.550 70.990 16.590 ;
+      RECT 70.010 16.810 70.390 16.850 ;
+      RECT 70.010 17.150 70.390 17.190 ;
+      RECT 77.210 26.420 77.590 26.460 ;
+      RECT 73.610 0.340 73.990 0.380 ;
+      RECT 77.210 26.760 77.590 26.800 ;
+      RECT 76.610 27.020 76.990 27.060 ;
+      RECT 77.210 9.610 77.590 9.650 ;
+      RECT 76.610 27.360 76.990 27.400 ;
+      RECT 76.010 27.620 76.390 27.660 ;
+      RECT 77.550 9.650 77.590 9.950 ;
+      RECT 76.010 27.960 76.390 28.000 ;
+      RECT 75.410 28.220 75.790 28.260 ;
+      RECT 77.210 9.950 77.590 9.990 ;
+      RECT 75.410 28.560 75.790 28.600 ;
+      RECT 74.810 28.820 75.190 28.860 ;
+      RECT 76.610 10.210 76.990 10.250 ;
+      RECT 74.810 29.160 75.190 29.200 ;
+      RECT 74.210 29.420 74.590 29.460 ;
+      RECT 76.610 10.550 76.990 10.590 ;
+      RECT 74.210 29.760 74.590 29.800 ;
+      RECT 73.610 30.020 73.990 30.060 ;
+      RECT 76.010 10.810 76.390 10.850 ;
+      RECT 73.610 30.360 73.990 30.400 ;
+      RECT 73.010 30.620 73.390 30.660 ;
+      RECT 76.010 11.150 76.390 11.190 ;
+      RECT 73.010 30.960 73.390 31.000 ;
+      RECT 72.410 31.220 72.790 31.260 ;
+      RECT 75.410 11.410 75.790 11.450 ;
+      RECT 72.410 31.560 72.790 31.600 ;
+      RECT 71.810 31.820 72.190 31.860 ;
+      RECT 75.410 11.750 75.790 11.790 ;
+      RECT 71.810 32.160 72.190 32.200 ;
+      RECT 71.210 32.420 71.590 32.460 ;
+      RECT 74.810 12.010 75.190 12.050 ;
+      RECT 71.210 32.760 71.590 32.800 ;
+      RECT 70.610 33.020 70.990 33.060 ;
+      RECT 74.810 12.350 75.190 12.390 ;
+      RECT 70.610 33.360 70.990 33.400 ;
     LAYER Metal5 ;
       RECT 31.200 2.000 38.400 9.200 ;
       RECT 31.200 18.810 38.400 26.010 ;
       RECT 31.200 35.620 38.400 42.820 ;
       RECT 31.200 52.430 38.400 59.630 ;
-      RECT 4.950 60.080 5.250 68.350 ;
-      RECT 12.750 61.880 13.050 68.350 ;
-      RECT 36.150 60.680 36.450 68.350 ;
-      RECT 51.750 63.080 52.050 68.350 ;
-      RECT 67.350 60.080 67.650 68.350 ;
-      RECT 1.950 60.080 2.250 69.240 ;
+      RECT 12.750 63.080 13.050 68.350 ;
+      RECT 28.350 60.680 28.650 68.350 ;
+      RECT 43.950 61.880 44.250 68.350 ;
+      RECT 59.550 60.680 59.850 68.350 ;
       RECT 9.750 62.480 10.050 69.240 ;
-      RECT 33.150 61.280 33.450 69.240 ;
+      RECT 25.350 60.080 25.650 69.240 ;
       RECT 31.200 69.240 38.400 76.440 ;
-      RECT 64.350 60.080 64.650 69.240 ;
+      RECT 40.950 61.280 41.250 69.240 ;
+      RECT 56.550 60.080 56.850 69.240 ;
       RECT 31.200 86.050 38.400 93.250 ;
       RECT 31.200 102.860 38.400 110.060 ;
       RECT 31.200 119.670 38.400 126.870 ;
-      RECT 62.400 69.240 69.600 76.440 ;
-      RECT 67.180 68.350 67.820 68.990 ;
-      RECT 51.580 68.350 52.220 68.990 ;
-      RECT 35.980 68.350 36.620 68.990 ;
-      RECT 56.550 67.280 56.850 69.240 ;
       RECT 54.600 69.240 61.800 76.440 ;
-      RECT 43.950 64.280 44.250 68.350 ;
+      RECT 59.380 68.350 60.020 68.990 ;
+      RECT 39.000 69.240 46.200 76.440 ;
       RECT 43.780 68.350 44.420 68.990 ;
+      RECT 36.150 64.280 36.450 68.350 ;
+      RECT 35.980 68.350 36.620 68.990 ;
+      RECT 64.350 63.680 64.650 69.240 ;
+      RECT 62.400 69.240 69.600 76.440 ;
       RECT 36.150 83.490 36.450 85.160 ;
       RECT 35.980 85.160 36.620 85.800 ;
-      RECT 43.950 78.090 44.250 85.160 ;
+      RECT 43.950 80.490 44.250 85.160 ;
       RECT 43.780 85.160 44.420 85.800 ;
       RECT 51.750 79.890 52.050 85.160 ;
       RECT 51.580 85.160 52.220 85.800 ;
-      RECT 59.550 78.690 59.850 85.160 ;
+      RECT 59.550 81.090 59.850 85.160 ;
       RECT 59.380 85.160 60.020 85.800 ;
-      RECT 67.350 78.090 67.650 85.160 ;
+      RECT 67.350 80.490 67.650 85.160 ;
       RECT 67.180 85.160 67.820 85.800 ;
-      RECT 59.550 66.680 59.850 68.350 ;
-      RECT 59.380 68.350 60.020 68.990 ;
-      RECT 40.950 78.090 41.250 86.050 ;
+      RECT 67.350 63.680 67.650 68.350 ;
+      RECT 67.180 68.350 67.820 68.990 ;
+      RECT 40.950 80.490 41.250 86.050 ;
       RECT 39.000 86.050 46.200 93.250 ;
-      RECT 48.750 80.490 49.050 86.050 ;
+      RECT 48.750 79.290 49.050 86.050 ;
       RECT 46.800 86.050 54.000 93.250 ;
-      RECT 56.550 79.290 56.850 86.050 ;
+      RECT 56.550 81.690 56.850 86.050 ;
       RECT 54.600 86.050 61.800 93.250 ;
-      RECT 64.350 78.090 64.650 86.050 ;
+      RECT 64.350 80.490 64.650 86.050 ;
       RECT 62.400 86.050 69.600 93.250 ;
-      RECT 36.150 97.900 36.450 101.970 ;
+      RECT 36.150 95.500 36.450 101.970 ;
       RECT 35.980 101.970 36.620 102.610 ;
-      RECT 43.950 96.700 44.250 101.970 ;
+      RECT 43.950 99.100 44.250 101.970 ;
       RECT 43.780 101.970 44.420 102.610 ;
-      RECT 51.750 100.300 52.050 101.970 ;
+      RECT 51.750 94.300 52.050 101.970 ;
       RECT 51.580 101.970 52.220 102.610 ;
-      RECT 59.550 99.100 59.850 101.970 ;
+      RECT 59.550 100.300 59.850 101.970 ;
       RECT 59.380 101.970 60.020 102.610 ;
-      RECT 67.350 94.900 67.650 101.970 ;
+      RECT 67.350 97.300 67.650 101.970 ;
       RECT 67.180 101.970 67.820 102.610 ;
-      RECT 40.950 64.880 41.250 69.240 ;
-      RECT 39.000 69.240 46.200 76.440 ;
-      RECT 40.950 97.300 41.250 102.860 ;
+      RECT 51.750 65.480 52.050 68.350 ;
+      RECT 51.580 68.350 52.220 68.990 ;
+      RECT 40.950 99.700 41.250 102.860 ;
       RECT 39.000 102.860 46.200 110.060 ;
-      RECT 48.750 100.900 49.050 102.860 ;
+      RECT 48.750 93.700 49.050 102.860 ;
       RECT 46.800 102.860 54.000 110.060 ;
-      RECT 56.550 99.700 56.850 102.860 ;
+      RECT 56.550 100.900 56.850 102.860 ;
       RECT 54.600 102.860 61.800 110.060 ;
-      RECT 64.350 94.900 64.650 102.860 ;
+      RECT 64.350 97.300 64.650 102.860 ;
       RECT 62.400 102.860 69.600 110.060 ;
       RECT 36.150 117.710 36.450 118.780 ;
       RECT 35.980 118.780 36.620 119.420 ;
@@ -539,7 +566,7 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 59.380 118.780 60.020 119.420 ;
       RECT 67.350 117.710 67.650 118.780 ;
       RECT 67.180 118.780 67.820 119.420 ;
-      RECT 48.750 63.680 49.050 69.240 ;
+      RECT 48.750 66.080 49.050 69.240 ;
       RECT 46.800 69.240 54.000 76.440 ;
       RECT 40.950 117.710 41.250 119.670 ;
       RECT 39.000 119.670 46.200 126.870 ;
@@ -549,32 +576,33 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 54.600 119.670 61.800 126.870 ;
       RECT 64.350 117.710 64.650 119.670 ;
       RECT 62.400 119.670 69.600 126.870 ;
+      RECT 23.400 69.240 30.600 76.440 ;
+      RECT 33.150 64.880 33.450 69.240 ;
       RECT 33.150 84.090 33.450 86.050 ;
-      RECT 4.780 68.350 5.420 68.990 ;
-      RECT 33.150 98.500 33.450 102.860 ;
-      RECT 0.000 69.240 7.200 76.440 ;
-      RECT 33.150 117.710 33.450 119.670 ;
       RECT 12.580 68.350 13.220 68.990 ;
+      RECT 33.150 94.900 33.450 102.860 ;
       RECT 7.800 69.240 15.000 76.440 ;
-      RECT 9.750 81.690 10.050 86.050 ;
+      RECT 33.150 117.710 33.450 119.670 ;
+      RECT 28.180 68.350 28.820 68.990 ;
+      RECT 9.750 82.890 10.050 86.050 ;
       RECT 7.800 86.050 15.000 93.250 ;
-      RECT 1.950 94.900 2.250 102.860 ;
+      RECT 1.950 97.300 2.250 102.860 ;
       RECT 0.000 102.860 7.200 110.060 ;
       RECT 9.750 96.100 10.050 102.860 ;
       RECT 7.800 102.860 15.000 110.060 ;
-      RECT 17.550 99.700 17.850 102.860 ;
+      RECT 17.550 100.900 17.850 102.860 ;
       RECT 15.600 102.860 22.800 110.060 ;
-      RECT 25.350 100.900 25.650 102.860 ;
+      RECT 25.350 93.700 25.650 102.860 ;
       RECT 23.400 102.860 30.600 110.060 ;
-      RECT 17.550 82.890 17.850 86.050 ;
+      RECT 17.550 78.090 17.850 86.050 ;
       RECT 15.600 86.050 22.800 93.250 ;
-      RECT 25.350 79.290 25.650 86.050 ;
+      RECT 25.350 81.690 25.650 86.050 ;
       RECT 23.400 86.050 30.600 93.250 ;
-      RECT 12.750 81.090 13.050 85.160 ;
+      RECT 12.750 82.290 13.050 85.160 ;
       RECT 12.580 85.160 13.220 85.800 ;
-      RECT 20.550 82.290 20.850 85.160 ;
+      RECT 20.550 78.690 20.850 85.160 ;
       RECT 20.380 85.160 21.020 85.800 ;
-      RECT 28.350 78.690 28.650 85.160 ;
+      RECT 28.350 81.090 28.650 85.160 ;
       RECT 28.180 85.160 28.820 85.800 ;
       RECT 4.950 117.710 5.250 118.780 ;
       RECT 4.780 118.780 5.420 119.420 ;
@@ -584,15 +612,15 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 20.380 118.780 21.020 119.420 ;
       RECT 28.350 117.710 28.650 118.780 ;
       RECT 28.180 118.780 28.820 119.420 ;
-      RECT 20.550 65.480 20.850 68.350 ;
-      RECT 20.380 68.350 21.020 68.990 ;
-      RECT 17.550 66.080 17.850 69.240 ;
+      RECT 4.950 63.680 5.250 68.350 ;
+      RECT 4.780 68.350 5.420 68.990 ;
+      RECT 17.550 67.280 17.850 69.240 ;
       RECT 15.600 69.240 22.800 76.440 ;
-      RECT 4.950 94.900 5.250 101.970 ;
+      RECT 4.950 97.300 5.250 101.970 ;
       RECT 4.780 101.970 5.420 102.610 ;
-      RECT 12.750 95.500 13.050 101.970 ;
+      RECT 12.750 96.700 13.050 101.970 ;
       RECT 12.580 101.970 13.220 102.610 ;
-      RECT 20.550 99.100 20.850 101.970 ;
+      RECT 20.550 100.300 20.850 101.970 ;
       RECT 20.380 101.970 21.020 102.610 ;
       RECT 1.950 117.710 2.250 119.670 ;
       RECT 0.000 119.670 7.200 126.870 ;
@@ -602,65 +630,65 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 15.600 119.670 22.800 126.870 ;
       RECT 25.350 117.710 25.650 119.670 ;
       RECT 23.400 119.670 30.600 126.870 ;
-      RECT 28.350 100.300 28.650 101.970 ;
+      RECT 28.350 94.300 28.650 101.970 ;
       RECT 28.180 101.970 28.820 102.610 ;
-      RECT 25.350 67.280 25.650 69.240 ;
-      RECT 23.400 69.240 30.600 76.440 ;
-      RECT 28.350 66.680 28.650 68.350 ;
-      RECT 28.180 68.350 28.820 68.990 ;
-      RECT 4.950 78.090 5.250 85.160 ;
+      RECT 20.550 66.680 20.850 68.350 ;
+      RECT 20.380 68.350 21.020 68.990 ;
+      RECT 1.950 63.680 2.250 69.240 ;
+      RECT 0.000 69.240 7.200 76.440 ;
+      RECT 4.950 80.490 5.250 85.160 ;
       RECT 4.780 85.160 5.420 85.800 ;
-      RECT 1.950 78.090 2.250 86.050 ;
+      RECT 1.950 80.490 2.250 86.050 ;
       RECT 0.000 86.050 7.200 93.250 ;
       RECT 33.150 33.660 33.450 35.620 ;
-      RECT 33.150 14.450 33.450 18.810 ;
-      RECT 33.150 44.470 33.450 52.430 ;
+      RECT 33.150 10.850 33.450 18.810 ;
+      RECT 33.150 48.070 33.450 52.430 ;
       RECT 33.150 0.040 33.450 2.000 ;
-      RECT 28.350 12.650 28.650 17.920 ;
+      RECT 28.350 15.050 28.650 17.920 ;
       RECT 28.180 17.920 28.820 18.560 ;
-      RECT 1.950 10.850 2.250 18.810 ;
+      RECT 1.950 13.250 2.250 18.810 ;
       RECT 0.000 18.810 7.200 26.010 ;
-      RECT 9.750 15.650 10.050 18.810 ;
+      RECT 9.750 16.850 10.050 18.810 ;
       RECT 7.800 18.810 15.000 26.010 ;
-      RECT 17.550 16.850 17.850 18.810 ;
+      RECT 17.550 9.650 17.850 18.810 ;
       RECT 15.600 18.810 22.800 26.010 ;
-      RECT 25.350 13.250 25.650 18.810 ;
+      RECT 25.350 15.650 25.650 18.810 ;
       RECT 23.400 18.810 30.600 26.010 ;
       RECT 12.750 0.040 13.050 1.110 ;
       RECT 12.580 1.110 13.220 1.750 ;
-      RECT 4.950 27.660 5.250 34.730 ;
+      RECT 4.950 30.060 5.250 34.730 ;
       RECT 4.780 34.730 5.420 35.370 ;
-      RECT 12.750 28.260 13.050 34.730 ;
+      RECT 12.750 30.660 13.050 34.730 ;
       RECT 12.580 34.730 13.220 35.370 ;
       RECT 20.550 29.460 20.850 34.730 ;
       RECT 20.380 34.730 21.020 35.370 ;
-      RECT 28.350 27.660 28.650 34.730 ;
+      RECT 28.350 30.060 28.650 34.730 ;
       RECT 28.180 34.730 28.820 35.370 ;
-      RECT 1.950 27.660 2.250 35.620 ;
+      RECT 1.950 30.060 2.250 35.620 ;
       RECT 0.000 35.620 7.200 42.820 ;
-      RECT 9.750 28.860 10.050 35.620 ;
+      RECT 9.750 31.260 10.050 35.620 ;
       RECT 7.800 35.620 15.000 42.820 ;
-      RECT 17.550 30.060 17.850 35.620 ;
+      RECT 17.550 28.860 17.850 35.620 ;
       RECT 15.600 35.620 22.800 42.820 ;
-      RECT 25.350 27.660 25.650 35.620 ;
+      RECT 25.350 30.060 25.650 35.620 ;
       RECT 23.400 35.620 30.600 42.820 ;
       RECT 20.550 0.040 20.850 1.110 ;
       RECT 20.380 1.110 21.020 1.750 ;
-      RECT 4.950 43.270 5.250 51.540 ;
+      RECT 4.950 46.870 5.250 51.540 ;
       RECT 4.780 51.540 5.420 52.180 ;
-      RECT 12.750 49.870 13.050 51.540 ;
+      RECT 12.750 43.870 13.050 51.540 ;
       RECT 12.580 51.540 13.220 52.180 ;
-      RECT 20.550 46.270 20.850 51.540 ;
+      RECT 20.550 48.670 20.850 51.540 ;
       RECT 20.380 51.540 21.020 52.180 ;
-      RECT 28.350 47.470 28.650 51.540 ;
+      RECT 28.350 45.070 28.650 51.540 ;
       RECT 28.180 51.540 28.820 52.180 ;
-      RECT 1.950 43.270 2.250 52.430 ;
+      RECT 1.950 46.870 2.250 52.430 ;
       RECT 0.000 52.430 7.200 59.630 ;
-      RECT 9.750 50.470 10.050 52.430 ;
+      RECT 9.750 43.270 10.050 52.430 ;
       RECT 7.800 52.430 15.000 59.630 ;
-      RECT 17.550 46.870 17.850 52.430 ;
+      RECT 17.550 49.270 17.850 52.430 ;
       RECT 15.600 52.430 22.800 59.630 ;
-      RECT 25.350 48.070 25.650 52.430 ;
+      RECT 25.350 44.470 25.650 52.430 ;
       RECT 23.400 52.430 30.600 59.630 ;
       RECT 28.350 0.040 28.650 1.110 ;
       RECT 28.180 1.110 28.820 1.750 ;
@@ -674,11 +702,11 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 23.400 2.000 30.600 9.200 ;
       RECT 4.950 0.040 5.250 1.110 ;
       RECT 4.780 1.110 5.420 1.750 ;
-      RECT 4.950 10.850 5.250 17.920 ;
+      RECT 4.950 13.250 5.250 17.920 ;
       RECT 4.780 17.920 5.420 18.560 ;
-      RECT 12.750 15.050 13.050 17.920 ;
+      RECT 12.750 16.250 13.050 17.920 ;
       RECT 12.580 17.920 13.220 18.560 ;
-      RECT 20.550 16.250 20.850 17.920 ;
+      RECT 20.550 10.250 20.850 17.920 ;
       RECT 20.380 17.920 21.020 18.560 ;
       RECT 36.150 0.040 36.450 1.110 ;
       RECT 35.980 1.110 36.620 1.750 ;
@@ -690,31 +718,31 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 59.380 1.110 60.020 1.750 ;
       RECT 36.150 33.060 36.450 34.730 ;
       RECT 35.980 34.730 36.620 35.370 ;
-      RECT 43.950 28.260 44.250 34.730 ;
+      RECT 43.950 30.660 44.250 34.730 ;
       RECT 43.780 34.730 44.420 35.370 ;
-      RECT 51.750 31.860 52.050 34.730 ;
+      RECT 51.750 28.260 52.050 34.730 ;
       RECT 51.580 34.730 52.220 35.370 ;
-      RECT 59.550 30.660 59.850 34.730 ;
+      RECT 59.550 31.860 59.850 34.730 ;
       RECT 59.380 34.730 60.020 35.370 ;
-      RECT 67.350 27.660 67.650 34.730 ;
+      RECT 67.350 30.060 67.650 34.730 ;
       RECT 67.180 34.730 67.820 35.370 ;
-      RECT 36.150 13.850 36.450 17.920 ;
+      RECT 36.150 11.450 36.450 17.920 ;
       RECT 35.980 17.920 36.620 18.560 ;
-      RECT 43.950 16.250 44.250 17.920 ;
+      RECT 43.950 10.250 44.250 17.920 ;
       RECT 43.780 17.920 44.420 18.560 ;
-      RECT 51.750 15.050 52.050 17.920 ;
+      RECT 51.750 16.250 52.050 17.920 ;
       RECT 51.580 17.920 52.220 18.560 ;
-      RECT 59.550 11.450 59.850 17.920 ;
+      RECT 59.550 12.650 59.850 17.920 ;
       RECT 59.380 17.920 60.020 18.560 ;
-      RECT 67.350 10.850 67.650 17.920 ;
+      RECT 67.350 13.250 67.650 17.920 ;
       RECT 67.180 17.920 67.820 18.560 ;
-      RECT 40.950 28.860 41.250 35.620 ;
+      RECT 40.950 31.260 41.250 35.620 ;
       RECT 39.000 35.620 46.200 42.820 ;
-      RECT 48.750 32.460 49.050 35.620 ;
+      RECT 48.750 27.660 49.050 35.620 ;
       RECT 46.800 35.620 54.000 42.820 ;
-      RECT 56.550 31.260 56.850 35.620 ;
+      RECT 56.550 32.460 56.850 35.620 ;
       RECT 54.600 35.620 61.800 42.820 ;
-      RECT 64.350 27.660 64.650 35.620 ;
+      RECT 64.350 30.060 64.650 35.620 ;
       RECT 62.400 35.620 69.600 42.820 ;
       RECT 67.350 0.040 67.650 1.110 ;
       RECT 67.180 1.110 67.820 1.750 ;
@@ -724,33 +752,33 @@ MACRO cap_array_u6_cax8_cbx6_ccx6_d1
       RECT 46.800 2.000 54.000 9.200 ;
       RECT 56.550 0.040 56.850 2.000 ;
       RECT 54.600 2.000 61.800 9.200 ;
-      RECT 36.150 43.870 36.450 51.540 ;
+      RECT 36.150 47.470 36.450 51.540 ;
       RECT 35.980 51.540 36.620 52.180 ;
-      RECT 43.950 49.870 44.250 51.540 ;
+      RECT 43.950 43.870 44.250 51.540 ;
       RECT 43.780 51.540 44.420 52.180 ;
-      RECT 51.750 48.670 52.050 51.540 ;
+      RECT 51.750 49.870 52.050 51.540 ;
       RECT 51.580 51.540 52.220 52.180 ;
-      RECT 59.550 45.070 59.850 51.540 ;
+      RECT 59.550 46.270 59.850 51.540 ;
       RECT 59.380 51.540 60.020 52.180 ;
-      RECT 67.350 43.270 67.650 51.540 ;
+      RECT 67.350 46.870 67.650 51.540 ;
       RECT 67.180 51.540 67.820 52.180 ;
       RECT 64.350 0.040 64.650 2.000 ;
       RECT 62.400 2.000 69.600 9.200 ;
-      RECT 40.950 16.850 41.250 18.810 ;
+      RECT 40.950 9.650 41.250 18.810 ;
       RECT 39.000 18.810 46.200 26.010 ;
-      RECT 48.750 15.650 49.050 18.810 ;
+      RECT 48.750 16.850 49.050 18.810 ;
       RECT 46.800 18.810 54.000 26.010 ;
       RECT 56.550 12.050 56.850 18.810 ;
       RECT 54.600 18.810 61.800 26.010 ;
-      RECT 64.350 10.850 64.650 18.810 ;
+      RECT 64.350 13.250 64.650 18.810 ;
       RECT 62.400 18.810 69.600 26.010 ;
-      RECT 40.950 50.470 41.250 52.430 ;
+      RECT 40.950 43.270 41.250 52.430 ;
       RECT 39.000 52.430 46.200 59.630 ;
-      RECT 48.750 49.270 49.050 52.430 ;
+      RECT 48.750 50.470 49.050 52.430 ;
       RECT 46.800 52.430 54.000 59.630 ;
       RECT 56.550 45.670 56.850 52.430 ;
       RECT 54.600 52.430 61.800 59.630 ;
-      RECT 64.350 43.270 64.650 52.430 ;
+      RECT 64.350 46.870 64.650 52.430 ;
       RECT 62.400 52.430 69.600 59.630 ;
     LAYER TopMetal1 ;
       RECT 32.280 3.080 37.320 8.120 ;

@@ -22,7 +22,7 @@ MACRO cap_array_u6_cx4_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 9.750 10.850 40.350 11.150 ;
+        RECT 1.950 12.050 41.550 12.350 ;
     END
   END CP_B
   PIN CP_T
@@ -30,98 +30,104 @@ MACRO cap_array_u6_cx4_d1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 12.750 10.250 40.950 10.550 ;
+        RECT 1.950 11.450 41.550 11.750 ;
     END
   END CP_T
-  PIN CM_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal4 ;
-        RECT 17.550 12.050 39.150 12.350 ;
-    END
-  END CM_B
   PIN CM_T
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 20.550 11.450 39.750 11.750 ;
+        RECT 1.950 10.250 41.550 10.550 ;
     END
   END CM_T
+  PIN CM_B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal4 ;
+        RECT 1.950 9.650 41.550 9.950 ;
+    END
+  END CM_B
   OBS
     LAYER Metal3 ;
+      RECT 41.210 9.610 41.590 9.990 ;
+      RECT 41.250 9.990 41.550 21.620 ;
+      RECT 41.210 21.620 41.590 22.000 ;
+      RECT 41.250 22.000 41.550 33.630 ;
+      RECT 41.210 33.630 41.590 34.010 ;
       RECT 40.610 10.210 40.990 10.590 ;
-      RECT 40.650 10.590 40.950 23.420 ;
-      RECT 40.610 23.420 40.990 23.800 ;
-      RECT 40.650 23.800 40.950 34.230 ;
+      RECT 40.650 10.590 40.950 22.220 ;
+      RECT 40.610 22.220 40.990 22.600 ;
+      RECT 40.650 22.600 40.950 34.230 ;
       RECT 40.610 34.230 40.990 34.610 ;
-      RECT 40.010 10.810 40.390 11.190 ;
-      RECT 40.050 11.190 40.350 24.020 ;
-      RECT 40.010 24.020 40.390 24.400 ;
-      RECT 40.050 24.400 40.350 34.830 ;
-      RECT 40.010 34.830 40.390 35.210 ;
       RECT 39.410 11.410 39.790 11.790 ;
-      RECT 39.450 11.790 39.750 35.430 ;
+      RECT 39.450 11.790 39.750 23.420 ;
+      RECT 39.410 23.420 39.790 23.800 ;
+      RECT 39.450 23.800 39.750 35.430 ;
       RECT 39.410 35.430 39.790 35.810 ;
       RECT 38.810 12.010 39.190 12.390 ;
-      RECT 38.850 12.390 39.150 36.030 ;
+      RECT 38.850 12.390 39.150 24.020 ;
+      RECT 38.810 24.020 39.190 24.400 ;
+      RECT 38.850 24.400 39.150 36.030 ;
       RECT 38.810 36.030 39.190 36.410 ;
-      RECT 41.210 0.000 41.590 0.380 ;
-      RECT 41.250 0.380 41.550 9.610 ;
-      RECT 41.210 9.610 41.590 9.990 ;
-      RECT 41.250 9.990 41.550 22.820 ;
-      RECT 41.210 22.820 41.590 23.200 ;
-      RECT 41.250 23.200 41.550 33.630 ;
-      RECT 41.210 33.630 41.590 34.010 ;
-      RECT 41.250 34.010 41.550 48.040 ;
-      RECT 41.210 48.040 41.590 48.420 ;
+      RECT 40.010 0.000 40.390 0.380 ;
+      RECT 40.050 0.380 40.350 10.810 ;
+      RECT 40.010 10.810 40.390 11.190 ;
+      RECT 40.050 11.190 40.350 22.820 ;
+      RECT 40.010 22.820 40.390 23.200 ;
+      RECT 40.050 23.200 40.350 34.830 ;
+      RECT 40.010 34.830 40.390 35.210 ;
+      RECT 40.050 35.210 40.350 48.040 ;
+      RECT 40.010 48.040 40.390 48.420 ;
     LAYER Metal4 ;
-      RECT 41.210 0.000 41.590 0.040 ;
-      RECT 41.550 0.040 41.590 0.340 ;
-      RECT 41.210 0.340 41.590 0.380 ;
+      RECT 40.010 0.000 40.390 0.040 ;
+      RECT 40.010 0.340 40.390 0.380 ;
       RECT 41.210 9.610 41.590 9.650 ;
-      RECT 1.950 9.650 41.590 9.950 ;
+      RECT 41.550 9.650 41.590 9.950 ;
       RECT 41.210 9.950 41.590 9.990 ;
       RECT 40.610 10.210 40.990 10.250 ;
-      RECT 40.950 10.250 40.990 10.550 ;
       RECT 40.610 10.550 40.990 10.590 ;
       RECT 40.010 10.810 40.390 10.850 ;
-      RECT 40.350 10.850 40.390 11.150 ;
+      RECT 1.950 10.850 41.550 11.150 ;
       RECT 40.010 11.150 40.390 11.190 ;
       RECT 39.410 11.410 39.790 11.450 ;
-      RECT 39.750 11.450 39.790 11.750 ;
       RECT 39.410 11.750 39.790 11.790 ;
       RECT 38.810 12.010 39.190 12.050 ;
-      RECT 39.150 12.050 39.190 12.350 ;
       RECT 38.810 12.350 39.190 12.390 ;
-      RECT 41.210 22.820 41.590 22.860 ;
-      RECT 1.950 22.860 41.590 23.160 ;
-      RECT 41.210 23.160 41.590 23.200 ;
-      RECT 40.610 23.420 40.990 23.460 ;
-      RECT 12.750 23.460 40.990 23.760 ;
-      RECT 40.610 23.760 40.990 23.800 ;
-      RECT 40.010 24.020 40.390 24.060 ;
-      RECT 9.750 24.060 40.390 24.360 ;
-      RECT 40.010 24.360 40.390 24.400 ;
+      RECT 41.210 21.620 41.590 21.660 ;
+      RECT 1.950 21.660 41.590 21.960 ;
+      RECT 41.210 21.960 41.590 22.000 ;
+      RECT 40.610 22.220 40.990 22.260 ;
+      RECT 1.950 22.260 41.550 22.560 ;
+      RECT 40.610 22.560 40.990 22.600 ;
+      RECT 40.010 22.820 40.390 22.860 ;
+      RECT 1.950 22.860 41.550 23.160 ;
+      RECT 40.010 23.160 40.390 23.200 ;
+      RECT 39.410 23.420 39.790 23.460 ;
+      RECT 1.950 23.460 41.550 23.760 ;
+      RECT 39.410 23.760 39.790 23.800 ;
+      RECT 38.810 24.020 39.190 24.060 ;
+      RECT 1.950 24.060 41.550 24.360 ;
+      RECT 38.810 24.360 39.190 24.400 ;
       RECT 41.210 33.630 41.590 33.670 ;
       RECT 1.950 33.670 41.590 33.970 ;
       RECT 41.210 33.970 41.590 34.010 ;
       RECT 40.610 34.230 40.990 34.270 ;
-      RECT 28.350 34.270 40.990 34.570 ;
+      RECT 1.950 34.270 41.550 34.570 ;
       RECT 40.610 34.570 40.990 34.610 ;
       RECT 40.010 34.830 40.390 34.870 ;
-      RECT 25.350 34.870 40.390 35.170 ;
+      RECT 1.950 34.870 41.550 35.170 ;
       RECT 40.010 35.170 40.390 35.210 ;
       RECT 39.410 35.430 39.790 35.470 ;
-      RECT 12.750 35.470 39.790 35.770 ;
+      RECT 1.950 35.470 41.550 35.770 ;
       RECT 39.410 35.770 39.790 35.810 ;
       RECT 38.810 36.030 39.190 36.070 ;
-      RECT 9.750 36.070 39.190 36.370 ;
+      RECT 1.950 36.070 41.550 36.370 ;
       RECT 38.810 36.370 39.190 36.410 ;
-      RECT 41.210 48.040 41.590 48.080 ;
-      RECT 1.950 48.080 41.590 48.380 ;
-      RECT 41.210 48.380 41.590 48.420 ;
+      RECT 40.010 48.040 40.390 48.080 ;
+      RECT 1.950 48.080 41.550 48.380 ;
+      RECT 40.010 48.380 40.390 48.420 ;
     LAYER Metal5 ;
       RECT 4.950 0.040 5.250 1.110 ;
       RECT 4.780 1.110 5.420 1.750 ;
@@ -143,25 +149,25 @@ MACRO cap_array_u6_cx4_d1
       RECT 23.400 2.000 30.600 9.200 ;
       RECT 33.150 0.040 33.450 2.000 ;
       RECT 31.200 2.000 38.400 9.200 ;
-      RECT 4.950 9.650 5.250 13.120 ;
+      RECT 4.950 10.850 5.250 13.120 ;
       RECT 4.780 13.120 5.420 13.760 ;
-      RECT 12.750 10.250 13.050 13.120 ;
+      RECT 12.750 11.450 13.050 13.120 ;
       RECT 12.580 13.120 13.220 13.760 ;
-      RECT 20.550 11.450 20.850 13.120 ;
+      RECT 20.550 10.250 20.850 13.120 ;
       RECT 20.380 13.120 21.020 13.760 ;
-      RECT 28.350 11.450 28.650 13.120 ;
+      RECT 28.350 10.250 28.650 13.120 ;
       RECT 28.180 13.120 28.820 13.760 ;
-      RECT 36.150 9.650 36.450 13.120 ;
+      RECT 36.150 10.850 36.450 13.120 ;
       RECT 35.980 13.120 36.620 13.760 ;
-      RECT 1.950 9.650 2.250 14.010 ;
+      RECT 1.950 10.850 2.250 14.010 ;
       RECT 0.000 14.010 7.200 21.210 ;
-      RECT 9.750 10.850 10.050 14.010 ;
+      RECT 9.750 12.050 10.050 14.010 ;
       RECT 7.800 14.010 15.000 21.210 ;
-      RECT 17.550 12.050 17.850 14.010 ;
+      RECT 17.550 9.650 17.850 14.010 ;
       RECT 15.600 14.010 22.800 21.210 ;
-      RECT 25.350 12.050 25.650 14.010 ;
+      RECT 25.350 9.650 25.650 14.010 ;
       RECT 23.400 14.010 30.600 21.210 ;
-      RECT 33.150 9.650 33.450 14.010 ;
+      RECT 33.150 10.850 33.450 14.010 ;
       RECT 31.200 14.010 38.400 21.210 ;
       RECT 4.950 22.860 5.250 25.130 ;
       RECT 4.780 25.130 5.420 25.770 ;
@@ -183,25 +189,25 @@ MACRO cap_array_u6_cx4_d1
       RECT 23.400 26.020 30.600 33.220 ;
       RECT 33.150 22.860 33.450 26.020 ;
       RECT 31.200 26.020 38.400 33.220 ;
-      RECT 4.950 33.670 5.250 37.140 ;
+      RECT 4.950 34.870 5.250 37.140 ;
       RECT 4.780 37.140 5.420 37.780 ;
-      RECT 12.750 35.470 13.050 37.140 ;
+      RECT 12.750 34.270 13.050 37.140 ;
       RECT 12.580 37.140 13.220 37.780 ;
-      RECT 20.550 35.470 20.850 37.140 ;
+      RECT 20.550 34.270 20.850 37.140 ;
       RECT 20.380 37.140 21.020 37.780 ;
-      RECT 28.350 34.270 28.650 37.140 ;
+      RECT 28.350 35.470 28.650 37.140 ;
       RECT 28.180 37.140 28.820 37.780 ;
-      RECT 36.150 33.670 36.450 37.140 ;
+      RECT 36.150 34.870 36.450 37.140 ;
       RECT 35.980 37.140 36.620 37.780 ;
-      RECT 1.950 33.670 2.250 38.030 ;
+      RECT 1.950 34.870 2.250 38.030 ;
       RECT 0.000 38.030 7.200 45.230 ;
-      RECT 9.750 36.070 10.050 38.030 ;
+      RECT 9.750 33.670 10.050 38.030 ;
       RECT 7.800 38.030 15.000 45.230 ;
-      RECT 17.550 36.070 17.850 38.030 ;
+      RECT 17.550 33.670 17.850 38.030 ;
       RECT 15.600 38.030 22.800 45.230 ;
-      RECT 25.350 34.870 25.650 38.030 ;
+      RECT 25.350 36.070 25.650 38.030 ;
       RECT 23.400 38.030 30.600 45.230 ;
-      RECT 33.150 33.670 33.450 38.030 ;
+      RECT 33.150 34.870 33.450 38.030 ;
       RECT 31.200 38.030 38.400 45.230 ;
       RECT 4.950 48.080 5.250 49.150 ;
       RECT 4.780 49.150 5.420 49.790 ;

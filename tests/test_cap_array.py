@@ -318,3 +318,72 @@ def test_netlist(groups, ring):
         assert plates[(f"{group}_T", f"{group}_B")] == count, group
     assert plates[("VSS", "VSS")] == held[DUMMY] + held[FILLER]
     assert sum(plates.values()) == plates[("VSS", "VSS")] + sum(cell.group_counts())
+
+
+# ============================================================================
+# tracks
+# ============================================================================
+def swapped(net):
+    """The twin of a plate net on the other side; VSS is its own."""
+    if net == "VSS":
+        return net
+    name, plate = net.rsplit("_", 1)
+    return f"{name[:-1]}{'M' if name[-1] == 'P' else 'P'}_{plate}"
+
+
+@pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
+def test_track_order_reads_back_with_sides_exchanged(groups):
+    order = CapArray(groups=groups).track_order()
+    assert order[len(order) // 2] == "VSS"
+    assert sorted(order) == sorted(CapArray(groups=groups).ports)
+    assert [swapped(net) for net in reversed(order)] == order
+
+
+def test_track_order_two_groups():
+    # written out, so a sorted or a reversed order fails here too
+    assert CapArray(groups=(("CC", 4), ("CS", 2))).track_order() == [
+        "CCP_B", "CCP_T", "CSP_B", "CSP_T", "VSS", "CSM_T", "CSM_B", "CCM_T", "CCM_B"]
+
+
+@pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
+def test_row_tracks_hold_both_sides(groups):
+    cell = CapArray(groups=groups)
+    order = cell.track_order()
+    for names in cell.row_tracks():
+        assert names == [net for net in order if net in names]
+        assert {swapped(net) for net in names} == set(names)
+
+
+def test_ring_rows_hold_vss_only():
+    rows = CapArray(groups=(("CC", 4), ("CS", 2))).row_tracks()
+    assert rows[0] == rows[-1] == ["VSS"]
+    assert rows[2] == ["CSP_B", "CSP_T", "VSS", "CSM_T", "CSM_B"]
+
+
+def plate_tracks(cell):
+    """{net: [Metal4 boxes]} of the drawn tracks, by the net of the strap each one meets."""
+    canvas = cell.layout()
+    metal4 = [shape.bbox() for shape in canvas.top.shapes(canvas.index("Metal4")).each()]
+    tracks = [box for box in metal4 if box.width() > 10 * box.height()]
+    return tracks, canvas
+
+
+@pytest.mark.parametrize("groups", [(("CC", 4), ("CS", 2)), (("CA", 8), ("CB", 6))], ids=label)
+def test_tracks_of_twins_alike(groups):
+    """A P track and its M twin are of one length and see neighbours of one length."""
+    cell = CapArray(unit=4.25, groups=groups)
+    tracks, _ = plate_tracks(cell)
+    lengths = {box.width() for box in tracks}
+    assert len(lengths) == 1, "every track of the array runs the same span"
+    rows = cell.row_tracks()
+    count = Counter(net for names in rows for net in names)
+    for net in cell.track_order():
+        assert count[net] == count[swapped(net)], net
+    # neighbours of each net, counted over the rows, match those of its twin
+    beside = Counter()
+    for names in rows:
+        for upper, lower in zip(names, names[1:]):
+            beside[(upper, lower)] += 1
+            beside[(lower, upper)] += 1
+    for (first, second), number in beside.items():
+        assert beside[(swapped(first), swapped(second))] == number, (first, second)

@@ -115,7 +115,7 @@ def test_limits_follow_the_files():
     for bench in ("ota_dc", "ota_offset", "ota_swing"):
         limit = LIMITS[f"{bench}_settled"]
         assert (limit.bench, limit.figure) == (bench, "vocm_error_mv")
-        assert limit.maximum == goals[f"spec.{bench}_settled.schematic"]["max"]
+        assert limit.maximum == goals[f"spec.{bench}_settled"]["max"]
 
 
 def limits_without(text, name):
@@ -136,7 +136,7 @@ def test_missing_spec_row_fails(tmp_path, name):
 
 def test_missing_goal_fails(tmp_path):
     text = CONFIG_FILE.read_text()
-    goal = '[[goal]]\nfigure = "spec.ota_offset_settled.schematic"\nmax    = 5\n'
+    goal = '[[goal]]\nfigure = "spec.ota_offset_settled"\nmax    = 5\n'
     assert goal in text
     path = tmp_path / "config.toml"
     path.write_text(text.replace(goal, ""))
@@ -299,6 +299,9 @@ def test_offset_runs_one_sample_of_the_mismatch_section():
     assert sorted(name for name, *_ in others) == ["ota_dc", "ota_swing"]
     assert {corner.mos for _, corner, *_ in others} == {"mos_ss"}
     assert all(extra == () for *_, extra in others)
+    # the study reads the offset bench after 12 periods, the signoff bench's own 8 too few there
+    assert {str(params) for _, _, _, params, _ in offsets} == {str({"settle": 12})}
+    assert all(params is None for _, _, _, params, _ in others)
 
 
 def test_failed_run_is_kept_as_an_error():

@@ -129,3 +129,18 @@ def test_netlist_file_without_ota(tmp_path):
 def test_cost_command_missing_file(capsys, tmp_path):
     assert checks_main(["cost", "--netlist", str(tmp_path / "none.spice")]) == 1
     assert capsys.readouterr().out.startswith("FAIL")
+
+
+@pytest.mark.parametrize("case", ["missing", "no_ota"])
+def test_ac_command_refuses_a_bad_netlist_before_simulating(capsys, tmp_path, monkeypatch, case):
+    import matchcells.analysis.ota_checks as checks
+
+    def no_simulation(*_, **__):
+        raise AssertionError("simulated before the netlist was read")
+
+    monkeypatch.setattr(checks, "open_loop", no_simulation)
+    path = tmp_path / "none.spice"
+    if case == "no_ota":
+        path.write_text(NESTED)
+    assert checks_main(["ac", "--netlist", str(path)]) == 1
+    assert capsys.readouterr().out.startswith("FAIL")

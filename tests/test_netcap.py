@@ -71,6 +71,16 @@ def test_extracted_sums_both_terminals(tmp_path):
     assert extracted(path, ["A", "B"]) == pytest.approx({"A": 3.0, "B": 7.0}, rel=1e-9, abs=0)
 
 
+def test_extracted_sums_the_pieces_of_a_net(tmp_path):
+    # with wire resistance a net comes in pieces NET__*; a capacitor between two
+    # pieces of A counts once, one between A and AB (another net) counts for both
+    path = tmp_path / "rc.spice"
+    path.write_text(".subckt x A AB\nC1 A__n0 0 2f\nC2 A__n0 A__n1 1f\nC3 a__t2 AB__n0 4f\nC4 AB 0 8f\n"
+                    "R1 A__n0 A__n1 3\n.ends\n")
+    assert extracted(path, ["A", "AB"]) == pytest.approx({"A": 7.0, "AB": 12.0}, rel=1e-9, abs=0)
+
+
+
 @pytest.mark.parametrize("text, words", [
     (".subckt x A\nR1 A 0 1\n.ends\n", "no capacitor"),
     (".subckt x A\nC1 A 0\n.ends\n", "garbled capacitor line"),

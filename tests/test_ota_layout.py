@@ -156,6 +156,105 @@ def test_same_net_gap(other, pieces):
         assert region.space_check(210).is_empty()
 
 
+# keep-outs of one layer and the other
+def two_pin_net(canvas, y):
+    left, right = db.Box(0, y - 150, 1200, y + 150), db.Box(10800, y - 150, 12000, y + 150)
+    for box in (left, right):
+        canvas.rect("Metal3", box.left, box.bottom, box.right, box.top)
+    return [Pin("A", "Metal3", left), Pin("A", "Metal3", right)]
+
+
+def test_keep_out_by_layer():
+    # a Metal3 wall across the straight way leaves the Metal4 layer open: the
+    # route crosses the wall on Metal4 and keeps Metal3 out of it
+    canvas = Canvas(get_tech(), "maze")
+    pins = two_pin_net(canvas, 6000)
+    wall = db.Region(db.Box(5400, 0, 6600, 12600))
+    maze = Maze(canvas, db.Box(0, 0, 12600, 12600))
+    paths = maze.route("A", pins, avoid={"Metal3": wall})
+    layers = {layer for path in paths for layer, _, _ in path}
+    assert layers == {0, 1}
+    crossing = [(i, j) for path in paths for layer, i, j in path if layer == 0 and 5000 <= i * PITCH <= 7000]
+    assert not crossing
+
+
+def test_keep_out_on_both_layers_walls_the_pin_off():
+    canvas = Canvas(get_tech(), "maze")
+    pins = two_pin_net(canvas, 6000)
+    wall = db.Region(db.Box(5400, 0, 6600, 12600))
+    maze = Maze(canvas, db.Box(0, 0, 12600, 12600))
+    with pytest.raises(RouteError, match="no path"):
+        maze.route("A", pins, avoid=wall)
+
+
+def test_keep_out_on_an_unknown_layer_refused():
+    canvas = Canvas(get_tech(), "maze")
+    pins = two_pin_net(canvas, 6000)
+    maze = Maze(canvas, db.Box(0, 0, 12600, 12600))
+    with pytest.raises(RouteError, match="Metal2"):
+        maze.route("A", pins, avoid={"Metal2": db.Region(db.Box(0, 0, 600, 600))})
+
+
+def test_bent_keep_out_leaves_its_inner_corner():
+    # an L of two bars, merged into one polygon, blocks the bars only; the grid
+    # inside the bend stays free, which the L's bounding box would have covered
+    canvas = Canvas(get_tech(), "maze")
+    maze = Maze(canvas, db.Box(0, 0, 12000, 12000))
+    bent = db.Region([db.Box(0, 0, 12000, 600), db.Box(0, 0, 600, 12000)]).merged()
+    assert bent.count() == 1
+    grid = maze._blocked(bent)
+    assert grid[0, 10] and grid[10, 0]
+    assert not grid[10, 10]
+
+
+@pytest.mark.parametrize("layer, kept", [("Metal3", {"Metal3 along", "Metal3 across", "Metal4 along"}),
+                                         ("Metal4", {"Metal4 along", "Metal4 across", "Metal3 across"})])
+def test_beside_keeps_shapes_that_run_along(layer, kept):
+    # Metal3 runs horizontal and Metal4 vertical, and "along" names a shape that runs
+    # horizontal; beside(net, layer) keeps the net's shapes on layer and those on the
+    # other layer that run in layer's direction
+    maze = Maze(Canvas(get_tech(), "maze"), db.Box(0, 0, 12000, 12000))
+    shapes = {"Metal3 along": ("Metal3", db.Box(0, 0, 3000, 300)),
+              "Metal3 across": ("Metal3", db.Box(6000, 0, 6300, 3000)),
+              "Metal4 along": ("Metal4", db.Box(0, 6000, 3000, 6300)),
+              "Metal4 across": ("Metal4", db.Box(6000, 6000, 6300, 9000))}
+    maze.drawn["A"] = {}
+    for metal, box in shapes.values():
+        maze.drawn["A"].setdefault(metal, []).append(box)
+    region = maze.beside("A", layer)
+    found = {name for name, (_, box) in shapes.items() if region.interacting(db.Region(box)).count()}
+    assert found == kept
+    assert maze.beside("B", layer).is_empty()
+
+
+def test_held_access_claims_the_grid_round_its_pads():
+    # A's pin lies between two grid rows, so the pads and jog of its access reach past
+    # the landing point; every grid point where another net's pad would come closer
+    # than the spacing to them is held for A, on the layer of the shape
+    canvas = Canvas(get_tech(), "maze")
+    # a long pin offers more accesses than are held, so the held ones do not take
+    # both grid rows beside the pin at one place
+    a_pin = db.Box(1200, 6150, 10800, 6450)
+    a_far = db.Box(5700, 11250, 6300, 11550)
+    for box in (a_pin, a_far):
+        canvas.rect("Metal3", box.left, box.bottom, box.right, box.top)
+    maze = Maze(canvas, db.Box(0, 0, 12000, 12000))
+    maze.reserve({"A": [Pin("A", "Metal3", a_pin), Pin("A", "Metal3", a_far)]})
+    held = maze.reserved["A"][0]
+    assert held
+    reach = maze.pad_half + maze.spacing
+    for (landing, i, j), (_, _, _, boxes) in held.items():
+        assert maze.claims[(0, i, j)] == maze.claims[(1, i, j)] == "A"
+        for layer, metal in enumerate(("Metal3", "Metal4")):
+            for box in boxes.get(metal, []):
+                near = box.enlarged(reach - 1, reach - 1)
+                for a in range(maze.columns):
+                    for b in range(maze.rows):
+                        x, y = maze.point(a, b)
+                        if near.contains(db.Point(x, y)):
+                            assert maze.claims.get((layer, a, b)) == "A", (metal, a, b)
+
+
 # matched sets of the drawn OTA
 def test_matching_on_the_ota(written):
     from matchcells.analysis.matching import check

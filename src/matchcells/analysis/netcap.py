@@ -86,7 +86,11 @@ def drawn(gds, cell_name, nets, table):
 
 
 def extracted(path, nets):
-    """{net: fF}: every capacitor of an extracted netlist with a terminal on the net."""
+    """{net: fF}: every capacitor of an extracted netlist with a terminal on the net.
+
+    With wire resistance, Magic names the pieces of a net NET__*; a terminal on
+    any piece counts for the net, and a capacitor between two pieces of one net once.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetcapError(f"{path}: no extracted netlist")
@@ -104,7 +108,7 @@ def extracted(path, nets):
         except ValueError:
             raise NetcapError(f"{path}: garbled capacitor value in {line!r}") from None
         seen += 1
-        for terminal in {words[1].lower(), words[2].lower()}:
+        for terminal in {word.lower().split("__")[0] for word in words[1:3]}:
             if terminal in wanted:
                 found[wanted[terminal]] += value * 1e15
     if not seen:

@@ -565,12 +565,16 @@ def hand_checks(point, values_path):
 # ============================================================================
 # open loop and common-mode loop
 # ============================================================================
-def open_loop(corner, ota=None, periods=None):
-    """a0, UGB and PM at the operating point of an ota_op run at the same corner."""
+def open_loop(corner, ota=None, periods=None, netlist=None):
+    """a0, UGB and PM at the operating point of an ota_op run at the same corner.
+
+    netlist, an OTA read from a file (an extraction), takes the place of ota in
+    the AC run only, at the operating point of ota.
+    """
     ota = ota or Ota()
     point = operating_point(corner, ota, periods)
     params = {"vcmfb": point.nodes["vcmfb"], "vocm": point.nodes["vocm"]}
-    run = simulate(AC_DECK, corner, AC_FIGURES, ota, params)
+    run = simulate(AC_DECK, corner, AC_FIGURES, netlist or ota, params)
     return {**run.figures, "op_cpu_s": point.cpu_s, "cpu_s": run.cpu_s,
             "passed": run.figures["ugb_mhz"] >= UGB_MIN_MHZ and run.figures["pm_deg"] >= PM_MIN_DEG}
 
@@ -675,7 +679,13 @@ def show_hand(arguments):
 
 
 def show_ac(arguments):
-    results = each_corner(lambda corner: open_loop(corner, periods=arguments.periods),
+    netlist = NetlistFile(Path(arguments.netlist)) if arguments.netlist else None
+    if netlist:
+        try:
+            netlist.netlist()
+        except OSError as error:
+            raise ChecksError(str(error)) from None
+    results = each_corner(lambda corner: open_loop(corner, periods=arguments.periods, netlist=netlist),
                           corner_names(arguments.corner))
     print(f"{'corner':6} {'a0_db':>7} {'ugb_mhz':>8} {'pm_deg':>7} {'vocm_dc':>8} {'op CPU s':>9} {'ac CPU s':>9}")
     for name, result in zip(corner_names(arguments.corner), results):
@@ -725,6 +735,10 @@ def main(argv=None):
         command.add_argument("--corner", choices=[*CORNERS, "all"], default="tt")
         if name != "dc":
             command.add_argument("--periods", type=int, default=None)
+        if name == "ac":
+            command.add_argument("--netlist", default=None,
+                                 help="an OTA netlist file (an extraction) for the AC run, at the "
+                                      "schematic's operating point")
         command.set_defaults(action=action)
     cost = commands.add_parser("cost")
     cost.add_argument("--netlist", default=None)

@@ -9,7 +9,7 @@ from matchcells.primitives.cc_pair import RING_MARGIN
 from matchcells.primitives.guard_ring import draw_ring, ring_centre
 from matchcells.tech import snap_up
 from matchcells.views.gds import Canvas
-from matchcells.views.maze import PITCH, Maze, Pin, RouteError
+from matchcells.views.maze import LAYERS, PITCH, Maze, Pin, RouteError
 from matchcells.views.mosrow import MosRows, Row, Unit
 
 # Each channel holds six Metal3 or Metal4 tracks at the router's 0.6 um pitch, which
@@ -38,6 +38,7 @@ EDGE_PITCHES = 4
 # of each period: they keep a track from the clock wires and from each other. Inside
 # the switches and the capacitor array the parts set the spacing.
 CMFB_NETS = ("XSP", "XSM", "YSP", "YSM", "VCMFB")
+CLOCK_KEEP_TRACKS = 2
 ROUTE_ORDER = ("PH1", "PH1B", "PH2", "PH2B", *CMFB_NETS, "INP", "INM", "FP", "FM", "OUTP", "OUTM", "GAP", "GAM",
                "TAIL", "VBP", "VCP", "VBN", "IBIAS", "VCM", "VSS", "VDD")
 RING_UM = 0.6
@@ -237,11 +238,22 @@ def draw(ota, canvas):
     maze.reserve({net: pins[net] for net in ROUTE_ORDER})
     inside = db.Region(switches)
     for net in ROUTE_ORDER:
-        avoid = db.Region(quiet) if net in CLOCKS else db.Region()
+        avoid = {layer: db.Region() for layer in LAYERS}
+        if net in CLOCKS:
+            avoid = {layer: db.Region(quiet) for layer in LAYERS}
         if net in CMFB_NETS:
-            for other in CLOCKS + CMFB_NETS:
-                if other != net:
-                    avoid += maze.wires(other).sized(PITCH)
-            avoid -= inside
+            own = db.Region([pin.box for pin in pins[net]]).sized(PITCH)
+            for layer in LAYERS:
+                for other in CLOCKS:
+                    clock = maze.beside(other, layer)
+                    avoid[layer] += clock.sized(CLOCK_KEEP_TRACKS * PITCH) - inside
+                    avoid[layer] += clock.sized(PITCH) & inside
+                for other in CMFB_NETS:
+                    if other != net:
+                        avoid[layer] += maze.beside(other, layer).sized(PITCH)
+                avoid[layer] -= own
         maze.route(net, pins[net], avoid=avoid)
+    # the routed Metal3 and Metal4 of every net, for measures of the drawn wiring
+    canvas.routes = {net: {metal: list(boxes) for metal, boxes in drawn.items()}
+                     for net, drawn in maze.drawn.items()}
     return terminals

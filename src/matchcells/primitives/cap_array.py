@@ -179,6 +179,43 @@ class CapArray(Cell):
             lines.append(f"XC{tag}_{count[tag]} {top} {bottom} {CAP_MODEL} {size}")
         return lines
 
+    # tracks
+    def track_order(self):
+        """Nets in the order of their tracks under a row, from the top, and of their straps.
+
+        The P nets of the groups come first, then VSS, then the M nets in the reverse
+        order, so the list reads the same with P and M exchanged and then reversed:
+        each plate's track has its twin's neighbours, and VSS parts the two sides.
+        The order is (P_B, P_T) of every group, VSS, then (M_T, M_B) of the groups
+        backwards.
+        """
+        names = [name for name, _ in self.groups]
+        order = [f"{name}P_{plate}" for name in names for plate in "BT"]
+        order += ["VSS"]
+        order += [f"{name}M_{plate}" for name in reversed(names) for plate in "TB"]
+        return order
+
+    def row_tracks(self):
+        """Track nets under each row, from the top: both sides of every group that the row holds.
+
+        A row that holds a unit of either side of a group carries the tracks of both
+        sides, so each P plate and its M twin see the same wiring.
+        """
+        sites = self.sites()
+        columns = max(c for c, _ in sites) + 1
+        rows = max(r for _, r in sites) + 1
+        result = []
+        for r in range(rows):
+            groups, nets = set(), set()
+            for c in range(columns):
+                group = sites[(c, r)]
+                nets.update(self.nets(group))
+                if group not in (DUMMY, FILLER):
+                    groups.add(group[:-1])
+            nets.update(f"{name}{side}_{plate}" for name in groups for side in "PM" for plate in "TB")
+            result.append([net for net in self.track_order() if net in nets])
+        return result
+
     # layout
     def draw(self, canvas):
         tech = canvas.tech
@@ -195,12 +232,7 @@ class CapArray(Cell):
         sites = self.sites()
         columns = max(c for c, _ in sites) + 1
         rows = max(r for _, r in sites) + 1
-        row_nets = []
-        for r in range(rows):
-            nets = set()
-            for c in range(columns):
-                nets.update(self.nets(sites[(c, r)]))
-            row_nets.append(sorted(nets, key=lambda net: (net == "VSS", net)))
+        row_nets = self.row_tracks()
         tracks = max(len(nets) for nets in row_nets)
 
         # geometry relative to a unit's MIM origin
@@ -216,7 +248,6 @@ class CapArray(Cell):
 
         origin_x = rim
         origin_y = -last_track + WIRE // 2 + TRACK_CLEAR
-        wires = {}
         for (c, r), group in sites.items():
             x = origin_x + c * pitch_x
             y = origin_y + r * pitch_y
@@ -228,7 +259,6 @@ class CapArray(Cell):
             xb = x + x_bottom
             canvas.rect("Metal5", xb - WIRE // 2, y - rim, xb + WIRE // 2, track_y[bottom_net] - WIRE // 2)
             canvas.via("Metal4", "Metal5", xb, track_y[bottom_net], pads=False)
-            wires.setdefault((bottom_net, r), []).append(xb)
 
             # top plate out on TopMetal1, down to a Metal5 island
             xt = x + x_top
@@ -239,21 +269,26 @@ class CapArray(Cell):
             canvas.rect("Metal5", xt - ISLAND // 2, yv - ISLAND // 2, xt + ISLAND // 2, yv + ISLAND // 2)
             canvas.rect("Metal5", xt - WIRE // 2, yv, xt + WIRE // 2, track_y[top_net] - WIRE // 2)
             canvas.via("Metal4", "Metal5", xt, track_y[top_net], pads=False)
-            wires.setdefault((top_net, r), []).append(xt)
 
-        # Metal4 tracks under each row, Metal3 straps at the right
+        # Metal4 tracks under each row, Metal3 straps at the right. Every track of the
+        # array runs from the first unit's plate wire past the last strap, so the tracks
+        # of a P and an M group, which a row holds together, are of one length, and each
+        # crosses every strap once.
         right = origin_x + (columns - 1) * pitch_x + unit + rim + TRACK
-        nets = sorted({net for net, _ in wires}, key=lambda net: (net == "VSS", net))
+        nets = [net for net in self.track_order() if any(net in names for names in row_nets)]
         strap_x = {net: right + k * TRACK for k, net in enumerate(nets)}
+        left = origin_x + x_bottom - WIRE // 2
+        end = strap_x[nets[-1]] + WIRE // 2
         span = {}
         pins = {}
-        for (net, r), xs in wires.items():
-            y = origin_y + r * pitch_y + first_track - row_nets[r].index(net) * TRACK
-            box = canvas.rect("Metal4", min(xs) - WIRE // 2, y - WIRE // 2, strap_x[net] + WIRE // 2, y + WIRE // 2)
-            canvas.via("Metal3", "Metal4", strap_x[net], y)
-            low, high = span.get(net, (y, y))
-            span[net] = (min(low, y), max(high, y))
-            pins.setdefault(net, ("Metal4", box))
+        for r, names in enumerate(row_nets):
+            for net in names:
+                y = origin_y + r * pitch_y + first_track - names.index(net) * TRACK
+                box = canvas.rect("Metal4", left, y - WIRE // 2, end, y + WIRE // 2)
+                canvas.via("Metal3", "Metal4", strap_x[net], y)
+                low, high = span.get(net, (y, y))
+                span[net] = (min(low, y), max(high, y))
+                pins.setdefault(net, ("Metal4", box))
         for net, (low, high) in span.items():
             canvas.rect("Metal3", strap_x[net] - WIRE // 2, low - WIRE // 2, strap_x[net] + WIRE // 2, high + WIRE // 2)
         return pins

@@ -75,8 +75,16 @@ class Maze:
 
     def _blocked(self, others):
         grid = np.zeros((self.columns, self.rows), dtype=bool)
+        # A merged region holds L and U shapes, whose bounding boxes would block the
+        # grid inside the bend, so each polygon is cut into boxes first.
+        boxes = []
         for polygon in others.each():
-            box = polygon.bbox().enlarged(self.clear, self.clear)
+            if polygon.is_box():
+                boxes.append(polygon.bbox())
+            else:
+                boxes.extend(piece.bbox() for piece in polygon.decompose_trapezoids())
+        for box in boxes:
+            box = box.enlarged(self.clear, self.clear)
             i1 = max(0, -(-(box.left - self.x0) // PITCH))
             i2 = min(self.columns - 1, (box.right - self.x0) // PITCH)
             j1 = max(0, -(-(box.bottom - self.y0) // PITCH))
@@ -147,18 +155,46 @@ class Maze:
                 stride = max(1, len(choices) // RESERVED)
                 kept = dict(choices[::stride][:RESERVED])
                 held.append(kept)
-                for _, i, j in kept:
-                    self.claims.setdefault((i, j), net)
+                for (_, i, j), (_, _, _, boxes) in kept.items():
+                    for layer in range(len(LAYERS)):
+                        self.claims.setdefault((layer, i, j), net)
+                    # the cut pads and the jog of the access, too, keep other wires away
+                    for layer, metal in enumerate(LAYERS):
+                        if metal not in boxes:
+                            continue
+                        near = self._blocked(db.Region(boxes[metal]))
+                        for a, b in zip(*np.nonzero(near)):
+                            self.claims.setdefault((layer, int(a), int(b)), net)
             self.reserved[net] = held
 
     # routing
     # routing
     def wires(self, net):
         """The Metal3 and Metal4 shapes drawn for net, as one region."""
-        return db.Region(self.drawn.get(net, []))
+        return db.Region([box for boxes in self.drawn.get(net, {}).values() for box in boxes])
+
+    def beside(self, net, layer):
+        """Shapes of net that a wire on layer would run beside for more than a step.
+
+        They are the net's shapes on layer and its shapes on the other layer that run in
+        layer's direction; a wire that crosses those of the other direction meets them
+        at one point only.
+        """
+        vertical = layer == VERTICAL
+        region = db.Region()
+        for metal, boxes in self.drawn.get(net, {}).items():
+            for box in boxes:
+                runs_vertical = box.height() > box.width()
+                runs_horizontal = box.width() > box.height()
+                if metal == layer or (runs_vertical if vertical else runs_horizontal):
+                    region.insert(box)
+        return region
 
     def route(self, net, pins, avoid=None):
         """Connect every pin of net; draws the wires and returns the paths on the grid.
+
+        avoid keeps the wires out of a region: one region for both layers, or a
+        region for each layer by name.
 
         Wires keep clear of every shape already drawn, the net's own included, so
         only the cut stacks of the accesses touch the pins.
@@ -169,12 +205,19 @@ class Maze:
         for pin in pins:
             own.setdefault(pin.metal, db.Region()).insert(pin.box)
         blocked = [self._blocked(self._shapes(metal)) for metal in LAYERS]
-        if avoid is not None and not avoid.is_empty():
-            for grid in blocked:
-                grid |= self._blocked(avoid)
-        for (i, j), holder in self.claims.items():
+        if avoid is None:
+            avoid = {}
+        elif isinstance(avoid, db.Region):
+            avoid = {metal: avoid for metal in LAYERS}
+        unknown = sorted(set(avoid) - set(LAYERS))
+        if unknown:
+            raise RouteError(f"{net}: keep-out given on {unknown}, the router draws on {list(LAYERS)}")
+        for metal, grid in zip(LAYERS, blocked):
+            if metal in avoid and not avoid[metal].is_empty():
+                grid |= self._blocked(avoid[metal])
+        for (layer, i, j), holder in self.claims.items():
             if holder != net:
-                blocked[0][i, j] = blocked[1][i, j] = True
+                blocked[layer][i, j] = True
 
         accesses = []
         for index, pin in enumerate(pins):
@@ -209,7 +252,7 @@ class Maze:
             drawn.append(choices[path[-1]])
         shapes = self._draw(paths, drawn)
         self._close_gaps(shapes)
-        self.drawn[net] = [box for metal in LAYERS for box in shapes.get(metal, [])]
+        self.drawn[net] = {metal: list(shapes.get(metal, [])) for metal in LAYERS}
         self.claims = {point: holder for point, holder in self.claims.items() if holder != net}
         return paths
 
