@@ -3,8 +3,8 @@
 .. OTA bench figures at the corner crossings
 .. ===========================================================================
 .. Written by ``make crossings`` from matchcells.analysis.crossings. Do not edit.
-.. Run on 2026-12-22 at 01:47 UTC with 4 workers on a machine of 8 cores,
-.. 1577 CPU s of ngspice in 451 s wall.
+.. Run on 2026-12-22 at 05:32 UTC with 4 workers on a machine of 8 cores,
+.. 727 CPU s of ngspice in 247 s wall.
 
 ====================================
 Folded-cascode OTA: corner crossings
@@ -28,17 +28,17 @@ largest VOCM error of each corner.
 ============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
 Corner        MOS  Cap  VDD (V)  Temp (C)  Gain (dB)  Vos (mV)  Swing gain (dB)  VOCM error (mV)  Verdict
 ============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
-tt            tt   typ     1.20        27      78.83    -0.979            78.02             1.98  pass
-slow          ss   wcs     1.08        85      75.69    -1.002            69.37             1.20  pass
+tt            tt   typ     1.20        27      78.83    -0.979            78.02             1.96  pass
+slow          ss   wcs     1.08        85      75.69    -1.002            69.36             1.20  pass
 fast          ff   bcs     1.32       -40      81.60    -0.954            81.13             2.80  pass
 slow_cold     ss   wcs     1.08       -40      79.24    -0.944            75.84             2.04  pass
-fast_hot_low  ff   bcs     1.08        85      75.08    -1.012            69.12             4.19  pass
-ss_bcs        ss   bcs     1.08        85      75.69    -1.002            69.37             1.28  pass
-ff_wcs        ff   wcs     1.32       -40      81.60    -0.954            81.13             2.48  pass
+fast_hot_low  ff   bcs     1.08        85      75.08    -1.012            69.11             4.21  pass
+ss_bcs        ss   bcs     1.08        85      75.69    -1.002            69.38             1.28  pass
+ff_wcs        ff   wcs     1.32       -40      81.60    -0.954            81.13             2.47  pass
 sf_cold       sf   typ     1.08       -40      79.29    -0.944            76.76             0.89  pass
-sf_hot        sf   typ     1.08        85      75.75    -0.999            69.62             1.81  pass
-fs_cold       fs   typ     1.08       -40      79.27    -0.951            76.93             1.37  pass
-fs_hot        fs   typ     1.08        85      75.61    -1.010            69.32             2.18  pass
+sf_hot        sf   typ     1.08        85      75.75    -0.999            69.61             1.79  pass
+fs_cold       fs   typ     1.08       -40      79.27    -0.951            76.94             1.37  pass
+fs_hot        fs   typ     1.08        85      75.61    -1.010            69.35             2.17  pass
 ============  ===  ===  =======  ========  =========  ========  ===============  ===============  =======
 
 Every figure holds at all 11 corners.

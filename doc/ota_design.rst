@@ -313,7 +313,7 @@ the bias.
 
 A booster whose folding node follows a reference, rather than a threshold,
 would remove the second and most of the third. The incremental gain at the
-swing ends stays at 69.12 dB or more at every corner and crossing (Section
+swing ends stays at 69.11 dB or more at every corner and crossing (Section
 6), well above the specification's 55 dB, and the shortfalls are listed in
 ``signoff/pending`` under ``study:crossings``.
 
@@ -323,19 +323,20 @@ swing ends stays at 69.12 dB or more at every corner and crossing (Section
 The specification's rows are measured on the OTA as drawn and extracted with
 wire resistance (Section 9). The extracted figures below come from ``signoff
 run signoff/matchcells.toml`` (parasitics "rc"), started on 2026-12-22 at
-05:03 UTC, whose ``spec/values.csv`` and run logs they copy. The schematic
+05:30 UTC, whose ``spec/values.csv`` and run logs they copy. The schematic
 figures beside them come from ``signoff sim signoff/matchcells.toml BENCH
 --schematic`` for ``ota_dc``, ``ota_swing`` and ``ota_offset`` (40 samples),
-run on the same day between 05:15 and 05:18 UTC with the same benches.
+run on the same day between 05:15 and 05:18 UTC with the same benches, and
+for the nominal ``ota_offset`` after 8 periods at 05:39 UTC.
 
 ====================================  =============  =============  =============  ==========
 Figure, schematic / extracted         tt             slow           fast           Limit
 ====================================  =============  =============  =============  ==========
 ota_dc gain_db                        78.83 / 78.69  75.69 / 75.60  81.60 / 81.44  55 or more
-ota_swing gain_at_swing_db (stretch)  78.02 / 77.48  69.36 / 68.65  81.13 / 80.76  55 or more
-ota_dc vocm_error_mv                  1.05 / 1.37    0.24 / 0.80    2.22 / 2.98    5 (goal)
-ota_offset vocm_error_mv              1.07 / 1.02    0.22 / 0.69    2.12 / 2.70    5 (goal)
-ota_swing vocm_error_mv               1.90 / 1.71    0.33 / 2.01    2.46 / 3.01    5 (goal)
+ota_swing gain_at_swing_db (stretch)  78.02 / 77.01  69.36 / 68.64  81.13 / 80.75  55 or more
+ota_dc vocm_error_mv                  1.05 / 1.37    0.24 / 0.80    2.22 / 2.97    5 (goal)
+ota_offset vocm_error_mv              1.13 / 0.69    0.22 / 0.87    2.17 / 2.30    5 (goal)
+ota_swing vocm_error_mv               1.90 / 1.71    0.33 / 2.02    2.46 / 2.98    5 (goal)
 ====================================  =============  =============  =============  ==========
 
 Over the 40 mismatch samples at tt, ``ota_offset`` gives on the extracted OTA
@@ -426,13 +427,14 @@ OTA could keep a near-zero offset while its gain or swing collapses.
 ``ota_offset`` runs on the kit's mismatch models with five fixed seeds. Each
 figure is held to its locked limit, and every ``vocm_error_mv`` to the 5 mV
 goal. ``make crossings`` writes the table of every corner into
-``doc/ota_crossings.rst``. Its run on the final sizing, finished on 2026-12-22
-at 01:47 UTC, gave the figures below.
+``doc/ota_crossings.rst``. The study runs the schematic, and ``ota_offset``
+there reads after 12 periods (Section 5). Its run with the benches' 5 ns step
+(Section 8.1), started on 2026-12-22 at 05:32 UTC, gave the figures below.
 
 Every figure holds at all 11 corners. The least gain is 75.08 dB and the least
-swing gain 69.12 dB, both at ff, 1.08 V, 85 °C. Of the 55 offset samples the
+swing gain 69.11 dB, both at ff, 1.08 V, 85 °C. Of the 55 offset samples the
 one farthest from zero reads −1.012 mV, and the largest output common-mode
-error is 4.19 mV, at the same crossing. The saturation margins of Section 4.1 are the part of the
+error is 4.21 mV, at the same crossing. The saturation margins of Section 4.1 are the part of the
 crossings that is not met.
 
 7 Hand checks
@@ -491,16 +493,16 @@ when every core of the machine is busy, so the figures are a guide to the
 budget rather than a fixed cost. They were taken before the benches' time step
 changed (Section 8.1).
 
-=========================================  ================  ============  ===================
-Run                                        CPU seconds       Wall seconds  First sizing, CPU s
-=========================================  ================  ============  ===================
-ota_dc, one corner                         23                23            44
-ota_swing, one corner                      42                42            91
-ota_offset, 40 samples                     622 (12 periods)  85            1020 (8 periods)
-ota_range, slow, 8 levels a sign           315                             824
-make crossings, 3 corners and 8 crossings  1577              451           2872
-make margins, 3 levels at 11 corners       418               113           1006
-=========================================  ================  ============  ===================
+=========================================  =================  ================  ===================
+Run                                        CPU seconds        Wall seconds      First sizing, CPU s
+=========================================  =================  ================  ===================
+ota_dc, one corner                         23                 23                44
+ota_swing, one corner                      42                 42                91
+ota_offset, 40 samples                     622 (12 periods)   85                1020 (8 periods)
+ota_range, slow, 8 levels a sign           315                                  824
+make crossings, 3 corners and 8 crossings  1577, 727 at 5 ns  451, 247 at 5 ns  2872
+make margins, 3 levels at 11 corners       418                113               1006
+=========================================  =================  ================  ===================
 
 8.1 Extracted runs and the time step
 ------------------------------------
@@ -563,7 +565,12 @@ Each keeps two empty tracks from every clock wire that it would run beside,
 that is a clock wire on its own layer or one on the other layer that runs in
 its own layer's direction, and one empty track inside the switches; it may
 cross a clock wire of the other direction. The CMFB nets keep one empty track
-from each other in the same way. Section 9.2 gives the reasons.
+from each other in the same way. Section 9.2 gives the reasons. The signoff
+extraction holds no capacitance between a clock and INP, INM, FP or FM.
+
+VDD and VSS are routed by the same router, as nets on Metal3 and Metal4 to the
+Metal1 rails and guard rings of each part, rather than as Metal1 and Metal2
+rails around each group as the plan draws them.
 
 The capacitor array routes its plates to Metal4 tracks under each row, in the
 order P bottom plate, P top plate of each group, then VSS, then the M top and
@@ -591,8 +598,8 @@ drawn area (ota.area_um2)       16,453 um², goal 16,803 um² (the floorplan's b
 dc_gain                         78.69, 75.60 and 81.44 dB at tt, slow and fast (55 or more)
 offset_3sigma                   −2.66 to 2.41 mV, sigma 0.845 mV (6 mV)
 offset_samples                  −1.76 to 1.54 mV over 40 samples (−6 to 6 mV)
-gain_at_swing (stretch)         68.65 dB or more (55 or more)
-output CM goals                 ota_dc 2.98, ota_offset 2.70, ota_swing 3.01 mV at most (5 mV)
+gain_at_swing (stretch)         68.64 dB or more (55 or more)
+output CM goals                 ota_dc 2.97, ota_offset 2.30, ota_swing 2.98 mV at most (5 mV)
 fault half_width_input          caught by offset_samples: 11.49 to 14.97 mV over the 40 samples
 ==============================  ====================================================
 
@@ -681,8 +688,8 @@ VCMFB and PH2B 0.51 fF, the X to Y couplings are 8.46 + 0.23 fF to YSP
 against 8.16 + 0.24 fF to YSM, and each clock is 0.3 fF or less from each X
 plate. The array's order since gained VSS between the P and M tracks, which
 left these couplings within 0.1 fF. In the signoff run (with wire resistance)
-Vocm − VCM of ``ota_offset`` at fast is −2.70 mV, against +2.12 mV on the
-schematic, so the strays still move the common mode by about 4.8 mV there;
+Vocm − VCM of ``ota_offset`` at fast is −2.30 mV, against +2.17 mV on the
+schematic, so the strays still move the common mode by about 4.5 mV there;
 the 0.54 fF by which PH2 outweighs PH2B on VCMFB accounts for about 2.7 mV of
 it at 5 mV/fF.
 
@@ -732,7 +739,8 @@ The OTA's rows are met on the extraction with wire resistance at the three
 corners, and the output common-mode goals hold there. What stays open:
 
 - Mirror-image routing of the two halves (Section 9.1): the twins differ by
-  up to 23 um of wire; listed in ``signoff/pending`` as ``layout:ota_twins``.
+  up to 23 um of wire. The locked pending list takes no row of this kind, so
+  it is kept here and printed by ``python -m matchcells.analysis.twins``.
 - The swing-end shortfalls of Section 4.1, listed under ``study:crossings``.
   A booster whose folding node follows a reference is the change that would
   remove most of them.
@@ -741,6 +749,9 @@ corners, and the output common-mode goals hold there. What stays open:
 - The slew rate is set by the 5 uA of M9 and M10, about 3.3 V/us into 1.5 pF,
   which the biquad's settling figure will show. The crossings of the biquad
   wait for its benches.
+- Supply rails on Metal1 and Metal2 around each group (Section 9); the
+  supplies now reach each part's rails and rings through routed Metal3 and
+  Metal4.
 - The clock couplings left on VCMFB (PH2 1.05 fF against PH2B 0.51 fF) are the
   largest part of the extracted common-mode error at fast. Routing each clock
   beside its complement would cancel them.

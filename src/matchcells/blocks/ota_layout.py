@@ -35,8 +35,10 @@ CLOCKS = ("PH1", "PH1B", "PH2", "PH2B")
 QUIET = ("pair", "cmfb_caps")
 EDGE_PITCHES = 4
 # The clocks go first, then the CMFB capacitor plates and VCMFB, which float for half
-# of each period: they keep a track from the clock wires and from each other. Inside
-# the switches and the capacitor array the parts set the spacing.
+# of each period. A few tenths of a fF from a clock to an X plate or to VCMFB moves the
+# output common mode by millivolts, so they keep two tracks from clock wires that run
+# beside them (one inside the switches) and one track from each other; crossing a clock
+# on the other layer is allowed. Near their own pins the parts set the spacing.
 CMFB_NETS = ("XSP", "XSM", "YSP", "YSM", "VCMFB")
 CLOCK_KEEP_TRACKS = 2
 ROUTE_ORDER = ("PH1", "PH1B", "PH2", "PH2B", *CMFB_NETS, "INP", "INM", "FP", "FM", "OUTP", "OUTM", "GAP", "GAM",

@@ -38,9 +38,9 @@ The first block is the fully differential folded-cascode OTA (`matchcells.blocks
 from an `OtaSpec` through the gm/ID tables in `src/matchcells/sizing/tables` and built from the
 primitives above. Its netlist is written to `netlist/ota.spice`. Its layout is drawn by
 `make views` (the parts placed as subcells and joined by a grid router on Metal3 and Metal4), and
-`make check-matching` checks its matched sets, but it is not yet in the signoff configuration, so
-its rows are held to the schematic (see `doc/ota_design.rst`, Section 9). Its parts are in the
-catalogue, so signoff draws and checks each of them. The design, its floorplan, its layout and its
+`make check-matching` checks its matched sets. Signoff checks the drawn OTA in drc and lvs and
+measures its rows on the extraction with wire resistance (see `doc/ota_design.rst`, Section 9).
+Its parts are in the catalogue, so signoff draws and checks each of them. The design, its floorplan, its layout and its
 figures are in `doc/ota_design.rst`.
 
 ## 2 Set-up and use
@@ -62,7 +62,8 @@ diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/s
 
 `make check-hand` compares the OTA's gain and offset from the last signoff run with their hand
 values, and `python -m matchcells.analysis.ota_checks op|ac|cm --corner all` prints the OTA's
-operating point, its AC figures at 1.5 pF and its common-mode step response at the three corners.
+operating point, its AC figures at 1.5 pF and its common-mode step response at the three corners
+(`ac --netlist FILE` runs the AC bench on an extracted netlist at the schematic's operating point).
 `python -m matchcells.analysis.floorplan` places the OTA's parts as its layout will place them and
 prints their boxes, the block area, the area budget of the filter and the MOS instance count of the
 flattened netlist (`--netlist FILE` counts another netlist). `python -m
@@ -70,13 +71,15 @@ matchcells.analysis.ota_checks cost [--netlist FILE]` runs one `ota_offset` mism
 and prints its CPU seconds beside the instance count. `python -m matchcells.analysis.netcap GDS
 NETLIST` compares the capacitance that an extraction gives each port net of the OTA with a hand
 value from the drawn metal and field poly, using the area, perimeter and sidewall values of the
-kit's Magic extract tech.
+kit's Magic extract tech; an extraction with wire resistance has its pieces of a net summed.
+`python -m matchcells.analysis.twins` prints the routed Metal3 and Metal4 length of each OTA net
+beside its twin of the other half.
 
 `make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
 CI corners and the eight crossings of the operating conditions, holds each figure to its locked
 limit and writes `doc/ota_crossings.rst`. `make margins` takes the OTA's operating point with the
 outputs balanced and at both swing ends at the same corners and writes `doc/ota_margins.rst`.
-They took 26 and 7 CPU minutes (8 and 2 minutes on four workers) and are not part of
+They took 12 and 7 CPU minutes (4 and 2 minutes on four workers) and are not part of
 `make test`.
 
 The OTA decks in `benches/` share `ota_supply.inc` (supplies, references and the OTA) and
