@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending check-matching check-hand crossings margins commit-views clean
+.PHONY: all views signoff test pytest pending check-matching check-hand crossings margins reference commit-views clean
 
 all: views signoff
 
@@ -44,6 +44,10 @@ crossings: $(VENV)/.installed
 
 margins: $(VENV)/.installed
 	$(PYTHON) -m matchcells.analysis.crossings margins
+
+# z-domain corner and DC gain of the biquad's capacitor counts
+reference: $(VENV)/.installed
+	$(PYTHON) -m matchcells.analysis.ztransfer write benches/biquad_reference.toml
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
