@@ -15,9 +15,6 @@ from matchcells.analysis.ztransfer import (BRANCHES, COUNTS, LIMITS, Sine, ZTran
                                            check_counts, figures, violations)
 from matchcells.primitives import CapArray
 
-FAR = 0.20
-GAIN_DB = 0.01
-PHASE_DEG = 0.1
 RECORD = 256
 SETTLE = 200
 BINS = (3, 13, 51)
@@ -65,8 +62,8 @@ def test_time_steps_agree(bin):
     sine = Sine(bin, RECORD, SETTLE)
     for measured, key in zip(ztransfer.measured_response(COUNTS, sine), ("H", "G")):
         model = complex(ztransfer.response(COUNTS, sine.f_hz, key=key))
-        assert abs(20 * math.log10(abs(measured) / abs(model))) < GAIN_DB
-        assert abs(math.degrees(cmath.phase(measured / model))) < PHASE_DEG
+        assert abs(20 * math.log10(abs(measured) / abs(model))) < ztransfer.AGREE_DB
+        assert abs(math.degrees(cmath.phase(measured / model))) < ztransfer.AGREE_DEG
 
 
 def test_time_steps_see_a_changed_model():
@@ -150,6 +147,11 @@ def test_write_command(tmp_path):
     assert path.read_text() == ztransfer.reference_text()
 
 
+def test_check_command(capsys):
+    assert ztransfer.main(["check"]) == 0
+    assert "FAIL" not in capsys.readouterr().out
+
+
 def test_show_command(capsys):
     assert ztransfer.main(["show"]) == 0
     assert "corner_khz" in capsys.readouterr().out
@@ -216,16 +218,16 @@ def test_corner_of_first_order():
     assert corner == pytest.approx(100e3, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("first", [80e3, 120e3])
-def test_corner_takes_the_first_crossing(first):
-    second = 200e3 if first == 80e3 else 60e3
-    low, high = sorted((first, second))
-
-    def notch(f):
+@pytest.mark.parametrize("dips", [[(60e3, 70e3), (150e3, 160e3)], [(150e3, 160e3), (60e3, 70e3)]])
+def test_corner_takes_the_lowest_crossing(dips):
+    def magnitude(f):
         f = np.asarray(f, dtype=float)
-        return np.where((f > low) & (f < high), 0.5, 1.0) + 0 * f
+        value = np.ones_like(f)
+        for low, high in dips:
+            value = np.where((f > low) & (f < high), 0.5, value)
+        return value
 
-    assert ztransfer.corner_of(notch) == pytest.approx(low, rel=1e-6, abs=0)
+    assert ztransfer.corner_of(magnitude) == pytest.approx(60e3, rel=1e-6, abs=0)
 
 
 def test_corner_missing_fails():
@@ -236,6 +238,11 @@ def test_corner_missing_fails():
 def test_corner_without_dc_fails():
     with pytest.raises(ZTransferError, match="DC magnitude"):
         ztransfer.corner_of(lambda f: np.asarray(f, dtype=float))
+
+
+def test_corner_of_garbled_magnitude_fails():
+    with pytest.raises(ZTransferError, match="not finite"):
+        ztransfer.corner_of(lambda f: np.where(np.asarray(f) > 50e3, math.nan, 1.0))
 
 
 def test_unstable_model_has_no_corner():
@@ -257,7 +264,7 @@ def test_unchanged_model_shows_no_change():
 
 @pytest.mark.parametrize("label,branches", list(ztransfer.mistakes()), ids=[label for label, _ in ztransfer.mistakes()])
 def test_mistake_changes_response(label, branches):
-    assert ztransfer.change(COUNTS, branches) > FAR
+    assert ztransfer.change(COUNTS, branches) > ztransfer.MISTAKE_CHANGE_MIN
 
 
 # bad input

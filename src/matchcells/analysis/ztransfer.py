@@ -19,53 +19,62 @@ from matchcells.primitives import CapArray, CmosSwitch
 from matchcells.primitives.cap_array import unit_capacitance
 from matchcells.tech import GRID_NM, get_tech
 
-ROOT = Path(__file__).resolve().parents[3]
+ROOT      = Path(__file__).resolve().parents[3]
 REFERENCE = ROOT / "benches" / "biquad_reference.toml"
 SPICEINIT = ROOT / "benches" / ".spiceinit"
 
-FS_HZ = 2e6
-TARGET_HZ = 100e3
+FS_HZ        = 2e6
+TARGET_HZ    = 100e3
 OUTPUT_PHASE = "PH2"
-PHASES = ("PH1", "PH2")
-INPUT = "VIN"
-INTEGRATORS = {"V1": "CA", "VOUT": "CB"}
-NAMES = ("CA", "CB", "C1", "C2", "C3", "C4")
-MAX_UNITS = 400
+PHASES       = ("PH1", "PH2")
+INPUT        = "VIN"
+INTEGRATORS  = {"V1": "CA", "VOUT": "CB"}
+NAMES        = ("CA", "CB", "C1", "C2", "C3", "C4")
+MAX_UNITS    = 400
 
 # chosen set, units a side
 COUNTS = {"CA": 12, "CB": 10, "C1": 2, "C2": 8, "C3": 2, "C4": 6}
 
 # design limits
-PEAK_RATIO_MAX = 1.05
+PEAK_RATIO_MAX      = 1.05
 FAULT_SHIFT_MIN_PCT = 4.0
-CORNER_BAND = 0.05
-BUTTERWORTH_Q = 1 / math.sqrt(2)
-Q_BAND = 0.05
-SEARCH_COUNTS = range(2, 17, 2)
+CORNER_BAND         = 0.05
+BUTTERWORTH_Q       = 1 / math.sqrt(2)
+Q_BAND              = 0.05
+SEARCH_COUNTS       = range(2, 17, 2)
+
+# second method and model mistakes
+AGREE_DB           = 0.01
+AGREE_DEG          = 0.1
+MISTAKE_CHANGE_MIN = 0.20
 
 # response grid and corner search
 GRID_POINTS = 8192
-BISECTIONS = 60
+BISECTIONS  = 60
 UNIT_CIRCLE = 1 - 1e-9
 
 # noise and unit capacitor
-BOLTZMANN = 1.380649e-23
-NOISE_TEMP_C = 27.0
-SIDES = 2
-NOISE_LIMIT_UV = 150.0
-NOISE_SHARE = 0.75
+# kT/C may take three quarters of the noise row's power; the rest is kept for
+# the OTAs and the switch noise of the transfer phase, which are not modelled.
+BOLTZMANN       = 1.380649e-23
+NOISE_TEMP_C    = 27.0
+SIDES           = 2
+NOISE_LIMIT_UV  = 150.0
+NOISE_SHARE     = 0.75
 UNIT_TARGETS_FF = tuple(range(50, 151, 10))
-UNIT_FF = 110
-OTA_AREA_UM2 = 16453
-OTAS = 2
-AREA_LIMIT_UM2 = 20000
+UNIT_FF         = 110
+
+# drawn OTA box and the filter's area row
+OTA_AREA_UM2    = 16453
+OTAS            = 2
+AREA_LIMIT_UM2  = 20000
 
 # signal switches at the slow cold crossing
-SWITCH_CORNER = {"mos": "mos_ss", "vdd": 1.08, "temp": -40}
-SWITCH_LEVELS = (0.4, 0.6, 0.8)
-SWITCH_WIDTHS_N = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
-SWITCH_STEP_V = 1e-3
-TAU_MAX_NS = 15.0
+SWITCH_CORNER    = {"mos": "mos_ss", "vdd": 1.08, "temp": -40}
+SWITCH_LEVELS    = (0.4, 0.6, 0.8)
+SWITCH_WIDTHS_N  = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+SWITCH_STEP_V    = 1e-3
+TAU_MAX_NS       = 15.0
 SWITCH_TIMEOUT_S = 120
 
 
@@ -307,7 +316,9 @@ def corner_of(magnitude):
         raise ZTransferError(f"DC magnitude {dc} cannot set a -3 dB level")
     level = dc / math.sqrt(2)
     frequencies = grid()
-    values = magnitude(frequencies)
+    values = np.asarray(magnitude(frequencies), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ZTransferError("the magnitude is not finite over 0 to fs/2")
     below = np.nonzero(values < level)[0]
     if not below.size:
         raise ZTransferError("the response never falls 3 dB below DC up to fs/2")
@@ -327,8 +338,8 @@ def peak_ratio(counts, branches=BRANCHES):
     """Peak |V1/Vin| over peak |Vout/Vin|, 0 to fs/2."""
     require_stable(counts, branches)
     frequencies = grid()
-    return greatest(np.abs(response(counts, frequencies, branches, "G"))) / \
-        greatest(np.abs(response(counts, frequencies, branches, "H")))
+    first = greatest(np.abs(response(counts, frequencies, branches, "G")))
+    return first / greatest(np.abs(response(counts, frequencies, branches, "H")))
 
 
 def greatest(values):
@@ -349,8 +360,11 @@ def fault_shift_pct(counts, branches=BRANCHES, capacitor="CA"):
     faulted = one_side(counts, capacitor)
     require_stable(counts, branches)
     require_stable(faulted, branches)
-    magnitude = lambda f: np.abs((response(counts, f, branches) + response(faulted, f, branches)) / 2)
-    return (corner_of(magnitude) / corner_hz(counts, branches) - 1) * 100
+
+    def mean(f):
+        return np.abs((response(counts, f, branches) + response(faulted, f, branches)) / 2)
+
+    return (corner_of(mean) / corner_hz(counts, branches) - 1) * 100
 
 
 def pole_q(counts, branches=BRANCHES):
@@ -761,6 +775,31 @@ def show_model():
     return lines, not problems
 
 
+def show_check(bins=(3, 13, 51), points=256, settle=200):
+    lines, problems = [], []
+    for bin in bins:
+        sine = Sine(bin, points, settle)
+        for measured, key in zip(measured_response(COUNTS, sine), ("H", "G")):
+            ratio = measured / complex(response(COUNTS, sine.f_hz, key=key))
+            gain, phase = 20 * math.log10(abs(ratio)), math.degrees(cmath.phase(ratio))
+            lines.append(f"{key} at {sine.f_hz / 1e3:9.4f} kHz: gain_diff_db = {gain:+.3e} "
+                         f"phase_diff_deg = {phase:+.3e}")
+            if abs(gain) >= AGREE_DB or abs(phase) >= AGREE_DEG:
+                problems.append(f"{key} at {sine.f_hz / 1e3:g} kHz disagrees with the time steps")
+    for label, branches in mistakes():
+        largest = float(np.abs(poles(COUNTS, branches)).max())
+        if stable(COUNTS, branches):
+            text = f"dc_gain = {dc_gain(COUNTS, branches):+.4f} corner_khz = {corner_hz(COUNTS, branches) / 1e3:.3f}"
+        else:
+            text = "unstable"
+        moved = change(COUNTS, branches)
+        lines.append(f"{label:<26} largest_pole = {largest:.4f} change = {moved:.3g} {text}")
+        if moved <= MISTAKE_CHANGE_MIN:
+            problems.append(f"{label} changes the response by only {moved:.3g}")
+    lines += [f"FAIL {problem}" for problem in problems]
+    return lines, not problems
+
+
 def show_candidates(limit=12):
     lines = []
     for total, counts, values in candidates()[:limit]:
@@ -799,6 +838,7 @@ def main(argv=None):
     write = commands.add_parser("write", help="write the reference file")
     write.add_argument("path", nargs="?", default=str(REFERENCE))
     commands.add_parser("show", help="transfer functions and figures of the chosen counts")
+    commands.add_parser("check", help="time-step check and model mistakes")
     commands.add_parser("choose", help="count sets that meet every limit")
     commands.add_parser("units", help="kT/C noise and array area against the unit")
     commands.add_parser("switches", help="switch on-resistance at the slow cold crossing")
@@ -808,7 +848,7 @@ def main(argv=None):
         if arguments.command == "write":
             print(f"wrote {write_reference(arguments.path)}")
             return 0
-        show = {"show": show_model, "choose": show_candidates, "units": show_units,
+        show = {"show": show_model, "check": show_check, "choose": show_candidates, "units": show_units,
                 "switches": show_switches}[arguments.command]
         lines, passed = show()
     except ZTransferError as error:
