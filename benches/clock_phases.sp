@@ -3,7 +3,7 @@ clock_phases: non-overlap, early lead, skew and supply current of the clock gene
 * clock_phases.sp         clockgen into one biquad's switch load
 * ============================================================================
 .param vdd=1.2 period=500n edge=1n
-.param settle=3 count=2
+.param settle=2 count=2
 .param cmain=150f cearly=100f
 
 VDD  vdd 0 {vdd}

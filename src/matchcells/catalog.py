@@ -48,5 +48,6 @@ def ota_parts():
 
 
 def blocks():
+    from matchcells.blocks.clockgen import ClockGen
     from matchcells.blocks.ota import Ota
-    return [Ota.from_spec()]
+    return [Ota.from_spec(), ClockGen()]
