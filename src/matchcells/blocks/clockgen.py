@@ -5,11 +5,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from matchcells import spicerun
 from matchcells.cell import Cell, check_finger_width, check_integer, check_kit, check_length, check_number
 from matchcells.primitives.cc_pair import RING_MARGIN
 from matchcells.primitives.cmos_switch import RING_SPACE
 from matchcells.primitives.guard_ring import check_ring_width, draw_bars, draw_ring, ring_centre
-from matchcells import spicerun
 from matchcells.tech import MOS_MODELS, nm
 from matchcells.views import spice
 from matchcells.views.mosrow import TRACK, WIRE, MosRows, Row, Unit
@@ -46,8 +46,12 @@ class Mos:
     w: float
     l: float
     fingers: int
-    delay: bool
+    size: str
     phase: int
+
+    @property
+    def delay(self):
+        return self.size == "delay"
 
 
 # ============================================================================
@@ -133,9 +137,11 @@ class ClockGen(Cell):
             for kind in ("nmos", "pmos"):
                 field = f"{size}_w{kind[0]}"
                 check_number(field, getattr(self, field))
-        check_length("delay_l", self.delay_l, tech.limit_um("nmos_minL"), maximum_um=tech.limit_um("nmos_maxL"))
+        for kind in ("nmos", "pmos"):
+            check_length("delay_l", self.delay_l, tech.limit_um(f"{kind}_minL"),
+                         maximum_um=tech.limit_um(f"{kind}_maxL"))
         for device in self.mos():
-            field = f"{self._size_of(device)}_w{device.kind[0]}"
+            field = f"{device.size}_w{device.kind[0]}"
             check_finger_width(f"{field} finger", device.w / device.fingers, tech.limit_um(f"{device.kind}_minW"),
                                tech.limit_um(f"{device.kind}_maxW"))
         for ring in ("ptap", "ntap"):
@@ -144,9 +150,6 @@ class ClockGen(Cell):
     @property
     def ports(self):
         return list(PORTS)
-
-    def _size_of(self, device):
-        return next(gate.size for gate in gates() if device.name.startswith(f"M{gate.name}_"))
 
     # devices
     def mos(self):
@@ -157,22 +160,23 @@ class ClockGen(Cell):
             delay = gate.size == "delay"
             length = self.delay_l if delay else self.tech.limit_um("nmos_minL")
             fingers = 1 if delay else 2
+
+            def unit(role, kind, drain, gate_net, source, w, gate=gate, length=length, fingers=fingers):
+                return Mos(f"M{gate.name}_{role}", kind, drain, gate_net, source, w, length, fingers, gate.size,
+                           gate.phase)
+
             y = gate.output
             if gate.kind == "inv":
                 (a,) = gate.inputs
-                found += [Mos(f"M{gate.name}_N", "nmos", y, a, "VSS", wn, length, fingers, delay, gate.phase),
-                          Mos(f"M{gate.name}_P", "pmos", y, a, "VDD", wp, length, fingers, delay, gate.phase)]
+                found += [unit("N", "nmos", y, a, "VSS", wn), unit("P", "pmos", y, a, "VDD", wp)]
             elif gate.kind == "nor":
                 a, b = gate.inputs
                 middle = f"{gate.name}M"
-                found += [Mos(f"M{gate.name}_NA", "nmos", y, a, "VSS", wn, length, fingers, delay, gate.phase),
-                          Mos(f"M{gate.name}_NB", "nmos", y, b, "VSS", wn, length, fingers, delay, gate.phase),
-                          Mos(f"M{gate.name}_PA", "pmos", middle, a, "VDD", 2 * wp, length, fingers, delay, gate.phase),
-                          Mos(f"M{gate.name}_PB", "pmos", y, b, middle, 2 * wp, length, fingers, delay, gate.phase)]
+                found += [unit("NA", "nmos", y, a, "VSS", wn), unit("NB", "nmos", y, b, "VSS", wn),
+                          unit("PA", "pmos", middle, a, "VDD", 2 * wp), unit("PB", "pmos", y, b, middle, 2 * wp)]
             elif gate.kind == "pass":
                 (a,) = gate.inputs
-                found += [Mos(f"M{gate.name}_N", "nmos", y, "VDD", a, wn, length, fingers, delay, gate.phase),
-                          Mos(f"M{gate.name}_P", "pmos", y, "VSS", a, wp, length, fingers, delay, gate.phase)]
+                found += [unit("N", "nmos", y, "VDD", a, wn), unit("P", "pmos", y, "VSS", a, wp)]
             else:
                 raise ValueError(f"gate {gate.name} has the unknown kind {gate.kind!r}")
         return found
@@ -195,10 +199,11 @@ class ClockGen(Cell):
         start = ring + RING_MARGIN
         devices = self.mos()
 
-        # short and delay rows of each kind, the delay rows facing each other
         # A tie bar of the ntap ring runs between the two short PMOS rows, because the
         # lower one lies beyond the kit's latch-up distance LU.a from the ring without it.
         bar_row = len(ROWS) - 1
+
+        # short and delay rows of each kind, the delay rows facing each other
         rows = []
         for index, (kind, delay, phase) in enumerate(ROWS):
             units = tuple(Unit(device.gate, device.drain, device.source, device.name, nm(device.w / device.fingers))
