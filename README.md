@@ -40,7 +40,15 @@ primitives above. Its netlist is written to `netlist/ota.spice`. Its layout is d
 `make views` (the parts placed as subcells and joined by a grid router on Metal3 and Metal4), and
 `make check-matching` checks its matched sets. Signoff checks the drawn OTA in drc and lvs and
 measures its rows on the extraction with wire resistance (see `doc/ota_design.rst`, Section 9).
-Its parts are in the catalogue, so signoff draws and checks each of them. The design, its floorplan, its layout and its
+Its parts are in the catalogue, so signoff draws and checks each of them.
+
+The non-overlapping clock generator (`matchcells.blocks.clockgen.ClockGen`) makes PH1, PH2, the
+early phases PH1E and PH2E and their complements from CLK, from own transistor-level gates. It is
+drawn, in the signoff configuration, and its bench `clock_phases` holds the non-overlap, the early
+lead and the edge to project goals on the extracted cell (see `doc/clockgen_design.rst`). The
+z-domain reference of the biquad, its capacitor counts, the unit capacitor and the signal switch
+widths come from `matchcells.analysis.ztransfer` (see `doc/biquad_note.rst`); `make reference`
+rewrites `benches/biquad_reference.toml` from it. The design, its floorplan, its layout and its
 figures are in `doc/ota_design.rst`.
 
 ## 2 Set-up and use
