@@ -3,7 +3,7 @@ clock_phases: non-overlap, early lead, skew and supply current of the clock gene
 * clock_phases.sp         clockgen into one biquad's switch load
 * ============================================================================
 .param vdd=1.2 period=500n edge=1n
-.param settle=2 count=2
+.param settle=2 count=1
 .param cmain=150f cearly=100f
 
 VDD  vdd 0 {vdd}
@@ -25,7 +25,7 @@ C2EB ph2eb 0 {cearly}
 * edges of the period after the settle: CLK rises at a quarter period, so PH2
 * falls first, then PH1 rises, falls at three quarters, and PH2 rises
 .param start={settle*period} half={vdd/2}
-.tran 20p {(settle+count)*period} 0 50p
+.tran 20p {(settle+count)*period} 0 100p
 
 .meas tran t2f   when v(ph2)={half}   fall=1 td={start}
 .meas tran t1r   when v(ph1)={half}   rise=1 td={start}

@@ -98,7 +98,7 @@ Phase drivers                               3.0        6.0        0.13
 
 The delay devices are wide as well as long, so that their own gate capacitance
 and not the wiring sets the delay, and the schematic alone meets every goal
-(Section 5). The phase drivers give 10 to 90 % edges of 0.69 ns into the
+(Section 5). The phase drivers give 10 to 90 % edges of 0.70 ns into the
 150 fF load at the slow corner, against a bound of 1 ns.
 
 4 Layout
@@ -125,33 +125,36 @@ square, is near 40 Ω, which moves an edge into 150 fF by about 6 ps.
 
 ``clock_phases`` drives CLK with a 2 MHz pulse of 1 ns edges, loads every line
 with the bench capacitor of Section 3.1, and reads the edges of the period
-after a settle of two periods. The supply current is the mean over the two
-periods that follow. The skew of a line is the larger of its two edges'
-offsets from the complement at 50 %, and ``early_gap_ns`` is the shorter time
-from a phase falling to the other early phase rising.
+after a settle of two periods, with a largest step of 100 ps. The supply
+current is the mean over that period. The skew of a line is the larger of its
+two edges' offsets from the complement at 50 %, and ``early_gap_ns`` is the
+shorter time from a phase falling to the other early phase rising.
 
 The extracted figures come from ``signoff sim signoff/matchcells.toml
-clock_phases``, run on 2026-12-22 from 06:11 to 06:15 UTC. The schematic
-figures come from the same command with ``--schematic``, run from 06:15 to
-06:17 UTC.
-
-The table gives the extracted and the schematic figure at each corner.
+clock_phases``, run on 2026-12-22 at 06:46 UTC, and the schematic figures from
+the same command with ``--schematic`` at 06:47 UTC. The table gives the
+extracted and the schematic figure at each corner.
 
 =================  ===============  ===============  ===============  ============
 Figure (ns, uA)    tt               slow             fast             Goal
 =================  ===============  ===============  ===============  ============
-nonoverlap_12_ns   11.91 / 5.53     18.43 / 8.14     7.89 / 3.83      2 or more
-nonoverlap_21_ns   11.96 / 5.53     18.50 / 8.14     7.93 / 3.83      2 or more
-lead_1e_ns         4.86 / 2.04      7.54 / 3.05      3.19 / 1.38      1 or more
-lead_2e_ns         4.75 / 2.04      7.35 / 3.05      3.12 / 1.38      1 or more
-edge_ns            0.469 / 0.250    0.691 / 0.371    0.330 / 0.178    1 or less
-skew_ph1_ns        0.072 / 0.003    0.178 / 0.012    0.034 / 0.006
-skew_ph2_ns        0.023 / 0.003    0.100 / 0.012    0.003 / 0.006
-skew_ph1e_ns       0.174 / 0.074    0.286 / 0.112    0.111 / 0.056
-skew_ph2e_ns       0.123 / 0.074    0.197 / 0.112    0.079 / 0.056
+nonoverlap_12_ns   11.91 / 5.54     18.43 / 8.15     7.90 / 3.84      2 or more
+nonoverlap_21_ns   11.97 / 5.54     18.50 / 8.15     7.94 / 3.84      2 or more
+lead_1e_ns         4.86 / 2.04      7.54 / 3.06      3.19 / 1.39      1 or more
+lead_2e_ns         4.75 / 2.05      7.35 / 3.06      3.12 / 1.39      1 or more
+edge_ns            0.484 / 0.276    0.704 / 0.395    0.350 / 0.202    1 or less
+skew_ph1_ns        0.071 / 0.008    0.177 / 0.016    0.031 / 0.009
+skew_ph2_ns        0.023 / 0.007    0.099 / 0.011    0.005 / 0.010
+skew_ph1e_ns       0.171 / 0.064    0.284 / 0.112    0.106 / 0.042
+skew_ph2e_ns       0.120 / 0.069    0.196 / 0.108    0.074 / 0.050
 early_gap_ns       6.62 / 2.85      10.48 / 4.35     4.31 / 1.91
-idd_ua             8.15 / 4.18      7.19 / 3.64      9.21 / 4.80
+idd_ua             8.16 / 4.19      7.19 / 3.64      9.23 / 4.82
 =================  ===============  ===============  ===============  ============
+
+An earlier form of the bench read two periods with a largest step of 50 ps
+(243 CPU s for the three extracted corners, against 141 CPU s now). Its
+figures differed from those above by 0.02 ns or less in the edge times and by
+0.03 ns or less in the edges; the CI budget takes the shorter form.
 
 The extracted cell is about twice as slow as the schematic. The Metal4 straps
 lie side by side at 0.6 um pitch over up to 100 um, so neighbouring signal
@@ -175,7 +178,7 @@ device, both read from the kit's models. A gate is taken to start its own step
 only once its input has finished its swing, so each stage adds its step and
 the step of the stage before. Drain capacitance and the wiring are left out.
 
-At tt the estimate is 4.27 ns against 5.53 ns on the schematic bench, 23 %
+At tt the estimate is 4.27 ns against 5.54 ns on the schematic bench, 23 %
 low. The test in ``tests/test_clockgen.py`` holds it within 30 % of the
 schematic figure. The extracted figure of 11.91 ns is outside that band
 because the estimate has no wiring.
