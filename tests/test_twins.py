@@ -17,7 +17,7 @@ def wire(length_um, metal="Metal3", y=0):
 def test_length_by_hand():
     # 10 um and 4 um of Metal3 that overlap by 1 um, and 6 um of Metal4
     routes = {"A": {"Metal3": [wire(10), db.Box(9000, 0, 13000, 300)], "Metal4": [wire(6, "Metal4")]}}
-    assert lengths(routes, "A") == pytest.approx({"Metal3": 13.0, "Metal4": 6.0})
+    assert lengths(routes, "A") == pytest.approx({"Metal3": 13.0, "Metal4": 6.0}, rel=1e-9, abs=0)
 
 
 def test_missing_net_fails():
@@ -40,7 +40,7 @@ def test_worst_pair_either_order(order):
     rows = balance(routes, pairs if order == "first" else pairs[::-1])
     first, second, _, difference = worst(rows)
     assert (first, second) == ("BP", "BM")
-    assert difference == pytest.approx(3.0)
+    assert difference == pytest.approx(3.0, rel=1e-9, abs=0)
     assert table(rows)[-1] == "largest difference 3.0 um, BP/BM"
 
 
@@ -48,4 +48,4 @@ def test_worst_pair_either_order(order):
 def test_difference_has_no_sign(longer):
     short, long_ = [wire(5)], [wire(7)]
     routes = {"XP": {"Metal3": long_ if longer == "P" else short}, "XM": {"Metal3": short if longer == "P" else long_}}
-    assert balance(routes, (("XP", "XM"),))[0][3] == pytest.approx(2.0)
+    assert balance(routes, (("XP", "XM"),))[0][3] == pytest.approx(2.0, rel=1e-9, abs=0)

@@ -168,11 +168,6 @@ class Maze:
             self.reserved[net] = held
 
     # routing
-    # routing
-    def wires(self, net):
-        """The Metal3 and Metal4 shapes drawn for net, as one region."""
-        return db.Region([box for boxes in self.drawn.get(net, {}).values() for box in boxes])
-
     def beside(self, net, layer):
         """Shapes of net that a wire on layer would run beside for more than a step.
 
