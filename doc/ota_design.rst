@@ -532,10 +532,18 @@ step. The schematic figures of Section 5 (5 ns) equal those of the earlier
 1 ns runs within 0.12 mV and 0.01 dB, and the offset samples to the printed
 digit.
 
-With 5 ns, one ``ota_offset`` run on the extraction with resistance took 38 s
-at tt alone on the machine (1,648 time points; 15.6 s of matrix load and
-18.5 s of factoring), and one on the extraction without resistance 16 s
-(1,857 points). ngspice's KLU solver, tried once, failed on the extraction
+With 5 ns, one ``ota_offset`` run of 12 periods on the extraction with
+resistance took 38 s at tt alone on the machine (1,648 time points; 15.6 s of
+matrix load and 18.5 s of factoring), and one on the extraction without
+resistance 16 s (1,857 points). Read after 8 periods (Section 5), a run on the
+extraction with resistance took 31 s (1,104 points) beside other runs.
+
+The whole CI of commit 2299fa3 (the OTA with its layout in sign-off, before the
+clock generator) ran in 3,002 s on 2 cores (``taskset -c 0,1`` on a clean
+clone, started at 05:49 UTC, with another job's tests on the same cores for a
+few minutes). Of that, the specification's runs took 1,351 s and the faults
+1,367 s, most of it the 40 offset samples that the fault ``half_width_input``
+repeats one after another. ngspice's KLU solver, tried once, failed on the extraction
 with a singular matrix at the first step, so the default solver stays.
 
 9 Layout
