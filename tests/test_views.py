@@ -43,7 +43,7 @@ def test_ports_agree(build, name):
 @pytest.mark.parametrize("folder, suffix", [("netlist", "spice"), ("lef", "lef")])
 def test_committed_views_current(build, folder, suffix):
     committed = sorted(path.name for path in (ROOT / folder).iterdir())
-    block_names = [block.name for block in blocks()]
+    block_names = [block.name for block in blocks() if block.drawn or folder == "netlist"]
     assert committed == sorted(f"{name}.{suffix}" for name in NAMES + block_names)
     for name in committed:
         assert (ROOT / folder / name).read_bytes() == (build / folder / name).read_bytes(), name

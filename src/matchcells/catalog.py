@@ -48,6 +48,7 @@ def ota_parts():
 
 
 def blocks():
+    from matchcells.blocks.biquad import Biquad
     from matchcells.blocks.clockgen import ClockGen
     from matchcells.blocks.ota import Ota
-    return [Ota.from_spec(), ClockGen()]
+    return [Ota.from_spec(), ClockGen(), Biquad()]

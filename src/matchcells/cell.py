@@ -81,6 +81,7 @@ class Cell:
     """A primitive or block: one description, every view."""
 
     generator = "matchcells"
+    drawn = True
 
     @property
     def name(self):

@@ -14,6 +14,7 @@ import numpy as np
 import sympy
 
 from matchcells import spicerun
+from matchcells.blocks.biquad import BRANCHES, INPUT, INTEGRATORS
 from matchcells.cell import check_integer, name_tag
 from matchcells.primitives import CapArray, CmosSwitch
 from matchcells.primitives.cap_array import unit_capacitance
@@ -27,8 +28,6 @@ FS_HZ        = 2e6
 TARGET_HZ    = 100e3
 OUTPUT_PHASE = "PH2"
 PHASES       = ("PH1", "PH2")
-INPUT        = "VIN"
-INTEGRATORS  = {"V1": "CA", "VOUT": "CB"}
 NAMES        = ("CA", "CB", "C1", "C2", "C3", "C4")
 MAX_UNITS    = 400
 
@@ -85,34 +84,6 @@ class ZTransferError(ValueError):
 # ============================================================================
 # circuit as charge equations
 # ============================================================================
-@dataclass(frozen=True)
-class Branch:
-    """A stray-insensitive switched capacitor.
-
-    The bottom plate sits on the source (sense +1) or on the source's twin in the
-    other half circuit (sense -1) during the sample phase and on VCM otherwise. The
-    top plate sits on the integrator's summing node during the transfer phase and on
-    VCMI otherwise. Sample equal to transfer is the delay-free, inverting form.
-    """
-
-    capacitor: str
-    source: str
-    integrator: str
-    sample: str
-    transfer: str
-    sense: int
-
-
-# Low-Q loop: OTA1 integrates on PH1 and holds through PH2, OTA2 integrates on
-# PH2, and C4 discharges every PH1, so it damps CB like a resistor.
-BRANCHES = (
-    Branch("C1", INPUT, "V1", "PH2", "PH1", -1),
-    Branch("C3", "VOUT", "V1", "PH2", "PH1", +1),
-    Branch("C2", "V1", "VOUT", "PH2", "PH2", +1),
-    Branch("C4", "VOUT", "VOUT", "PH2", "PH2", +1),
-)
-
-
 def other(phase):
     return PHASES[1 - PHASES.index(phase)]
 
