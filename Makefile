@@ -11,7 +11,8 @@ export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending check-matching check-hand crossings margins reference commit-views clean
+.PHONY: all views signoff test pytest pending check-matching check-hand check-samples crossings margins reference \
+        thd-long commit-views clean
 
 all: views signoff
 
@@ -37,6 +38,10 @@ signoff: views
 check-hand: $(VENV)/.installed
 	$(PYTHON) -m matchcells.analysis.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv $(HAND_OPTIONS)
 
+# the short offset row's samples against the first ones of the full row, after a signoff run
+check-samples: $(VENV)/.installed
+	$(PYTHON) -m matchcells.analysis.first_samples --values $(BUILD)/signoff/matchcells/spec/values.csv
+
 # OTA benches and saturation margins at the CI corners and the crossings,
 # several CPU minutes each, so neither is part of make test
 crossings: $(VENV)/.installed
@@ -49,6 +54,10 @@ margins: $(VENV)/.installed
 reference: $(VENV)/.installed
 	$(PYTHON) -m matchcells.analysis.ztransfer write benches/biquad_reference.toml
 
+# biquad THD on a 128-point record at tt, about 6 CPU minutes, not part of make test
+thd-long: $(VENV)/.installed
+	$(PYTHON) -m matchcells.analysis.thd long
+
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
@@ -56,7 +65,7 @@ pending:
 	@echo "---- signoff/pending: items not met or not built yet ----"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-test: pytest check-matching signoff check-hand pending
+test: pytest check-matching signoff check-hand check-samples pending
 
 # copy freshly built netlists and LEFs over the committed ones
 commit-views: views

@@ -14,6 +14,7 @@ import numpy as np
 import sympy
 
 from matchcells import spicerun
+from matchcells.analysis.thd import decibels, harmonic_ratio
 from matchcells.blocks.biquad import BRANCHES, INPUT, INTEGRATORS
 from matchcells.cell import check_integer, name_tag
 from matchcells.primitives import CapArray, CmosSwitch
@@ -22,6 +23,7 @@ from matchcells.tech import GRID_NM, get_tech
 
 ROOT      = Path(__file__).resolve().parents[3]
 REFERENCE = ROOT / "benches" / "biquad_reference.toml"
+INCLUDE   = ROOT / "benches" / "biquad_reference.inc"
 SPICEINIT = ROOT / "benches" / ".spiceinit"
 
 FS_HZ        = 2e6
@@ -75,6 +77,16 @@ SWITCH_WIDTHS_N  = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 SWITCH_STEP_V    = 1e-3
 TAU_MAX_NS       = 15.0
 SWITCH_TIMEOUT_S = 120
+
+# THD records as (bin, points), the long one on the same tone
+# The settle count is the least for which the ideal filter's record of a sine
+# switched on at rest reads under THD_SETTLE_DBC at every start phase, and keeps
+# doing so for a record's length of larger counts.
+THD_RECORDS      = {"thd": (1, 64), "thd_long": (2, 128)}
+THD_OUTPUT_VPP   = 0.8
+THD_SETTLE_DBC   = -90.0
+THD_PHASES       = 256
+THD_SETTLE_MAX   = 200
 
 
 class ZTransferError(ValueError):
@@ -525,6 +537,73 @@ def measured_response(counts, sine, branches=BRANCHES):
             np.fft.fft(v1[sine.settle:])[sine.bin] / reference)
 
 
+@dataclass(frozen=True)
+class SwitchedSine:
+    """A unit sine on bin `bin` of a `points` record, zero before instant 0 and at `phase` there."""
+
+    bin: int
+    points: int
+    periods: int
+    phase: float = 0.0
+
+    def __call__(self, instant):
+        if instant < 0:
+            return 0.0
+        return math.sin(self.phase + 2 * math.pi * self.bin * instant / self.points)
+
+
+def settle_readings(bin, points, counts=None, branches=BRANCHES, phases=THD_PHASES, settle_max=THD_SETTLE_MAX):
+    """Worst THD reading (dBc) over the start phases of a switched-on sine, for each settle count.
+
+    The filter is linear, so the record of a start phase is the sum of the sine's and
+    the cosine's records weighted by the cosine and sine of the phase.
+    """
+    counts = check_counts(COUNTS if counts is None else counts)
+    require_stable(counts, branches)
+    periods = settle_max + points
+    _, sine = simulate(counts, SwitchedSine(bin, points, periods), branches)
+    _, cosine = simulate(counts, SwitchedSine(bin, points, periods, math.pi / 2), branches)
+    angles = 2 * np.pi * np.arange(phases) / phases
+    readings = []
+    for settle in range(settle_max + 1):
+        records = (np.outer(np.cos(angles), sine[settle:settle + points])
+                   + np.outer(np.sin(angles), cosine[settle:settle + points]))
+        readings.append(decibels(float(harmonic_ratio(records, bin).max())))
+    return readings
+
+
+def first_settled(readings, horizon, limit_dbc=THD_SETTLE_DBC):
+    """Least settle count whose reading and the next horizon readings are all under the limit."""
+    for settle in range(len(readings) - horizon):
+        if all(reading < limit_dbc for reading in readings[settle:settle + horizon + 1]):
+            return settle
+    raise ZTransferError(f"no settle count up to {len(readings) - horizon - 1} keeps the record under "
+                         f"{limit_dbc:g} dBc")
+
+
+def settle_count(bin, points, counts=None, branches=BRANCHES):
+    return first_settled(settle_readings(bin, points, counts, branches), points)
+
+
+def thd_amplitude(bin, points, counts=None, branches=BRANCHES):
+    """Differential input peak that gives THD_OUTPUT_VPP at the output."""
+    counts = check_counts(COUNTS if counts is None else counts)
+    gain = abs(complex(response(counts, bin * FS_HZ / points, branches)))
+    return THD_OUTPUT_VPP / 2 / gain
+
+
+def thd_figures(counts=None, branches=BRANCHES):
+    """Amplitude and per record its bin, points and settle count."""
+    found = {}
+    for name, (bin, points) in THD_RECORDS.items():
+        found[name] = {"bin": bin, "points": points, "settle": settle_count(bin, points, counts, branches),
+                       "amplitude_v": thd_amplitude(bin, points, counts, branches)}
+    tones = {bin * FS_HZ / points for bin, points in THD_RECORDS.values()}
+    if len(tones) != 1:
+        raise ZTransferError(f"the THD records hold different tones: {sorted(tones)} Hz")
+    return found
+
+
 def impulse_energy(counts, periods=400, branches=BRANCHES):
     """Sum of squares of the output samples for a unit impulse at PH2 of period 0."""
 
@@ -708,9 +787,10 @@ def switch_widths(table, unit_f, counts=None, branches=BRANCHES, limit_ns=TAU_MA
 # ============================================================================
 # committed reference
 # ============================================================================
-def reference_text(counts=None, branches=BRANCHES):
+def reference_text(counts=None, branches=BRANCHES, thd=None):
     counts = check_counts(COUNTS if counts is None else counts)
     values = figures(counts, branches)
+    thd = thd or thd_figures(counts, branches)
     lines = ["# Generated by make reference (python -m matchcells.analysis.ztransfer write); do not edit.",
              "[clock]",
              f"fs_mhz       = {FS_HZ / 1e6:.1f}",
@@ -721,14 +801,39 @@ def reference_text(counts=None, branches=BRANCHES):
     lines += ["",
               "[response]",
               f"corner_khz   = {values['corner_khz']:.6f}",
-              f"dc_gain_db   = {round(values['dc_gain_db'], 6) + 0.0:.6f}",
-              ""]
-    return "\n".join(lines)
+              f"dc_gain_db   = {round(values['dc_gain_db'], 6) + 0.0:.6f}"]
+    for name, record in thd.items():
+        lines += ["",
+                  f"[{name}]",
+                  f"tone_khz     = {record['bin'] * FS_HZ / record['points'] / 1e3:.4f}",
+                  f"bin          = {record['bin']}",
+                  f"points       = {record['points']}",
+                  f"settle       = {record['settle']}",
+                  f"amplitude_v  = {record['amplitude_v']:.6f}",
+                  f"output_vpp   = {THD_OUTPUT_VPP:.3f}",
+                  f"settle_dbc   = {THD_SETTLE_DBC:.1f}",
+                  f"phases       = {THD_PHASES}"]
+    return "\n".join(lines) + "\n"
 
 
-def write_reference(path=REFERENCE):
-    Path(path).write_text(reference_text())
-    return Path(path)
+def include_text(counts=None, branches=BRANCHES, thd=None):
+    """The THD records as .param lines for the decks."""
+    thd = thd or thd_figures(counts, branches)
+    lines = ["* Generated by make reference (python -m matchcells.analysis.ztransfer write); do not edit."]
+    for name, record in thd.items():
+        lines.append(f".param {name}_bin={record['bin']} {name}_points={record['points']} "
+                     f"{name}_settle={record['settle']} {name}_amp={record['amplitude_v']:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def write_reference(path=REFERENCE, include=None):
+    """Write the TOML reference and the deck include beside it."""
+    path = Path(path)
+    include = path.with_suffix(".inc") if include is None else Path(include)
+    thd = thd_figures()
+    path.write_text(reference_text(thd=thd))
+    include.write_text(include_text(thd=thd))
+    return path, include
 
 
 # ============================================================================
@@ -741,6 +846,9 @@ def show_model():
     lines += [f"{name:<16} = {value:.6f}" for name, value in values.items()]
     for capacitor, gain in noise_gains().items():
         lines.append(f"{'noise_gain_' + capacitor:<16} = {gain:.6f}")
+    for name, record in thd_figures().items():
+        lines.append(f"{name + '_settle':<16} = {record['settle']}")
+        lines.append(f"{name + '_amp_v':<16} = {record['amplitude_v']:.6f}")
     problems = violations(values)
     lines += [f"FAIL {problem}" for problem in problems]
     return lines, not problems
@@ -806,7 +914,7 @@ def show_switches():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.ztransfer")
     commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("write", help="write the reference file")
+    write = commands.add_parser("write", help="write the reference file and its deck include beside it")
     write.add_argument("path", nargs="?", default=str(REFERENCE))
     commands.add_parser("show", help="transfer functions and figures of the chosen counts")
     commands.add_parser("check", help="time-step check and model mistakes")
@@ -817,7 +925,8 @@ def main(argv=None):
 
     try:
         if arguments.command == "write":
-            print(f"wrote {write_reference(arguments.path)}")
+            for path in write_reference(arguments.path):
+                print(f"wrote {path}")
             return 0
         show = {"show": show_model, "check": show_check, "choose": show_candidates, "units": show_units,
                 "switches": show_switches}[arguments.command]

@@ -1,0 +1,403 @@
+.. ===========================================================================
+.. biquad_design.rst
+.. SC biquad design report at schematic level
+.. ===========================================================================
+
+=================================
+SC biquad low-pass filter: design
+=================================
+
+1 Circuit
+=========
+
+``Biquad`` (``matchcells.blocks.biquad``) is the fully differential
+two-integrator loop of the biquad note (Fleischer and Laker, low-Q form). OTA1
+integrates on CA and OTA2 on CB. C1 takes the input into OTA1, C3 feeds the
+output back into OTA1, C2 couples V1 into OTA2, and C4 damps CB. Every
+capacitor is a whole number of 110 fF ``cap_cmim`` units (side 8.5 µm) in one
+of two ``CapArray`` instances, one an integrator, so every ratio that sets the
+response lies within one array. The netlist holds only kit devices through
+the project's own primitives, with no ideal element.
+
+Half circuit P carries INP, V1P (OTA1 OUTP) and OUTP (OTA2 OUTP). Each
+integrating capacitor runs from an OTA output to the input that closes a
+negative loop, so the summing node S1P is OTA1's INM and S2P is OTA2's INM. A
+branch of sense −1 (C1) takes its bottom plate from the other half circuit.
+
+Every switched capacitor has its top plate on the summing side and its bottom
+plate on the signal side. The bottom plate is switched by a ``CmosSwitch``
+between its source (sample phase) and VCM (the other phase). The top plate is
+switched by an ``nmos_switch`` between the summing node (transfer phase) and
+VCMI, on the early phases, so the summing-node switches open first and the
+charge that they inject does not depend on the signal. C1 and C3 transfer into
+OTA1 on the same phases, so they share one top-plate net and its two switches,
+and so do C2 and C4 on OTA2.
+
+The clock generator of the clock generator datasheet makes PH1, PH2, PH1E,
+PH2E and their complements from CLK. PH2 ends on the rising edge of CLK, and
+the output is valid at the end of PH2. Both OTAs take PH1 and PH2 for their
+CMFB.
+
+IBIAS sinks into an NMOS cascode mirror of ratio 1:1:1, the same cell as the
+OTA's own bias reference. Its two outputs feed the diode of a PMOS cascode
+mirror of ratio 1:1:1 and a PMOS diode that sets that mirror's cascode gate.
+The PMOS mirror has the current density of the OTA's PMOS sources, and its two
+outputs source 5 µA into the IBIAS port of each OTA (design review R8, R14).
+
+The parts are listed below.
+
+====================  ==========================================================
+Part                  Primitive or block (cell name)
+====================  ==========================================================
+OTA1, OTA2            ``ota``
+Clock                 ``clockgen``
+CA, C1, C3            ``cap_array_u8p5_cax12_c1x2_c3x2_d1``
+CB, C2, C4            ``cap_array_u8p5_cbx10_c2x8_c4x6_d1``
+C1, C3 bottom plates  ``cmos_switch_wn1_ln0p13_wp2_lp0p13``
+C2 bottom plates      ``cmos_switch_wn2p5_ln0p13_wp5_lp0p13``
+C4 bottom plates      ``cmos_switch_wn2_ln0p13_wp4_lp0p13``
+OTA1 top plates       ``nmos_switch_w1_l0p13``
+OTA2 top plates       ``nmos_switch_w2_l0p13``
+NMOS bias mirror      ``cascode_mirror_n_w6_l2_wc6_lc1_r1_1_1_taps``
+PMOS bias mirror      ``cascode_mirror_p_w9_l1_wc8p5_lc0p5_r1_1_1``
+PMOS cascode diode    ``sg13_lv_pmos`` W 1.91 µm, L 0.5 µm
+====================  ==========================================================
+
+The flattened netlist holds 499 MOS devices: 139 in each OTA, 68 in the clock
+generator, 32 in the bias mirrors, the cascode diode, and 120 in the 16
+``CmosSwitch`` and 8 ``nmos_switch`` instances.
+
+2 Ports
+=======
+
+The ports are listed below, in their netlist order.
+
+==========  =========  ===================================================================
+Port        Direction  Function
+==========  =========  ===================================================================
+VDD, VSS    supply     1.2 V supply and ground
+CLK         input      2 MHz clock, 50 % duty
+INP, INM    input      differential input, common mode 0.60 V
+OUTP, OUTM  output     differential output, valid at the end of PH2
+VCM         input      0.60 V, output common mode and bottom-plate reference
+VCMI        input      0.30 V, OTA input common mode and top-plate reference
+IBIAS       input      5 µA flowing into the port, copied to each OTA by the bias mirrors
+==========  =========  ===================================================================
+
+3 Capacitors
+============
+
+The counts come from ``benches/biquad_reference.toml``, which the z-domain
+model writes (biquad note, Section 2). The table gives the units on each side.
+
+=========  ========================  =====  ===========  ================
+Capacitor  Role                      Units  Capacitance  Array
+=========  ========================  =====  ===========  ================
+CA         OTA1 integrating          12     1,319.9 fF   first
+C1         input, sense −1           2      220.0 fF     first
+C3         feedback from the output  2      220.0 fF     first
+CB         OTA2 integrating          10     1,099.9 fF   second
+C2         V1 into OTA2              8      879.9 fF     second
+C4         damping around CB         6      659.9 fF     second
+=========  ========================  =====  ===========  ================
+
+4 Switches and clocking
+=======================
+
+Each switch and the phase that closes it are listed below for half circuit
+P. Half circuit M is the same with P and M exchanged.
+
+===============  ====================  ===============  =============  ======
+Switch           Between               Cell             Closed on      Lines
+===============  ====================  ===============  =============  ======
+XSSC1P           BC1P and INM          Wn 1, Wp 2       PH2            PH2
+XSVC1P           BC1P and VCM          Wn 1, Wp 2       PH1            PH1
+XSSC3P           BC3P and OUTP         Wn 1, Wp 2       PH2            PH2
+XSVC3P           BC3P and VCM          Wn 1, Wp 2       PH1            PH1
+XSSC2P           BC2P and V1P          Wn 2.5, Wp 5     PH2            PH2
+XSVC2P           BC2P and VCM          Wn 2.5, Wp 5     PH1            PH1
+XSSC4P           BC4P and OUTP         Wn 2, Wp 4       PH2            PH2
+XSVC4P           BC4P and VCM          Wn 2, Wp 4       PH1            PH1
+XSTT121P         C1/C3 top and S1P     nmos W 1         PH1E           PH1E
+XSIT121P         C1/C3 top and VCMI    nmos W 1         PH2E           PH2E
+XSTT222P         C2/C4 top and S2P     nmos W 2         PH2E           PH2E
+XSIT222P         C2/C4 top and VCMI    nmos W 2         PH1E           PH1E
+===============  ====================  ===============  =============  ======
+
+The switch time constants were taken at mos_ss, 1.08 V, −40 °C by
+``python -m matchcells.analysis.biquad_checks switches``, from the on-resistance
+of each cell with 1 mV across it (at 0.4, 0.6 and 0.8 V for a signal switch,
+the largest kept, and at VCMI for a summing-node switch) times the nominal
+capacitance that it serves (design review R18). The series figure adds a
+capacitor's bottom and top switch.
+
+===============  ================  ===========  ==============
+Switch           Resistance        Capacitance  Time constant
+===============  ================  ===========  ==============
+C1, C3 bottom    38.20 kΩ          220.0 fF     8.40 ns
+C2 bottom        13.89 kΩ          879.9 fF     12.22 ns
+C4 bottom        17.59 kΩ          659.9 fF     11.61 ns
+OTA1 top plate   3.76 kΩ           440.0 fF     1.65 ns
+OTA2 top plate   1.62 kΩ           1,539.9 fF   2.49 ns
+C2 in series                                    14.71 ns
+C4 in series                                    14.09 ns
+C1, C3 series                                   10.06 ns
+===============  ================  ===========  ==============
+
+Every figure is under 15 ns. Note that the C2 series figure leaves 2 % of
+room at nominal capacitance and passes 15 ns with the kit's cap_wcs
+capacitance (about 16.2 ns). The settling figure of Section 7 is measured with
+the capacitor corner of each CI corner and holds there.
+
+5 Bias
+======
+
+Each OTA's bias current inside the biquad was measured by
+``python -m matchcells.analysis.biquad_checks bias --corner all``, which puts
+a bench-only 0 V source in series with each OTA's IBIAS pin and takes the
+operating point with the bench's servos. The two OTAs read the same current.
+
+=======  ==================  ===========
+Corner   OTA1, OTA2 current  Against 5 µA
+=======  ==================  ===========
+tt       5.0485 µA           +0.97 %
+slow     5.0369 µA           +0.74 %
+fast     5.0551 µA           +1.10 %
+=======  ==================  ===========
+
+The OTA IBIAS pins sit at 0.47 V (tt), 0.47 V (slow) and 0.48 V (fast), which
+leaves the PMOS mirror outputs 0.61 V or more.
+
+6 Benches
+=========
+
+6.1 Operating point
+-------------------
+
+The summing nodes and the CMFB nodes connect only to capacitors and gates, so
+the filter has no operating point of its own (design review R7). Every bench
+includes ``benches/biquad_supply.inc``, which holds the operating point with
+bench-only elements and releases them 10 ps after t = 0, before the first
+clock edge at 125 ns. Each OTA's CMFB node is driven by a servo that puts its
+output common mode at VCM, and each summing node follows its output less
+VCM − VCMI, which closes each OTA in unity feedback. The state held is the
+settled state at zero input at every corner, with mismatch on as well, so no
+``.ic`` of corner-dependent values is needed. A release ramped over 5 ns with
+the servos still in the loop made the transient ring, so the release is
+instantaneous.
+
+Outputs are read at the falling edge of PH2E, which ends PH2. The records are
+written by ``wrdata`` and read by post scripts in
+``matchcells.analysis``.
+
+6.2 Response
+------------
+
+``biquad_response`` applies six tones of 40 mV differential each on bins 1 to
+6 of a 64-point record (31.25 to 187.5 kHz), all starting at zero, and reads
+64 periods after 32 settling periods. ``matchcells.analysis.biquad_response``
+takes the output and input spectra on the tone bins, fits the measured ratio
+to b·z/(z² + a1·z + a0) by least squares, the form of the reference's
+transfer function, and finds the −3 dB corner of the fitted function. It
+fails on a record that is not coherent (input power off the tone bins over
+1e-5 of the tones), that is too short or that does not clock at the
+reference's rate.
+
+On the ideal record of the z-domain model the start-up transient of the
+switched-on tones leaves 0.003 % of corner error after 32 periods and 0.02 %
+after 24, which the tests hold.
+
+The figures printed are listed below.
+
+================  ====================================================================
+Figure            Meaning
+================  ====================================================================
+corner_error_pct  fitted corner against the reference's 101.756 kHz
+f3db_khz          fitted corner
+vocm_error_mv     output common mode minus VCM, the worst over the record
+v1cm_error_mv     the same for OTA1's output
+vcmi_error_mv     input common mode of either OTA minus VCMI, the worst at the end of
+                  either phase (vcmi1_error_mv, vcmi2_error_mv for each OTA)
+idd_ua            mean current from VDD over the record, IBIAS included
+v1_peak_v         largest differential V1 at the end of either phase
+settling_pct      move of V1 or the output over the last 25 ns of PH2, over its
+                  largest step in the record
+================  ====================================================================
+
+The output moves less over the last 25 ns than its remaining error only while
+its settling time constant is under 36 ns, so settling_pct bounds the
+settling error of an OTA that meets its bandwidth target (design review R11).
+
+6.3 Distortion
+--------------
+
+``biquad_thd`` applies a differential sine on bin 1 of a 64-point record
+(31.25 kHz). Its amplitude, 0.403102 V peak, makes the reference's output
+0.8 Vpp, and it settles for 37 periods before the record (design review R16,
+R19). Both numbers are derived from the counts by ``make reference``, which
+writes them into ``benches/biquad_reference.inc``. The settle count is the
+least count after which the ideal filter's record reads under −90 dBc at all
+of 256 start phases and stays under for one record length. It reads
+−89.16 dBc after 36 periods, −93.31 dBc after 37 and −67.2 dBc after 24.
+``matchcells.analysis.thd`` takes the THD from a coherent FFT of the output
+samples over every harmonic bin. ``make thd-long`` runs the 128-point form
+(bin 2, 35 settling periods) at tt.
+
+The second method is ngspice ``fourier`` over the final tone period. The
+continuous output is no clean staircase, because each PH2 first pulls OTA2's
+output away and then settles it again, so fourier on it reads −56 dBc at tt.
+A bench-only track and hold, which tracks over PH1 and holds over PH2, gives
+fourier the settled output (thd_fourier_dbc). The continuous figure is
+printed as thd_continuous_dbc.
+
+6.4 Supply rejection
+--------------------
+
+``biquad_psrr`` (``matchcells.analysis.biquad_psrr``) runs five fixed
+mismatch seeds at tt with the kit's mos_tt_mismatch models (design review
+R15). Each seed runs the bench at VDD − 10 mV and at VDD + 10 mV by
+``alterparam`` in one ngspice run, which keeps the sample's mismatch, and
+reads the differential output at zero input, averaged over the 20 ns before
+PH2E falls, after 24 periods. The quasi-static reading stands in for 1 kHz,
+which is far below the corner. A run also fails when VDD is off its level,
+when the outputs are more than 50 mV apart or their common mode more than
+50 mV from VCM. The alterparam run of seed 1 gave data identical to two
+separate runs of that seed, and 24 and 48 settling periods read within
+0.15 dB.
+
+6.5 Noise
+---------
+
+``biquad_noise`` (``matchcells.analysis.biquad_noise``) is a sampled-noise
+analysis at tt. The kT/C noise of each switched capacitor is sampled once a
+period on each half circuit and reaches the output through its z-domain noise
+gain, at the ``cap_cmim`` unit capacitance. Each OTA's noise at the end of
+each phase is taken as a white sample of its summing-node voltage, of
+variance S·(π/2)·f3dB, where S is the lowest input-referred density between
+fs/2 and f3dB and f3dB the closed-loop corner, both from an ngspice
+``.noise`` run of the OTA closed by that phase's capacitors. Each sample is
+referred to the output by a charge model of the summing nodes stepped over
+400 periods, and the parts are added in power. Switch resistance, node
+parasitics, the switches' noise during transfer and flicker noise (about
+1.3 µVrms by hand) are left out.
+
+7 Figures
+=========
+
+7.1 Rows at the three corners
+-----------------------------
+
+The figures below were printed by ``signoff sim signoff/matchcells.toml
+biquad_response --schematic`` (2026-12-22, 20:56 UTC) and ``signoff sim
+signoff/matchcells.toml biquad_thd --schematic`` (21:07 UTC). They were not
+taken from the extracted biquad, which is not drawn yet.
+
+====================  ============  ============  ============  ==================
+Figure                tt            slow          fast          Limit
+====================  ============  ============  ============  ==================
+corner_error_pct      −0.005        +0.029        −0.015        −2 to 2
+f3db_khz              101.75        101.78        101.74
+vocm_error_mv         +0.32         +0.39         +14.12        −20 to 20
+idd_ua                129.5         128.6         130.4         300 or less
+thd_dbc               −89.0         −81.3         −82.2         −60 or less
+thd_fourier_dbc       −88.7         −80.4         −84.7
+hd3_dbc               −90.2         −81.6         −87.3
+vcmi_error_mv         +2.42         +1.29         +19.38        −30 to 30 (goal)
+settling_pct          0.045         0.061         0.032         0.1 or less (goal)
+v1cm_error_mv         −0.22         +0.27         +14.01
+v1_peak_v             0.1076        0.1076        0.1076
+====================  ============  ============  ============  ==================
+
+Every row and goal holds at every corner. The fast corner carries 14 mV of
+output common-mode error in both OTAs and 19 mV of summing-node common-mode
+error in OTA2, with the input at zero as well. The same bench at fast with
+ideal phases in place of the clock generator (0.5 ns edges, complements
+aligned, early phases 2 ns ahead) read 0.04 mV and 0.51 mV at the outputs of
+OTA2 and OTA1, so the error comes from the charge that the CMFB switches
+inject under the generator's edges. It leaves 5.9 mV of room to the
+specification's 20 mV.
+
+7.2 Stretch rows
+----------------
+
+The stretch rows at tt are given below, from ``signoff sim`` runs of each
+bench on a scratch copy of the configuration.
+
+==========  ====================================  ============  ==============
+Row         Figure                                tt            Limit
+==========  ====================================  ============  ==============
+psrr        lowest of five seeds                  46.2 dB       60 dB or more
+psrr        seeds 1 to 5                          69.3, 46.2,
+                                                  59.4, 60.0,
+                                                  88.5 dB
+noise       vn_uvrms                              269.5 µVrms   150 µVrms or less
+noise       kT/C part                             124.6 µVrms
+noise       OTA part                              238.9 µVrms
+==========  ====================================  ============  ==============
+
+Both stretch rows miss and stand as goals in the pending list. The OTAs set
+the noise figure: OTA2 in PH2 gives 190 µVrms at the output and OTA1 119 and
+81 µVrms in its two phases. The OTA's input-referred density is 21.2 nV/√Hz,
+of which the folding sources (gm 346 µS against 218 µS in the input pair)
+give more than the pair. A larger unit capacitor would not meet the row.
+
+8 Checks against a second method
+================================
+
+The checks below were run once on this design, each by the command named.
+
+==================  =====================================================  ==================================
+Figure              Second method                                          Result
+==================  =====================================================  ==================================
+corner_error_pct    the response bench on ideal switches, an ideal OTA     CA 12: +0.013 %; CA 11: +9.297 %
+                    and ideal capacitors, ``biquad_checks ideal``,         (+9.285); CA 13: −8.134 %
+                    against the z-domain model (limit 0.2 points)          (−8.148)
+thd_dbc             synthetic record with a −60 dBc third harmonic         within 0.5 dB (tests)
+thd_dbc             the ideal record of the committed counts               under −90 dBc after 37 periods
+thd_dbc             ngspice ``fourier`` on the held output                 0.3 dB (tt), 0.9 dB (slow),
+                                                                           2.6 dB (fast)
+switch tau          on-resistance times capacitance, Section 4             14.71 ns or less
+bias current        ammeters at the OTA pins, Section 5                    within 1.1 % of 5 µA
+psrr                alterparam run against two separate runs, seed 1       identical data
+noise, kT/C part    hand sum of kT/C times the noise gains                 124.6 µVrms (tests)
+==================  =====================================================  ==================================
+
+9 Bench cost
+============
+
+The costs below are CPU seconds of the ngspice processes in the runs of
+Section 7, with one thread each. The schematic biquad costs 2.1 to 2.5 CPU s a
+clock period, set by the time points at the clock and switch edges. A largest
+step of 10 ns in place of 5 ns gave no saving (13,722 against 16,425 points,
+the same CPU time) and moved the corner reading by about 0.02 %, so the
+benches keep 5 ns.
+
+===============  =======  =====  ===================  ========
+Bench            Corners  Runs   Periods a run        CPU s
+===============  =======  =====  ===================  ========
+biquad_response  3        3      97                   613
+biquad_thd       3        3      102                  686
+biquad_psrr      tt       5      2 × 24.5             603
+biquad_noise     tt       1      .noise only          8
+===============  =======  =====  ===================  ========
+
+The biquad adds about 1,910 CPU seconds to CI. The half-width fault now
+fails the project row offset_first_samples, which holds the first four of the
+forty seeds of offset_samples with its figure and limits, so the faulted copy
+runs four extracted offset samples in place of forty. A miss of the short row
+is a miss of the full row, and ``make check-samples`` holds the short row's
+four values equal to the first four of the full row after each signoff run.
+The whole CI was timed on two cores as given in the closing note of this
+work.
+
+10 Open items
+=============
+
+The layout, the extraction and the moved-unit fault belong to the next
+issues. The items below remain open at schematic level.
+
+- PSRR 46.2 dB and noise 269.5 µVrms miss their stretch rows.
+- The output common-mode error at fast (14.1 mV) comes from the clock
+  generator's edges at the CMFB switches.
+- The C2 series switch time constant passes 15 ns with cap_wcs capacitance.
+- The biquad's benches have not run at the crossings.

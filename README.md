@@ -48,8 +48,20 @@ drawn, in the signoff configuration, and its bench `clock_phases` holds the non-
 lead and the edge to project goals on the extracted cell (see `doc/clockgen_design.rst`). The
 z-domain reference of the biquad, its capacitor counts, the unit capacitor and the signal switch
 widths come from `matchcells.analysis.ztransfer` (see `doc/biquad_note.rst`); `make reference`
-rewrites `benches/biquad_reference.toml` from it. The design, its floorplan, its layout and its
-figures are in `doc/ota_design.rst`.
+rewrites `benches/biquad_reference.toml` and `benches/biquad_reference.inc` (the THD bench's settle
+count and amplitude) from it. The design, its floorplan, its layout and its figures are in
+`doc/ota_design.rst`.
+
+The SC biquad (`matchcells.blocks.biquad.Biquad`) places two OTAs, the clock generator, two
+capacitor arrays, the signal and summing-node switches and the bias mirrors. Only its netlist is
+written so far (`netlist/biquad.spice`), and signoff holds its rows to that schematic. Its benches
+are `biquad_response` (corner, output common mode, supply current, settling), `biquad_thd`,
+`biquad_psrr` and `biquad_noise`, all sharing `benches/biquad_supply.inc`, and their post scripts
+and command benches live in `matchcells.analysis` (`biquad_response`, `thd`, `biquad_psrr`,
+`biquad_noise`). `python -m matchcells.analysis.biquad_checks ideal|switches|bias` runs the response
+bench on an ideal model against the z-domain reference, the switch time constants at the slow cold
+crossing and each OTA's bias current at the three corners. The design and its figures are in
+`doc/biquad_design.rst`.
 
 ## 2 Set-up and use
 
@@ -60,13 +72,17 @@ environment in `.venv`. The two commands are:
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
-| `make test` | runs pytest, builds every view, runs the matching checker, signoff whole and the OTA hand checks, and prints the pending list |
+| `make test` | runs pytest, builds every view, runs the matching checker, signoff whole, the OTA hand checks and the check of the first offset samples, and prints the pending list |
 
 `make check-matching` runs the matching checker on every built cell and on the OTA. Matched sets are
 sought within each guard ring, so two separate parts of a block never form one set. It reads only the GDS and
 its port labels, and reports each matched set with the spread of its group centroids (limit
 5 nm), each array with its perimeter dummies, and each guard ring with the closure of its
 diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
+
+`make check-samples` holds the four samples of the project row `offset_first_samples`, on which
+the half-width fault is caught, equal to the first four of the forty of `offset_samples` in the last
+signoff run. `make thd-long` runs the biquad's THD bench on a 128-point record at tt.
 
 `make check-hand` compares the OTA's gain and offset from the last signoff run with their hand
 values, and `python -m matchcells.analysis.ota_checks op|ac|cm --corner all` prints the OTA's
