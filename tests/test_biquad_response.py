@@ -259,7 +259,7 @@ def test_fit_needs_two_tones():
 
 def test_unstable_fit_fails():
     with pytest.raises(RecordError, match="unstable"):
-        record.corner_hz((1.0, -2.5, 1.5), 2e6)
+        biquad_response.corner_hz((1.0, -2.5, 1.5), 2e6)
 
 
 def test_instant_outside_the_run_fails():
@@ -274,5 +274,5 @@ def test_fit_is_exact_on_a_known_function():
     fit = record.fit_second_order(z, coefficients[0] * z / (z * z + coefficients[1] * z + coefficients[2]))
     assert fit == pytest.approx(coefficients, rel=1e-9, abs=1e-12)
     level = abs(record.fitted_response(coefficients, 0.0, fs)) / math.sqrt(2)
-    corner = record.corner_hz(coefficients, fs)
+    corner = biquad_response.corner_hz(coefficients, fs)
     assert abs(record.fitted_response(coefficients, corner, fs)) == pytest.approx(level, rel=1e-9, abs=0)

@@ -318,14 +318,7 @@ def figure_name(cell_name, voltage):
 
 
 def switch_deck(cells, corner=SWITCH_CORNER):
-    lines = ["biquad switch on-resistance",
-             f".lib cornerMOSlv.lib {corner['mos']}",
-             f".temp {corner['temp']:g}",
-             ".include cells.spice",
-             f"VDD vdd 0 {corner['vdd']:g}",
-             "VSS vss 0 0",
-             f"VPH ph 0 {corner['vdd']:g}",
-             "VPHB phb 0 0"]
+    lines = ztransfer.switch_header("biquad switch on-resistance", corner)
     prints = []
     for index, (name, (cell, voltages)) in enumerate(cells.items()):
         supplies = "vdd vss" if cell.style == "cmos" else "vss"

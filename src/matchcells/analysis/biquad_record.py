@@ -166,26 +166,11 @@ def fitted_response(coefficients, f_hz, fs_hz):
     return b * z / (z * z + a1 * z + a0)
 
 
-def corner_hz(coefficients, fs_hz, points=8192, bisections=60):
-    """First -3 dB crossing below DC of the fitted response."""
-    b, a1, a0 = coefficients
+def check_stable(coefficients):
+    _, a1, a0 = coefficients
     poles = np.roots([1, a1, a0])
     if not np.all(np.abs(poles) < 1):
         raise RecordError(f"the fitted response is unstable, pole magnitudes {np.abs(poles).round(4).tolist()}")
-
-    def magnitude(f):
-        return np.abs(fitted_response(coefficients, f, fs_hz))
-
-    level = magnitude(0.0) / math.sqrt(2)
-    grid = np.linspace(0, fs_hz / 2, points + 1)
-    below = np.nonzero(magnitude(grid) < level)[0]
-    if not below.size:
-        raise RecordError("the fitted response never falls 3 dB below DC")
-    low, high = grid[below[0] - 1], grid[below[0]]
-    for _ in range(bisections):
-        middle = (low + high) / 2
-        low, high = (middle, high) if magnitude(middle) >= level else (low, middle)
-    return (low + high) / 2
 
 
 def worst(values):

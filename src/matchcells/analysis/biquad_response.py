@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from matchcells.analysis import biquad_record as record
+from matchcells.analysis import ztransfer
 from matchcells.analysis.biquad_record import RecordError
 
 ROOT      = Path(__file__).resolve().parents[3]
@@ -31,6 +32,15 @@ def reference_corner_hz(path=REFERENCE):
         raise RecordError(f"no biquad reference at {path}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise RecordError(f"{path} gives no corner and clock: {error}") from None
+
+
+def corner_hz(coefficients, fs_hz):
+    """First -3 dB crossing below DC of the fitted response, by the reference's own search."""
+    record.check_stable(coefficients)
+    try:
+        return ztransfer.corner_of(lambda f: np.abs(record.fitted_response(coefficients, f, fs_hz)))
+    except ztransfer.ZTransferError as error:
+        raise RecordError(f"fitted response: {error}") from None
 
 
 def phase_ends(data, name, vdd, settle, points, period):
@@ -67,7 +77,7 @@ def figures(data, params, reference=REFERENCE):
     record.check_coherent(x, bins)
     z = np.exp(2j * np.pi * np.array(bins) / points)
     fit = record.fit_second_order(z, y[bins] / x[bins])
-    corner = record.corner_hz(fit, fs)
+    corner = corner_hz(fit, fs)
 
     # settling over the last window of PH2
     moved, steps = [], []

@@ -711,15 +711,20 @@ def figure_name(w_n, level):
     return f"r_wn{name_tag(w_n)}_{level_tag(level)}"
 
 
+def switch_header(title, corner=SWITCH_CORNER):
+    """Deck lines up to the switches: models, supplies and the phase held closed."""
+    return [title,
+            f".lib cornerMOSlv.lib {corner['mos']}",
+            f".temp {corner['temp']:g}",
+            ".include cells.spice",
+            f"VDD vdd 0 {corner['vdd']:g}",
+            "VSS vss 0 0",
+            f"VPH ph 0 {corner['vdd']:g}",
+            "VPHB phb 0 0"]
+
+
 def switch_deck(widths_n=SWITCH_WIDTHS_N, levels=SWITCH_LEVELS, corner=SWITCH_CORNER):
-    lines = ["signal switch on-resistance",
-             f".lib cornerMOSlv.lib {corner['mos']}",
-             f".temp {corner['temp']:g}",
-             ".include cells.spice",
-             f"VDD vdd 0 {corner['vdd']:g}",
-             "VSS vss 0 0",
-             f"VPH ph 0 {corner['vdd']:g}",
-             "VPHB phb 0 0"]
+    lines = switch_header("signal switch on-resistance", corner)
     prints = []
     for w_n in widths_n:
         cell = switch_cell(w_n)
