@@ -278,8 +278,8 @@ fs/2 and f3dB and f3dB the closed-loop corner, both from an ngspice
 ``.noise`` run of the OTA closed by that phase's capacitors. Each sample is
 referred to the output by a charge model of the summing nodes stepped over
 400 periods, and the parts are added in power. Switch resistance, node
-parasitics, the switches' noise during transfer and flicker noise (about
-1.3 µVrms by hand) are left out.
+parasitics, the switches' noise during transfer and flicker noise are left
+out.
 
 7 Figures
 =========
@@ -320,8 +320,13 @@ specification's 20 mV.
 7.2 Stretch rows
 ----------------
 
-The stretch rows at tt are given below, from ``signoff sim`` runs of each
-bench on a scratch copy of the configuration.
+The stretch rows at tt are given below. The lowest PSRR and the noise total
+were printed by the whole ``signoff run signoff/matchcells.toml`` of
+2026-12-22, 21:14 UTC, and the parts by the runs of each command bench at tt
+(``python -m matchcells.analysis.biquad_psrr`` and ``biquad_noise``) on the
+same netlist. That signoff run also printed the biquad_vcmi and
+biquad_settling figures of Section 7.1 at all three corners, equal to the
+``signoff sim`` runs.
 
 ==========  ====================================  ============  ==============
 Row         Figure                                tt            Limit

@@ -57,7 +57,7 @@ def test_ideal_netlist_has_every_switch_and_capacitor(block, unit_f):
     assert len(capacitors) == 12
     for name, count in block.counts.items():
         for side in "PM":
-            assert float(capacitors[f"C{name}{side}"][3]) == pytest.approx(count * unit_f, rel=1e-6)
+            assert float(capacitors[f"C{name}{side}"][3]) == pytest.approx(count * unit_f, rel=1e-6, abs=0)
 
     # C1 and C3 share their top plate, as do C2 and C4
     assert capacitors["CC1P"][1] == capacitors["CC3P"][1] == "T121P"
@@ -77,8 +77,8 @@ def test_ideal_netlist_keeps_the_bench_nodes(block):
 def test_ideal_netlist_takes_counts(unit_f):
     changed = dict(ideal_counts(), CA=11)
     capacitors = {words[0]: words for words in element_lines(ideal_netlist(changed), "C")}
-    assert float(capacitors["CCAP"][3]) == pytest.approx(11 * unit_f, rel=1e-6)
-    assert float(capacitors["CCAM"][3]) == pytest.approx(11 * unit_f, rel=1e-6)
+    assert float(capacitors["CCAP"][3]) == pytest.approx(11 * unit_f, rel=1e-6, abs=0)
+    assert float(capacitors["CCAM"][3]) == pytest.approx(11 * unit_f, rel=1e-6, abs=0)
 
 
 def test_ideal_phases():
@@ -207,7 +207,7 @@ def test_bad_bench_param_fails(lines, message):
 
 
 def test_bench_param():
-    assert bench_param([".param vdd=1.2 vcm=0.6 vcmi=0.3 ibias=5u"], "ibias") == pytest.approx(5e-6)
+    assert bench_param([".param vdd=1.2 vcm=0.6 vcmi=0.3 ibias=5u"], "ibias") == pytest.approx(5e-6, rel=1e-9, abs=0)
 
 
 def test_deck_without_vdd_fails():
@@ -251,8 +251,8 @@ def test_switch_cells(cells):
 def test_parse_resistances(cells):
     table = parse_resistances(SWITCH_LOG.read_text(), cells)
     assert len(table) == 11
-    assert table[("cmos_switch_wn1_ln0p13_wp2_lp0p13", 0.6)] == pytest.approx(38195.51)
-    assert worst_resistance(table, "cmos_switch_wn2p5_ln0p13_wp5_lp0p13") == pytest.approx(13887.21)
+    assert table[("cmos_switch_wn1_ln0p13_wp2_lp0p13", 0.6)] == pytest.approx(38195.51, rel=1e-9, abs=0)
+    assert worst_resistance(table, "cmos_switch_wn2p5_ln0p13_wp5_lp0p13") == pytest.approx(13887.21, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edit", [
@@ -282,9 +282,9 @@ def test_worst_resistance_of_unmeasured_cell_fails():
 
 def test_plate_capacitance(block, unit_f):
     plates = biquad_checks.plate_capacitance(block, unit_f)
-    assert plates["T121P"] == pytest.approx(4 * unit_f)
-    assert plates["T222M"] == pytest.approx(14 * unit_f)
-    assert plates["BC2P"] == pytest.approx(8 * unit_f)
+    assert plates["T121P"] == pytest.approx(4 * unit_f, rel=1e-9, abs=0)
+    assert plates["T222M"] == pytest.approx(14 * unit_f, rel=1e-9, abs=0)
+    assert plates["BC2P"] == pytest.approx(8 * unit_f, rel=1e-9, abs=0)
     assert len(plates) == 12
 
 
@@ -297,7 +297,7 @@ def test_switches_and_series(block, cells, unit_f):
     assert len(chains) == 8
     longest = slowest(chains)
     assert longest.name in ("C2P", "C2M")
-    assert longest.tau_ns == pytest.approx(13887.21 * 8 * unit_f * 1e9 + 1616.586 * 14 * unit_f * 1e9)
+    assert longest.tau_ns == pytest.approx(13887.21 * 8 * unit_f * 1e9 + 1616.586 * 14 * unit_f * 1e9, rel=1e-9, abs=0)
     assert slowest(rows).tau_ns == pytest.approx(12.22, abs=0.01)
 
 
@@ -367,7 +367,7 @@ def test_bad_ammeter_netlist_fails(block, edit, message):
 
 def test_parse_bias():
     found = biquad_checks.figures(BIAS_LOG.read_text(), biquad_checks.bias_names())
-    assert found == {"ib1_ua": pytest.approx(5.048508), "ib2_ua": pytest.approx(5.048508)}
+    assert found == {"ib1_ua": pytest.approx(5.048508, rel=1e-9, abs=0), "ib2_ua": pytest.approx(5.048508, rel=1e-9, abs=0)}
 
 
 @pytest.mark.parametrize("edit", [
@@ -393,7 +393,7 @@ def test_bias_limit_just_past_fails(value):
 
 @pytest.mark.parametrize("currents", [{"ib1_ua": 5.05, "ib2_ua": 4.9}, {"ib1_ua": 4.9, "ib2_ua": 5.05}])
 def test_bias_deviation_in_both_orders(currents):
-    assert bias_deviation_pct(currents) == pytest.approx(-2.0)
+    assert bias_deviation_pct(currents) == pytest.approx(-2.0, rel=1e-9, abs=0)
 
 
 def test_bias_deviation_of_nothing_fails():

@@ -27,14 +27,14 @@ def test_ktc_part_by_hand():
     per_half = kt / UNIT_F * (0.1140 / 2 + 0.1140 / 2 + 0.4211 / 8 + 0.2368 / 6)
     hand_uv = math.sqrt(2 * per_half) * 1e6
     assert hand_uv == pytest.approx(124.6, abs=0.1)
-    assert ktc_uv(UNIT_F, COUNTS) == pytest.approx(hand_uv, rel=2e-4)
+    assert ktc_uv(UNIT_F, COUNTS) == pytest.approx(hand_uv, rel=2e-4, abs=0)
 
 
 def test_output_sample_holds_the_ota2_noise_over_its_feedback_factor():
     # the summing node of OTA2 at the end of PH2 carries CB + C4 + C2 = 24 units against
     # the 16 units of CB + C4 that feed back, so the output moves by 24/16 at once
     response = summing_response(COUNTS, "VOUT", "PH2")
-    assert response[0] == pytest.approx(1.5)
+    assert response[0] == pytest.approx(1.5, rel=1e-6, abs=0)
     assert summing_gains(COUNTS)[("VOUT", "PH2")] > 1.5 ** 2
 
 
@@ -45,7 +45,7 @@ def test_ota2_noise_while_holding_never_reaches_the_output():
 def test_ota1_noise_in_ph2_takes_the_path_of_c2_ktc():
     # OTA1's output at the end of PH2 is what C2 samples, so the stepped gain must equal
     # the sympy noise gain of a C2 bottom-plate sample
-    assert summing_gains(COUNTS)[("V1", "PH2")] == pytest.approx(ztransfer.noise_gains(COUNTS)["C2"], rel=1e-9)
+    assert summing_gains(COUNTS)[("V1", "PH2")] == pytest.approx(ztransfer.noise_gains(COUNTS)["C2"], rel=1e-9, abs=0)
 
 
 def test_unknown_summing_node_fails():
@@ -55,10 +55,10 @@ def test_unknown_summing_node_fails():
 
 def test_parts_add_in_power():
     part = Sampled(Network("VOUT", "PH2", 16, 8, 2), density=4e-16, corner_hz=20e6, gain=2.0)
-    assert part.variance == pytest.approx(4e-16 * math.pi / 2 * 20e6)
+    assert part.variance == pytest.approx(4e-16 * math.pi / 2 * 20e6, rel=1e-6, abs=0)
     result = Result(UNIT_F, 120.0, [part, part], 1.0)
-    assert result.ota_uv == pytest.approx(math.sqrt(2 * part.output_variance) * 1e6)
-    assert result.total_uv == pytest.approx(math.hypot(120.0, result.ota_uv))
+    assert result.ota_uv == pytest.approx(math.sqrt(2 * part.output_variance) * 1e6, rel=1e-6, abs=0)
+    assert result.total_uv == pytest.approx(math.hypot(120.0, result.ota_uv), rel=1e-6, abs=0)
 
 
 # ============================================================================
@@ -99,8 +99,10 @@ def write_spectrum(path, corner=40e6, low=1.0, density=21e-9, rows=None):
 def test_single_pole_corner_and_floor(tmp_path):
     frequency, onoise, inoise = read_spectrum(write_spectrum(tmp_path / "n.dat"))
     corner = corner_hz(frequency, onoise / inoise)
-    assert corner == pytest.approx(40e6, rel=5e-3)
-    assert thermal_density(frequency, inoise, 1e6, corner) == pytest.approx((21e-9) ** 2, rel=2e-3)
+    assert corner == pytest.approx(40e6, rel=5e-3, abs=0)
+    # the flicker term still adds 0.25 % at 40 MHz, where the band's lowest density lies
+    floor = (21e-9) ** 2 * (1 + 1e5 / frequency[frequency <= corner].max())
+    assert thermal_density(frequency, inoise, 1e6, corner) == pytest.approx(floor, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("low, fails", [(0.981, False), (1.019, False), (0.979, True), (1.021, True)])

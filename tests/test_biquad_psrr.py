@@ -52,7 +52,7 @@ def test_deck_holds_the_levels_settle_and_netlist():
     text, levels = deck_text(HEADER, Path("/x/cells.spice"), 1.2, 4)
     lines = text.splitlines()
     assert lines[0].startswith("biquad_psrr:")
-    assert levels == pytest.approx((1.19, 1.21))
+    assert levels == pytest.approx((1.19, 1.21), rel=1e-6, abs=0)
     assert [line for line in lines if line.startswith("alterparam")] == ["alterparam vdd=1.19", "alterparam vdd=1.21"]
     assert ".param settle=24" in lines and ".include /x/cells.spice" in lines
     assert ".option seed=4" in lines and ".include biquad_supply.inc" not in text
@@ -61,7 +61,7 @@ def test_deck_holds_the_levels_settle_and_netlist():
 
 def test_levels_follow_the_corner_supply():
     _, levels = deck_text(HEADER, Path("cells.spice"), 1.08, 1, settle=3)
-    assert levels == pytest.approx((1.07, 1.09))
+    assert levels == pytest.approx((1.07, 1.09), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("body, says", [
@@ -164,8 +164,8 @@ def levels(change):
 
 def test_rejection_by_hand():
     # 20 mV over 20 uV is 1000, 60 dB; just over 20 uV falls under the row's 60 dB
-    assert rejection_db(*levels(20e-6)) == pytest.approx(60.0)
-    assert rejection_db(*levels(-20e-6)) == pytest.approx(60.0)
+    assert rejection_db(*levels(20e-6)) == pytest.approx(60.0, rel=1e-6, abs=0)
+    assert rejection_db(*levels(-20e-6)) == pytest.approx(60.0, rel=1e-6, abs=0)
     assert rejection_db(*levels(20.02e-6)) < 60.0
     assert rejection_db(*levels(19.98e-6)) > 60.0
 
