@@ -310,12 +310,16 @@ v1_peak_v             0.1076        0.1076        0.1076
 
 Every row and goal holds at every corner. The fast corner carries 14 mV of
 output common-mode error in both OTAs and 19 mV of summing-node common-mode
-error in OTA2, with the input at zero as well. The same bench at fast with
-ideal phases in place of the clock generator (0.5 ns edges, complements
-aligned, early phases 2 ns ahead) read 0.04 mV and 0.51 mV at the outputs of
-OTA2 and OTA1, so the error comes from the charge that the CMFB switches
-inject under the generator's edges. It leaves 5.9 mV of room to the
-specification's 20 mV.
+error in OTA2, with the input at zero as well. Zero-input runs at fast with
+ideal phase sources in place of the clock generator read between −1.1 and
+−0.8 mV at OTA2's output, whether the sources copied the generator's timing
+(early phases 1.5 ns ahead of the phases, 3.8 ns of non-overlap) or not and
+whether their edges took 0.1, 0.3 or 1 ns. Delaying each complement by 25 ps
+and slowing its edge from 90 to 120 ps, as the generator's complement lines
+are, moved it to −3.3 mV. The error therefore comes from the charge that the
+switches inject under the generator's own edges, whose complement lines differ
+by 10 to 30 ps, and not from the filter's timing. It leaves 5.9 mV of room to
+the specification's 20 mV.
 
 7.2 Stretch rows
 ----------------
@@ -373,9 +377,10 @@ noise, kT/C part    hand sum of kT/C times the noise gains                 124.6
 The costs below are CPU seconds of the ngspice processes in the runs of
 Section 7, with one thread each. The schematic biquad costs 2.1 to 2.5 CPU s a
 clock period, set by the time points at the clock and switch edges. A largest
-step of 10 ns in place of 5 ns gave no saving (13,722 against 16,425 points,
-the same CPU time) and moved the corner reading by about 0.02 %, so the
-benches keep 5 ns.
+step of 10 ns in place of 5 ns cut the time points from 185 to 141 a period
+but not the CPU time (2.37 against 2.13 CPU s a period at tt, both runs
+sharing the machine with other runs), and it moved the corner reading by
+about 0.02 %, so the benches keep 5 ns.
 
 ===============  =======  =====  ===================  ========
 Bench            Corners  Runs   Periods a run        CPU s
@@ -392,8 +397,21 @@ forty seeds of offset_samples with its figure and limits, so the faulted copy
 runs four extracted offset samples in place of forty. A miss of the short row
 is a miss of the full row, and ``make check-samples`` holds the short row's
 four values equal to the first four of the full row after each signoff run.
-The whole CI was timed on two cores as given in the closing note of this
-work.
+
+The whole CI was run on a clean clone of commit 0f98a37 with an empty HOME
+under ``taskset -c 0,1`` on 2026-12-22 from 21:30 UTC. It passed in 2,028 s
+on two cores, against 2,682 s for the OTA and the clock generator alone
+before. The parts below are the times that the log gives. The drawn checks
+overlap one another, so the parts add to more than the total.
+
+========================================  ==========
+Part                                      Wall time
+========================================  ==========
+pytest (1,661 tests)                      72 s
+signoff drc, pex and lvs of 27 cells      178 s
+signoff spec, every bench                 1,722 s
+signoff faults (four)                     191 s
+========================================  ==========
 
 10 Open items
 =============
