@@ -8,7 +8,8 @@ import pytest
 
 from matchcells import spicerun
 from matchcells.analysis import biquad_checks
-from matchcells.analysis.biquad_checks import (BiquadCheckError, Series, Switch, ammeter_netlist, bench_param,
+from matchcells.analysis.ota_checks import ChecksError
+from matchcells.analysis.biquad_checks import (BiquadCheckError, Series, Switch, ammeter_netlist,
                                                bias_deviation_pct, bias_problems, ideal_counts, ideal_netlist,
                                                ideal_problems, parse_changes, parse_resistances, slowest,
                                                switch_problems, worst_resistance)
@@ -201,17 +202,15 @@ def test_bad_counts_fail(changes):
     ([".param vcmi=0.3", ".param vcmi=0.4"], "2 times"),
     ([".param vcmi=0.3x"], "not a number"),
 ])
-def test_bad_bench_param_fails(lines, message):
-    with pytest.raises(BiquadCheckError, match=message):
-        bench_param(lines, "vcmi")
-
-
-def test_bench_param():
-    assert bench_param([".param vdd=1.2 vcm=0.6 vcmi=0.3 ibias=5u"], "ibias") == pytest.approx(5e-6, rel=1e-9, abs=0)
+def test_bad_bench_param_fails(tmp_path, lines, message):
+    supply = tmp_path / "supply.inc"
+    supply.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ChecksError, match=message):
+        biquad_checks.switch_cells(Biquad(), supply)
 
 
 def test_deck_without_vdd_fails():
-    with pytest.raises(BiquadCheckError, match="vdd 0 times"):
+    with pytest.raises(ChecksError, match="vdd 0 times"):
         biquad_checks.corner_deck("title", "tt", "x.spice", [".param vcm=0.6"])
 
 
@@ -228,7 +227,7 @@ def test_unknown_corner_fails():
 
 
 def test_missing_bench_fails(tmp_path):
-    with pytest.raises(BiquadCheckError, match="no bench file"):
+    with pytest.raises(ChecksError, match="no bench file"):
         biquad_checks.bench_lines(tmp_path / "absent.sp")
 
 

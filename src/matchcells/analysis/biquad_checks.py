@@ -12,10 +12,10 @@ from pathlib import Path
 from matchcells import spicerun
 from matchcells.analysis import biquad_response, ztransfer
 from matchcells.analysis.biquad_record import RecordError
-from matchcells.analysis.ota_checks import CORNERS
+from matchcells.analysis.ota_checks import CORNERS, ChecksError, bench_lines, bench_param, set_params
 from matchcells.blocks.biquad import BRANCHES, INTEGRATORS, SIDES, Biquad, other, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
-from matchcells.tech import get_tech, spice_number
+from matchcells.tech import get_tech
 
 ROOT          = Path(__file__).resolve().parents[3]
 BENCHES       = ROOT / "benches"
@@ -56,59 +56,13 @@ BIAS_TOLERANCE = 0.02
 OTA_BIAS_PIN   = 8
 
 
-class BiquadCheckError(RuntimeError):
+class BiquadCheckError(ChecksError):
     pass
 
 
 # ============================================================================
 # bench text
 # ============================================================================
-INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
-
-
-def bench_lines(bench):
-    """The deck's lines with its own includes read in."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise BiquadCheckError(f"no bench file {bench}")
-    lines = []
-    for line in bench.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            lines.extend(bench_lines(bench.parent / match.group(1)))
-        else:
-            lines.append(line)
-    return lines
-
-
-def param_pattern(name):
-    return re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
-
-
-def bench_param(lines, name):
-    """Value of a .param that the lines define exactly once."""
-    found = [value for line in lines if line.lower().startswith(".param")
-             for value in param_pattern(name).findall(line)]
-    if len(found) != 1:
-        raise BiquadCheckError(f"the bench defines .param {name} {len(found)} times, not once")
-    try:
-        return spice_number(found[0])
-    except ValueError:
-        raise BiquadCheckError(f".param {name}={found[0]} is not a number") from None
-
-
-def set_vdd(lines, vdd):
-    changed, hits = [], 0
-    for line in lines:
-        if line.lower().startswith(".param"):
-            line, count = param_pattern("vdd").subn(f"vdd={vdd:g}", line)
-            hits += count
-        changed.append(line)
-    if hits != 1:
-        raise BiquadCheckError(f"the bench defines .param vdd {hits} times, not once")
-    return changed
-
-
 def corner_deck(title, corner, netlist_name, body, models=True):
     """Title, corner and netlist lines, then the body with VDD set, and .end."""
     if corner not in CORNERS:
@@ -118,7 +72,7 @@ def corner_deck(title, corner, netlist_name, body, models=True):
     if models:
         header += [f".lib cornerMOSlv.lib {corner.mos}", f".lib cornerCAP.lib {corner.cap}"]
     header += [f".temp {corner.temp:g}", f".include {netlist_name}"]
-    body = set_vdd(body, corner.vdd)
+    body = set_params(body, {"vdd": corner.vdd})
     while body and body[-1].strip().lower() in ("", ".end"):
         body = body[:-1]
     return "\n".join(header + body + [".end", ""])
@@ -302,7 +256,7 @@ class Series:
 
 def switch_cells(block, supply=SUPPLY):
     """{cell name: (cell, levels)}: signal switches at three levels, summing switches at VCMI."""
-    vcmi = bench_param(bench_lines(supply), "vcmi")
+    vcmi = bench_param(supply, "vcmi")
     cells = {}
     for branch in BRANCHES:
         cell = block.signal_switch(branch.capacitor)
@@ -556,7 +510,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         problems = arguments.action(arguments)
-    except (BiquadCheckError, ValueError) as error:
+    except (ChecksError, ValueError) as error:
         print(f"FAIL {error}")
         return 1
     for problem in problems:

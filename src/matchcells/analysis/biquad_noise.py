@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from matchcells import spicerun
-from matchcells.analysis import ztransfer
+from matchcells.analysis import biquad_record, ztransfer
 from matchcells.analysis.ota_checks import ChecksError, bench_param
 from matchcells.blocks.biquad import BRANCHES, INTEGRATORS, UNIT_UM, check_counts, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
@@ -177,25 +177,12 @@ def deck_text(header, netlist, found, unit_f, supply=None):
 # ============================================================================
 def read_spectrum(path):
     """frequency, output and input-referred noise densities of a wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"no noise file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0].lower().split()) != COLUMNS:
+    names, table = biquad_record.read_table(path, NoiseError, "noise file")
+    if tuple(names) != COLUMNS:
         raise NoiseError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise NoiseError(f"{path} line {number}: {len(words)} values under {len(COLUMNS)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise NoiseError(f"{path} line {number} is not numeric: {line.strip()}") from None
-    if len(rows) < MIN_ROWS:
-        raise NoiseError(f"{path} holds {len(rows)} frequencies, fewer than {MIN_ROWS}")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+    if len(table) < MIN_ROWS:
+        raise NoiseError(f"{path} holds {len(table)} frequencies, fewer than {MIN_ROWS}")
+    if np.any(table <= 0):
         raise NoiseError(f"{path} holds a value that is not finite and positive")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise NoiseError(f"{path}: frequency does not rise from row to row")

@@ -21,28 +21,36 @@ class RecordError(ValueError):
 # ============================================================================
 # files written by the decks
 # ============================================================================
-def read_data(path):
-    """{vector name: array} of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, error=RecordError, what="data file"):
+    """Column names (lower case) and the rows of a wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"no data file {path}")
+        raise error(f"no {what} {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise RecordError(f"{path} holds {max(len(lines) - 1, 0)} rows, too few for a record")
-    names = lines[0].split()
+    if not lines:
+        raise error(f"{path} is empty, too few rows to read")
+    names = [name.lower() for name in lines[0].split()]
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         if len(words) != len(names):
-            raise RecordError(f"{path} line {number}: {len(words)} values under {len(names)} names")
+            raise error(f"{path} line {number}: {len(words)} values under {len(names)} names")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
-            raise RecordError(f"{path} line {number} is not numeric: {line.strip()}") from None
-    table = np.array(rows)
+            raise error(f"{path} line {number} is not numeric: {line.strip()}") from None
+    table = np.array(rows).reshape(len(rows), len(names))
     if not np.all(np.isfinite(table)):
-        raise RecordError(f"{path} holds a value that is not finite")
-    data = {name.lower(): table[:, index] for index, name in enumerate(names)}
+        raise error(f"{path} holds a value that is not finite")
+    return names, table
+
+
+def read_data(path):
+    """{vector name: array} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    names, table = read_table(path)
+    if len(table) < 2:
+        raise RecordError(f"{path} holds {len(table)} rows, too few for a record")
+    data = {name: table[:, index] for index, name in enumerate(names)}
     time = data.get("time")
     if time is None:
         raise RecordError(f"{path} has no time column")

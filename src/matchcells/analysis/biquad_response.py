@@ -3,7 +3,6 @@
 # ============================================================================
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +10,8 @@ import numpy as np
 from matchcells.analysis import biquad_record as record
 from matchcells.analysis import ztransfer
 from matchcells.analysis.biquad_record import RecordError
+from matchcells.blocks.biquad import REFERENCE, read_reference
 
-ROOT      = Path(__file__).resolve().parents[3]
-REFERENCE = ROOT / "benches" / "biquad_reference.toml"
 DATA      = "biquad_response.dat"
 PARAMS    = ("bench_period", "bench_settle", "bench_points", "bench_vcm", "bench_vcmi", "bench_vdd")
 
@@ -24,13 +22,13 @@ SETTLE_WINDOW_S = 25e-9
 
 
 def reference_corner_hz(path=REFERENCE):
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = read_reference(path)
+    except ValueError as error:
+        raise RecordError(str(error)) from None
+    try:
         return float(data["response"]["corner_khz"]) * 1e3, float(data["clock"]["fs_mhz"]) * 1e6
-    except FileNotFoundError:
-        raise RecordError(f"no biquad reference at {path}") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise RecordError(f"{path} gives no corner and clock: {error}") from None
 
 

@@ -205,6 +205,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 def bench_lines(bench):
     """The deck's lines with the bench's own include files read in, as signoff reads them."""
     bench = Path(bench)
+    if not bench.is_file():
+        raise ChecksError(f"no bench file {bench}")
     lines = []
     for line in bench.read_text().splitlines():
         match = INCLUDE.match(line)

@@ -6,7 +6,6 @@ import math
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +13,9 @@ import numpy as np
 from matchcells import spicerun
 from matchcells.analysis import biquad_record as record
 from matchcells.analysis.biquad_record import RecordError
-from matchcells.blocks.biquad import Biquad
+from matchcells.blocks.biquad import REFERENCE, Biquad, read_reference
 
 ROOT       = Path(__file__).resolve().parents[3]
-REFERENCE  = ROOT / "benches" / "biquad_reference.toml"
 BENCHES    = ROOT / "benches"
 DATA       = "biquad_thd.dat"
 HELD       = "vheld"
@@ -249,13 +247,10 @@ def regular_instants(edges, period):
 
 def reference_settle(bin, points, path=REFERENCE):
     """Settle count derived for this record by make reference."""
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"no biquad reference at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path} is not TOML: {error}") from None
+        data = read_reference(path)
+    except ValueError as error:
+        raise RecordError(str(error)) from None
     for name in ("thd", "thd_long"):
         table = data.get(name, {})
         if table.get("bin") == bin and table.get("points") == points:

@@ -72,15 +72,20 @@ def other(phase):
     return PHASES[1 - PHASES.index(phase)]
 
 
-def read_counts(path=REFERENCE):
-    """Units a side of each capacitor, from the committed reference."""
+def read_reference(path=REFERENCE):
+    """The committed reference as a dict; a missing or garbled file raises ValueError."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise ValueError(f"no biquad reference at {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path} is not TOML: {error}") from None
+
+
+def read_counts(path=REFERENCE):
+    """Units a side of each capacitor, from the committed reference."""
+    data = read_reference(path)
     counts = data.get("counts")
     if not isinstance(counts, dict):
         raise ValueError(f"{path} has no [counts] table")
