@@ -1,6 +1,7 @@
 # ============================================================================
 # test_netcap.py          drawn against extracted net capacitance
 # ============================================================================
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -57,6 +58,47 @@ def test_facing_wires_by_hand(tmp_path):
     alone = (10 * 0.3 * 11.994 + 2 * (10 + 0.3) * 31.352) / 1000
     facing = 10 * 37.679 / (0.3 - 0.045) / 1000
     assert value == pytest.approx(alone + facing, rel=1e-6, abs=0)
+
+
+ALONE_10UM = (10 * 0.3 * 11.994 + 2 * (10 + 0.3) * 31.352) / 1000
+ALONE_4UM  = (4 * 0.3 * 11.994 + 2 * (4 + 0.3) * 31.352) / 1000
+FACING_4UM = 4 * 37.679 / (0.3 - 0.045) / 1000
+
+
+# the 4 um wire sets the facing length whichever net is asked for
+@pytest.mark.parametrize("long_net", ["A", "B"])
+def test_unequal_facing_wires_by_hand(tmp_path, long_net):
+    long, short = db.Box(0, 0, 10000, 300), db.Box(3000, 600, 7000, 900)
+    boxes = [("A", long), ("B", short)] if long_net == "A" else [("A", short.moved(0, -600)), ("B", long.moved(0, 600))]
+    path = wire_gds(tmp_path, boxes)
+    value = drawn(path, "wire", ["A", "B"], coefficients(TECH))
+    short_net = "B" if long_net == "A" else "A"
+    assert value[long_net] == pytest.approx(ALONE_10UM + FACING_4UM, rel=1e-6, abs=0)
+    assert value[short_net] == pytest.approx(ALONE_4UM + FACING_4UM, rel=1e-6, abs=0)
+
+
+# Facing Manhattan edges come back from the projection check cut to equal lengths,
+# so only a slanted neighbour tells the shorter edge of a pair from the longer.
+@pytest.mark.parametrize("rising", [True, False])
+def test_slanted_neighbour_takes_shorter_edge(tmp_path, rising):
+    canvas = Canvas(get_tech(), "wire")
+    wire = canvas.rect("Metal3", 0, 0, 10000, 300)
+    canvas.label("Metal3", wire, "A")
+    low, high = (600, 1000) if rising else (1000, 600)
+    slanted = db.Polygon([db.Point(3000, low), db.Point(7000, high), db.Point(7000, 1300), db.Point(3000, 1300)])
+    canvas.top.shapes(canvas.index("Metal3")).insert(slanted)
+    canvas.top.shapes(canvas.index("Metal3", "text")).insert(db.Text("B", db.Trans(5000, 1200)))
+    path = tmp_path / "slant.gds"
+    canvas.write(path)
+
+    pairs = list(db.Region(wire).separation_check(db.Region(slanted), 1000, False, db.Metrics.Projection).each())
+    assert len(pairs) == 1
+    first, second = pairs[0].first.length(), pairs[0].second.length()
+    assert first != second
+    facing = min(first, second) / 1000 * 37.679 / (pairs[0].distance() / 1000 - 0.045) / 1000
+    value = drawn(path, "wire", ["A"], coefficients(TECH))["A"]
+    assert value == pytest.approx(ALONE_10UM + facing, rel=1e-6, abs=0)
+    assert min(first, second) == round(math.hypot(4000, 400))
 
 
 def test_unknown_net_fails(tmp_path):

@@ -32,6 +32,7 @@ class Unit:
     size: tuple
     key: tuple
     box: db.Box
+    island: tuple = None
 
     @property
     def nets(self):
@@ -117,6 +118,7 @@ def extract(layout, cell, tech=None):
 
     outlines = {"nmos": layers["nmos"][0].merged(), "pmos": layers["pmos"][0].merged(),
                 "cap": regions["MIM"].merged()}
+    islands = regions["Activ"].merged()
     units = []
     for device in circuit.each_device():
         device_class = device.device_class()
@@ -137,7 +139,13 @@ def extract(layout, cell, tech=None):
         box = _outline_at(outlines[kind], point)
         if box is None:
             raise CheckError(f"{cell.name}: no {kind} outline under the device at {point}")
-        units.append(Unit(kind, size, key, box))
+        island = None
+        if kind != "cap":
+            island = _outline_at(islands, point)
+            if island is None:
+                raise CheckError(f"{cell.name}: no Activ under the {kind} device at {point}")
+            island = (island.left, island.bottom, island.right, island.top)
+        units.append(Unit(kind, size, key, box, island))
     return units, l2n
 
 
@@ -163,17 +171,82 @@ def _differ(key_a, key_b):
     return sum(1 for a, b in zip(key_a, key_b) if a != b)
 
 
+def _share_end(a, b):
+    """MOS groups on one gate must also share an end, as a mirror's branches share the source.
+
+    Without it every device on a tie-off gate (VDD, say) would join one set.
+    """
+    if a[0] == "cap":
+        return True
+    (gate_a, ends_a), (gate_b, ends_b) = a[2], b[2]
+    return gate_a != gate_b or bool(ends_a & ends_b)
+
+
 def _pair(key_a, key_b):
     """Two MOS groups with their own gates whose source/drain nets meet in one net."""
     (gate_a, ends_a), (gate_b, ends_b) = key_a, key_b
     return gate_a != gate_b and len(ends_a & ends_b) == 1
 
 
-def matched_sets(units, rings=None):
+def _crossed(key_a, key_b, net):
+    """Two groups meeting on net, each with its gate on the other's own end."""
+    (gate_a, ends_a), (gate_b, ends_b) = key_a, key_b
+    return _pair(key_a, key_b) and gate_a in ends_b - {net} and gate_b in ends_a - {net}
+
+
+def _pairings(alone):
+    """Differential pairs among lone MOS groups, and the groups that pair in more than one way.
+
+    Returns the pairs and a list of (family, nets, keys) that no single pairing explains.
+    """
+    meeting = {}
+    for key in alone:
+        if key[0] != "cap":
+            for net in sorted(key[2][1]):
+                meeting.setdefault((key[:2], key[3], net), []).append(key)
+
+    proposed = []
+    unsure = []
+    for (family, place, net), candidates in meeting.items():
+        if len(candidates) == 2:
+            if _pair(candidates[0][2], candidates[1][2]):
+                proposed.append((net, tuple(candidates)))
+            continue
+        if len(candidates) < 2:
+            continue
+
+        # More than two groups on one net pair only where they are cross-coupled, as
+        # in latches and SRAM cells. Pairing them by the common net alone would chain
+        # every device on a supply into one set.
+        crossed = [(a, b) for i, a in enumerate(candidates) for b in candidates[i + 1:]
+                   if _crossed(a[2], b[2], net)]
+        uses = Counter(key for pair in crossed for key in pair)
+        taken = [pair for pair in crossed if uses[pair[0]] == uses[pair[1]] == 1]
+        proposed.extend((net, pair) for pair in taken)
+        left = [key for key in candidates if not any(key in pair for pair in taken)]
+        if len(left) > 1:
+            unsure.append((family, [net], left))
+
+    # a group that pairs on two nets joins neither pair
+    uses = Counter(key for _, pair in proposed for key in pair)
+    pairs = [pair for _, pair in proposed if uses[pair[0]] == uses[pair[1]] == 1]
+    tangled = {}
+    for net, pair in proposed:
+        if uses[pair[0]] > 1 or uses[pair[1]] > 1:
+            nets, keys = tangled.setdefault((pair[0][:2], pair[0][3]), ([], []))
+            nets.append(net)
+            keys.extend(key for key in pair if key not in keys)
+    unsure.extend((family, sorted(set(nets)), keys) for (family, _), (nets, keys) in tangled.items())
+    return pairs, unsure
+
+
+def matched_sets(units, rings=None, unsure=None):
     """Groups of one kind and size joined into matched sets, each set a list of (key, units).
 
     rings maps id(unit) to the guard ring around a MOS unit. Units in different rings
-    belong to different parts of a block, so they never join one set.
+    belong to different parts of a block, so they never join one set. Lone groups that
+    pair in more than one way are appended to unsure as (family, nets, groups), each
+    group a (key, units).
     """
     rings = rings or {}
     groups = {}
@@ -199,17 +272,17 @@ def matched_sets(units, rings=None):
 
     # one terminal apart
     for a, b in kin:
-        if _differ(a[2], b[2]) == 1:
+        if _differ(a[2], b[2]) == 1 and _share_end(a, b):
             join(a, b)
 
     # A differential pair differs in gate and drain, so it is joined on its common
     # source wherever its groups sit. Groups already in a set above are left out, to
     # keep a mirror or a switch from pairing with a device in series of the same size.
     counts = Counter(find(key) for key in keys)
-    alone = {key for key in keys if counts[find(key)] == 1}
-    for a, b in kin:
-        if a in alone and b in alone and a[0] != "cap" and _pair(a[2], b[2]):
-            join(a, b)
+    alone = [key for key in keys if counts[find(key)] == 1]
+    pairs, doubtful = _pairings(alone)
+    for a, b in pairs:
+        join(a, b)
 
     # interleaved groups, and capacitor groups of one array
     arrays = _arrays([unit for unit in units if unit.kind == "cap"])
@@ -218,10 +291,33 @@ def matched_sets(units, rings=None):
         if boxes[a].overlaps(boxes[b]) or same_array:
             join(a, b)
 
+    # groups interleaved into one set need no pairing
+    if unsure is not None:
+        unsure.extend((family, nets, [(key, groups[key]) for key in members])
+                      for family, nets, members in doubtful if len({find(key) for key in members}) > 1)
+
     sets = {}
     for key in keys:
         sets.setdefault(find(key), []).append(key)
     return [[(key, groups[key]) for key in members] for members in sets.values() if len(members) > 1]
+
+
+def split_sets(units, rings, sets):
+    """Sets found with the rings ignored whose groups find no partner in their own ring.
+
+    sets are the matched sets of the same units with the rings in place. Returns
+    (set, number of rings) for each set split this way.
+    """
+    if not rings:
+        return []
+    paired = {id(unit) for members in sets for _, group in members for unit in group}
+    found = []
+    for members in matched_sets(units):
+        inside = [unit for _, group in members for unit in group]
+        places = {rings.get(id(unit)) for unit in inside}
+        if len(places) > 1 and any(id(unit) not in paired for unit in inside):
+            found.append((members, len(places)))
+    return found
 
 
 def _arrays(units):
@@ -424,6 +520,122 @@ def check_rings(layout, cell, units, tech=None, openings=None):
     return lines
 
 
+# switches
+def _barred(name):
+    return len(name) > 1 and name.endswith("B") and not name.startswith("$")
+
+
+def opposite_phase(main_gate, dummy_gate):
+    """True if a dummy gated by dummy_gate can take the phase opposite to main_gate.
+
+    It must be another net and no supply. Where either net is named in the X and XB
+    style, the two must be each other's complement by name.
+    """
+    if dummy_gate == main_gate or dummy_gate in SUPPLIES:
+        return False
+    if dummy_gate == main_gate + "B" or main_gate == dummy_gate + "B":
+        return True
+    return not (_barred(main_gate) or _barred(dummy_gate))
+
+
+def _devices(units, places, label):
+    """Units of one kind, length, ring, label and diffusion island joined into devices."""
+    found = {}
+    for unit in units:
+        found.setdefault((unit.kind, unit.size[1], places.get(id(unit)), label(unit), unit.island), []).append(unit)
+    return list(found.values())
+
+
+def _width_nm(device):
+    return sum(int(round(unit.size[0] * 1000)) for unit in device)
+
+
+def switches(units, places):
+    """Switches as (main device, dummy devices), and the shorted devices that belong to none.
+
+    A shorted device joins the nearest device along its row, in its own ring, that has
+    the shorted net as one end.
+    """
+    mos = [unit for unit in units if unit.kind != "cap" and not is_dummy(unit)]
+    shorted = _devices([unit for unit in mos if is_shorted(unit)], places, lambda unit: unit.key)
+    through = _devices([unit for unit in mos if len(unit.key[1]) == 2], places, lambda unit: unit.key[1])
+
+    attached = {}
+    strays = []
+    for dummy in shorted:
+        net = next(iter(dummy[0].key[1]))
+        box = _bbox(dummy)
+        x = centroid(dummy)[0]
+        near = [index for index, main in enumerate(through)
+                if main[0].kind == dummy[0].kind and places.get(id(main[0])) == places.get(id(dummy[0]))
+                and net in main[0].key[1] and _bbox(main).bottom < box.top and box.bottom < _bbox(main).top]
+        if not near:
+            strays.append(dummy)
+            continue
+        nearest = min(near, key=lambda index: (abs(centroid(through[index])[0] - x), index))
+        attached.setdefault(nearest, []).append(dummy)
+    return [(through[index], attached[index]) for index in sorted(attached)], strays
+
+
+def _device_text(device, dbu, net_text):
+    unit = device[0]
+    x, y = centroid(device)
+    return (f"{unit.kind} W={_width_nm(device) / 1000:g} L={unit.size[1]:g} {net_text} "
+            f"at ({float(x) * dbu:g}, {float(y) * dbu:g})")
+
+
+def check_switch(main, dummies, dbu):
+    """One line on a switch: a half-width dummy of the opposite phase on each side."""
+    gates = sorted({unit.key[0] for unit in main})
+    ends = sorted(main[0].key[1])
+    width = _width_nm(main)
+    length = main[0].size[1]
+    axis = centroid(main)[0]
+
+    found = []
+    faults = []
+    if len(gates) > 1:
+        faults.append(f"fingers on {len(gates)} gate nets")
+    sides = []
+    for net in ends:
+        on_net = [dummy for dummy in dummies if net in dummy[0].key[1]]
+        if not on_net:
+            faults.append(f"no dummy on {net}")
+        elif len(on_net) > 1:
+            faults.append(f"{len(on_net)} dummies on {net}")
+        for dummy in on_net:
+            gate = dummy[0].key[0]
+            side = "left" if centroid(dummy)[0] < axis else "right"
+            sides.append(side)
+            found.append(f"{gate}/{net} W={_width_nm(dummy) / 1000:g} {side}")
+            if 2 * _width_nm(dummy) != width:
+                faults.append(f"dummy on {net} W={_width_nm(dummy) / 1000:g} is not half of W={width / 1000:g}")
+            if dummy[0].size[1] != length:
+                faults.append(f"dummy on {net} L={dummy[0].size[1]:g} is not the main L={length:g}")
+            if len(gates) == 1 and not opposite_phase(gates[0], gate):
+                reason = "the main device's own phase" if gate == gates[0] else f"not the complement of {gates[0]}"
+                faults.append(f"dummy on {net} gate {gate} is {reason}")
+    if len(sides) == 2 and sides[0] == sides[1]:
+        faults.append(f"both dummies {sides[0]} of the main device")
+
+    text = _device_text(main, dbu, f"{','.join(gates)}/{','.join(ends)}") + ": "
+    text += f"dummies {', '.join(found)}" if found else "no dummies"
+    if all(any(net in dummy[0].key[1] for dummy in dummies) for net in ends):
+        offset = abs(centroid([unit for dummy in dummies for unit in dummy])[0] - axis) * dbu * 1000
+        text += f", centroid offset {float(offset):.1f} nm (limit {CENTROID_LIMIT_NM} nm)"
+        if offset > CENTROID_LIMIT_NM:
+            faults.append("dummies off the main device's axis")
+    if faults:
+        text += ": " + ", ".join(faults)
+    return Line("switch", text, not faults)
+
+
+def stray_line(device, dbu):
+    unit = device[0]
+    text = _device_text(device, dbu, f"{unit.key[0]}/{next(iter(unit.key[1]))}")
+    return Line("switch", f"{text}: source and drain shorted, in no switch", False)
+
+
 # port labels
 def port_labels(layout, cell, tech=None):
     """Names of the texts on the metal text layers of a cell and its children."""
@@ -449,16 +661,34 @@ def check(path, cell_name=None):
     dbu = layout.dbu
     openings = []
     ring_lines = check_rings(layout, cell, units, tech, openings)
-    sets = matched_sets(units, ring_places(units, openings))
+    places = ring_places(units, openings)
+
+    # switch devices and their dummies stay out of the matched sets
+    found, strays = switches(units, places)
+    taken = {id(unit) for device, dummies in found for part in [device, *dummies] for unit in part}
+    units = [unit for unit in units if id(unit) not in taken]
+    unsure = []
+    sets = matched_sets(units, places, unsure)
 
     for members in sets:
         centres = [centroid(group) for _, group in members]
         spread = spread_nm(centres, dbu)
         kind, size = members[0][0][:2]
-        label = " | ".join(f"{_label(key[2])} x{len(group)}" for key, group in members)
-        size_text = f"A={size[0]:g}" if kind == "cap" else f"W={size[0]:g} L={size[1]:g}"
-        report.lines.append(Line("set", f"{kind} {size_text}: {label}: centroid spread {spread:.1f} nm "
-                                        f"(limit {CENTROID_LIMIT_NM} nm)", spread <= CENTROID_LIMIT_NM))
+        report.lines.append(Line("set", f"{_family_text(kind, size)}: {_members_text(members)}: centroid spread "
+                                        f"{spread:.1f} nm (limit {CENTROID_LIMIT_NM} nm)",
+                                 spread <= CENTROID_LIMIT_NM))
+    for (kind, size), nets, members in unsure:
+        report.lines.append(Line("pair", f"{_family_text(kind, size)}: {_members_text(members)}: "
+                                         f"{len(members)} lone groups meet on {','.join(nets)} with no "
+                                         f"single pairing", False))
+    for members, count in split_sets(units, places, sets):
+        kind, size = members[0][0][:2]
+        report.lines.append(Line("split", f"{_family_text(kind, size)}: {_members_text(members)}: groups that "
+                                          f"would match are split over {count} guard rings", False))
+    for device, dummies in found:
+        report.lines.append(check_switch(device, dummies, dbu))
+    for device in strays:
+        report.lines.append(stray_line(device, dbu))
 
     families = {}
     for unit in units:
@@ -472,6 +702,14 @@ def check(path, cell_name=None):
 
     report.lines.extend(ring_lines)
     return report
+
+
+def _family_text(kind, size):
+    return f"{kind} A={size[0]:g}" if kind == "cap" else f"{kind} W={size[0]:g} L={size[1]:g}"
+
+
+def _members_text(members):
+    return " | ".join(f"{_label(key[2])} x{len(group)}" for key, group in members)
 
 
 def run(path, cell_name=None):
