@@ -608,7 +608,7 @@ offset_3sigma                   −2.66 to 2.41 mV, sigma 0.845 mV (6 mV)
 offset_samples                  −1.76 to 1.54 mV over 40 samples (−6 to 6 mV)
 gain_at_swing (stretch)         68.64 dB or more (55 or more)
 output CM goals                 ota_dc 2.97, ota_offset 2.30, ota_swing 2.98 mV at most (5 mV)
-fault half_width_input          caught by offset_samples: 11.49 to 14.97 mV over the 40 samples
+faults                          all four caught, each a single defect in the OTA (Section 9.4)
 ==============================  ====================================================
 
 The drawn area is 3.3 times the 5,000 um² that the filter's area row leaves
@@ -739,6 +739,55 @@ The extracted offset without mismatch (the nominal ``ota_offset`` runs of the
 signoff run) is −26.7 uV at all three corners, under the plan's 0.2 mV. The
 same value at every corner points to a resistive drop rather than a device
 asymmetry; the extraction without resistance gave a few nV.
+
+9.4 Planted faults
+------------------
+
+Each planted fault is a patch that ``signoff run`` applies to a copy of the
+project, and each plants exactly one defect in the OTA. The three layout
+faults change only the OTA's own copy of a part, in ``ota_layout.py``, so the
+catalogue cells stay clean and the matching checker must find the defect
+inside the block. The table below gives what each plants and what catches it.
+
+======================  ==================================================  ==========================================
+Fault                   Defect in the OTA                                   Caught by
+======================  ==================================================  ==========================================
+dummy_removed           the dummy beside the lower left corner of the       ``make check-matching``: no dummy at (1, 0)
+                        CMFB capacitor array, removed from the layout
+guard_ring_gap          a 370 nm gap in the middle of the left side of      ``make check-matching``: 32 gates lie in
+                        the input pair's ring, in Activ, Metal1 and the     no closed guard ring
+                        contacts
+unit_swapped_group      one CCP unit of the CMFB array exchanged with one   ``make check-matching``: centroid spread
+                        CCM unit in the layout (LVS still matches)          3,025 nm
+half_width_input        every G1 unit of the input pair at half its         ``offset_first_samples``
+                        finger width, so M1 is half the width of M2
+======================  ==================================================  ==========================================
+
+The checker's figures above come from ``python -m matchcells.analysis.matching``
+on the OTA built from each patched copy on 2026-12-22. In the signoff run that
+finished at 00:16 UTC on 2026-12-23, the four faults were caught in 86 s, the
+half-width fault with 32.76 to 34.42 mV over the four samples on the extracted
+OTA.
+
+The half-width fault used to halve only the first of the four G1 units, which
+drew M1 at three quarters of its width. Both forms were run once outside CI on
+2026-12-22, with the job runner of the crossings study at tt, the first four
+mismatch seeds and the signoff bench's reading after 8 periods. With M1 at
+width W1 and M2 at W2 in moderate inversion, the offset is about
+ln(W2/W1)/(gm/ID); at the pair's gm/ID of 22 /V that gives 13.1 mV for three
+quarters and 31.5 mV for half.
+
+=========  ==============  ====================  ================
+Seed       Clean (mV)      M1 at 3/4 W (mV)      M1 at 1/2 W (mV)
+=========  ==============  ====================  ================
+1          −0.024          13.004                32.973
+2          0.664           13.872                34.033
+3          −0.979          12.174                32.361
+4          0.078           13.314                33.718
+=========  ==============  ====================  ================
+
+Either form leaves every sample more than twice past the 6 mV limit of the
+specification's offset row.
 
 10 Open items
 =============

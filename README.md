@@ -74,11 +74,18 @@ environment in `.venv`. The two commands are:
 | `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
 | `make test` | runs pytest, builds every view, runs the matching checker, signoff whole, the OTA hand checks and the check of the first offset samples, and prints the pending list |
 
-`make check-matching` runs the matching checker on every built cell and on the OTA. Matched sets are
-sought within each guard ring, so two separate parts of a block never form one set. It reads only the GDS and
-its port labels, and reports each matched set with the spread of its group centroids (limit
-5 nm), each array with its perimeter dummies, and each guard ring with the closure of its
-diffusion and Metal1. `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
+`make check-matching` runs the matching checker on every built cell and on the OTA. It reads only
+the GDS and its port labels. Matched sets are sought within each guard ring, so two separate parts
+of a block never form one set. The report lines are listed below.
+
+| Line     | What it reports, and when it fails |
+|----------|------------------------------------|
+| `set`    | groups of one size that belong together, with the spread of their centroids; fails over 5 nm |
+| `array`  | each capacitor array's perimeter dummies, or the dummies at both ends of each MOS row; fails on a missing dummy or an active unit on the edge |
+| `switch` | each switch device with its two half-width dummies on the opposite phase; fails on a missing, wrong-width or wrong-phase dummy, both dummies on one side, or a dummy centroid over 5 nm off the main device |
+| `split`  | groups that would form a set but sit in different guard rings; always fails |
+| `pair`   | more than two lone groups on one net with no single pairing (cross-coupled pairs are resolved first); always fails |
+| `ring`   | each guard ring with the closure of its diffusion and Metal1, and the gates in no closed ring | `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
 
 `make check-samples` holds the four samples of the project row `offset_first_samples`, on which
 the half-width fault is caught, equal to the first four of the forty of `offset_samples` in the last
