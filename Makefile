@@ -28,7 +28,7 @@ views: $(VENV)/.installed
 
 # matched sets, dummy rings and guard rings of every built cell
 check-matching: views
-	$(PYTHON) -m matchcells.analysis.matching --each $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
+	$(PYTHON) -m matchcells.checks.matching --each $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
 
 signoff: views
 	signoff run $(CONFIG)
@@ -36,27 +36,27 @@ signoff: views
 # OTA gain and offset against their hand values, after a signoff run
 # HAND_OPTIONS adds options to the run, for example --periods 2 for a short settle
 check-hand: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv $(HAND_OPTIONS)
+	$(PYTHON) -m matchcells.characterise.ota_checks hand --values $(BUILD)/signoff/matchcells/spec/values.csv $(HAND_OPTIONS)
 
 # the short offset row's samples against the first ones of the full row, after a signoff run
 check-samples: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.first_samples --values $(BUILD)/signoff/matchcells/spec/values.csv
+	$(PYTHON) -m matchcells.characterise.first_samples --values $(BUILD)/signoff/matchcells/spec/values.csv
 
 # OTA benches and saturation margins at the CI corners and the crossings,
 # several CPU minutes each, so neither is part of make test
 crossings: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.crossings run
+	$(PYTHON) -m matchcells.characterise.crossings run
 
 margins: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.crossings margins
+	$(PYTHON) -m matchcells.characterise.crossings margins
 
 # z-domain corner and DC gain of the biquad's capacitor counts
 reference: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.ztransfer write benches/biquad_reference.toml
+	$(PYTHON) -m matchcells.characterise.ztransfer write benches/biquad_reference.toml
 
 # biquad THD on a 128-point record at tt, about 6 CPU minutes, not part of make test
 thd-long: $(VENV)/.installed
-	$(PYTHON) -m matchcells.analysis.thd long
+	$(PYTHON) -m matchcells.characterise.thd long
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

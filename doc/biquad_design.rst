@@ -125,7 +125,7 @@ XSIT222P         C2/C4 top and VCMI    nmos W 2         PH1E           PH1E
 ===============  ====================  ===============  =============  ======
 
 The switch time constants were taken at mos_ss, 1.08 V, −40 °C by
-``python -m matchcells.analysis.biquad_checks switches``, from the on-resistance
+``python -m matchcells.characterise.biquad_checks switches``, from the on-resistance
 of each cell with 1 mV across it (at 0.4, 0.6 and 0.8 V for a signal switch,
 the largest kept, and at VCMI for a summing-node switch) times the nominal
 capacitance that it serves (design review R18). The series figure adds a
@@ -153,7 +153,7 @@ the capacitor corner of each CI corner and holds there.
 ======
 
 Each OTA's bias current inside the biquad was measured by
-``python -m matchcells.analysis.biquad_checks bias --corner all``, which puts
+``python -m matchcells.characterise.biquad_checks bias --corner all``, which puts
 a bench-only 0 V source in series with each OTA's IBIAS pin and takes the
 operating point with the bench's servos. The two OTAs read the same current.
 
@@ -188,14 +188,14 @@ instantaneous.
 
 Outputs are read at the falling edge of PH2E, which ends PH2. The records are
 written by ``wrdata`` and read by post scripts in
-``matchcells.analysis``.
+``matchcells.characterise``.
 
 6.2 Response
 ------------
 
 ``biquad_response`` applies six tones of 40 mV differential each on bins 1 to
 6 of a 64-point record (31.25 to 187.5 kHz), all starting at zero, and reads
-64 periods after 32 settling periods. ``matchcells.analysis.biquad_response``
+64 periods after 32 settling periods. ``matchcells.characterise.biquad_response``
 takes the output and input spectra on the tone bins, fits the measured ratio
 to b·z/(z² + a1·z + a0) by least squares, the form of the reference's
 transfer function, and finds the −3 dB corner of the fitted function. It
@@ -239,7 +239,7 @@ writes them into ``benches/biquad_reference.inc``. The settle count is the
 least count after which the ideal filter's record reads under −90 dBc at all
 of 256 start phases and stays under for one record length. It reads
 −89.16 dBc after 36 periods, −93.31 dBc after 37 and −67.2 dBc after 24.
-``matchcells.analysis.thd`` takes the THD from a coherent FFT of the output
+``matchcells.characterise.thd`` takes the THD from a coherent FFT of the output
 samples over every harmonic bin. ``make thd-long`` runs the 128-point form
 (bin 2, 35 settling periods) at tt.
 
@@ -253,7 +253,7 @@ printed as thd_continuous_dbc.
 6.4 Supply rejection
 --------------------
 
-``biquad_psrr`` (``matchcells.analysis.biquad_psrr``) runs five fixed
+``biquad_psrr`` (``matchcells.characterise.biquad_psrr``) runs five fixed
 mismatch seeds at tt with the kit's mos_tt_mismatch models (design review
 R15). Each seed runs the bench at VDD − 10 mV and at VDD + 10 mV by
 ``alterparam`` in one ngspice run, which keeps the sample's mismatch, and
@@ -268,7 +268,7 @@ separate runs of that seed, and 24 and 48 settling periods read within
 6.5 Noise
 ---------
 
-``biquad_noise`` (``matchcells.analysis.biquad_noise``) is a sampled-noise
+``biquad_noise`` (``matchcells.characterise.biquad_noise``) is a sampled-noise
 analysis at tt. The kT/C noise of each switched capacitor is sampled once a
 period on each half circuit and reaches the output through its z-domain noise
 gain, at the ``cap_cmim`` unit capacitance. Each OTA's noise at the end of
@@ -327,7 +327,7 @@ the specification's 20 mV.
 The stretch rows at tt are given below. The lowest PSRR and the noise total
 were printed by the whole ``signoff run signoff/matchcells.toml`` of
 2026-12-22, 21:14 UTC, and the parts by the runs of each command bench at tt
-(``python -m matchcells.analysis.biquad_psrr`` and ``biquad_noise``) on the
+(``python -m matchcells.characterise.biquad_psrr`` and ``biquad_noise``) on the
 same netlist. That signoff run also printed the biquad_vcmi and
 biquad_settling figures of Section 7.1 at all three corners, equal to the
 ``signoff sim`` runs.

@@ -2,7 +2,7 @@
 .. ota_crossings.rst
 .. OTA bench figures at the corner crossings
 .. ===========================================================================
-.. Written by ``make crossings`` from matchcells.analysis.crossings. Do not edit.
+.. Written by ``make crossings`` from matchcells.characterise.crossings. Do not edit.
 .. Run on 2026-12-22 at 05:32 UTC with 4 workers on a machine of 8 cores,
 .. 727 CPU s of ngspice in 247 s wall.
 

@@ -144,8 +144,8 @@ for gm/ID = 20 at 8 uA and L = 1 um gives its target gm within 1.2 % in an
 The first sizing used two-finger units of 2 um fingers (9 um in the PMOS
 mirror), 18 units a side in the input pair and 18 a branch in the folding
 mirror, which flattened to 267 MOS instances. The sizing above flattens to
-139. ``python -m matchcells.analysis.floorplan`` counts the instances of the
-flattened netlist, and ``python -m matchcells.analysis.ota_checks cost``
+139. ``python -m matchcells.characterise.floorplan`` counts the instances of the
+flattened netlist, and ``python -m matchcells.characterise.ota_checks cost``
 times one ``ota_offset`` sample (tt, kit mismatch, seed 1, 12 periods) on
 either netlist. The first netlist is kept as
 ``tests/cases/ota_before_resize.spice``.
@@ -190,7 +190,7 @@ The floorplan places the parts as the layout of Section 9 places them, in three 
 from VDD down to VSS with a 4 um routing channel between parts and around the
 block. Each channel holds six Metal3 or Metal4 tracks at the router's 0.6 um
 pitch (Section 9). The boxes are those of the drawn primitives. The table
-below comes from ``python -m matchcells.analysis.floorplan``, run on
+below comes from ``python -m matchcells.characterise.floorplan``, run on
 2026-12-22 on the final sizing.
 
 ===============  ======  ============  ==============  =========
@@ -235,7 +235,7 @@ of the OTA.
 Each device's drain-source voltage is compared below with the model's
 saturation voltage (vdss) at the settled instant of a transient with the CMFB
 clocked and zero input. The figures come from
-``python -m matchcells.analysis.ota_checks op --corner all``, run on
+``python -m matchcells.characterise.ota_checks op --corner all``, run on
 2026-12-22 on the final sizing. Margin is vds − vdss in volts.
 
 =============  ========  ========  ========  ========  ========  ========
@@ -381,7 +381,7 @@ reading cuts a third of the offset samples' time, which the CI budget needs
 
 Over the whole output range at the slow corner the incremental gain stays at
 69.34 dB or more. The sweep below comes from
-``python -m matchcells.analysis.ota_range --corner slow``, run on 2026-12-22 on the final sizing,
+``python -m matchcells.characterise.ota_range --corner slow``, run on 2026-12-22 on the final sizing,
 which runs ``ota_swing`` at eight differential levels with steps of ±10 mV.
 The table is symmetric within 0.5 dB, so only the positive half is listed.
 
@@ -399,7 +399,7 @@ OUTP, OUTM (V)  vod (V)         Gain (dB)
 At vod = −0.40 V the gain is 69.52 dB.
 
 The AC figures below come from
-``python -m matchcells.analysis.ota_checks ac --corner all`` and ``cm
+``python -m matchcells.characterise.ota_checks ac --corner all`` and ``cm
 --corner all``, run on 2026-12-22 on the final sizing. The AC bench holds VCMFB for DC by an
 ideal choke at its settled value, freezes the clocks in PH1, loads each
 output with 1.5 pF and opens the loop above a very slow servo. The CM bench
@@ -440,7 +440,7 @@ crossings that is not met.
 7 Hand checks
 =============
 
-``make check-hand`` (``python -m matchcells.analysis.ota_checks hand``) reads
+``make check-hand`` (``python -m matchcells.characterise.ota_checks hand``) reads
 gm and gds at the settled instant of the tt ``op`` run and the figures of the
 last signoff run, and fails when either comparison leaves its band.
 
@@ -624,7 +624,7 @@ switches.
 
 The plan asks for the two signal halves routed as mirror images. The grid
 router draws one net at a time, over a placement whose halves are not mirror
-images, so this is not met. ``python -m matchcells.analysis.twins`` measures
+images, so this is not met. ``python -m matchcells.checks.twins`` measures
 the routed length of each net and its twin (merged wire area over the wire
 width); its run on 2026-12-22 on the layout of this report gave:
 
@@ -705,7 +705,7 @@ it at 5 mV/fF.
 ---------------------
 
 The extracted capacitance of each port net is compared below with a hand value
-from the drawn metal and field poly (``python -m matchcells.analysis.netcap``),
+from the drawn metal and field poly (``python -m matchcells.checks.netcap``),
 which takes the area, perimeter and sidewall values of the kit's Magic extract
 tech. The check fails outside 0.67 to 1.5 of the hand value, which would catch
 a doubled or missing wire. The input nets read about 30 % over the hand value,
@@ -722,7 +722,7 @@ OUTP    132.29      118.62          0.90
 OUTM    124.31      112.10          0.90
 ======  ==========  ==============  =====
 
-``python -m matchcells.analysis.ota_checks ac --corner all --netlist`` with
+``python -m matchcells.characterise.ota_checks ac --corner all --netlist`` with
 the signoff extraction (with wire resistance) runs the AC bench of Section 5
 on it at the operating point of the schematic. The UGB at 1.5 pF falls by
 about 5.5 %, and the phase margin by under 1°.
@@ -763,7 +763,7 @@ half_width_input        every G1 unit of the input pair at half its         ``of
                         finger width, so M1 is half the width of M2
 ======================  ==================================================  ==========================================
 
-The checker's figures above come from ``python -m matchcells.analysis.matching``
+The checker's figures above come from ``python -m matchcells.checks.matching``
 on the OTA built from each patched copy on 2026-12-22. In the signoff run that
 finished at 00:16 UTC on 2026-12-23, the four faults were caught in 86 s, the
 half-width fault with 32.76 to 34.42 mV over the four samples on the extracted
@@ -797,7 +797,7 @@ corners, and the output common-mode goals hold there. What stays open:
 
 - Mirror-image routing of the two halves (Section 9.1): the twins differ by
   up to 23 um of wire. The locked pending list takes no row of this kind, so
-  it is kept here and printed by ``python -m matchcells.analysis.twins``.
+  it is kept here and printed by ``python -m matchcells.checks.twins``.
 - The swing-end shortfalls of Section 4.1, listed under ``study:crossings``.
   A booster whose folding node follows a reference is the change that would
   remove most of them.

@@ -2,7 +2,7 @@
 .. ota_margins.rst
 .. OTA saturation margins at both swing ends
 .. ===========================================================================
-.. Written by ``make margins`` from matchcells.analysis.crossings. Do not edit.
+.. Written by ``make margins`` from matchcells.characterise.crossings. Do not edit.
 .. Run on 2026-12-22 at 01:45 UTC with 4 workers on a machine of 8 cores,
 .. 418 CPU s of ngspice in 113 s wall.
 

@@ -119,7 +119,7 @@ exited with 0.
 
 .. code-block:: sh
 
-   /tmp/venv/bin/python -m matchcells.analysis.injection
+   /tmp/venv/bin/python -m matchcells.characterise.injection
 
 The command prints every figure as a ``name = value`` line, for example
 ``step_mv_0p6_dummies``, and ends with ``verdict = pass`` or ``verdict =

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.analysis import ota_checks
-from matchcells.analysis.ota_checks import ChecksError, Corner, bench_lines, deck_text
+from matchcells.characterise import ota_checks
+from matchcells.characterise.ota_checks import ChecksError, Corner, bench_lines, deck_text
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 CLOCKED = ["ota_dc.sp", "ota_offset.sp", "ota_swing.sp", "ota_op.sp", "ota_cm.sp"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.analysis import ztransfer
+from matchcells.characterise import ztransfer
 from matchcells.blocks import biquad
 from matchcells.blocks.biquad import BRANCHES, PORTS, SIGNAL_WN, Biquad, read_counts
 from matchcells.primitives.cap_array import unit_capacitance

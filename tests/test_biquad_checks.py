@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from matchcells import spicerun
-from matchcells.analysis import biquad_checks
-from matchcells.analysis.ota_checks import ChecksError
-from matchcells.analysis.biquad_checks import (BiquadCheckError, Series, Switch, ammeter_netlist,
+from matchcells.characterise import biquad_checks
+from matchcells.characterise.ota_checks import ChecksError
+from matchcells.characterise.biquad_checks import (BiquadCheckError, Series, Switch, ammeter_netlist,
                                                bias_deviation_pct, bias_problems, ideal_counts, ideal_netlist,
                                                ideal_problems, parse_changes, parse_resistances, slowest,
                                                switch_problems, worst_resistance)

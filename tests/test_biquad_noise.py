@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matchcells.analysis import biquad_noise, ztransfer
-from matchcells.analysis.biquad_noise import (Network, NoiseError, Result, Sampled, check_operating_point,
+from matchcells.characterise import biquad_noise, ztransfer
+from matchcells.characterise.biquad_noise import (Network, NoiseError, Result, Sampled, check_operating_point,
                                               corner_hz, deck_text, ktc_uv, networks, read_spectrum,
                                               summing_gains, summing_response, thermal_density)
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matchcells.analysis import biquad_psrr
-from matchcells.analysis.biquad_psrr import (Level, PsrrError, deck_text, lowest, mismatch_header, read_level,
+from matchcells.characterise import biquad_psrr
+from matchcells.characterise.biquad_psrr import (Level, PsrrError, deck_text, lowest, mismatch_header, read_level,
                                              rejection_db, supply_levels)
 
 CASES  = Path(__file__).resolve().parent / "cases"

@@ -6,9 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from matchcells.analysis import biquad_record as record
-from matchcells.analysis import biquad_response, ztransfer
-from matchcells.analysis.biquad_record import RecordError
+from matchcells.characterise import biquad_record as record
+from matchcells.characterise import biquad_response, ztransfer
+from matchcells.characterise.biquad_record import RecordError
 
 PERIOD = 500e-9
 STEP = 5e-9

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from matchcells.analysis.capacitance import (CORNER_FILE, MODEL_FILE, CapacitanceError, hand_values,
+from matchcells.characterise.capacitance import (CORNER_FILE, MODEL_FILE, CapacitanceError, hand_values,
                                              kit_figures, measure, parse)
 from matchcells.catalog import cells
 from matchcells.primitives import CapArray

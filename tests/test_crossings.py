@@ -11,12 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.analysis import crossings
-from matchcells.analysis.crossings import (ALL_CORNERS, CROSSINGS, SEEDS, CornerResult, Job, Level, check_sections,
+from matchcells.characterise import crossings
+from matchcells.characterise.crossings import (ALL_CORNERS, CROSSINGS, SEEDS, CornerResult, Job, Level, check_sections,
                                            crossings_rst, greatest, jobs_of, largest_magnitude, least, margins_rst,
                                            read_limits, run_crossings, run_job, short_margins, least_margins,
                                            summarize)
-from matchcells.analysis.ota_checks import CORNERS, ChecksError, Device, Row, Run
+from matchcells.characterise.ota_checks import CORNERS, ChecksError, Device, Row, Run
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = ROOT / "signoff" / "matchcells.limits.toml"

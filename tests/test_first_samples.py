@@ -3,8 +3,8 @@
 # ============================================================================
 import pytest
 
-from matchcells.analysis import first_samples
-from matchcells.analysis.ota_checks import ChecksError, read_values
+from matchcells.characterise import first_samples
+from matchcells.characterise.ota_checks import ChecksError, read_values
 
 HEADER = "row,where,value,unit,netlist\n"
 

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.analysis.floorplan import (CHANNEL_UM, FloorplanError, budget, flat_devices, main, part_boxes,
+from matchcells.characterise.floorplan import (CHANNEL_UM, FloorplanError, budget, flat_devices, main, part_boxes,
                                            place)
-from matchcells.analysis.ota_checks import ChecksError, NetlistFile
-from matchcells.analysis.ota_checks import main as checks_main
+from matchcells.characterise.ota_checks import ChecksError, NetlistFile
+from matchcells.characterise.ota_checks import main as checks_main
 from matchcells.blocks.ota import Ota
 
 CASES = Path(__file__).parent / "cases"
@@ -133,7 +133,7 @@ def test_cost_command_missing_file(capsys, tmp_path):
 
 @pytest.mark.parametrize("case", ["missing", "no_ota"])
 def test_ac_command_refuses_a_bad_netlist_before_simulating(capsys, tmp_path, monkeypatch, case):
-    import matchcells.analysis.ota_checks as checks
+    import matchcells.characterise.ota_checks as checks
 
     def no_simulation(*_, **__):
         raise AssertionError("simulated before the netlist was read")

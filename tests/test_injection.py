@@ -5,8 +5,8 @@ import random
 
 import pytest
 
-from matchcells.analysis import injection
-from matchcells.analysis.injection import InjectionError, bare_netlist, is_dummy, parse, worst
+from matchcells.characterise import injection
+from matchcells.characterise.injection import InjectionError, bare_netlist, is_dummy, parse, worst
 from matchcells.views.spice import read_ports
 
 CMOS, NMOS = injection.switches()

@@ -4,7 +4,7 @@
 import pytest
 
 from cases.set_cases import Mos, dummy, write_rows
-from matchcells.analysis.matching import CheckError, check, main
+from matchcells.checks.matching import CheckError, check, main
 
 D = dummy()
 P = dummy("pmos")

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from matchcells.analysis.netcap import NetcapError, coefficients, compare, drawn, extracted, main
+from matchcells.checks.netcap import NetcapError, coefficients, compare, drawn, extracted, main
 from matchcells.tech import get_tech
 from matchcells.views.gds import Canvas
 

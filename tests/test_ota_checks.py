@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.analysis import ota_checks
-from matchcells.analysis.ota_checks import (CORNERS, GAIN_BAND_DB, SIGMA_BAND, ChecksError, branch_units,
+from matchcells.characterise import ota_checks
+from matchcells.characterise.ota_checks import (CORNERS, GAIN_BAND_DB, SIGMA_BAND, ChecksError, branch_units,
                                             gain_check, hand_checks, monte_carlo_sigma, pair_units, parse,
                                             pelgrom, read_values, sigma_check)
 from matchcells.blocks.ota import Ota
@@ -291,7 +291,7 @@ def test_good_values_reach_the_simulation(tmp_path, monkeypatch, capsys):
 
 def test_hand_command_line_refuses_binary_values(tmp_path):
     path, _ = bad_values(tmp_path, "binary")
-    result = subprocess.run([sys.executable, "-m", "matchcells.analysis.ota_checks", "hand", "--values", str(path)],
+    result = subprocess.run([sys.executable, "-m", "matchcells.characterise.ota_checks", "hand", "--values", str(path)],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert result.stderr == ""

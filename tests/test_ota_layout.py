@@ -257,7 +257,7 @@ def test_held_access_claims_the_grid_round_its_pads():
 
 # matched sets of the drawn OTA
 def test_matching_on_the_ota(written):
-    from matchcells.analysis.matching import check
+    from matchcells.checks.matching import check
 
     report = check(written / "gds" / "ota.gds", "ota")
     sets = [line.text for line in report.lines if line.what == "set"]

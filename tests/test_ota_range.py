@@ -3,8 +3,8 @@
 # ============================================================================
 import pytest
 
-from matchcells.analysis.ota_checks import ChecksError, Run
-from matchcells.analysis.ota_range import Point, lowest, sweep
+from matchcells.characterise.ota_checks import ChecksError, Run
+from matchcells.characterise.ota_range import Point, lowest, sweep
 
 OTA = object()
 

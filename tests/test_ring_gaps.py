@@ -4,7 +4,7 @@
 import klayout.db as db
 import pytest
 
-from matchcells.analysis.matching import check
+from matchcells.checks.matching import check
 from matchcells.catalog import cells
 from matchcells.primitives import CascodeMirror
 

@@ -6,7 +6,7 @@ import random
 import klayout.db as db
 import pytest
 
-from matchcells.analysis.matching import CheckError, check
+from matchcells.checks.matching import CheckError, check
 from matchcells.catalog import cells
 from matchcells.primitives import GuardRing
 

@@ -5,7 +5,7 @@ import pytest
 
 from cases.set_cases import Mos, dummy, write_rows
 from cases.switch_cases import OddSwitch, drop_device, move_device
-from matchcells.analysis.matching import CENTROID_LIMIT_NM, CheckError, check, main, opposite_phase
+from matchcells.checks.matching import CENTROID_LIMIT_NM, CheckError, check, main, opposite_phase
 from matchcells.blocks.ota import Ota
 from matchcells.blocks.ota_layout import COPIES
 from matchcells.catalog import cells

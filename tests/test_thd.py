@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matchcells.analysis import thd, ztransfer
-from matchcells.analysis.biquad_record import RecordError
-from matchcells.analysis.ztransfer import COUNTS, SwitchedSine
+from matchcells.characterise import thd, ztransfer
+from matchcells.characterise.biquad_record import RecordError
+from matchcells.characterise.ztransfer import COUNTS, SwitchedSine
 
 CASES = Path(__file__).resolve().parent / "cases"
 

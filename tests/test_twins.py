@@ -4,7 +4,7 @@
 import klayout.db as db
 import pytest
 
-from matchcells.analysis.twins import TwinsError, balance, lengths, table, worst
+from matchcells.checks.twins import TwinsError, balance, lengths, table, worst
 
 
 def wire(length_um, metal="Metal3", y=0):

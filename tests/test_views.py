@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from matchcells.analysis.ports import PortError, compare
+from matchcells.checks.ports import PortError, compare
 from matchcells.catalog import blocks, cells
 from matchcells.primitives import CascodeMirror, CcPair
 

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 import sympy
 
-from matchcells.analysis import ztransfer
-from matchcells.analysis.ztransfer import (BRANCHES, COUNTS, LIMITS, Sine, SwitchedSine, ZTransferError,
+from matchcells.characterise import ztransfer
+from matchcells.characterise.ztransfer import (BRANCHES, COUNTS, LIMITS, Sine, SwitchedSine, ZTransferError,
                                            check_branches, check_counts, figures, violations)
 from matchcells.primitives import CapArray
 

@@ -10,9 +10,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from matchcells import spicerun
-from matchcells.analysis import biquad_response, ztransfer
-from matchcells.analysis.biquad_record import RecordError
-from matchcells.analysis.ota_checks import CORNERS, ChecksError, bench_lines, bench_param, set_params
+from matchcells.characterise import biquad_response, ztransfer
+from matchcells.characterise.biquad_record import RecordError
+from matchcells.characterise.ota_checks import CORNERS, ChecksError, bench_lines, bench_param, set_params
 from matchcells.blocks.biquad import BRANCHES, INTEGRATORS, SIDES, Biquad, other, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
 from matchcells.tech import get_tech
@@ -497,7 +497,7 @@ def show_bias(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.biquad_checks")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.biquad_checks")
     commands = parser.add_subparsers(dest="command", required=True)
     ideal = commands.add_parser("ideal", help="response bench on the ideal model against the z-domain corner")
     ideal.add_argument("--counts", nargs="*", default=[], metavar="NAME=UNITS")

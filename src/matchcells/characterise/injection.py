@@ -70,7 +70,7 @@ def instance(cell):
 
 
 def dut_text(cell, vin):
-    return "\n".join(["* switch under test, written by matchcells.analysis.injection",
+    return "\n".join(["* switch under test, written by matchcells.characterise.injection",
                       f".param vin={vin:g}",
                       ".include cell.spice",
                       instance(cell), ""])
@@ -249,7 +249,7 @@ def report(outcome):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.injection")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.injection")
     parser.parse_args(argv)
     try:
         outcome = run()

@@ -5,7 +5,7 @@ import argparse
 import re
 import sys
 
-from matchcells.analysis.ota_checks import VALUES, ChecksError, read_values
+from matchcells.characterise.ota_checks import VALUES, ChecksError, read_values
 
 SHORT = "offset_first_samples"
 FULL  = "offset_samples"
@@ -57,7 +57,7 @@ def compare(values, count=COUNT, tolerance_mv=1e-9):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.first_samples")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.first_samples")
     parser.add_argument("--values", default=str(VALUES), help="sign-off values.csv")
     arguments = parser.parse_args(argv)
     try:

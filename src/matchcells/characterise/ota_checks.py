@@ -10,9 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from matchcells.analysis.capacitance import CORNER as CAP_TYPICAL
-from matchcells.analysis.capacitance import CapacitanceError, kit_figures
-from matchcells.analysis.floorplan import FloorplanError, flat_devices
+from matchcells.characterise.capacitance import CORNER as CAP_TYPICAL
+from matchcells.characterise.capacitance import CapacitanceError, kit_figures
+from matchcells.characterise.floorplan import FloorplanError, flat_devices
 from matchcells import spicerun
 from matchcells.blocks.ota import Ota
 from matchcells.tech import MOS_MODELS, get_tech, spice_number
@@ -730,7 +730,7 @@ def show_cost(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.ota_checks")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.ota_checks")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action in (("op", show_op), ("ac", show_ac), ("cm", show_cm), ("dc", show_dc)):
         command = commands.add_parser(name)

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from matchcells import spicerun
-from matchcells.analysis import biquad_record
-from matchcells.analysis.ota_checks import ChecksError, bench_lines, set_params
+from matchcells.characterise import biquad_record
+from matchcells.characterise.ota_checks import ChecksError, bench_lines, set_params
 
 ROOT      = Path(__file__).resolve().parents[3]
 BENCH     = ROOT / "benches" / "biquad_psrr.sp"
@@ -238,7 +238,7 @@ def local_inputs(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.biquad_psrr")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.biquad_psrr")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--settle", type=int, default=SETTLE)
     parser.add_argument("--trace", action="store_true", help="print the rejection at every PH2E fall")

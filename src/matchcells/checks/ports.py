@@ -54,7 +54,7 @@ def compare(netlist, gds, lef, cell_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.ports")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.checks.ports")
     parser.add_argument("build", help="folder holding gds/, netlist/ and lef/")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)

@@ -63,7 +63,7 @@ def table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.twins", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m matchcells.checks.twins", description=__doc__)
     parser.parse_args(argv)
     from matchcells.blocks.ota import Ota
     canvas = Ota().layout()

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from matchcells.analysis.matching import METALS, CheckError, extract, load
+from matchcells.checks.matching import METALS, CheckError, extract, load
 from matchcells.tech import spice_number
 
 MAGIC_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"
@@ -131,7 +131,7 @@ def compare(hand, measured, low=LOW, high=HIGH):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.netcap",
+    parser = argparse.ArgumentParser(prog="python -m matchcells.checks.netcap",
                                      description="Compare the extracted capacitance of nets with the drawn metal.")
     parser.add_argument("gds")
     parser.add_argument("extracted")

@@ -97,7 +97,7 @@ def report(ota=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.floorplan",
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.floorplan",
                                      description="Place the OTA's parts and count its instances.")
     parser.add_argument("--netlist", help="count the instances of this netlist's ota subcircuit only")
     arguments = parser.parse_args(argv)

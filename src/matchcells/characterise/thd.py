@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from matchcells import spicerun
-from matchcells.analysis import biquad_record as record
-from matchcells.analysis.biquad_record import RecordError
+from matchcells.characterise import biquad_record as record
+from matchcells.characterise.biquad_record import RecordError
 from matchcells.blocks.biquad import REFERENCE, Biquad, read_reference
 
 ROOT       = Path(__file__).resolve().parents[3]
@@ -334,7 +334,7 @@ def run(name="short"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.thd")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.thd")
     commands = parser.add_subparsers(dest="command", required=True)
     read = commands.add_parser("post", help="figures of a signoff run folder")
     read.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")

@@ -180,7 +180,7 @@ def main(argv=None):
     from matchcells.catalog import cells
     from matchcells.primitives import CapArray
 
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.capacitance")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.capacitance")
     parser.parse_args(argv)
     print(f"{'cell':34} {'group':6} {'measured fF':>12} {'hand fF':>10} {'error %':>8}")
     for cell in cells():

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from matchcells.analysis.ota_checks import BENCHES, CORNERS, WORKERS, ChecksError, bench_param, simulate
+from matchcells.characterise.ota_checks import BENCHES, CORNERS, WORKERS, ChecksError, bench_param, simulate
 from matchcells.blocks.ota import Ota
 
 SWING_DECK = BENCHES / "ota_swing.sp"
@@ -57,7 +57,7 @@ def lowest(points):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.ota_range")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.ota_range")
     parser.add_argument("--corner", default="slow", choices=sorted(CORNERS))
     args = parser.parse_args(argv)
     try:

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from matchcells.analysis import biquad_record as record
-from matchcells.analysis import ztransfer
-from matchcells.analysis.biquad_record import RecordError
+from matchcells.characterise import biquad_record as record
+from matchcells.characterise import ztransfer
+from matchcells.characterise.biquad_record import RecordError
 from matchcells.blocks.biquad import REFERENCE, read_reference
 
 DATA      = "biquad_response.dat"
@@ -121,7 +121,7 @@ def post(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.biquad_response")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.biquad_response")
     parser.add_argument("command", choices=["post"])
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)

@@ -730,7 +730,7 @@ def run(path, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.matching")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.checks.matching")
     parser.add_argument("gds", nargs="+", help="GDS file, or several with --each")
     parser.add_argument("--each", action="store_true",
                         help="check every GDS named, each for the cell named as its file")

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
-from matchcells.analysis.ota_checks import (BENCHES, CORNERS, OP_DECK, ChecksError, Corner, bench_param,
+from matchcells.characterise.ota_checks import (BENCHES, CORNERS, OP_DECK, ChecksError, Corner, bench_param,
                                             operating_point, simulate)
 from matchcells.blocks.ota import Ota
 from matchcells.tech import KitError, get_tech
@@ -364,7 +364,7 @@ def crossings_table(summaries):
 
 def run_note(command, workers, cpu_s, wall_s, now=None):
     now = now or datetime.now(timezone.utc)
-    return [f".. Written by ``{command}`` from matchcells.analysis.crossings. Do not edit.",
+    return [f".. Written by ``{command}`` from matchcells.characterise.crossings. Do not edit.",
             f".. Run on {now:%Y-%m-%d at %H:%M} UTC with {workers} workers on a machine of {os.cpu_count()} cores,",
             f".. {cpu_s:.0f} CPU s of ngspice in {wall_s:.0f} s wall."]
 
@@ -561,7 +561,7 @@ def show_margins(arguments, runner):
 
 
 def main(argv=None, runner=simulate):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.crossings")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.crossings")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, doc in (("run", show_crossings, CROSSINGS_DOC), ("margins", show_margins, MARGINS_DOC)):
         command = commands.add_parser(name)

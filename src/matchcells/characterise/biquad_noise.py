@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from matchcells import spicerun
-from matchcells.analysis import biquad_record, ztransfer
-from matchcells.analysis.ota_checks import ChecksError, bench_param
+from matchcells.characterise import biquad_record, ztransfer
+from matchcells.characterise.ota_checks import ChecksError, bench_param
 from matchcells.blocks.biquad import BRANCHES, INTEGRATORS, UNIT_UM, check_counts, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
 from matchcells.tech import get_tech
@@ -380,7 +380,7 @@ def local_inputs(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m matchcells.analysis.biquad_noise")
+    parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.biquad_noise")
     parser.add_argument("--local", metavar="FOLDER", default=None,
                         help="run at tt on the schematic netlist in FOLDER, outside signoff")
     arguments = parser.parse_args(argv)

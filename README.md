@@ -47,7 +47,7 @@ early phases PH1E and PH2E and their complements from CLK, from own transistor-l
 drawn, in the signoff configuration, and its bench `clock_phases` holds the non-overlap, the early
 lead and the edge to project goals on the extracted cell (see `doc/clockgen_design.rst`). The
 z-domain reference of the biquad, its capacitor counts, the unit capacitor and the signal switch
-widths come from `matchcells.analysis.ztransfer` (see `doc/biquad_note.rst`); `make reference`
+widths come from `matchcells.characterise.ztransfer` (see `doc/biquad_note.rst`); `make reference`
 rewrites `benches/biquad_reference.toml` and `benches/biquad_reference.inc` (the THD bench's settle
 count and amplitude) from it. The design, its floorplan, its layout and its figures are in
 `doc/ota_design.rst`.
@@ -57,8 +57,8 @@ capacitor arrays, the signal and summing-node switches and the bias mirrors. Onl
 written so far (`netlist/biquad.spice`), and signoff holds its rows to that schematic. Its benches
 are `biquad_response` (corner, output common mode, supply current, settling), `biquad_thd`,
 `biquad_psrr` and `biquad_noise`, all sharing `benches/biquad_supply.inc`, and their post scripts
-and command benches live in `matchcells.analysis` (`biquad_response`, `thd`, `biquad_psrr`,
-`biquad_noise`). `python -m matchcells.analysis.biquad_checks ideal|switches|bias` runs the response
+and command benches live in `matchcells.characterise` (`biquad_response`, `thd`, `biquad_psrr`,
+`biquad_noise`). `python -m matchcells.characterise.biquad_checks ideal|switches|bias` runs the response
 bench on an ideal model against the z-domain reference, the switch time constants at the slow cold
 crossing and each OTA's bias current at the three corners. The design and its figures are in
 `doc/biquad_design.rst`.
@@ -92,18 +92,18 @@ the half-width fault is caught, equal to the first four of the forty of `offset_
 signoff run. `make thd-long` runs the biquad's THD bench on a 128-point record at tt.
 
 `make check-hand` compares the OTA's gain and offset from the last signoff run with their hand
-values, and `python -m matchcells.analysis.ota_checks op|ac|cm --corner all` prints the OTA's
+values, and `python -m matchcells.characterise.ota_checks op|ac|cm --corner all` prints the OTA's
 operating point, its AC figures at 1.5 pF and its common-mode step response at the three corners
 (`ac --netlist FILE` runs the AC bench on an extracted netlist at the schematic's operating point).
-`python -m matchcells.analysis.floorplan` places the OTA's parts as its layout will place them and
+`python -m matchcells.characterise.floorplan` places the OTA's parts as its layout will place them and
 prints their boxes, the block area, the area budget of the filter and the MOS instance count of the
 flattened netlist (`--netlist FILE` counts another netlist). `python -m
-matchcells.analysis.ota_checks cost [--netlist FILE]` runs one `ota_offset` mismatch sample at tt
-and prints its CPU seconds beside the instance count. `python -m matchcells.analysis.netcap GDS
+matchcells.characterise.ota_checks cost [--netlist FILE]` runs one `ota_offset` mismatch sample at tt
+and prints its CPU seconds beside the instance count. `python -m matchcells.checks.netcap GDS
 NETLIST` compares the capacitance that an extraction gives each port net of the OTA with a hand
 value from the drawn metal and field poly, using the area, perimeter and sidewall values of the
 kit's Magic extract tech; an extraction with wire resistance has its pieces of a net summed.
-`python -m matchcells.analysis.twins` prints the routed Metal3 and Metal4 length of each OTA net
+`python -m matchcells.checks.twins` prints the routed Metal3 and Metal4 length of each OTA net
 beside its twin of the other half.
 
 `make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
