@@ -52,7 +52,7 @@ margins: $(VENV)/.installed
 
 # z-domain corner and DC gain of the biquad's capacitor counts
 reference: $(VENV)/.installed
-	$(PYTHON) -m matchcells.characterise.ztransfer write benches/biquad_reference.toml
+	$(PYTHON) -m matchcells.characterise.biquad_reference write benches/biquad_reference.toml
 
 # biquad THD on a 128-point record at tt, about 6 CPU minutes, not part of make test
 thd-long: $(VENV)/.installed

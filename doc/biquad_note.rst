@@ -34,7 +34,7 @@ OTA1 integrates during PH1 and holds through PH2, and OTA2 integrates during
 PH2. The output is valid at the end of PH2, where every response in this note
 is read. The input is sampled at the end of PH2 as well.
 
-The model ``matchcells.characterise.ztransfer`` writes one charge balance for each
+The model ``matchcells.blocks.biquad_design`` writes one charge balance for each
 summing node and phase and solves the four balances with sympy for the values
 at the end of PH2. With the counts as symbols it gives the response below,
 where V1 is the output of OTA1.
@@ -52,7 +52,7 @@ The DC gain is C1/C3, so C1 equals C3 for 0 dB.
 2 Capacitor counts
 ==================
 
-The counts were chosen by ``python -m matchcells.characterise.ztransfer choose``.
+The counts were chosen by ``python -m matchcells.characterise.biquad_reference choose``.
 It searches even counts from 2 to 16 with C1 = C3 and keeps the sets that meet
 every limit of the table in section 2.2. Counts must be even because CapArray
 places each group as two point-symmetric halves.
@@ -79,9 +79,9 @@ V1/Vin is −(8z − 5)/(2(24z² − 37z + 15)).
 ----------------------
 
 The figures of the chosen set are given below, as printed by ``python -m
-matchcells.characterise.ztransfer show``. The corner and the DC gain are
+matchcells.characterise.biquad_reference show``. The corner and the DC gain are
 committed in ``benches/biquad_reference.toml`` by ``make reference``, and
-``tests/test_ztransfer.py`` holds the file equal to what the model derives.
+``tests/test_biquad_reference.py`` holds the file equal to what the model derives.
 
 =========================================  ============  ==============
 Figure                                     Value         Limit
@@ -114,7 +114,7 @@ charge balances in numpy, one linear solve per phase, and reads V1 and Vout at
 the end of each PH2. A unit sine on bin 3, 13 or 51 of a 256-point record is
 applied after 200 settling periods, and the ratio of the output and input
 spectra on that bin is compared with the sympy function at the same frequency.
-The figures below were printed by ``python -m matchcells.characterise.ztransfer
+The figures below were printed by ``python -m matchcells.characterise.biquad_reference
 check``.
 
 =============  ===================  ====================  =============
@@ -152,7 +152,7 @@ Each switched capacitor of each half circuit is taken to sample kT/C once a
 period, at 27 °C. That noise reaches the output through the capacitor's own
 transfer, which the model derives by adding a noise source to the bottom plate
 during the sample phase. The mean of its squared magnitude over 0 to fs/2 is
-given below, as printed by ``python -m matchcells.characterise.ztransfer show``.
+given below, as printed by ``python -m matchcells.characterise.biquad_reference show``.
 
 =========  ===============  ===========
 Capacitor  Units per side   Noise gain
@@ -172,7 +172,7 @@ factor of 1.41.
 4.2 Noise and area against the unit
 -----------------------------------
 
-The table below was printed by ``python -m matchcells.characterise.ztransfer
+The table below was printed by ``python -m matchcells.characterise.biquad_reference
 units``. The unit side is the one on the 5 nm grid whose cap_cmim capacitance
 comes nearest the target. The capacitors are placed in two CapArray
 instances, one per integrator (CA, C1, C3 and CB, C2, C4), so every ratio that
@@ -223,7 +223,7 @@ The signal-side switches are CmosSwitch cells with Wp = 2·Wn and both lengths
 at 0.13 µm. Their on-resistance was measured with ngspice at the slow cold
 crossing (mos_ss, VDD 1.08 V, −40 °C) as 1 mV over the DC current, with both
 terminals at 0.4, 0.6 or 0.8 V and the switch closed. The values below were
-printed by ``python -m matchcells.characterise.ztransfer switches`` in kΩ.
+printed by ``python -m matchcells.characterise.biquad_reference switches`` in kΩ.
 
 =======  ========  ========  ========
 Wn (µm)  0.4 V     0.6 V     0.8 V
@@ -266,9 +266,9 @@ with 1 on a failed limit or a failed run.
 .. code-block:: sh
 
    make reference
-   .venv/bin/python -m matchcells.characterise.ztransfer show
-   .venv/bin/python -m matchcells.characterise.ztransfer check
-   .venv/bin/python -m matchcells.characterise.ztransfer choose
-   .venv/bin/python -m matchcells.characterise.ztransfer units
-   .venv/bin/python -m matchcells.characterise.ztransfer switches
-   .venv/bin/python -m pytest -q tests/test_ztransfer.py
+   .venv/bin/python -m matchcells.characterise.biquad_reference show
+   .venv/bin/python -m matchcells.characterise.biquad_reference check
+   .venv/bin/python -m matchcells.characterise.biquad_reference choose
+   .venv/bin/python -m matchcells.characterise.biquad_reference units
+   .venv/bin/python -m matchcells.characterise.biquad_reference switches
+   .venv/bin/python -m pytest -q tests/test_biquad_design.py tests/test_biquad_timestep.py tests/test_biquad_reference.py

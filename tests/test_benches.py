@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.characterise import ota_checks
-from matchcells.characterise.ota_checks import ChecksError, Corner, bench_lines, deck_text
+from matchcells.characterise import benches, ota_checks
+from matchcells.characterise.benches import ChecksError, Corner, bench_lines, deck_text
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 CLOCKED = ["ota_dc.sp", "ota_offset.sp", "ota_swing.sp", "ota_op.sp", "ota_cm.sp"]
@@ -59,7 +59,7 @@ def test_include_read_in_place(tmp_path):
 
 # settled start at the corner where the fixed .ic was furthest off
 def test_offset_bench_settled_at_slow_cold():
-    run = ota_checks.simulate(BENCHES / "ota_offset.sp", SLOW_COLD, ["vos_mv", "vocm_error_mv"])
+    run = benches.simulate(BENCHES / "ota_offset.sp", SLOW_COLD, ["vos_mv", "vocm_error_mv"])
     assert 0 <= run.figures["vocm_error_mv"] <= 5
 
 
@@ -69,11 +69,11 @@ def test_clock_frequency_read_through_the_include():
 
 
 def test_param_read_once_through_the_include(tmp_path):
-    assert ota_checks.bench_param(BENCHES / "ota_swing.sp", "vcm") == pytest.approx(0.6, rel=1e-9, abs=0)
+    assert benches.bench_param(BENCHES / "ota_swing.sp", "vcm") == pytest.approx(0.6, rel=1e-9, abs=0)
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.param vcm=0.6\n.param vcm=0.5\n.end\n")
     with pytest.raises(ChecksError, match="2 times"):
-        ota_checks.bench_param(deck, "vcm")
+        benches.bench_param(deck, "vcm")
     deck.write_text("title\n.param vcm=six\n.end\n")
     with pytest.raises(ChecksError, match="not a number"):
-        ota_checks.bench_param(deck, "vcm")
+        benches.bench_param(deck, "vcm")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.characterise import ztransfer
+from matchcells.blocks import biquad_design
 from matchcells.blocks import biquad
 from matchcells.blocks.biquad import BRANCHES, PORTS, SIGNAL_WN, Biquad, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
@@ -35,36 +35,36 @@ def instances(cell=BIQUAD):
 # sources of the design values
 # ============================================================================
 def test_counts_from_the_reference():
-    assert BIQUAD.counts == ztransfer.COUNTS
-    assert read_counts() == ztransfer.COUNTS
+    assert BIQUAD.counts == biquad_design.COUNTS
+    assert read_counts() == biquad_design.COUNTS
 
 
 def test_unit_is_the_chosen_one():
     tech = get_tech()
-    assert BIQUAD.unit == ztransfer.unit_side_um(ztransfer.UNIT_FF * 1e-15, tech)
+    assert BIQUAD.unit == biquad_design.unit_side_um(biquad_design.UNIT_FF * 1e-15, tech)
     assert unit_capacitance(tech, BIQUAD.unit) == pytest.approx(110e-15, rel=1e-3, abs=0)
 
 
 def test_branch_table_is_the_model_one():
-    assert ztransfer.BRANCHES is biquad.BRANCHES
+    assert biquad_design.BRANCHES is biquad.BRANCHES
     assert {branch.capacitor for branch in BRANCHES} == set(SIGNAL_WN)
 
 
 def test_arrays_hold_each_integrator():
     groups = [array.groups for array in BIQUAD.arrays().values()]
-    assert groups == [tuple(group) for group in ztransfer.array_groups(BIQUAD.counts)]
+    assert groups == [tuple(group) for group in biquad_design.array_groups(BIQUAD.counts)]
 
 
 # ============================================================================
 # parameters
 # ============================================================================
 @pytest.mark.parametrize("counts, words", [
-    (dict(ztransfer.COUNTS, CA=11), "counts\\[CA\\]=11 is not an even integer"),
-    (dict(ztransfer.COUNTS, C4=0), "counts\\[C4\\]=0 is not an even integer"),
-    (dict(ztransfer.COUNTS, C2=8.0), "counts\\[C2\\]=8.0 is not an even integer"),
-    (dict(ztransfer.COUNTS, C3=True), "counts\\[C3\\]=True"),
+    (dict(biquad_design.COUNTS, CA=11), "counts\\[CA\\]=11 is not an even integer"),
+    (dict(biquad_design.COUNTS, C4=0), "counts\\[C4\\]=0 is not an even integer"),
+    (dict(biquad_design.COUNTS, C2=8.0), "counts\\[C2\\]=8.0 is not an even integer"),
+    (dict(biquad_design.COUNTS, C3=True), "counts\\[C3\\]=True"),
     ({name: 2 for name in ("CA", "CB", "C1", "C2", "C3")}, "missing \\['C4'\\]"),
-    (dict(ztransfer.COUNTS, C5=2), "unknown \\['C5'\\]"),
+    (dict(biquad_design.COUNTS, C5=2), "unknown \\['C5'\\]"),
     ("CA=12", "is not a dict"),
 ])
 def test_bad_counts(counts, words):
@@ -115,7 +115,7 @@ def test_missing_reference_fails(tmp_path):
 
 def test_rejected_cell_writes_nothing(tmp_path):
     with pytest.raises(ValueError):
-        Biquad(counts=dict(ztransfer.COUNTS, CA=11)).write(tmp_path)
+        Biquad(counts=dict(biquad_design.COUNTS, CA=11)).write(tmp_path)
     assert not any(tmp_path.iterdir())
 
 

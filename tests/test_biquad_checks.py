@@ -8,7 +8,7 @@ import pytest
 
 from matchcells import spicerun
 from matchcells.characterise import biquad_checks
-from matchcells.characterise.ota_checks import ChecksError
+from matchcells.characterise.benches import ChecksError
 from matchcells.characterise.biquad_checks import (BiquadCheckError, Series, Switch, ammeter_netlist,
                                                bias_deviation_pct, bias_problems, ideal_counts, ideal_netlist,
                                                ideal_problems, parse_changes, parse_resistances, slowest,

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matchcells.characterise import biquad_noise, ztransfer
+from matchcells.blocks import biquad_design
+from matchcells.characterise import biquad_noise
 from matchcells.characterise.biquad_noise import (Network, NoiseError, Result, Sampled, check_operating_point,
                                               corner_hz, deck_text, ktc_uv, networks, read_spectrum,
                                               summing_gains, summing_response, thermal_density)
 
 CASES  = Path(__file__).resolve().parent / "cases"
-COUNTS = ztransfer.COUNTS
+COUNTS = biquad_design.COUNTS
 UNIT_F = 109.99e-15
 
 
@@ -45,7 +46,8 @@ def test_ota2_noise_while_holding_never_reaches_the_output():
 def test_ota1_noise_in_ph2_takes_the_path_of_c2_ktc():
     # OTA1's output at the end of PH2 is what C2 samples, so the stepped gain must equal
     # the sympy noise gain of a C2 bottom-plate sample
-    assert summing_gains(COUNTS)[("V1", "PH2")] == pytest.approx(ztransfer.noise_gains(COUNTS)["C2"], rel=1e-9, abs=0)
+    sympy_gain = biquad_design.noise_gains(COUNTS)["C2"]
+    assert summing_gains(COUNTS)[("V1", "PH2")] == pytest.approx(sympy_gain, rel=1e-9, abs=0)
 
 
 def test_unknown_summing_node_fails():

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from matchcells.characterise import biquad_record as record
-from matchcells.characterise import biquad_response, ztransfer
+from matchcells.blocks import biquad_design
+from matchcells.characterise import biquad_response, biquad_timestep
 from matchcells.characterise.biquad_record import RecordError
 
 PERIOD = 500e-9
@@ -41,9 +42,9 @@ def synthetic(counts=None, tones=None, moving=0.0, current=130e-6):
     period after, and sits `moving` times its step short of it over the last 40 ns
     of PH2 before its instant.
     """
-    counts = counts or ztransfer.COUNTS
+    counts = counts or biquad_design.COUNTS
     tones = tones or Tones()
-    v1, vout = ztransfer.simulate(counts, tones)
+    v1, vout = biquad_timestep.simulate(counts, tones)
     time = np.arange(0, (tones.periods + 0.5) * PERIOD, STEP)
     index = np.clip(np.rint((time - FIRST_EDGE) / PERIOD).astype(int), 0, tones.periods - 1)
     offset = (time - FIRST_EDGE) / PERIOD - index
@@ -92,14 +93,15 @@ def write_run(folder, data, params=PARAMS):
 def test_ideal_record_reads_the_reference_corner():
     found = biquad_response.figures(synthetic(), PARAMS)
     assert found["corner_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert found["f3db_khz"] == pytest.approx(ztransfer.corner_hz(ztransfer.COUNTS) / 1e3, rel=1e-8, abs=0)
+    assert found["f3db_khz"] == pytest.approx(biquad_design.corner_hz(biquad_design.COUNTS) / 1e3, rel=1e-8, abs=0)
     assert found["tones"] == 6
 
 
 @pytest.mark.parametrize("ca, shift", [(11, 9.285), (13, -8.148)])
 def test_other_integrator_reads_the_model_shift(ca, shift):
-    found = biquad_response.figures(synthetic(dict(ztransfer.COUNTS, CA=ca)), PARAMS)
-    hand = (ztransfer.corner_hz(dict(ztransfer.COUNTS, CA=ca)) / ztransfer.corner_hz(ztransfer.COUNTS) - 1) * 100
+    found = biquad_response.figures(synthetic(dict(biquad_design.COUNTS, CA=ca)), PARAMS)
+    counts = biquad_design.COUNTS
+    hand = (biquad_design.corner_hz(dict(counts, CA=ca)) / biquad_design.corner_hz(counts) - 1) * 100
     assert found["corner_error_pct"] == pytest.approx(hand, abs=1e-5)
     assert found["corner_error_pct"] == pytest.approx(shift, abs=0.01)
 
@@ -125,7 +127,7 @@ def test_settling_reads_the_late_move():
 
 def test_v1_peak_is_the_first_integrator():
     tones = Tones()
-    v1, _ = ztransfer.simulate(ztransfer.COUNTS, tones)
+    v1, _ = biquad_timestep.simulate(biquad_design.COUNTS, tones)
     found = biquad_response.figures(synthetic(tones=tones), PARAMS)
     assert found["v1_peak_v"] == pytest.approx(np.abs(v1[LONG:LONG + POINTS]).max(), rel=1e-9, abs=0)
 

@@ -11,12 +11,14 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.characterise import crossings
-from matchcells.characterise.crossings import (ALL_CORNERS, CROSSINGS, SEEDS, CornerResult, Job, Level, check_sections,
-                                           crossings_rst, greatest, jobs_of, largest_magnitude, least, margins_rst,
-                                           read_limits, run_crossings, run_job, short_margins, least_margins,
-                                           summarize)
-from matchcells.characterise.ota_checks import CORNERS, ChecksError, Device, Row, Run
+from matchcells.characterise import crossings, studies
+from matchcells.characterise.benches import CORNERS, ChecksError, Run
+from matchcells.characterise.crossings import (SEEDS, CornerResult, Job, crossings_rst, jobs_of, read_limits,
+                                               run_crossings, run_job, summarize)
+from matchcells.characterise.margins import Level, least_margins, margins_rst, short_margins
+from matchcells.characterise.ota_point import Device, Row
+from matchcells.characterise.studies import (ALL_CORNERS, CROSSINGS, check_sections, greatest, largest_magnitude,
+                                             least)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = ROOT / "signoff" / "matchcells.limits.toml"
@@ -349,7 +351,7 @@ def test_margins_command(tmp_path, margin_mv, status):
 # ============================================================================
 # reStructuredText writers
 # ============================================================================
-NOTE = crossings.run_note("make crossings", 4, 100.0, 30.0, datetime(2026, 1, 2, 3, 4, tzinfo=timezone.utc))
+NOTE = studies.run_note("make crossings", 4, 100.0, 30.0, datetime(2026, 1, 2, 3, 4, tzinfo=timezone.utc))
 
 
 def table_lines(text, header):

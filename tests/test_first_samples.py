@@ -4,7 +4,7 @@
 import pytest
 
 from matchcells.characterise import first_samples
-from matchcells.characterise.ota_checks import ChecksError, read_values
+from matchcells.characterise.benches import ChecksError, read_values
 
 HEADER = "row,where,value,unit,netlist\n"
 

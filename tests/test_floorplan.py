@@ -7,7 +7,7 @@ import pytest
 
 from matchcells.characterise.floorplan import (CHANNEL_UM, FloorplanError, budget, flat_devices, main, part_boxes,
                                            place)
-from matchcells.characterise.ota_checks import ChecksError, NetlistFile
+from matchcells.characterise.benches import ChecksError, NetlistFile
 from matchcells.characterise.ota_checks import main as checks_main
 from matchcells.blocks.ota import Ota
 

@@ -4,7 +4,8 @@
 import pytest
 
 from cases.set_cases import Mos, dummy, write_rows
-from matchcells.checks.matching import CheckError, check, main
+from matchcells.checks.layout import CheckError
+from matchcells.checks.matching import check, main
 
 D = dummy()
 P = dummy("pmos")

@@ -12,7 +12,8 @@ import pytest
 from cases.layout_edits import strip_labels
 from cases.matching_cases import GAP_NM, RIM_NM, UNIT_NM, sites, with_ring, write_case
 from cases.mos_cases import LoosePair, MirrorRowOrder, MirrorRowsOrder
-from matchcells.checks.matching import CENTROID_LIMIT_NM, CheckError, Unit, check, is_dummy, main, spread_nm
+from matchcells.checks.layout import CENTROID_LIMIT_NM, CheckError, Unit, is_dummy
+from matchcells.checks.matching import check, main, spread_nm
 from matchcells.catalog import cells
 from matchcells.primitives import CapArray, CascodeMirror, CcPair, CmosSwitch, GuardRing
 from matchcells.primitives.cascode_mirror import interleave

@@ -11,16 +11,17 @@ from pathlib import Path
 
 import pytest
 
-from matchcells.characterise import ota_checks
-from matchcells.characterise.ota_checks import (CORNERS, GAIN_BAND_DB, SIGMA_BAND, ChecksError, branch_units,
-                                            gain_check, hand_checks, monte_carlo_sigma, pair_units, parse,
-                                            pelgrom, read_values, sigma_check)
+from matchcells.characterise import ota_checks, ota_point
+from matchcells.characterise.benches import CORNERS, ChecksError, parse, read_values
+from matchcells.characterise.ota_checks import (GAIN_BAND_DB, SIGMA_BAND, gain_check, hand_checks, monte_carlo_sigma,
+                                                pelgrom, sigma_check)
+from matchcells.characterise.ota_point import branch_units, pair_units
 from matchcells.blocks.ota import Ota
 from matchcells.primitives import CascodeMirror, CcPair
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA = Ota()
-DEVICES = ota_checks.devices(OTA)
+DEVICES = ota_point.devices(OTA)
 GROUPS = {"M1", "M2", "M3", "M4", "M5", "M6", "MA1", "MA2", "M9", "M10", "M7", "M8", "M0", "M0C",
           "ML1", "ML1C", "MR", "MRC", "MB", "MBC", "MCP"}
 
@@ -41,7 +42,7 @@ a0_db = 8.085000e+01
 def runs():
     # the op and the gain bench run side by side, so the module costs one gain run
     with ThreadPoolExecutor(max_workers=2) as pool:
-        point = pool.submit(ota_checks.operating_point, CORNERS["tt"], OTA)
+        point = pool.submit(ota_point.operating_point, CORNERS["tt"], OTA)
         gain = pool.submit(ota_checks.dc_gain, CORNERS["tt"], OTA)
         return point.result(), gain.result()
 
@@ -199,7 +200,7 @@ def made_up_point():
     unit = {"ids": 1e-5, "vds": 0.3, "vdss": 0.1, "gm": 1e-4, "gds": 1e-7}
     figures = {f"{quantity}_{device.label.lower()}": value
                for device in DEVICES for quantity, value in unit.items()}
-    return ota_checks.OperatingPoint(CORNERS["tt"], ota_checks.rows_from(DEVICES, figures), {}, 0.0, OTA)
+    return ota_point.OperatingPoint(CORNERS["tt"], ota_point.rows_from(DEVICES, figures), {}, 0.0, OTA)
 
 
 @pytest.mark.parametrize("gain_off, sigma_off, status", [
@@ -361,8 +362,8 @@ def test_branch_units_match_netlist(mirror):
 
 def test_totals_scale_with_netlist_count():
     netlist = OTA.netlist()
-    figures = {f"{quantity}_{device.label.lower()}": 1.0 for device in DEVICES for quantity in ota_checks.QUANTITIES}
-    rows = ota_checks.rows_from(DEVICES, figures)
+    figures = {f"{quantity}_{device.label.lower()}": 1.0 for device in DEVICES for quantity in ota_point.QUANTITIES}
+    rows = ota_point.rows_from(DEVICES, figures)
     pair_text = block(netlist, OTA.pair.name)
     fold_text = block(netlist, OTA.folding.name)
     assert rows["M1"].gm == rows["M1"].gds == rows["M1"].ids == count(pair_text, "XMA")

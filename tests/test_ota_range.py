@@ -3,7 +3,7 @@
 # ============================================================================
 import pytest
 
-from matchcells.characterise.ota_checks import ChecksError, Run
+from matchcells.characterise.benches import ChecksError, Run
 from matchcells.characterise.ota_range import Point, lowest, sweep
 
 OTA = object()

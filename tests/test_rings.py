@@ -6,7 +6,8 @@ import random
 import klayout.db as db
 import pytest
 
-from matchcells.checks.matching import CheckError, check
+from matchcells.checks.layout import CheckError
+from matchcells.checks.matching import check
 from matchcells.catalog import cells
 from matchcells.primitives import GuardRing
 

@@ -5,7 +5,9 @@ import pytest
 
 from cases.set_cases import Mos, dummy, write_rows
 from cases.switch_cases import OddSwitch, drop_device, move_device
-from matchcells.checks.matching import CENTROID_LIMIT_NM, CheckError, check, main, opposite_phase
+from matchcells.checks.layout import CENTROID_LIMIT_NM, CheckError
+from matchcells.checks.matching import check, main
+from matchcells.checks.switches import opposite_phase
 from matchcells.blocks.ota import Ota
 from matchcells.blocks.ota_layout import COPIES
 from matchcells.catalog import cells

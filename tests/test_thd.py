@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matchcells.characterise import thd, ztransfer
+from matchcells.blocks.biquad_design import COUNTS
+from matchcells.characterise import biquad_timestep, thd
 from matchcells.characterise.biquad_record import RecordError
-from matchcells.characterise.ztransfer import COUNTS, SwitchedSine
+from matchcells.characterise.biquad_timestep import SwitchedSine
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -169,23 +170,23 @@ def test_record_without_tone_fails():
 # the settle count on the z-domain reference
 # ============================================================================
 def model_record(settle, phase, bin=BIN, points=POINTS):
-    _, vout = ztransfer.simulate(COUNTS, SwitchedSine(bin, points, settle + points, phase))
+    _, vout = biquad_timestep.simulate(COUNTS, SwitchedSine(bin, points, settle + points, phase))
     return vout[settle:settle + points]
 
 
 def test_reference_reads_under_the_limit_after_the_settle():
     for phase in 2 * np.pi * np.arange(64) / 64:
-        assert thd.thd_dbc(model_record(SETTLE, phase), BIN) < ztransfer.THD_SETTLE_DBC
+        assert thd.thd_dbc(model_record(SETTLE, phase), BIN) < biquad_timestep.THD_SETTLE_DBC
 
 
 def test_reference_reads_over_the_limit_after_24_periods():
     readings = [thd.thd_dbc(model_record(24, phase), BIN) for phase in 2 * np.pi * np.arange(64) / 64]
-    assert max(readings) > ztransfer.THD_SETTLE_DBC
+    assert max(readings) > biquad_timestep.THD_SETTLE_DBC
 
 
 def test_reference_reads_the_deck_phase_under_the_limit():
     phase = 2 * np.pi * BIN * FIRST_EDGE / (PERIOD * POINTS)
-    assert thd.thd_dbc(model_record(SETTLE, phase), BIN) < ztransfer.THD_SETTLE_DBC
+    assert thd.thd_dbc(model_record(SETTLE, phase), BIN) < biquad_timestep.THD_SETTLE_DBC
 
 
 # ============================================================================

@@ -10,9 +10,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from matchcells import spicerun
-from matchcells.characterise import biquad_response, ztransfer
+from matchcells.blocks import biquad_design
+from matchcells.characterise import biquad_reference, biquad_response
 from matchcells.characterise.biquad_record import RecordError
-from matchcells.characterise.ota_checks import CORNERS, ChecksError, bench_lines, bench_param, set_params
+from matchcells.characterise.benches import CORNERS, ChecksError, bench_lines, bench_param, set_params
 from matchcells.blocks.biquad import BRANCHES, INTEGRATORS, SIDES, Biquad, other, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
 from matchcells.tech import get_tech
@@ -45,10 +46,10 @@ PHASE_START_NS = 10
 AGREE_POINTS = 0.2
 
 # switch time constants
-SWITCH_CORNER = ztransfer.SWITCH_CORNER
-SIGNAL_LEVELS = ztransfer.SWITCH_LEVELS
-STEP_V        = ztransfer.SWITCH_STEP_V
-TAU_MAX_NS    = ztransfer.TAU_MAX_NS
+SWITCH_CORNER = biquad_reference.SWITCH_CORNER
+SIGNAL_LEVELS = biquad_reference.SWITCH_LEVELS
+STEP_V        = biquad_reference.SWITCH_STEP_V
+TAU_MAX_NS    = biquad_reference.TAU_MAX_NS
 
 # OTA bias current (design review R14)
 BIAS_UA        = 5.0
@@ -101,8 +102,8 @@ def ideal_counts(changes=None):
             raise BiquadCheckError(f"unknown capacitor {name!r}, expected one of {sorted(counts)}")
         counts[name] = value
     try:
-        return ztransfer.check_counts(counts)
-    except ztransfer.ZTransferError as error:
+        return biquad_design.check_counts(counts)
+    except biquad_design.ZTransferError as error:
         raise BiquadCheckError(str(error)) from None
 
 
@@ -133,7 +134,7 @@ def phase_lines():
 
 def ideal_netlist(counts=None, unit_f=None):
     """The biquad on ideal switches, capacitors and OTAs, wired from the block's branch table."""
-    counts = ideal_counts() if counts is None else ztransfer.check_counts(counts)
+    counts = ideal_counts() if counts is None else biquad_design.check_counts(counts)
     block = Biquad()
     unit_f = unit_capacitance(get_tech(), block.unit) if unit_f is None else unit_f
     lines = [*phase_lines(),
@@ -183,8 +184,8 @@ def expected_error_pct(counts, reference=biquad_response.REFERENCE):
     """Corner of the z-domain function against the committed reference, in %."""
     try:
         corner_ref, _ = biquad_response.reference_corner_hz(reference)
-        return (ztransfer.corner_hz(counts) / corner_ref - 1) * 100
-    except (RecordError, ztransfer.ZTransferError) as error:
+        return (biquad_design.corner_hz(counts) / corner_ref - 1) * 100
+    except (RecordError, biquad_design.ZTransferError) as error:
         raise BiquadCheckError(f"z-domain corner: {error}") from None
 
 
@@ -268,16 +269,16 @@ def switch_cells(block, supply=SUPPLY):
 
 
 def figure_name(cell_name, voltage):
-    return f"r_{cell_name}_{ztransfer.level_tag(voltage)}"
+    return f"r_{cell_name}_{biquad_reference.level_tag(voltage)}"
 
 
 def switch_deck(cells, corner=SWITCH_CORNER):
-    lines = ztransfer.switch_header("biquad switch on-resistance", corner)
+    lines = biquad_reference.switch_header("biquad switch on-resistance", corner)
     prints = []
     for index, (name, (cell, voltages)) in enumerate(cells.items()):
         supplies = "vdd vss" if cell.style == "cmos" else "vss"
         for voltage in voltages:
-            tag = f"{index}_{ztransfer.level_tag(voltage)}"
+            tag = f"{index}_{biquad_reference.level_tag(voltage)}"
             lines += [f"X{tag} a{tag} b{tag} ph phb {supplies} {name}",
                       f"VA{tag} a{tag} 0 {voltage + STEP_V / 2:.6g}",
                       f"VB{tag} b{tag} 0 {voltage - STEP_V / 2:.6g}"]

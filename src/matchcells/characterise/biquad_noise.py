@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from matchcells import spicerun
-from matchcells.characterise import biquad_record, ztransfer
-from matchcells.characterise.ota_checks import ChecksError, bench_param
+from matchcells.blocks import biquad_design
+from matchcells.characterise import biquad_record, biquad_timestep
+from matchcells.characterise.benches import ChecksError, bench_param
 from matchcells.blocks.biquad import BRANCHES, INTEGRATORS, UNIT_UM, check_counts, read_counts
 from matchcells.primitives.cap_array import unit_capacitance
 from matchcells.tech import get_tech
@@ -22,7 +23,7 @@ SUPPLY    = ROOT / "benches" / "biquad_supply.inc"
 SPICEINIT = ROOT / "benches" / ".spiceinit"
 
 PHASES = ("PH1", "PH2")
-FS_HZ  = ztransfer.FS_HZ
+FS_HZ  = biquad_design.FS_HZ
 
 # noise analysis
 START_HZ   = 1e3
@@ -258,7 +259,7 @@ def summing_response(counts, source, start, branches=BRANCHES, periods=GAIN_PERI
     nodes = list(INTEGRATORS)
     if source not in nodes or start not in PHASES:
         raise NoiseError(f"no summing node of {source!r} at the end of {start!r}")
-    matrices = ztransfer.phase_matrices(counts, branches)
+    matrices = biquad_timestep.phase_matrices(counts, branches)
     on_node = {(node, phase): counts[INTEGRATORS[node]] + sum(counts[branch.capacitor] for branch in branches
                                                                 if branch.integrator == node
                                                                 and branch.transfer == phase)
@@ -286,8 +287,8 @@ def summing_gains(counts, branches=BRANCHES):
 
 def ktc_uv(unit_f, counts):
     try:
-        return ztransfer.output_noise_uv(unit_f, dict(counts))
-    except ztransfer.ZTransferError as error:
+        return biquad_design.output_noise_uv(unit_f, dict(counts))
+    except biquad_design.ZTransferError as error:
         raise NoiseError(str(error)) from None
 
 

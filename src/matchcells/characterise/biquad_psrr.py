@@ -13,7 +13,7 @@ import numpy as np
 
 from matchcells import spicerun
 from matchcells.characterise import biquad_record
-from matchcells.characterise.ota_checks import ChecksError, bench_lines, set_params
+from matchcells.characterise.benches import ChecksError, bench_lines, set_params
 
 ROOT      = Path(__file__).resolve().parents[3]
 BENCH     = ROOT / "benches" / "biquad_psrr.sp"

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from matchcells.characterise import biquad_record as record
-from matchcells.characterise import ztransfer
+from matchcells.blocks import biquad_design
 from matchcells.characterise.biquad_record import RecordError
 from matchcells.blocks.biquad import REFERENCE, read_reference
 
@@ -36,8 +36,8 @@ def corner_hz(coefficients, fs_hz):
     """First -3 dB crossing below DC of the fitted response, by the reference's own search."""
     record.check_stable(coefficients)
     try:
-        return ztransfer.corner_of(lambda f: np.abs(record.fitted_response(coefficients, f, fs_hz)))
-    except ztransfer.ZTransferError as error:
+        return biquad_design.corner_of(lambda f: np.abs(record.fitted_response(coefficients, f, fs_hz)))
+    except biquad_design.ZTransferError as error:
         raise RecordError(f"fitted response: {error}") from None
 
 

@@ -1,94 +1,31 @@
 # ============================================================================
-# crossings.py            OTA benches and margins at the corner crossings
+# crossings.py            OTA benches at the corner crossings
 # ============================================================================
 import argparse
-import math
-import os
 import re
 import sys
-import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
-from datetime import datetime, timezone
 from pathlib import Path
 
-from matchcells.characterise.ota_checks import (BENCHES, CORNERS, OP_DECK, ChecksError, Corner, bench_param,
-                                            operating_point, simulate)
+from matchcells.characterise.benches import BENCHES, ChecksError, Corner, simulate
+from matchcells.characterise.margins import MARGINS_DOC, show_margins
+from matchcells.characterise.studies import (ALL_CORNERS, WORKERS, banner, check_sections, chosen_corners, greatest,
+                                             heading, largest_magnitude, least, mismatch, paragraph, run_note,
+                                             simple_table, title)
 from matchcells.blocks.ota import Ota
-from matchcells.tech import KitError, get_tech
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff" / "matchcells.toml"
 LIMITS = ROOT / "signoff" / "matchcells.limits.toml"
 CROSSINGS_DOC = ROOT / "doc" / "ota_crossings.rst"
-MARGINS_DOC = ROOT / "doc" / "ota_margins.rst"
-MOS_LIBRARY = "cornerMOSlv.lib"
-CAP_LIBRARY = "cornerCAP.lib"
 
-WORKERS = 4
 SEEDS = (1, 2, 3, 4, 5)
-LEVELS_V = (0.0, 0.4, -0.4)
 SPEC_ROWS = ("dc_gain", "offset_samples", "gain_at_swing")
 SETTLED_BENCHES = ("ota_dc", "ota_offset", "ota_swing")
 SETTLED_FIGURE = "vocm_error_mv"
-
-# No row of the limits file holds the margin at the swing ends, so it is set here.
-MARGIN_MIN_MV = 20.0
-
-
-# ============================================================================
-# corners
-# ============================================================================
-CROSSINGS = {
-    "slow_cold":    Corner("slow_cold", "mos_ss", "cap_wcs", -40, 1.08),
-    "fast_hot_low": Corner("fast_hot_low", "mos_ff", "cap_bcs", 85, 1.08),
-    "ss_bcs":       Corner("ss_bcs", "mos_ss", "cap_bcs", 85, 1.08),
-    "ff_wcs":       Corner("ff_wcs", "mos_ff", "cap_wcs", -40, 1.32),
-    "sf_cold":      Corner("sf_cold", "mos_sf", "cap_typ", -40, 1.08),
-    "sf_hot":       Corner("sf_hot", "mos_sf", "cap_typ", 85, 1.08),
-    "fs_cold":      Corner("fs_cold", "mos_fs", "cap_typ", -40, 1.08),
-    "fs_hot":       Corner("fs_hot", "mos_fs", "cap_typ", 85, 1.08),
-}
-ALL_CORNERS = {**CORNERS, **CROSSINGS}
-
-SHORT_NAMES = {
-    "tt": "tt", "slow": "slow", "fast": "fast",
-    "slow_cold": "sc", "fast_hot_low": "fhl", "ss_bcs": "sb", "ff_wcs": "fw",
-    "sf_cold": "sfc", "sf_hot": "sfh", "fs_cold": "fsc", "fs_hot": "fsh",
-}
-
-
-def mismatch(corner):
-    return f"{corner.mos}_mismatch"
-
-
-def kit_sections(path):
-    """Lower-case names of the .lib sections of a kit corner file."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ChecksError(f"cannot read kit corner file {path} ({error.strerror or error})") from None
-    names = {match.group(1).lower() for match in re.finditer(r"^\s*\.lib\s+(\w+)\s*$", text, re.IGNORECASE | re.MULTILINE)}
-    if not names:
-        raise ChecksError(f"{path}: no .lib section")
-    return names
-
-
-def check_sections(corners, models=None):
-    """Raise unless every MOS, MOS mismatch and cap section of the corners is in the kit."""
-    try:
-        models = Path(models or get_tech().models)
-    except KitError as error:
-        raise ChecksError(str(error)) from None
-    mos, cap = kit_sections(models / MOS_LIBRARY), kit_sections(models / CAP_LIBRARY)
-    missing = [f"{MOS_LIBRARY} {name}" for corner in corners for name in (corner.mos, mismatch(corner))
-               if name.lower() not in mos]
-    missing += [f"{CAP_LIBRARY} {corner.cap}" for corner in corners if corner.cap.lower() not in cap]
-    if missing:
-        raise ChecksError(f"the kit has no section {', '.join(missing)}")
 
 
 # ============================================================================
@@ -175,31 +112,6 @@ def read_limits(limits_path=LIMITS, config_path=CONFIG):
 
 def settled_limits(limits):
     return [limit for limit in limits.values() if limit.figure == SETTLED_FIGURE]
-
-
-# ============================================================================
-# worst of several
-# ============================================================================
-def largest_magnitude(values):
-    """The value farthest from zero, sign kept, the first one on a tie."""
-    values = list(values)
-    if not values:
-        raise ChecksError("no value to pick from")
-    return max(values, key=abs)
-
-
-def greatest(values):
-    values = list(values)
-    if not values:
-        raise ChecksError("no value to pick from")
-    return max(values)
-
-
-def least(values):
-    values = list(values)
-    if not values:
-        raise ChecksError("no value to pick from")
-    return min(values)
 
 
 # ============================================================================
@@ -331,20 +243,6 @@ def summarize(result, limits):
 # ============================================================================
 # tables
 # ============================================================================
-def simple_table(header, rows, right=()):
-    """reStructuredText simple table; the columns named in right are aligned right."""
-    cells = [list(header)] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        text = [cell.rjust(width) if header[index] in right else cell.ljust(width)
-                for index, (cell, width) in enumerate(zip(row, widths))]
-        return "  ".join(text).rstrip()
-
-    return [rule, line(cells[0]), rule, *(line(row) for row in cells[1:]), rule]
-
-
 def number(value, digits):
     return "--" if value is None else f"{value:.{digits}f}"
 
@@ -360,30 +258,6 @@ def crossings_table(summaries):
                      f"{corner.vdd:.2f}", f"{corner.temp:g}", number(summary.gain_db, 2), number(summary.vos_mv, 3),
                      number(summary.swing_db, 2), number(summary.vocm_mv, 2), verdict))
     return simple_table(header, rows, right=header[3:9])
-
-
-def run_note(command, workers, cpu_s, wall_s, now=None):
-    now = now or datetime.now(timezone.utc)
-    return [f".. Written by ``{command}`` from matchcells.characterise.crossings. Do not edit.",
-            f".. Run on {now:%Y-%m-%d at %H:%M} UTC with {workers} workers on a machine of {os.cpu_count()} cores,",
-            f".. {cpu_s:.0f} CPU s of ngspice in {wall_s:.0f} s wall."]
-
-
-def banner(name, description):
-    rule = ".. " + "=" * 75
-    return [rule, f".. {name}", f".. {description}", rule]
-
-
-def title(text):
-    return ["=" * len(text), text, "=" * len(text)]
-
-
-def heading(text):
-    return [text, "=" * len(text)]
-
-
-def paragraph(text):
-    return [*textwrap.wrap(text, 78), ""]
 
 
 def crossings_rst(summaries, limits, note):
@@ -415,107 +289,8 @@ def crossings_rst(summaries, limits, note):
 
 
 # ============================================================================
-# saturation margins
-# ============================================================================
-@dataclass
-class Level:
-    corner: Corner
-    vdiff: float
-    rows: dict
-    outp: float
-    outm: float
-    cpu_s: float
-
-
-def level_point(corner, vdiff, ota, runner=simulate):
-    point = operating_point(corner, ota, vdiff=vdiff, runner=runner)
-    vocm, vod = point.nodes["vocm"], point.nodes["vod"]
-    return Level(corner, vdiff, point.rows, vocm + vod / 2, vocm - vod / 2, point.cpu_s)
-
-
-def run_margins(corners, ota=None, runner=simulate, workers=WORKERS):
-    ota = ota or Ota()
-    jobs = [(corner, vdiff) for corner in corners for vdiff in LEVELS_V]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: level_point(*job, ota, runner), jobs))
-
-
-def margin_mv(row):
-    return 1e3 * row.margin
-
-
-def short_margins(levels, margin=MARGIN_MIN_MV):
-    """(level, row) of every device under the margin, in run order."""
-    return [(level, row) for level in levels for row in level.rows.values() if margin_mv(row) < margin]
-
-
-def least_margins(levels):
-    """{device: {corner: least margin in mV over the levels}}."""
-    table = {}
-    for level in levels:
-        for label, row in level.rows.items():
-            corners = table.setdefault(label, {})
-            name = level.corner.name
-            corners[name] = min(corners.get(name, math.inf), margin_mv(row))
-    return table
-
-
-def outputs(level):
-    return f"{level.outp:.3f}/{level.outm:.3f}"
-
-
-def margins_tables(levels, margin=MARGIN_MIN_MV):
-    names = list(dict.fromkeys(level.corner.name for level in levels))
-    header = ("Device", *(SHORT_NAMES.get(name, name) for name in names))
-    rows = [(label, *(f"{corners[name]:.1f}" for name in names)) for label, corners in least_margins(levels).items()]
-    first = simple_table(header, rows, right=header[1:])
-
-    header = ("Device", "Corner", "OUTP/OUTM (V)", "vds (V)", "vdsat (V)", "Margin (mV)")
-    rows = [(row.device.label, level.corner.name, outputs(level), f"{abs(row.vds):.3f}", f"{abs(row.vdss):.3f}",
-             f"{margin_mv(row):.1f}") for level, row in short_margins(levels, margin)]
-    second = simple_table(header, rows, right=header[3:]) if rows else []
-    return first, second
-
-
-def margins_rst(levels, note, vcm, margin=MARGIN_MIN_MV):
-    first, second = margins_tables(levels, margin)
-    names = list(dict.fromkeys(level.corner.name for level in levels))
-    key = ", ".join(f"{SHORT_NAMES[name]} for {name}" for name in names if SHORT_NAMES.get(name, name) != name)
-    inputs = ", ".join(f"{vdiff:+g}" if vdiff else "0" for vdiff in LEVELS_V)
-    ends = ", ".join(f"{vcm + vdiff / 2:.2f}/{vcm - vdiff / 2:.2f}" for vdiff in LEVELS_V)
-    deviation = greatest(1e3 * max(abs(level.outp - (vcm + level.vdiff / 2)), abs(level.outm - (vcm - level.vdiff / 2)))
-                         for level in levels)
-    lines = [*banner("ota_margins.rst", "OTA saturation margins at both swing ends"), *note, "",
-             *title("Folded-cascode OTA: saturation margins"), "",
-             *heading("1 Least margin"), ""]
-    lines += paragraph(
-        "The settled operating point of ``ota_op`` was read at three differential inputs "
-        f"(vdiff {inputs} V), which hold OUTP/OUTM at {ends} V. The outputs settled within {deviation:.1f} mV "
-        "of those levels in every run. The margin is the magnitude of vds less that of the model's vdsat, "
-        "for one unit of each device group.")
-    lines += paragraph("The table below gives the least margin in mV of the three levels at every corner.")
-    if key:
-        lines += paragraph(f"Crossings are abbreviated as {key}.")
-    lines += [*first, "", *heading(f"2 Devices under {margin:g} mV"), ""]
-    if second:
-        lines += paragraph(f"Every device, corner and level with a margin under {margin:g} mV is listed below, "
-                           "with the magnitudes of vds and vdsat.")
-        lines += [*second, ""]
-    else:
-        lines += paragraph(f"No device has a margin under {margin:g} mV at any corner or level.")
-    return "\n".join(lines)
-
-
-# ============================================================================
 # command line
 # ============================================================================
-def chosen_corners(names):
-    unknown = [name for name in names if name not in ALL_CORNERS]
-    if unknown:
-        raise ChecksError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(ALL_CORNERS)}")
-    return [ALL_CORNERS[name] for name in names]
-
-
 def show_crossings(arguments, runner):
     corners = chosen_corners(arguments.corner or list(ALL_CORNERS))
     limits = read_limits()
@@ -538,26 +313,6 @@ def show_crossings(arguments, runner):
     print(f"crossings: {len(summaries) - len(failed)} of {len(summaries)} corners pass, {cpu_s:.0f} CPU s, "
           f"{wall_s:.0f} s wall, {verdict}")
     return 1 if failed else 0
-
-
-def show_margins(arguments, runner):
-    corners = chosen_corners(arguments.corner or list(ALL_CORNERS))
-    check_sections(corners)
-    vcm = bench_param(OP_DECK, "vcm")
-    start = time.monotonic()
-    levels = run_margins(corners, runner=runner, workers=arguments.workers)
-    wall_s = time.monotonic() - start
-
-    cpu_s = sum(level.cpu_s for level in levels)
-    first, second = margins_tables(levels)
-    print("\n".join(first + [""] + second))
-    note = run_note("make margins", arguments.workers, cpu_s, wall_s)
-    Path(arguments.doc).write_text(margins_rst(levels, note, vcm))
-
-    short = short_margins(levels)
-    verdict = f"FAIL, {len(short)} under {MARGIN_MIN_MV:g} mV" if short else "pass"
-    print(f"margins: {len(levels)} runs, {cpu_s:.0f} CPU s, {wall_s:.0f} s wall, {verdict}")
-    return 1 if short else 0
 
 
 def main(argv=None, runner=simulate):

@@ -5,7 +5,7 @@ import argparse
 import re
 import sys
 
-from matchcells.characterise.ota_checks import VALUES, ChecksError, read_values
+from matchcells.characterise.benches import VALUES, ChecksError, read_values
 
 SHORT = "offset_first_samples"
 FULL  = "offset_samples"

@@ -1,367 +1,41 @@
 # ============================================================================
-# ota_checks.py           OTA operating point and hand checks
+# ota_checks.py           OTA hand checks, loops and command line
 # ============================================================================
 import argparse
-import csv
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+from matchcells.characterise.benches import (BENCHES, CORNERS, VALUES, ChecksError, NetlistFile, bench_param,
+                                             each_corner, read_values, simulate)
 from matchcells.characterise.capacitance import CORNER as CAP_TYPICAL
 from matchcells.characterise.capacitance import CapacitanceError, kit_figures
 from matchcells.characterise.floorplan import FloorplanError, flat_devices
-from matchcells import spicerun
+from matchcells.characterise.ota_point import OP_DECK, op_table, operating_point
 from matchcells.blocks.ota import Ota
 from matchcells.tech import MOS_MODELS, get_tech, spice_number
 
-ROOT = Path(__file__).resolve().parents[3]
-BENCHES = ROOT / "benches"
-SPICEINIT = BENCHES / ".spiceinit"
-OP_DECK = BENCHES / "ota_op.sp"
 AC_DECK = BENCHES / "ota_ac.sp"
 CM_DECK = BENCHES / "ota_cm.sp"
 DC_DECK = BENCHES / "ota_dc.sp"
 OFFSET_DECK = BENCHES / "ota_offset.sp"
-VALUES = ROOT / "build" / "signoff" / "matchcells" / "spec" / "values.csv"
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 
-WORKERS = 3
-TIMEOUT_S = 300
 GAIN_BAND_DB = 4.0
 SIGMA_BAND = 0.30
 UGB_MIN_MHZ = 16.0
 PM_MIN_DEG = 55.0
 
-QUANTITIES = ("ids", "vds", "vdss", "gm", "gds")
-OP_NODES = ("vcmfb", "vocm", "vocm_prior", "vod", "vfold", "vgam", "vtail", "vbp", "vcp", "vbn", "vxsp",
-            "idd_ua")
 AC_FIGURES = ("vocm_dc", "vcmfb_dc", "a0_db", "ugb_mhz", "pm_deg")
 CM_FIGURES = ("cm_before", "cm_final", "cm_peak", "cm_area", "cm_tau")
 DC_FIGURES = ("vod1", "vod2", "vid1", "vid2", "vocm", "gain_db")
 
 
-
-class ChecksError(RuntimeError):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    mos: str
-    cap: str
-    temp: float
-    vdd: float
-
-
-CORNERS = {
-    "tt":   Corner("tt", "mos_tt", "cap_typ", 27, 1.2),
-    "slow": Corner("slow", "mos_ss", "cap_wcs", 85, 1.08),
-    "fast": Corner("fast", "mos_ff", "cap_bcs", -40, 1.32),
-}
-
-
-# ============================================================================
-# device groups of the OTA
-# ============================================================================
-@dataclass(frozen=True)
-class Device:
-    label: str
-    role: str
-    path: str
-    kind: str
-    units: int
-    w: float
-    l: float
-
-    @property
-    def area(self):
-        return self.units * self.w * self.l
-
-    def vector(self, quantity):
-        return f"@n.xdut.{self.path}.n{MOS_MODELS[self.kind]}[{quantity}]"
-
-
-def wiring(ota):
-    """{instance: {port: net}} of every primitive instance in the OTA."""
-    try:
-        return {name.lower(): ports for name, (_, ports) in ota.instances().items()}
-    except RuntimeError as error:
-        raise ChecksError(str(error)) from None
-
-
-def first_unit(part, pattern):
-    """Lower-case instance name of the first unit whose name matches, e.g. XMA or XMM3_."""
-    found = re.compile(rf"^{pattern}\d+$", re.IGNORECASE)
-    for line in part.devices():
-        name = line.split()[0]
-        if found.match(name):
-            return name.lower()
-    raise ChecksError(f"{part.name} holds no unit named {pattern}*")
-
-
-def pair_units(pair):
-    return pair.fingers // pair.unit_fingers
-
-
-def branch_units(mirror, branch):
-    return 2 * mirror.ratios[branch]
-
-
-def branch_on(nets, instance, net, ports="D"):
-    """Branch of a mirror instance whose cascode drain (or, with ports="N", tap) is on net."""
-    branches = [int(port[1:]) for port, name in nets[instance].items()
-                if re.fullmatch(rf"[{ports}]\d+", port) and name == net]
-    if len(branches) != 1:
-        raise ChecksError(f"{instance} has {len(branches)} branches on {net}")
-    return branches[0]
-
-
-def side_on(nets, instance, port, net):
-    """Side A or B of a pair instance whose port (G or D) is on net."""
-    sides = [side for side, index in (("A", 1), ("B", 2)) if nets[instance][f"{port}{index}"] == net]
-    if len(sides) != 1:
-        raise ChecksError(f"{instance} has {len(sides)} sides with {port} on {net}")
-    return sides[0]
-
-
-def devices(ota=None):
-    """One unit of every device group, with its unit count and unit size."""
-    ota = ota or Ota()
-    nets = wiring(ota)
-    pair, fold, boost, src, bias = ota.pair, ota.folding, ota.boosters, ota.sources, ota.bias
-    found = []
-
-    def pair_device(label, role, instance, part, side):
-        unit = first_unit(part, f"XM{side}")
-        found.append(Device(label, role, f"{instance}.{unit}", part.kind, pair_units(part),
-                            part.unit_fingers * part.w, part.l))
-
-    def mirror_device(label, role, instance, part, branch, row):
-        unit = first_unit(part, f"XM{row}{branch}_")
-        w, l = (part.w, part.l) if row == "M" else (part.w_cascode, part.l_cascode)
-        found.append(Device(label, role, f"{instance}.{unit}", part.kind, branch_units(part, branch),
-                            part.unit_fingers * w, l))
-
-    # signal path, OUTM half then OUTP half
-    pair_device("M1", "input pair, INP", "xpair", pair, side_on(nets, "xpair", "G", "INP"))
-    pair_device("M2", "input pair, INM", "xpair", pair, side_on(nets, "xpair", "G", "INM"))
-    outm, outp = branch_on(nets, "xfold", "OUTM"), branch_on(nets, "xfold", "OUTP")
-    mirror_device("M3", "folding source, OUTM", "xfold", fold, outm, "M")
-    mirror_device("M4", "folding source, OUTP", "xfold", fold, outp, "M")
-    mirror_device("M5", "NMOS cascode, OUTM", "xfold", fold, outm, "C")
-    mirror_device("M6", "NMOS cascode, OUTP", "xfold", fold, outp, "C")
-    gate_m, gate_p = nets["xfold"][f"GC{outm}"], nets["xfold"][f"GC{outp}"]
-    pair_device("MA1", "booster, M5 gate", "xboost", boost, side_on(nets, "xboost", "D", gate_m))
-    pair_device("MA2", "booster, M6 gate", "xboost", boost, side_on(nets, "xboost", "D", gate_p))
-    src_m, src_p = branch_on(nets, "xsrc", "OUTM"), branch_on(nets, "xsrc", "OUTP")
-    mirror_device("M9", "PMOS source, OUTM", "xsrc", src, src_m, "M")
-    mirror_device("M10", "PMOS source, OUTP", "xsrc", src, src_p, "M")
-    mirror_device("M7", "PMOS cascode, OUTM", "xsrc", src, src_m, "C")
-    mirror_device("M8", "PMOS cascode, OUTP", "xsrc", src, src_p, "C")
-
-    # tail, booster loads and bias
-    tail = branch_on(nets, "xsrc", nets["xpair"]["S"])
-    mirror_device("M0", "tail", "xsrc", src, tail, "M")
-    mirror_device("M0C", "tail cascode", "xsrc", src, tail, "C")
-    load = branch_on(nets, "xsrc", gate_m)
-    mirror_device("ML1", "booster load, MA1", "xsrc", src, load, "M")
-    mirror_device("ML1C", "booster load cascode, MA1", "xsrc", src, load, "C")
-    reference = branch_on(nets, "xsrc", nets["xsrc"]["G"])
-    mirror_device("MR", "PMOS reference", "xsrc", src, reference, "M")
-    mirror_device("MRC", "PMOS reference cascode", "xsrc", src, reference, "C")
-    bias_reference = branch_on(nets, "xbias", nets["xbias"]["G"], ports="N")
-    mirror_device("MB", "bias reference", "xbias", bias, bias_reference, "M")
-    mirror_device("MBC", "bias reference cascode", "xbias", bias, bias_reference, "C")
-    for label, role, diode in (("MCP", "PMOS cascode diode", ota.cascode_diode_p),):
-        found.append(Device(label, role, f"x{label.lower()}", diode.kind, 1, diode.w, diode.l))
-    return found
-
-
-# ============================================================================
-# deck, run and parse
-# ============================================================================
-def set_params(lines, values):
-    """The deck lines with the named .param definitions given new values."""
-    lines = list(lines)
-    for name, value in values.items():
-        pattern = re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|\S+)", re.IGNORECASE)
-        hits = 0
-        for index, line in enumerate(lines):
-            if line.lower().startswith(".param"):
-                lines[index], count = pattern.subn(f"{name}={value:.9g}", line)
-                hits += count
-        if hits != 1:
-            raise ChecksError(f"the deck defines .param {name} {hits} times, not once")
-    return lines
-
-
-INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
-
-
-def bench_lines(bench):
-    """The deck's lines with the bench's own include files read in, as signoff reads them."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise ChecksError(f"no bench file {bench}")
-    lines = []
-    for line in bench.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if not match:
-            lines.append(line)
-            continue
-        included = bench.parent / match.group(1)
-        if not included.is_file():
-            raise ChecksError(f"{bench}: no include file {included}")
-        lines.extend(bench_lines(included))
-    return lines
-
-
-def deck_text(bench, corner, params=None, extra=()):
-    """Title, corner and netlist lines, the bench body with its parameters set, extra lines, .end."""
-    lines = bench_lines(bench)
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if not lines or not ends:
-        raise ChecksError(f"{bench}: no title line or no .end")
-    body = set_params(lines[1:ends[-1]], {"vdd": corner.vdd, **(params or {})})
-    header = [lines[0],
-              f"* corner {corner.name}: {corner.mos}, {corner.cap}, {corner.temp:g} C, VDD {corner.vdd:g} V",
-              f".lib cornerMOSlv.lib {corner.mos}",
-              f".lib cornerCAP.lib {corner.cap}",
-              f".temp {corner.temp:g}",
-              ".include ota.spice"]
-    return "\n".join(header + body + list(extra) + [".end", ""])
-
-
-def parse(output, names):
-    """{name: value} of the printed figures; an error line, a bad or missing figure raises."""
-    return spicerun.figures(output, names, ChecksError)
-
-
-@dataclass
-class Run:
-    figures: dict
-    cpu_s: float
-
-
-def simulate(bench, corner, names, ota=None, params=None, extra=(), timeout=TIMEOUT_S):
-    """Figures of one bench at one corner, run in a fresh folder of its own."""
-    ota = ota or Ota()
-    text = deck_text(bench, corner, params, extra)
-    try:
-        result = spicerun.run(text, {"ota.spice": ota.netlist()}, error=ChecksError, timeout=timeout,
-                              prefix=f"{Path(bench).stem}-{corner.name}-", spiceinit=SPICEINIT)
-        return Run(parse(result.output, names), result.cpu_s)
-    except ChecksError as error:
-        raise ChecksError(f"{Path(bench).name} at {corner.name}: {error}") from None
-
-
-def each_corner(job, names):
-    """job(corner) for every named corner, at most WORKERS at once, in the order given."""
-    corners = [CORNERS[name] for name in names]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(job, corners))
-
-
-# ============================================================================
-# operating point
-# ============================================================================
-@dataclass
-class Row:
-    device: Device
-    ids: float
-    vds: float
-    vdss: float
-    gm: float
-    gds: float
-
-    @property
-    def margin(self):
-        return abs(self.vds) - abs(self.vdss)
-
-    @property
-    def gm_over_id(self):
-        return self.gm / self.ids
-
-
-@dataclass
-class OperatingPoint:
-    corner: Corner
-    rows: dict
-    nodes: dict
-    cpu_s: float
-    ota: Ota = field(repr=False, default=None)
-
-    def __getitem__(self, label):
-        return self.rows[label]
-
-
-def probe_lines(found):
-    lines = ["* device probes, one unit of every group"]
-    for device in found:
-        lines.append(".save " + " ".join(device.vector(quantity) for quantity in QUANTITIES))
-    for device in found:
-        for quantity in QUANTITIES:
-            lines.append(f".meas tran {quantity}_{device.label.lower()} find {device.vector(quantity)} at={{tread}}")
-    return lines
-
-
-def rows_from(found, figures):
-    """Device totals from the unit figures: ids, gm and gds scale with the unit count."""
-    rows = {}
-    for device in found:
-        unit = {quantity: figures[f"{quantity}_{device.label.lower()}"] for quantity in QUANTITIES}
-        rows[device.label] = Row(device, abs(unit["ids"]) * device.units, unit["vds"], unit["vdss"],
-                                 unit["gm"] * device.units, unit["gds"] * device.units)
-    return rows
-
-
-def operating_point(corner, ota=None, periods=None, vdiff=None, runner=None):
-    """Settled device figures, with the outputs apart by vdiff where it is given."""
-    ota = ota or Ota()
-    found = devices(ota)
-    names = list(OP_NODES) + [f"{quantity}_{device.label.lower()}" for device in found for quantity in QUANTITIES]
-    params = {"settle": periods} if periods else {}
-    if vdiff is not None:
-        params["vdiff"] = vdiff
-    run = (runner or simulate)(OP_DECK, corner, names, ota, params, probe_lines(found))
-    nodes = {name: run.figures[name] for name in OP_NODES}
-    return OperatingPoint(corner, rows_from(found, run.figures), nodes, run.cpu_s, ota)
-
-
-def op_table(point):
-    lines = [f"corner {point.corner.name}: {point.corner.mos}, {point.corner.cap}, {point.corner.temp:g} C, "
-             f"VDD {point.corner.vdd:g} V, {point.cpu_s:.1f} CPU s",
-             f"{'device':6} {'group':28} {'units':>5} {'id uA':>8} {'vds V':>7} {'vdss V':>7} {'margin V':>8} "
-             f"{'gm/id':>6} {'gm uS':>8} {'gds uS':>8}"]
-    for row in point.rows.values():
-        flag = "" if row.margin > 0 else "  NOT SATURATED"
-        lines.append(f"{row.device.label:6} {row.device.role:28} {row.device.units:5d} {row.ids * 1e6:8.3f} "
-                     f"{abs(row.vds):7.3f} {abs(row.vdss):7.3f} {row.margin:8.3f} {row.gm_over_id:6.1f} "
-                     f"{row.gm * 1e6:8.2f} {row.gds * 1e6:8.4f}{flag}")
-    lines.append("nodes " + "  ".join(f"{name} {value:.4f}" for name, value in point.nodes.items()))
-    return lines
-
-
 # ============================================================================
 # gain hand calculation
 # ============================================================================
-def bench_param(bench, name):
-    """Value of a .param of a bench, include files read in."""
-    pattern = re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
-    found = [match.group(1) for line in bench_lines(bench) if line.lower().startswith(".param")
-             for match in pattern.finditer(line)]
-    if len(found) != 1:
-        raise ChecksError(f"{bench} defines .param {name} {len(found)} times, not once")
-    try:
-        return spice_number(found[0])
-    except ValueError:
-        raise ChecksError(f"{bench}: .param {name}={found[0]} is not a number") from None
-
-
 def frequency(bench=OP_DECK):
     """Clock frequency from the period parameter of a bench."""
     return 1 / bench_param(bench, "period")
@@ -459,47 +133,6 @@ def hand_offset(point, coefficients=None):
 # ============================================================================
 # sign-off figures and checks
 # ============================================================================
-def read_values(path):
-    """{row: [(where, value)]} of a sign-off values.csv; an unreadable file or a bad row raises."""
-    path = Path(path)
-
-    # text
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise ChecksError(f"cannot read {path} ({error.strerror or error})") from None
-    except UnicodeDecodeError as error:
-        raise ChecksError(f"{path} is not UTF-8 text (byte {error.start})") from None
-    if "\0" in text:
-        raise ChecksError(f"{path} holds NUL bytes and is not a text file")
-
-    # rows
-    reader = csv.reader(text.splitlines(), strict=True)
-    rows = {}
-    try:
-        header = next(reader, None)
-        if header is None or not {"row", "where", "value"} <= set(header):
-            raise ChecksError(f"{path}: the header must hold row, where and value")
-        position = {name: header.index(name) for name in ("row", "where", "value")}
-        for fields in reader:
-            number = reader.line_num
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ChecksError(f"{path} line {number}: {len(fields)} fields under a header of {len(header)}")
-            text_value = fields[position["value"]]
-            try:
-                value = float(text_value)
-            except ValueError:
-                raise ChecksError(f"{path} line {number}: value {text_value!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ChecksError(f"{path} line {number}: value {text_value!r} is not finite")
-            rows.setdefault(fields[position["row"]], []).append((fields[position["where"]], value))
-    except csv.Error as error:
-        raise ChecksError(f"{path} line {reader.line_num}: {error}") from None
-    return rows
-
-
 def measured_gain(values, corner="tt"):
     found = [value for where, value in values.get("dc_gain", []) if where == corner]
     if len(found) != 1:
@@ -615,19 +248,6 @@ def common_mode_loop(corner, ota=None, periods=None):
 def dc_gain(corner, ota=None):
     run = simulate(DC_DECK, corner, DC_FIGURES, ota)
     return {**run.figures, "cpu_s": run.cpu_s}
-
-
-@dataclass(frozen=True)
-class NetlistFile:
-    """An OTA netlist read from a file, in place of the one the dataclass writes."""
-
-    path: Path
-
-    def netlist(self):
-        text = Path(self.path).read_text()
-        if not re.search(r"^\.subckt\s+ota\s", text, re.IGNORECASE | re.MULTILINE):
-            raise ChecksError(f"{self.path} holds no ota subcircuit")
-        return text
 
 
 def sample_cost(ota=None, seed=1):

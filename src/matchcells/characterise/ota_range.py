@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from matchcells.characterise.ota_checks import BENCHES, CORNERS, WORKERS, ChecksError, bench_param, simulate
+from matchcells.characterise.benches import BENCHES, CORNERS, WORKERS, ChecksError, bench_param, simulate
 from matchcells.blocks.ota import Ota
 
 SWING_DECK = BENCHES / "ota_swing.sp"

@@ -4,169 +4,19 @@
 import argparse
 import sys
 from collections import Counter
-from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
+from matchcells.checks.layout import (CENTROID_LIMIT_NM, METALS, CheckError, Line, Report, bbox, centroid,
+                                      extract, is_dummy, is_shorted, load, port_labels)
+from matchcells.checks.rings import check_rings, ring_places
+from matchcells.checks.switches import check_switch, stray_line, switches
 from matchcells.tech import get_tech
-from matchcells.views.gds import read_cell
-
-CENTROID_LIMIT_NM = 5
-SUPPLIES = {"VDD", "VSS", "B"}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-STACK = [("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"),
-         ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"),
-         ("Via4", "Metal5"), ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"),
-         ("MIM", "Vmim"), ("Vmim", "TopMetal1")]
 
 
-class CheckError(RuntimeError):
-    pass
-
-
-@dataclass
-class Unit:
-    kind: str
-    size: tuple
-    key: tuple
-    box: db.Box
-    island: tuple = None
-
-    @property
-    def nets(self):
-        names = set()
-        for part in self.key:
-            names.update(part if isinstance(part, frozenset) else {part})
-        return names
-
-    @property
-    def centre(self):
-        return (Fraction(self.box.left + self.box.right, 2), Fraction(self.box.bottom + self.box.top, 2))
-
-
-@dataclass
-class Line:
-    what: str
-    text: str
-    ok: bool
-
-    def __str__(self):
-        return f"{self.what:<6} {self.text}  {'PASS' if self.ok else 'FAIL'}"
-
-
-@dataclass
-class Report:
-    cell: str
-    lines: list = field(default_factory=list)
-
-    @property
-    def ok(self):
-        return bool(self.lines) and all(line.ok for line in self.lines)
-
-
-# layout reading
-def load(path, cell_name=None):
-    return read_cell(path, cell_name, CheckError)
-
-
-def _index(layout, tech, name, purpose="drawing"):
-    layer, datatype = tech.layer(name, purpose)
-    index = layout.find_layer(layer, datatype)
-    return layout.layer(layer, datatype) if index is None else index
-
-
-def extract(layout, cell, tech=None):
-    """Unit devices with their terminal nets, from the drawn layers and the port labels."""
-    tech = tech or get_tech()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    names = ["Activ", "GatPoly", "Cont", "pSD", "MIM", "Vmim", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
-    regions = {name: l2n.make_polygon_layer(_index(layout, tech, name), name) for name in names + METALS}
-    texts = {name: l2n.make_text_layer(_index(layout, tech, name, "text"), f"{name}_text") for name in METALS}
-
-    gate = regions["Activ"] & regions["GatPoly"]
-    diffusion = regions["Activ"] - regions["GatPoly"]
-    layers = {
-        "nmos": (gate - regions["pSD"], diffusion - regions["pSD"]),
-        "pmos": (gate & regions["pSD"], diffusion & regions["pSD"]),
-    }
-    for kind, (gates, sd) in layers.items():
-        l2n.register(gates, f"{kind}_gate")
-        l2n.register(sd, f"{kind}_sd")
-        extractor = db.DeviceExtractorMOS3Transistor(kind.upper())
-        l2n.extract_devices(extractor, {"SD": sd, "G": gates, "P": regions["GatPoly"]})
-    l2n.extract_devices(db.DeviceExtractorCapacitor("MIM", 1.0), {"P1": regions["MIM"], "P2": regions["Metal5"]})
-
-    for lower, upper in STACK:
-        l2n.connect(regions[lower], regions[upper])
-    for kind, (gates, sd) in layers.items():
-        l2n.connect(sd)
-        l2n.connect(sd, regions["Cont"])
-    l2n.connect(regions["GatPoly"])
-    l2n.connect(regions["GatPoly"], regions["Cont"])
-    for name in METALS + ["MIM"]:
-        l2n.connect(regions[name])
-    for name in METALS:
-        l2n.connect(regions[name], texts[name])
-    l2n.extract_netlist()
-    netlist = l2n.netlist()
-    netlist.flatten()
-    circuit = netlist.circuit_by_name(cell.name)
-    if circuit is None:
-        raise CheckError(f"{cell.name}: no circuit after extraction")
-
-    outlines = {"nmos": layers["nmos"][0].merged(), "pmos": layers["pmos"][0].merged(),
-                "cap": regions["MIM"].merged()}
-    islands = regions["Activ"].merged()
-    units = []
-    for device in circuit.each_device():
-        device_class = device.device_class()
-        nets = {}
-        for terminal in device_class.terminal_definitions():
-            net = device.net_for_terminal(terminal.id())
-            nets[terminal.name] = net.expanded_name() if net is not None else f"?{device.id()}"
-        params = {p.name: device.parameter(p.id()) for p in device_class.parameter_definitions()}
-        point = device.trans.disp
-        point = db.Point(int(round(point.x / layout.dbu)), int(round(point.y / layout.dbu)))
-        if device_class.name == "MIM":
-            kind, size = "cap", (round(params["A"], 4), round(params["P"], 4))
-            key = (nets["A"], nets["B"])
-        else:
-            kind = device_class.name.lower()
-            size = (round(params["W"], 4), round(params["L"], 4))
-            key = (nets["G"], frozenset((nets["S"], nets["D"])))
-        box = _outline_at(outlines[kind], point)
-        if box is None:
-            raise CheckError(f"{cell.name}: no {kind} outline under the device at {point}")
-        island = None
-        if kind != "cap":
-            island = _outline_at(islands, point)
-            if island is None:
-                raise CheckError(f"{cell.name}: no Activ under the {kind} device at {point}")
-            island = (island.left, island.bottom, island.right, island.top)
-        units.append(Unit(kind, size, key, box, island))
-    return units, l2n
-
-
-def _outline_at(region, point):
-    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-    hits = region.interacting(probe)
-    if hits.count() != 1:
-        return None
-    return hits.bbox()
-
-
-# unit classes
-def is_dummy(unit):
-    nets = unit.nets
-    return len(nets) == 1 and next(iter(nets)) in SUPPLIES
-
-
-def is_shorted(unit):
-    return unit.kind != "cap" and len(unit.key[1]) == 1 and not is_dummy(unit)
-
-
+# matched sets
 def _differ(key_a, key_b):
     return sum(1 for a, b in zip(key_a, key_b) if a != b)
 
@@ -257,7 +107,7 @@ def matched_sets(units, rings=None, unsure=None):
         groups.setdefault((unit.kind, unit.size, unit.key, place), []).append(unit)
 
     keys = list(groups)
-    boxes = {key: _bbox(groups[key]) for key in keys}
+    boxes = {key: bbox(groups[key]) for key in keys}
     parent = {key: key for key in keys}
 
     def find(key):
@@ -338,19 +188,6 @@ def _arrays(units):
             found[id(unit)] = (size, next(i for i, outline in enumerate(outlines)
                                           if outline.inside(unit.box.center())))
     return found
-
-
-def _bbox(units):
-    box = db.Box()
-    for unit in units:
-        box += unit.box
-    return box
-
-
-def centroid(units):
-    xs = sum(unit.centre[0] for unit in units)
-    ys = sum(unit.centre[1] for unit in units)
-    return xs / len(units), ys / len(units)
 
 
 def spread_nm(centres, dbu):
@@ -447,205 +284,6 @@ def check_row_ends(units):
     text = (f"{unit.kind} W={unit.size[0]:g} L={unit.size[1]:g}: {len(rows)} rows, dummies at both ends "
             f"of {len(rows) - len(bad)}")
     return Line("array", text, not bad)
-
-
-# guard rings
-def _ring_like(polygon):
-    """A closed loop, or an open one that encloses far less area than its box."""
-    box = polygon.bbox()
-    return polygon.holes() > 0 or (min(box.width(), box.height()) > 0
-                                   and polygon.area() < 0.5 * box.area())
-
-
-def _openings(polygons):
-    """The areas that the holes of polygons enclose."""
-    region = db.Region()
-    for polygon in polygons:
-        for hole in range(polygon.holes()):
-            region.insert(db.Polygon(list(polygon.each_point_hole(hole))))
-    return region
-
-
-def ring_places(units, openings):
-    """{id(unit): index of the closed ring opening around it} for MOS units inside one."""
-    places = {}
-    for unit in units:
-        if unit.kind == "cap":
-            continue
-        for index, opening in enumerate(openings):
-            if opening.interacting(db.Region(unit.box)).count():
-                places[id(unit)] = index
-                break
-    return places
-
-
-def check_rings(layout, cell, units, tech=None, openings=None):
-    """Lines on every ring; the openings of the closed ones are appended to openings."""
-    tech = tech or get_tech()
-    region = {}
-    for name in ("Activ", "GatPoly", "Metal1"):
-        index = layout.find_layer(*tech.layer(name))
-        region[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-    taps = region["Activ"].not_interacting(region["GatPoly"])
-    gates = [unit for unit in units if unit.kind != "cap"]
-
-    lines = []
-    closed = []
-    for tap in taps.each():
-        if not _ring_like(tap):
-            continue
-        metal = region["Metal1"].interacting(db.Region(tap))
-        activ_closed = tap.holes() > 0
-        metal_closed = any(polygon.holes() > 0 for polygon in metal.each())
-        hull = db.Region(tap.bbox())
-        inside = [unit for unit in gates if hull.interacting(db.Region(unit.box)).count()]
-        box = tap.bbox()
-        text = (f"ring at ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}): Activ "
-                f"{'closed' if activ_closed else 'open'}, Metal1 {'closed' if metal_closed else 'open'}, "
-                f"{len(inside)} gates inside")
-        lines.append(Line("ring", text, activ_closed and metal_closed))
-
-        # A ring with tie bars stays closed where a side is cut between two bars, so a
-        # gate counts as enclosed only inside a loop that both layers close.
-        if activ_closed and metal_closed:
-            closed.append(_openings([tap]) & _openings(metal.each()))
-
-    # a ring cut in both layers leaves devices that no loop surrounds
-    outside = [unit for unit in gates if not any(opening.interacting(db.Region(unit.box)).count()
-                                                 for opening in closed)]
-    if outside:
-        lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
-    if openings is not None:
-        openings.extend(closed)
-    return lines
-
-
-# switches
-def _barred(name):
-    return len(name) > 1 and name.endswith("B") and not name.startswith("$")
-
-
-def opposite_phase(main_gate, dummy_gate):
-    """True if a dummy gated by dummy_gate can take the phase opposite to main_gate.
-
-    It must be another net and no supply. Where either net is named in the X and XB
-    style, the two must be each other's complement by name.
-    """
-    if dummy_gate == main_gate or dummy_gate in SUPPLIES:
-        return False
-    if dummy_gate == main_gate + "B" or main_gate == dummy_gate + "B":
-        return True
-    return not (_barred(main_gate) or _barred(dummy_gate))
-
-
-def _devices(units, places, label):
-    """Units of one kind, length, ring, label and diffusion island joined into devices."""
-    found = {}
-    for unit in units:
-        found.setdefault((unit.kind, unit.size[1], places.get(id(unit)), label(unit), unit.island), []).append(unit)
-    return list(found.values())
-
-
-def _width_nm(device):
-    return sum(int(round(unit.size[0] * 1000)) for unit in device)
-
-
-def switches(units, places):
-    """Switches as (main device, dummy devices), and the shorted devices that belong to none.
-
-    A shorted device joins the nearest device along its row, in its own ring, that has
-    the shorted net as one end.
-    """
-    mos = [unit for unit in units if unit.kind != "cap" and not is_dummy(unit)]
-    shorted = _devices([unit for unit in mos if is_shorted(unit)], places, lambda unit: unit.key)
-    through = _devices([unit for unit in mos if len(unit.key[1]) == 2], places, lambda unit: unit.key[1])
-
-    attached = {}
-    strays = []
-    for dummy in shorted:
-        net = next(iter(dummy[0].key[1]))
-        box = _bbox(dummy)
-        x = centroid(dummy)[0]
-        near = [index for index, main in enumerate(through)
-                if main[0].kind == dummy[0].kind and places.get(id(main[0])) == places.get(id(dummy[0]))
-                and net in main[0].key[1] and _bbox(main).bottom < box.top and box.bottom < _bbox(main).top]
-        if not near:
-            strays.append(dummy)
-            continue
-        nearest = min(near, key=lambda index: (abs(centroid(through[index])[0] - x), index))
-        attached.setdefault(nearest, []).append(dummy)
-    return [(through[index], attached[index]) for index in sorted(attached)], strays
-
-
-def _device_text(device, dbu, net_text):
-    unit = device[0]
-    x, y = centroid(device)
-    return (f"{unit.kind} W={_width_nm(device) / 1000:g} L={unit.size[1]:g} {net_text} "
-            f"at ({float(x) * dbu:g}, {float(y) * dbu:g})")
-
-
-def check_switch(main, dummies, dbu):
-    """One line on a switch: a half-width dummy of the opposite phase on each side."""
-    gates = sorted({unit.key[0] for unit in main})
-    ends = sorted(main[0].key[1])
-    width = _width_nm(main)
-    length = main[0].size[1]
-    axis = centroid(main)[0]
-
-    found = []
-    faults = []
-    if len(gates) > 1:
-        faults.append(f"fingers on {len(gates)} gate nets")
-    sides = []
-    for net in ends:
-        on_net = [dummy for dummy in dummies if net in dummy[0].key[1]]
-        if not on_net:
-            faults.append(f"no dummy on {net}")
-        elif len(on_net) > 1:
-            faults.append(f"{len(on_net)} dummies on {net}")
-        for dummy in on_net:
-            gate = dummy[0].key[0]
-            side = "left" if centroid(dummy)[0] < axis else "right"
-            sides.append(side)
-            found.append(f"{gate}/{net} W={_width_nm(dummy) / 1000:g} {side}")
-            if 2 * _width_nm(dummy) != width:
-                faults.append(f"dummy on {net} W={_width_nm(dummy) / 1000:g} is not half of W={width / 1000:g}")
-            if dummy[0].size[1] != length:
-                faults.append(f"dummy on {net} L={dummy[0].size[1]:g} is not the main L={length:g}")
-            if len(gates) == 1 and not opposite_phase(gates[0], gate):
-                reason = "the main device's own phase" if gate == gates[0] else f"not the complement of {gates[0]}"
-                faults.append(f"dummy on {net} gate {gate} is {reason}")
-    if len(sides) == 2 and sides[0] == sides[1]:
-        faults.append(f"both dummies {sides[0]} of the main device")
-
-    text = _device_text(main, dbu, f"{','.join(gates)}/{','.join(ends)}") + ": "
-    text += f"dummies {', '.join(found)}" if found else "no dummies"
-    if all(any(net in dummy[0].key[1] for dummy in dummies) for net in ends):
-        offset = abs(centroid([unit for dummy in dummies for unit in dummy])[0] - axis) * dbu * 1000
-        text += f", centroid offset {float(offset):.1f} nm (limit {CENTROID_LIMIT_NM} nm)"
-        if offset > CENTROID_LIMIT_NM:
-            faults.append("dummies off the main device's axis")
-    if faults:
-        text += ": " + ", ".join(faults)
-    return Line("switch", text, not faults)
-
-
-def stray_line(device, dbu):
-    unit = device[0]
-    text = _device_text(device, dbu, f"{unit.key[0]}/{next(iter(unit.key[1]))}")
-    return Line("switch", f"{text}: source and drain shorted, in no switch", False)
-
-
-# port labels
-def port_labels(layout, cell, tech=None):
-    """Names of the texts on the metal text layers of a cell and its children."""
-    tech = tech or get_tech()
-    names = set()
-    for name in METALS:
-        index = layout.find_layer(*tech.layer(name, "text"))
-        if index is not None:
-            names.update(text.string for text in db.Texts(cell.begin_shapes_rec(index)).each())
-    return names
 
 
 # the whole check

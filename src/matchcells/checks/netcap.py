@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from matchcells.checks.matching import METALS, CheckError, extract, load
+from matchcells.checks.layout import METALS, CheckError, extract, load
 from matchcells.tech import spice_number
 
 MAGIC_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"

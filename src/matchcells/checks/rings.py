@@ -1,0 +1,77 @@
+# ============================================================================
+# rings.py                guard ring closure read from GDS
+# ============================================================================
+import klayout.db as db
+
+from matchcells.checks.layout import Line
+from matchcells.tech import get_tech
+
+
+def _ring_like(polygon):
+    """A closed loop, or an open one that encloses far less area than its box."""
+    box = polygon.bbox()
+    return polygon.holes() > 0 or (min(box.width(), box.height()) > 0
+                                   and polygon.area() < 0.5 * box.area())
+
+
+def _openings(polygons):
+    """The areas that the holes of polygons enclose."""
+    region = db.Region()
+    for polygon in polygons:
+        for hole in range(polygon.holes()):
+            region.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+    return region
+
+
+def ring_places(units, openings):
+    """{id(unit): index of the closed ring opening around it} for MOS units inside one."""
+    places = {}
+    for unit in units:
+        if unit.kind == "cap":
+            continue
+        for index, opening in enumerate(openings):
+            if opening.interacting(db.Region(unit.box)).count():
+                places[id(unit)] = index
+                break
+    return places
+
+
+def check_rings(layout, cell, units, tech=None, openings=None):
+    """Lines on every ring; the openings of the closed ones are appended to openings."""
+    tech = tech or get_tech()
+    region = {}
+    for name in ("Activ", "GatPoly", "Metal1"):
+        index = layout.find_layer(*tech.layer(name))
+        region[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    taps = region["Activ"].not_interacting(region["GatPoly"])
+    gates = [unit for unit in units if unit.kind != "cap"]
+
+    lines = []
+    closed = []
+    for tap in taps.each():
+        if not _ring_like(tap):
+            continue
+        metal = region["Metal1"].interacting(db.Region(tap))
+        activ_closed = tap.holes() > 0
+        metal_closed = any(polygon.holes() > 0 for polygon in metal.each())
+        hull = db.Region(tap.bbox())
+        inside = [unit for unit in gates if hull.interacting(db.Region(unit.box)).count()]
+        box = tap.bbox()
+        text = (f"ring at ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}): Activ "
+                f"{'closed' if activ_closed else 'open'}, Metal1 {'closed' if metal_closed else 'open'}, "
+                f"{len(inside)} gates inside")
+        lines.append(Line("ring", text, activ_closed and metal_closed))
+
+        # A ring with tie bars stays closed where a side is cut between two bars, so a
+        # gate counts as enclosed only inside a loop that both layers close.
+        if activ_closed and metal_closed:
+            closed.append(_openings([tap]) & _openings(metal.each()))
+
+    # a ring cut in both layers leaves devices that no loop surrounds
+    outside = [unit for unit in gates if not any(opening.interacting(db.Region(unit.box)).count()
+                                                 for opening in closed)]
+    if outside:
+        lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
+    if openings is not None:
+        openings.extend(closed)
+    return lines

@@ -46,8 +46,9 @@ The non-overlapping clock generator (`matchcells.blocks.clockgen.ClockGen`) make
 early phases PH1E and PH2E and their complements from CLK, from own transistor-level gates. It is
 drawn, in the signoff configuration, and its bench `clock_phases` holds the non-overlap, the early
 lead and the edge to project goals on the extracted cell (see `doc/clockgen_design.rst`). The
-z-domain reference of the biquad, its capacitor counts, the unit capacitor and the signal switch
-widths come from `matchcells.characterise.ztransfer` (see `doc/biquad_note.rst`); `make reference`
+z-domain model of the biquad, its capacitor counts and the unit capacitor are in
+`matchcells.blocks.biquad_design`, and the signal switch widths and the committed reference come
+from `matchcells.characterise.biquad_reference` (see `doc/biquad_note.rst`); `make reference`
 rewrites `benches/biquad_reference.toml` and `benches/biquad_reference.inc` (the THD bench's settle
 count and amplitude) from it. The design, its floorplan, its layout and its figures are in
 `doc/ota_design.rst`.
@@ -85,7 +86,9 @@ of a block never form one set. The report lines are listed below.
 | `switch` | each switch device with its two half-width dummies on the opposite phase; fails on a missing, wrong-width or wrong-phase dummy, both dummies on one side, or a dummy centroid over 5 nm off the main device |
 | `split`  | groups that would form a set but sit in different guard rings; always fails |
 | `pair`   | more than two lone groups on one net with no single pairing (cross-coupled pairs are resolved first); always fails |
-| `ring`   | each guard ring with the closure of its diffusion and Metal1, and the gates in no closed ring | `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
+| `ring`   | each guard ring with the closure of its diffusion and Metal1, and the gates in no closed ring |
+
+`make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
 
 `make check-samples` holds the four samples of the project row `offset_first_samples`, on which
 the half-width fault is caught, equal to the first four of the forty of `offset_samples` in the last
@@ -130,3 +133,26 @@ in place.
 `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, `signoff/pending`, which names every figure not met yet and every
 cell, row and fault of the specification not built yet. No release is cut while it holds a row.
+
+## 4 Package layout
+
+The package is `matchcells` under `src/`. Its folders are listed below in the order in which
+imports run: a module imports only from its own row and the rows above it, and
+`tests/test_imports.py` fails on an import that runs back up.
+
+| Path | Contents |
+|------|----------|
+| `tech.py`, `spicerun.py` | kit layers, rules, PCells and model paths; ngspice runs |
+| `views/` | SPICE and LEF writers, the GDS canvas, the MOS row builder and the grid router |
+| `cell.py` | the `Cell` base and the parameter checks |
+| `primitives/` | the five primitives, one module each |
+| `sizing/` | gm/ID tables and sizing from a specification to widths |
+| `blocks/` | the OTA and its layout, the clock generator, the biquad and its z-domain design model (`biquad_design.py`: charge equations, capacitor counts, unit capacitor) |
+| `catalog.py`, `build.py` | the parameter sets that are signed off, and the view builder |
+| `checks/` | checks that read drawn views back: matching (`layout`, `rings`, `switches`, `matching`), port labels, twin wire lengths, net capacitance |
+| `characterise/` | bench runners and post scripts (`benches`, the OTA and biquad benches), hand checks, the crossings and margins studies, the biquad's time-step model and committed reference, floorplan and cost reports |
+
+Outside `src/`, `benches/` holds the ngspice decks, `signoff/` the sign-off configuration, the
+locked limits and the pending list, `netlist/` and `lef/` the committed views, `doc/` the design
+reports, and `tests/` the tests with their own inputs in `tests/cases/` and the planted faults in
+`tests/faults/`.
