@@ -116,13 +116,7 @@ def test_missing_dummy(build, edit_gds, name, kind, side, net):
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="a switch without any dummy is not recognised as a switch")
 def test_both_dummies_missing(build, edit_gds):
-    def edit(layout, cell):
-        left, _, right = sorted((inst for inst in cell.each_inst() if inst.cell.name.split("$")[0] == "nmos"),
-                                key=lambda inst: inst.bbox().center().x)
-        left.delete()
-        right.delete()
-
-    path = edit_gds(gds(build, NMOS_SWITCH), NMOS_SWITCH, edit)
+    path = edit_gds(gds(build, NMOS_SWITCH), NMOS_SWITCH, drop_device("nmos", "left", "right"))
     assert not check(path, NMOS_SWITCH).ok
 
 

@@ -37,11 +37,13 @@ def _row(cell, kind):
     return sorted(found, key=lambda inst: inst.bbox().center().x)
 
 
-def drop_device(kind, side):
-    """Edit deleting the device on side (left, main or right) of the kind's row."""
+def drop_device(kind, *sides):
+    """Edit deleting the devices on the given sides (left, main or right) of the kind's row."""
 
     def edit(layout, cell):
-        _row(cell, kind)[SIDES.index(side)].delete()
+        row = _row(cell, kind)
+        for side in sides:
+            row[SIDES.index(side)].delete()
 
     return edit
 
