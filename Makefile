@@ -4,7 +4,7 @@
 VENV   ?= .venv
 PYTHON := $(VENV)/bin/python
 CELLS   = $(shell PYTHONPATH=src $(PYTHON) -m matchcells.build --names 2>/dev/null)
-BLOCKS  = ota
+BLOCKS  = ota clockgen biquad
 
 # the sources of this tree win over any installed copy, so a planted fault takes effect
 export PYTHONPATH := $(CURDIR)/src
@@ -30,7 +30,12 @@ views: $(VENV)/.installed
 check-matching: views
 	$(PYTHON) -m matchcells.checks.matching --each $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
 
+# The drawn biquad's views are named in a run of their own, of the drawn checks only;
+# the whole run after it holds the biquad's rows to its schematic (see the configuration).
+DRAWN := -D drawn=-drawn -D biquad_gds=$(BUILD)/gds/biquad.gds -D biquad_lef=lef/biquad.lef
+
 signoff: views
+	signoff run $(CONFIG) $(DRAWN) --only drc,lvs,pex,lef,rebuilt
 	signoff run $(CONFIG)
 
 # OTA gain and offset against their hand values, after a signoff run

@@ -558,6 +558,15 @@ the same list (the port table is in Section 2). VSS, IBIAS, INM, INP and VDD
 enter at the left, and the clocks, VCM, OUTM and OUTP at the right, beside the
 switches that the clocks drive.
 
+VCMFB, which ``ota_ac.sp`` and ``ota_op.sp`` probe as ``xdut.vcmfb``, is
+labelled in the top cell as an inner net. The text is placed on the kit's text
+purpose at the centre of the longest Metal3 or Metal4 box that the router drew
+for the net, and no pin shape is placed under it. An extraction with an LVS
+fault keeps the schematic's names only for the nets that it matched, so without
+the label such a probe would find no node. ``python -m matchcells.checks.ports``
+accepts a text without a pin only when it names a net of the netlist that is
+not a port.
+
 The router works on a 0.6 um grid on Metal3 (run horizontal) and Metal4 (run
 vertical), with 0.3 um wires and 0.38 um cut pads, so neighbouring tracks keep
 the 0.21 um spacing. Each pin is reached by a cut stack from its own metal and

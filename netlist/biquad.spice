@@ -11,8 +11,8 @@ XMPC PCG PCG VDD VDD sg13_lv_pmos w=1.91u l=0.5u ng=1
 XOTA1 VDD VSS S1M S1P V1P V1M VCM IB1 PH1 PH1B PH2 PH2B ota
 XOTA2 VDD VSS S2M S2P OUTP OUTM VCM IB2 PH1 PH1B PH2 PH2B ota
 * capacitor arrays: top plates on the summing side, bottom plates on the signal side
-XARR1 S1P V1P S1M V1M T121P BC1P T121M BC1M T121P BC3P T121M BC3M VSS cap_array_u8p5_cax12_c1x2_c3x2_d1
-XARR2 S2P OUTP S2M OUTM T222P BC2P T222M BC2M T222P BC4P T222M BC4M VSS cap_array_u8p5_cbx10_c2x8_c4x6_d1
+XARR1 S1P V1P S1M V1M T121P BC1P T121M BC1M T121P BC3P T121M BC3M VSS cap_array_u8p5_cax12_c1x2_c3x2_d1_st
+XARR2 S2P OUTP S2M OUTM T222P BC2P T222M BC2M T222P BC4P T222M BC4M VSS cap_array_u8p5_cbx10_c2x8_c4x6_d1_st
 * bottom plates: CmosSwitch to the source on the sample phase, to VCM on the other
 XSSC1P BC1P INM PH2 PH2B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
 XSVC1P BC1P VCM PH1 PH1B VDD VSS cmos_switch_wn1_ln0p13_wp2_lp0p13
@@ -313,7 +313,7 @@ XMNDB B PHB B VSS sg13_lv_nmos w=0.5u l=0.13u ng=2
 .ends nmos_switch_w1_l0p13
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cap_array_u8p5_cax12_c1x2_c3x2_d1 CAP_T CAP_B CAM_T CAM_B C1P_T C1P_B C1M_T C1M_B C3P_T C3P_B C3M_T C3M_B VSS
+.subckt cap_array_u8p5_cax12_c1x2_c3x2_d1_st CAP_T CAP_B CAM_T CAM_B C1P_T C1P_B C1M_T C1M_B C3P_T C3P_B C3M_T C3M_B VSS
 XCD_1 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_2 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_3 VSS VSS cap_cmim w=8.5u l=8.5u
@@ -378,10 +378,10 @@ XCD_29 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_30 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_31 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_32 VSS VSS cap_cmim w=8.5u l=8.5u
-.ends cap_array_u8p5_cax12_c1x2_c3x2_d1
+.ends cap_array_u8p5_cax12_c1x2_c3x2_d1_st
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
-.subckt cap_array_u8p5_cbx10_c2x8_c4x6_d1 CBP_T CBP_B CBM_T CBM_B C2P_T C2P_B C2M_T C2M_B C4P_T C4P_B C4M_T C4M_B VSS
+.subckt cap_array_u8p5_cbx10_c2x8_c4x6_d1_st CBP_T CBP_B CBM_T CBM_B C2P_T C2P_B C2M_T C2M_B C4P_T C4P_B C4M_T C4M_B VSS
 XCD_1 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_2 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_3 VSS VSS cap_cmim w=8.5u l=8.5u
@@ -463,7 +463,7 @@ XCD_30 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_31 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_32 VSS VSS cap_cmim w=8.5u l=8.5u
 XCD_33 VSS VSS cap_cmim w=8.5u l=8.5u
-.ends cap_array_u8p5_cbx10_c2x8_c4x6_d1
+.ends cap_array_u8p5_cbx10_c2x8_c4x6_d1_st
 
 * Written by matchcells (matchcells); rebuild with make views, do not edit.
 .subckt cascode_mirror_p_w9_l1_wc8p5_lc0p5_r1_1_1 G GC S D0 D1 D2 B

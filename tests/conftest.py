@@ -16,11 +16,17 @@ def tech():
 
 
 @pytest.fixture(scope="session")
-def build(tmp_path_factory):
+def built_blocks():
+    """The block instances that the session's build writes, by name."""
+    return {block.name: block for block in blocks()}
+
+
+@pytest.fixture(scope="session")
+def build(tmp_path_factory, built_blocks):
     folder = tmp_path_factory.mktemp("build")
     for cell in cells():
         cell.write(folder)
-    for block in blocks():
+    for block in built_blocks.values():
         block.write(folder)
     return folder
 

@@ -119,11 +119,10 @@ def test_rejected_cell_writes_nothing(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-def test_write_gives_the_netlist_only(tmp_path):
-    BIQUAD.write(tmp_path)
-    assert [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()] == \
-        ["netlist/biquad.spice"]
-    assert (tmp_path / "netlist" / "biquad.spice").read_text() == BIQUAD.netlist()
+def test_write_gives_every_view(build):
+    assert (build / "netlist" / "biquad.spice").read_text() == BIQUAD.netlist()
+    for folder, suffix in (("gds", "gds"), ("lef", "lef")):
+        assert (build / folder / f"biquad.{suffix}").stat().st_size > 0
 
 
 def test_committed_netlist_is_generated():

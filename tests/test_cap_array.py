@@ -387,3 +387,25 @@ def test_tracks_of_twins_alike(groups):
             beside[(lower, upper)] += 1
     for (first, second), number in beside.items():
         assert beside[(swapped(first), swapped(second))] == number, (first, second)
+
+
+# split tracks
+def test_split_track_order_two_groups():
+    assert CapArray(groups=(("CC", 4), ("CS", 2)), split_tracks=True).track_order() == [
+        "CSP_T", "CCP_T", "CCM_T", "CSM_T", "VSS", "CCP_B", "CSP_B", "CSM_B", "CCM_B"]
+
+
+@pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
+def test_split_tracks_keep_top_plates_from_bottom_plates(groups):
+    cell = CapArray(groups=groups, split_tracks=True)
+    assert sorted(cell.track_order()) == sorted(cell.ports)
+    for names in cell.row_tracks():
+        for upper, lower in zip(names, names[1:]):
+            assert {upper[-1], lower[-1]} != {"T", "B"}, (upper, lower)
+
+
+def test_split_tracks_named_and_checked():
+    assert CapArray(groups=(("C", 4),), split_tracks=True).name.endswith("_d1_st")
+    assert CapArray(groups=(("C", 4),)).name.endswith("_d1")
+    with pytest.raises(ValueError, match="split_tracks"):
+        CapArray(groups=(("C", 4),), split_tracks=1)

@@ -12,7 +12,7 @@ from matchcells import spicerun
 from matchcells.blocks import clockgen
 from matchcells.blocks.clockgen import (BIQUAD_SWITCHES, PORTS, ClockError, ClockGen, SwitchGroup, gate_widths,
                                         hand_nonoverlap_ns, line_loads_ff)
-from matchcells.tech import KitError, spice_number
+from matchcells.tech import LOGIC_LAYER, LOGIC_TEXT, KitError, get_tech, spice_number
 from matchcells.views.lef import read_pins
 from matchcells.views.spice import read_ports
 
@@ -132,14 +132,19 @@ def test_ports_labelled_on_metal4(tmp_path):
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "clockgen.gds"))
     top = layout.top_cell()
-    labels = {}
+    labels, marks = {}, []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         for shape in top.shapes(index).each():
-            if shape.is_text():
+            if not shape.is_text():
+                continue
+            if (info.layer, info.datatype) == get_tech().layer(*LOGIC_LAYER):
+                marks.append(shape.text.string)
+            else:
                 labels[shape.text.string] = (info.layer, info.datatype)
     assert sorted(labels) == sorted(PORTS)
     assert set(labels.values()) == {(50, 25)}
+    assert marks == [LOGIC_TEXT, LOGIC_TEXT]
 
 
 # ============================================================================

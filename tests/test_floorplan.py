@@ -144,3 +144,48 @@ def test_ac_command_refuses_a_bad_netlist_before_simulating(capsys, tmp_path, mo
         path.write_text(NESTED)
     assert checks_main(["ac", "--netlist", str(path)]) == 1
     assert capsys.readouterr().out.startswith("FAIL")
+
+
+# biquad area
+class _Part:
+    def __init__(self, box):
+        self.box = box
+
+
+def _parts():
+    import klayout.db as db
+    boxes = {"XOTA1": (0, 0, 100, 100), "XOTA2": (300, 0, 400, 100), "XARR1": (100, 0, 150, 50),
+             "XARR2": (250, 0, 300, 50), "XSSC1P": (150, 0, 160, 10), "XSVC1M": (160, 0, 170, 10),
+             "XSTT121P": (170, 0, 175, 5), "XCLK": (0, 100, 20, 120), "XBN": (20, 100, 30, 110),
+             "XBP": (30, 100, 40, 110)}
+    return {name: _Part(db.Box(*(1000 * value for value in box))) for name, box in boxes.items()}
+
+
+def test_biquad_area_by_kind():
+    import klayout.db as db
+    from matchcells.characterise.floorplan import biquad_area
+    rows = biquad_area(_parts(), db.Box(0, 0, 400000, 200000), [db.Box(0, 0, 2000, 5000)])
+    found = {kind: (count, area) for kind, count, area in rows}
+    assert found["OTAs"] == (2, pytest.approx(20000.0, abs=1e-6))
+    assert found["capacitor arrays"] == (2, pytest.approx(5000.0, abs=1e-6))
+    assert found["signal switches"] == (2, pytest.approx(200.0, abs=1e-6))
+    assert found["summing-node switches"] == (1, pytest.approx(25.0, abs=1e-6))
+    assert found["clock generator"] == (1, pytest.approx(400.0, abs=1e-6))
+    assert found["bias mirrors"] == (2, pytest.approx(210.0, abs=1e-6))
+    assert found["outline"] == (10, pytest.approx(80000.0, abs=1e-6))
+    assert found["routing channels"][1] == pytest.approx(80000.0 - 25835.0, abs=1e-6)
+
+
+def test_biquad_area_faults():
+    import klayout.db as db
+    from matchcells.characterise.floorplan import biquad_area
+    parts = _parts()
+    del parts["XCLK"]
+    with pytest.raises(FloorplanError, match="no clock generator"):
+        biquad_area(parts, db.Box(0, 0, 10, 10))
+    parts = _parts()
+    parts["XODD"] = _Part(db.Box(0, 0, 10, 10))
+    with pytest.raises(FloorplanError, match="XODD"):
+        biquad_area(parts, db.Box(0, 0, 10, 10))
+    with pytest.raises(FloorplanError, match="outline is empty"):
+        biquad_area(_parts(), db.Box())

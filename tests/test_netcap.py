@@ -153,3 +153,16 @@ def test_command_fails_on_missing_extraction(tmp_path, capsys):
     path = wire_gds(tmp_path, [("A", db.Box(0, 0, 10000, 300))])
     assert main([str(path), str(tmp_path / "none.spice"), "--cell", "wire", "--nets", "A"]) == 1
     assert capsys.readouterr().out.startswith("FAIL")
+
+
+@pytest.mark.parametrize("measured, ok", [(0.89, False), (0.91, True), (1.09, True), (1.11, False)])
+def test_narrow_bounds(measured, ok):
+    _, passed = compare({"A": 1.0}, {"A": measured}, 0.9, 1.1)
+    assert passed is ok
+
+
+@pytest.mark.parametrize("bounds", [["--low", "1.1"], ["--high", "0.9"], ["--low", "0"], ["--low", "-0.5"]])
+def test_command_refuses_bounds_that_miss_one(tmp_path, bounds):
+    path = wire_gds(tmp_path, [("A", db.Box(0, 0, 10000, 300))])
+    with pytest.raises(SystemExit):
+        main([str(path), str(tmp_path / "none.spice"), "--cell", "wire", "--nets", "A", *bounds])

@@ -5,7 +5,9 @@ import klayout.db as db
 import pytest
 
 from matchcells.blocks.ota import Ota
-from matchcells.blocks.ota_layout import COPIES, LEFT_PORTS, PLACEMENT, RIGHT_PORTS, part_boxes, place
+from matchcells.blocks.ota_layout import (COPIES, LEFT_PORTS, PLACEMENT, PROBED_NETS, RIGHT_PORTS, longest_segment,
+                                          part_boxes, place)
+from matchcells.checks.ports import gds_labels
 from matchcells.tech import get_tech
 from matchcells.views.gds import Canvas, read_cell
 from matchcells.views.lef import read_pins
@@ -30,7 +32,39 @@ def test_views_written(written):
         index = layout.find_layer(*get_tech().layer(metal, "text"))
         if index is not None:
             labels |= {shape.text.string for shape in cell.shapes(index).each()}
-    assert labels == set(OTA.ports)
+    assert labels == set(OTA.ports) | {"VCMFB"}
+    assert gds_labels(written / "gds" / "ota.gds", "ota") == (set(OTA.ports), {"VCMFB"})
+
+
+# probed inner nets
+def test_probed_nets_are_inner_nets():
+    assert PROBED_NETS == ("VCMFB",)
+    assert not set(PROBED_NETS) & set(OTA.ports)
+
+
+def test_vcmfb_label_names_its_net(written):
+    from matchcells.checks.matching import check
+
+    report = check(written / "gds" / "ota.gds", "ota")
+    caps = [line.text for line in report.lines if line.what == "set" and line.text.startswith("cap ")]
+    assert len(caps) == 1
+    assert "VCMFB/OUTP x4" in caps[0] and "VCMFB/OUTM x4" in caps[0]
+
+
+def test_longest_segment():
+    routes = {"N": {"Metal3": [db.Box(0, 0, 5000, 300), db.Box(0, 1000, 6000, 1300)],
+                    "Metal4": [db.Box(0, 0, 300, 6000), db.Box(900, 0, 1200, 5999)]}}
+    assert longest_segment(routes, "N") == ("Metal4", db.Box(0, 0, 300, 6000))
+    routes["N"]["Metal3"].append(db.Box(0, 2000, 6001, 2300))
+    assert longest_segment(routes, "N") == ("Metal3", db.Box(0, 2000, 6001, 2300))
+
+
+@pytest.mark.parametrize("routes", [{}, {"N": {}}, {"N": {"Metal3": [], "Metal4": []}},
+                                    {"N": {"Metal2": [db.Box(0, 0, 5000, 300)]}}],
+                         ids=["no net", "no layers", "no boxes", "other metal"])
+def test_longest_segment_without_wire(routes):
+    with pytest.raises(RouteError, match="no routed Metal3 or Metal4"):
+        longest_segment(routes, "N")
 
 
 def test_every_part_placed_once_a_copy(written):

@@ -49,3 +49,22 @@ def test_difference_has_no_sign(longer):
     short, long_ = [wire(5)], [wire(7)]
     routes = {"XP": {"Metal3": long_ if longer == "P" else short}, "XM": {"Metal3": short if longer == "P" else long_}}
     assert balance(routes, (("XP", "XM"),))[0][3] == pytest.approx(2.0, rel=1e-9, abs=0)
+
+
+# capacitance of twins
+def test_capacitance_difference_either_order():
+    from matchcells.checks.twins import capacitance_table, capacitances
+    rows = [("AP", "AM", {}, 0.0), ("BP", "BM", {}, 0.0)]
+    measured = {"AP": 10.0, "AM": 12.5, "BP": 40.0, "BM": 39.0}
+    found = capacitances(rows, measured)
+    assert [row[4] for row in found] == pytest.approx([2.5, 1.0], abs=1e-9)
+    for listed in (found, found[::-1]):
+        assert capacitance_table(listed)[-1] == "largest difference 2.50 fF, AP/AM"
+
+
+def test_capacitance_missing_net_fails():
+    from matchcells.checks.twins import capacitance_table, capacitances
+    with pytest.raises(TwinsError, match="no capacitance"):
+        capacitances([("AP", "AM", {}, 0.0)], {"AP": 1.0})
+    with pytest.raises(TwinsError, match="no twin pairs"):
+        capacitance_table([])

@@ -82,6 +82,7 @@ class Cell:
 
     generator = "matchcells"
     drawn = True
+    lef_cover = False
 
     @property
     def name(self):
@@ -114,6 +115,7 @@ class Cell:
         if bounds.empty():
             raise RuntimeError(f"{self.name}: nothing was drawn")
         corner = bounds.p1
+        object.__setattr__(self, "_origin", (corner.x, corner.y))
         if corner.x % GRID_NM or corner.y % GRID_NM:
             raise RuntimeError(f"{self.name}: the drawing's lower left corner ({corner.x}, {corner.y}) nm "
                                f"is off the {GRID_NM} nm grid")
@@ -133,7 +135,7 @@ class Cell:
 
     def lef(self, canvas=None):
         canvas = canvas or self.layout()
-        return lef_view.abstract(canvas, self._pins, self.generator)
+        return lef_view.abstract(canvas, self._pins, self.generator, cover=self.lef_cover)
 
     def write(self, build):
         """Write gds/, netlist/ and lef/ under build.

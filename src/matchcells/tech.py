@@ -17,6 +17,12 @@ GRID_NM = 5
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CAP_MODEL = "cap_cmim"
 
+# Unmatched logic is marked by a text on Exchange0.label (190/1), which no DRC or
+# LVS deck of the kit and no Magic GDS input layer reads. TEXT (63/0) is not used,
+# because LVS reads its well and substrate labels and Magic reads it as LVS text.
+LOGIC_LAYER = ("Exchange0", "label")
+LOGIC_TEXT  = "logic"
+
 
 class KitError(RuntimeError):
     pass

@@ -1,11 +1,13 @@
 # ============================================================================
 # biquad.py               fully differential SC biquad low-pass filter
 # ============================================================================
-import os
 import tomllib
+
+import klayout.db as db
 from dataclasses import dataclass
 from pathlib import Path
 
+from matchcells.blocks import biquad_layout
 from matchcells.blocks.clockgen import ClockGen
 from matchcells.blocks.ota import Ota
 from matchcells.cell import Cell, check_kit, check_length, check_number
@@ -128,7 +130,8 @@ class Biquad(Cell):
     name: str = "biquad"
     kit: str = "ihp-sg13g2"
 
-    drawn = False
+    generator = "matchcells.blocks.biquad"
+    lef_cover = True
 
     def __post_init__(self):
         tech = check_kit(self.kit)
@@ -158,7 +161,7 @@ class Biquad(Cell):
             groups = [(integrating, self.counts[integrating])]
             groups += [(branch.capacitor, self.counts[branch.capacitor]) for branch in BRANCHES
                        if branch.integrator == node]
-            found[node] = CapArray(unit=self.unit, groups=tuple(groups))
+            found[node] = CapArray(unit=self.unit, groups=tuple(groups), split_tracks=True)
         return found
 
     def signal_switch(self, capacitor):
@@ -302,19 +305,66 @@ class Biquad(Cell):
         texts.insert(2, self.clockgen.netlist())
         return "\n".join(texts)
 
-    def write(self, build):
-        """Write netlist/ under build; the biquad has no drawn views yet."""
-        target = Path(build) / "netlist" / f"{self.name}.spice"
-        text = self.netlist()
-        target.parent.mkdir(parents=True, exist_ok=True)
-        part = target.with_name(f".part-{target.name}")
-        try:
-            part.write_text(text)
-            os.replace(part, target)
-        except BaseException:
-            part.unlink(missing_ok=True)
-            raise
-        return Path(build)
+    def instances(self):
+        """{instance: (cell, {port: net})} of every subcircuit instance, from the netlist lines."""
+        arrays = self.arrays()
+        cells = {"XCLK": self.clockgen, "XBN": self.bias_sinks(), "XBP": self.bias_sources(),
+                 "XOTA1": self.ota, "XOTA2": self.ota, "XARR1": arrays["V1"], "XARR2": arrays["VOUT"]}
+        found = {}
+        for line in self.devices():
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0] == "XMPC":
+                continue
+            name = words[0]
+            if name in cells:
+                cell = cells[name]
+            elif name[:3] in ("XSS", "XSV"):
+                cell = self.signal_switch(name[3:-1])
+            elif name[:3] in ("XST", "XSI"):
+                cell = self.summing_switch(list(INTEGRATORS)[int(name[4]) - 1])
+            else:
+                raise RuntimeError(f"{name} is no instance the biquad layout knows")
+            if words[-1] != cell.name or len(words) - 2 != len(cell.ports):
+                raise RuntimeError(f"{name} does not instantiate {cell.name} with its {len(cell.ports)} ports")
+            found[name] = (cell, dict(zip(cell.ports, words[1:-1])))
+        return found
+
+    @staticmethod
+    def integrators():
+        return dict(INTEGRATORS)
+
+    @staticmethod
+    def branches():
+        return BRANCHES
+
+    def draw(self, canvas):
+        return biquad_layout.draw(self, canvas)
+
+    def matched(self):
+        """Matched sets of the drawn biquad as (part, box, groups) entries, as Ota.matched() gives them.
+
+        The OTAs' own entries are carried over through their placements; the arrays and
+        the bias mirrors add theirs.
+        """
+        if not hasattr(self, "_origin"):
+            self.layout()
+        left, bottom = self._origin
+        parts = self._placed
+
+        def corners(box):
+            return ((box.left - left) / 1000, (box.bottom - bottom) / 1000, (box.right - left) / 1000,
+                    (box.top - bottom) / 1000)
+
+        entries = []
+        for name in ("XOTA1", "XOTA2"):
+            for part, box, groups in self.ota.matched():
+                inner = db.Box(*(round(value * 1000) for value in box)).transformed(parts[name].trans)
+                entries.append((f"{name} {part}", corners(inner), groups))
+        for name in ("XARR1", "XARR2", "XBN", "XBP"):
+            cell, _ = self.instances()[name]
+            for part, groups in cell.matched_groups():
+                entries.append((f"{name} {part}", corners(parts[name].box), groups))
+        return entries
 
 
 __all__ = ["Biquad", "Branch", "BRANCHES", "INPUT", "INTEGRATORS", "SIGNAL_WN", "SUMMING_W"]

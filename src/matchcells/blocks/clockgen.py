@@ -226,6 +226,10 @@ class ClockGen(Cell):
                            router.spans[last][1] + RING_MARGIN)
             draw_ring(canvas, tap, inner, ring)
             rings[net] = inner
+
+            # logic marker in the ring's first row, clear of any tie bar
+            canvas.mark_logic(inner.center().x, sum(router.spans[first]) // 2)
+
             if first <= bar_row - 1 < last:
                 draw_bars(canvas, tap, inner, ring, [router.spans[bar_row - 1][1] + TRACK])
         ring_x = ring_centre(ring)
@@ -246,6 +250,10 @@ class ClockGen(Cell):
             ys = [track.y for track in tracks]
             pins[port] = ("Metal4", db.Box(x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, max(ys) + WIRE // 2))
         return pins
+
+    def matched(self):
+        """No matched sets, since every gate of the generator is marked as logic."""
+        return []
 
 
 # ============================================================================

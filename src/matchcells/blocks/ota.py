@@ -506,3 +506,26 @@ class Ota(Cell):
 
     def draw(self, canvas):
         return ota_layout.draw(self, canvas)
+
+    def matched(self):
+        """Matched sets of the drawn OTA as (part, box, groups) entries.
+
+        Each part with matched_groups() gives one entry for each of its sets. part
+        names the part and the set, box is the part's placed box (left, bottom, right,
+        top) in um in the OTA's own layout, and groups maps each group to its units.
+        The OTA is drawn first if it has not been, because the routing sets the origin.
+        """
+        if not hasattr(self, "_origin"):
+            self.layout()
+        left, bottom = self._origin
+        placed, _, _ = ota_layout.place(ota_layout.part_boxes(self))
+        entries = []
+        for item, _, box in ota_layout.placed_boxes(placed):
+            part = getattr(self, item.label)
+            if not hasattr(part, "matched_groups"):
+                continue
+            corners = ((box.left - left) / 1000, (box.bottom - bottom) / 1000, (box.right - left) / 1000,
+                       (box.top - bottom) / 1000)
+            for name, groups in part.matched_groups():
+                entries.append((f"{item.label} {name}", corners, groups))
+        return entries

@@ -44,6 +44,10 @@ CLOCK_KEEP_TRACKS = 2
 ROUTE_ORDER = ("PH1", "PH1B", "PH2", "PH2B", *CMFB_NETS, "INP", "INM", "FP", "FM", "OUTP", "OUTM", "GAP", "GAM",
                "TAIL", "VBP", "VCP", "VBN", "IBIAS", "VCM", "VSS", "VDD")
 RING_UM = 0.6
+# Inner nets that the OTA benches probe are labelled in the top cell without a pin,
+# because an extraction with an LVS fault keeps the schematic's names only for the
+# nets it matched.
+PROBED_NETS = ("VCMFB",)
 
 
 class PlacementError(RuntimeError):
@@ -168,6 +172,24 @@ def _nm(value_um):
     return snap_up(round(value_um * 1000))
 
 
+def longest_segment(routes, net):
+    """Metal and box of the longest routed Metal3 or Metal4 box of a net."""
+    segments = [(metal, box) for metal in LAYERS for box in routes.get(net, {}).get(metal, [])]
+    if not segments:
+        raise RouteError(f"net {net} has no routed Metal3 or Metal4")
+    return max(segments, key=lambda segment: (max(segment[1].width(), segment[1].height()),
+                                              -segment[1].left, -segment[1].bottom))
+
+
+def placed_boxes(placed):
+    """(part, copy index, box) of every placed copy, in nm on the canvas before the shift to the origin."""
+    margin = EDGE_PITCHES * PITCH
+    for item in placed:
+        for index, (x, y) in enumerate(item.origins(CHANNEL_UM)):
+            x_nm, y_nm = margin + _nm(x), _nm(y)
+            yield item, index, db.Box(x_nm, y_nm, x_nm + _nm(item.width), y_nm + _nm(item.height))
+
+
 def draw(ota, canvas):
     """Parts as subcells at their places, the diode, the port terminals and the routing.
 
@@ -195,24 +217,22 @@ def draw(ota, canvas):
     pins = {}
     diode_pins = None
     quiet, switches = [], []
-    for item in placed:
-        for index, (x, y) in enumerate(item.origins(CHANNEL_UM)):
-            x_nm, y_nm = margin + _nm(x), _nm(y)
-            if item.label == "cascode_diode_p":
-                diode_pins, _ = draw_diode(canvas, ota.cascode_diode_p, x_nm, y_nm)
-                continue
-            part = getattr(ota, item.label)
-            canvas.top.insert(db.CellInstArray(cells[part.name].cell_index(), db.Trans(x_nm, y_nm)))
-            box = db.Box(x_nm, y_nm, x_nm + _nm(item.width), y_nm + _nm(item.height))
-            if item.label in QUIET:
-                quiet.append(box)
-            if item.label in COPIES or item.label == "cmfb_caps":
-                switches.append(box)
-            name = copies[item.label][index] if item.label in copies else \
-                next(key for key, (label, _) in instances.items() if label == item.label)
-            for port, (metal, box) in pins_of[part.name].items():
-                net = instances[name][1][port]
-                pins.setdefault(net, []).append(Pin(net, metal, box.moved(x_nm, y_nm)))
+    for item, index, box in placed_boxes(placed):
+        x_nm, y_nm = box.left, box.bottom
+        if item.label == "cascode_diode_p":
+            diode_pins, _ = draw_diode(canvas, ota.cascode_diode_p, x_nm, y_nm)
+            continue
+        part = getattr(ota, item.label)
+        canvas.top.insert(db.CellInstArray(cells[part.name].cell_index(), db.Trans(x_nm, y_nm)))
+        if item.label in QUIET:
+            quiet.append(box)
+        if item.label in COPIES or item.label == "cmfb_caps":
+            switches.append(box)
+        name = copies[item.label][index] if item.label in copies else \
+            next(key for key, (label, _) in instances.items() if label == item.label)
+        for port, (metal, pin) in pins_of[part.name].items():
+            net = instances[name][1][port]
+            pins.setdefault(net, []).append(Pin(net, metal, pin.moved(x_nm, y_nm)))
     for port, net in (("VCP", "VCP"), ("VDD", "VDD"), ("RING", "VDD")):
         metal, box = diode_pins[port]
         pins.setdefault(net, []).append(Pin(net, metal, box))
@@ -258,4 +278,8 @@ def draw(ota, canvas):
     # the routed Metal3 and Metal4 of every net, for measures of the drawn wiring
     canvas.routes = {net: {metal: list(boxes) for metal, boxes in drawn.items()}
                      for net, drawn in maze.drawn.items()}
+
+    # probed inner nets
+    for net in PROBED_NETS:
+        canvas.net_label(*longest_segment(canvas.routes, net), net)
     return terminals

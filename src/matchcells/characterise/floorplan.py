@@ -96,13 +96,77 @@ def report(ota=None):
     return lines
 
 
+# ============================================================================
+# biquad
+# ============================================================================
+# the plan's shares of the filter's 20,000 um2, by the kinds of part below
+BIQUAD_ESTIMATE_UM2 = {"OTAs": FILTER_AREA_UM2 - FILTER_CAPACITORS_UM2 - FILTER_SWITCHES_CLOCK_UM2,
+                       "capacitor arrays": FILTER_CAPACITORS_UM2, "switches, clock and bias": FILTER_SWITCHES_CLOCK_UM2,
+                       "routing channels": 0.0}
+SHARED = ("signal switches", "summing-node switches", "clock generator", "bias mirrors")
+BIQUAD_KINDS = (("OTAs", ("XOTA",)), ("capacitor arrays", ("XARR",)), ("signal switches", ("XSS", "XSV")),
+                ("summing-node switches", ("XST", "XSI")), ("clock generator", ("XCLK",)),
+                ("bias mirrors", ("XBN", "XBP")))
+
+
+def biquad_area(parts, outline, extra=()):
+    """(kind, instances, um2) of the drawn biquad's parts by kind, then the channels and the outline.
+
+    parts maps instance names to placed parts with a box in nm; extra holds more boxes
+    of the bias (the cascode diode drawn in the top cell). Channels are what the
+    outline holds beyond the parts.
+    """
+    if outline.empty():
+        raise FloorplanError("the biquad's outline is empty")
+    rows, taken = [], 0.0
+    left = dict(parts)
+    for kind, prefixes in BIQUAD_KINDS:
+        names = sorted(name for name in left if name.startswith(prefixes))
+        if not names:
+            raise FloorplanError(f"the biquad places no {kind}")
+        area = sum(left.pop(name).box.area() for name in names) / 1e6
+        if kind == "bias mirrors":
+            area += sum(box.area() for box in extra) / 1e6
+        rows.append((kind, len(names), area))
+        taken += area
+    if left:
+        raise FloorplanError(f"parts {sorted(left)} are of no kind")
+    total = outline.area() / 1e6
+    rows.append(("routing channels", 0, total - taken))
+    rows.append(("outline", len(parts), total))
+    return rows
+
+
+def biquad_report(biquad):
+    canvas = biquad.layout()
+    rows = biquad_area(biquad._placed, canvas.top.bbox(), biquad._extra_boxes)
+    total = rows[-1][2]
+    lines = [f"{'part':24} {'instances':>9} {'drawn um2':>10} {'share':>6}"]
+    for kind, count, area in rows:
+        lines.append(f"{kind:24} {count or '':>9} {area:10.0f} {100 * area / total:5.1f}%")
+
+    # against the plan's estimate
+    drawn = {kind: area for kind, _, area in rows}
+    drawn["switches, clock and bias"] = sum(drawn[kind] for kind in SHARED)
+    lines.append(f"{'kind':24} {'estimate um2':>12} {'drawn um2':>10}")
+    for kind, estimate in BIQUAD_ESTIMATE_UM2.items():
+        lines.append(f"{kind:24} {estimate:12.0f} {drawn[kind]:10.0f}")
+    lines.append(f"{'outline':24} {FILTER_AREA_UM2:12.0f} {total:10.0f}  stretch row {FILTER_AREA_UM2:.0f} um2, "
+                 f"{total / FILTER_AREA_UM2:.1f} times over")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m matchcells.characterise.floorplan",
                                      description="Place the OTA's parts and count its instances.")
     parser.add_argument("--netlist", help="count the instances of this netlist's ota subcircuit only")
+    parser.add_argument("--biquad", action="store_true", help="the drawn biquad's area by kind of part")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.netlist:
+        if arguments.biquad:
+            from matchcells.blocks.biquad import Biquad
+            print("\n".join(biquad_report(Biquad())))
+        elif arguments.netlist:
             with open(arguments.netlist) as handle:
                 mos, caps = flat_devices(handle.read(), "ota")
             print(f"instances {mos} MOS, {caps} cap_cmim")

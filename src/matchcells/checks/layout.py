@@ -54,8 +54,15 @@ class Line:
 
 @dataclass
 class Report:
+    """Lines of one check; sets holds (box, counts) of every matched set found.
+
+    box is (left, bottom, right, top) in nm around the set's units, and counts holds
+    the units of each of its groups.
+    """
+
     cell: str
     lines: list = field(default_factory=list)
+    sets: list = field(default_factory=list)
 
     @property
     def ok(self):

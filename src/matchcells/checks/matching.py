@@ -11,9 +11,13 @@ import klayout.db as db
 
 from matchcells.checks.layout import (CENTROID_LIMIT_NM, METALS, CheckError, Line, Report, bbox, centroid,
                                       extract, is_dummy, is_shorted, load, port_labels)
+from matchcells.checks.logic import logic_units
 from matchcells.checks.rings import check_rings, ring_places
 from matchcells.checks.switches import check_switch, stray_line, switches
 from matchcells.tech import get_tech
+
+
+LATTICE_SIDES = 2
 
 
 # matched sets
@@ -170,8 +174,8 @@ def split_sets(units, rings, sets):
     return found
 
 
-def _arrays(units):
-    """{id(unit): (size, array)} of capacitor units, taking units within one unit side as one array.
+def _arrays(units, sides=1):
+    """{id(unit): (size, array)} of capacitor units, taking units within sides unit sides as one array.
 
     Capacitor groups with separate plates share no net, so the array they sit in,
     dummies included, is what ties them into one set.
@@ -179,7 +183,7 @@ def _arrays(units):
     found = {}
     for size in {unit.size for unit in units}:
         members = [unit for unit in units if unit.size == size]
-        reach = min(min(unit.box.width(), unit.box.height()) for unit in members) // 2
+        reach = sides * min(min(unit.box.width(), unit.box.height()) for unit in members) // 2
         region = db.Region()
         for unit in members:
             region.insert(unit.box.enlarged(reach, reach))
@@ -297,9 +301,13 @@ def check(path, cell_name=None):
     units, _ = extract(layout, cell, tech)
     report = Report(cell.name)
     dbu = layout.dbu
-    openings = []
-    ring_lines = check_rings(layout, cell, units, tech, openings)
-    places = ring_places(units, openings)
+    rings = []
+    ring_lines = check_rings(layout, cell, units, tech, rings)
+    places = ring_places(units, [ring.inside for ring in rings if ring.closed])
+
+    # logic devices stay out of every set, pair, array and switch
+    logic, logic_lines = logic_units(layout, cell, units, rings, tech)
+    units = [unit for unit in units if id(unit) not in logic]
 
     # switch devices and their dummies stay out of the matched sets
     found, strays = switches(units, places)
@@ -315,6 +323,9 @@ def check(path, cell_name=None):
         report.lines.append(Line("set", f"{_family_text(kind, size)}: {_members_text(members)}: centroid spread "
                                         f"{spread:.1f} nm (limit {CENTROID_LIMIT_NM} nm)",
                                  spread <= CENTROID_LIMIT_NM))
+        box = bbox([unit for _, group in members for unit in group])
+        corners = tuple(int(round(value * dbu * 1000)) for value in (box.left, box.bottom, box.right, box.top))
+        report.sets.append((corners, tuple(len(group) for _, group in members)))
     for (kind, size), nets, members in unsure:
         report.lines.append(Line("pair", f"{_family_text(kind, size)}: {_members_text(members)}: "
                                          f"{len(members)} lone groups meet on {','.join(nets)} with no "
@@ -328,16 +339,21 @@ def check(path, cell_name=None):
     for device in strays:
         report.lines.append(stray_line(device, dbu))
 
+    # Each capacitor array is read on its own lattice, as a block holds several of one
+    # unit size. Rows of a wide array sit more than a unit side apart, over their tracks.
+    arrays = _arrays([unit for unit in units if unit.kind == "cap"], sides=LATTICE_SIDES)
     families = {}
     for unit in units:
-        families.setdefault((unit.kind, unit.size), []).append(unit)
+        cluster = (arrays[id(unit)][1],) if unit.kind == "cap" else ()
+        families.setdefault((unit.kind, unit.size, *cluster), []).append(unit)
     matched = {(key[0], key[1]) for members in sets for key, _ in members}
-    for (kind, size), members in families.items():
+    for (kind, size, *_), members in families.items():
         if kind == "cap" and (size in {s for k, s in matched if k == "cap"} or any(map(is_dummy, members))):
             report.lines.append(check_array(members))
         elif kind != "cap" and ((kind, size) in matched or any(map(is_dummy, members))):
             report.lines.append(check_row_ends(members))
 
+    report.lines.extend(logic_lines)
     report.lines.extend(ring_lines)
     return report
 

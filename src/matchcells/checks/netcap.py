@@ -137,11 +137,15 @@ def main(argv=None):
     parser.add_argument("extracted")
     parser.add_argument("--cell", default="ota")
     parser.add_argument("--nets", default="INP,INM,OUTP,OUTM")
+    parser.add_argument("--low", type=float, default=LOW, help=f"least extracted over hand (default {LOW})")
+    parser.add_argument("--high", type=float, default=HIGH, help=f"greatest extracted over hand (default {HIGH})")
     arguments = parser.parse_args(argv)
     nets = [net for net in arguments.nets.split(",") if net]
+    if not 0 < arguments.low < 1 < arguments.high:
+        parser.error(f"--low {arguments.low} and --high {arguments.high} must bracket 1 and lie above 0")
     try:
         hand = drawn(arguments.gds, arguments.cell, nets, coefficients())
-        lines, passed = compare(hand, extracted(arguments.extracted, nets))
+        lines, passed = compare(hand, extracted(arguments.extracted, nets), arguments.low, arguments.high)
     except (NetcapError, CheckError) as error:
         print(f"FAIL {error}")
         return 1

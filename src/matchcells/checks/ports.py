@@ -5,9 +5,14 @@ import argparse
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from matchcells.views.gds import read_cell
 from matchcells.views.lef import read_pins
-from matchcells.views.spice import read_ports
+from matchcells.views.spice import read_bodies, read_instances, read_nets, read_ports
+
+TEXT_DATATYPE = 25
+PIN_DATATYPE  = 2
 
 
 class PortError(RuntimeError):
@@ -15,29 +20,54 @@ class PortError(RuntimeError):
 
 
 def gds_labels(path, cell_name):
+    """Port and inner-net labels of the cell; a port's text lies on a pin shape of its own metal."""
     layout, cell = read_cell(path, cell_name, PortError)
-    labels = set()
+    ports, inner = set(), set()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.datatype != 25:
+        if info.datatype != TEXT_DATATYPE:
             continue
+        pin_index = layout.find_layer(info.layer, PIN_DATATYPE)
+        pins = [] if pin_index is None else list(db.Region(cell.shapes(pin_index)).each())
         for shape in cell.shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
-    return labels
+            if not shape.is_text():
+                continue
+            where = db.Point(shape.text.x, shape.text.y)
+            on_pin = any(pin.inside(where) for pin in pins)
+            (ports if on_pin else inner).add(shape.text.string)
+    return ports, inner
 
 
-def compare(netlist, gds, lef, cell_name):
-    """Return a list of differences; empty when the three views carry the same ports."""
+def inner_nets(text):
+    """Flat names (X1_NET) of the nets inside each instance of the first subcircuit.
+
+    The extraction names a net of an instance so, and a label of that name in the top
+    cell keeps it under a layout fault. Nets that are ports of the instance's
+    subcircuit are left out, as they carry the top cell's name.
+    """
+    bodies = read_bodies(text)
+    found = set()
+    for instance, subcircuit in read_instances(text):
+        if subcircuit in bodies:
+            ports, nets = bodies[subcircuit]
+            found.update(f"{instance}_{net}" for net in nets - ports)
+    return found
+
+
+def examine(netlist, gds, lef, cell_name):
+    """Differences between the three views, and the inner-net labels of the GDS."""
     try:
-        spice_ports = read_ports(Path(netlist).read_text())
+        text = Path(netlist).read_text()
+        spice_ports = read_ports(text)
+        nets = read_nets(text) | inner_nets(text)
         lef_pins = read_pins(Path(lef).read_text())
     except (OSError, ValueError) as error:
         raise PortError(str(error)) from None
-    labels = gds_labels(gds, cell_name)
+    labels, inner = gds_labels(gds, cell_name)
     if not spice_ports:
         raise PortError(f"{netlist}: the subcircuit has no ports")
 
+    # ports
     problems = []
     if len(set(spice_ports)) != len(spice_ports):
         problems.append(f"netlist repeats a port: {spice_ports}")
@@ -50,7 +80,21 @@ def compare(netlist, gds, lef, cell_name):
             problems.append(f"{name} lack {missing}")
         if extra:
             problems.append(f"{name} have extra {extra}")
-    return problems
+
+    # inner nets, matched without case as SPICE does
+    port_names = {port.upper() for port in spice_ports}
+    net_names = {net.upper() for net in nets}
+    for name in sorted(inner):
+        if name.upper() in port_names:
+            problems.append(f"GDS inner label {name} names a port")
+        elif name.upper() not in net_names:
+            problems.append(f"GDS inner label {name} names no net of the netlist")
+    return problems, sorted(inner)
+
+
+def compare(netlist, gds, lef, cell_name):
+    """Return a list of differences; empty when the three views carry the same ports."""
+    return examine(netlist, gds, lef, cell_name)[0]
 
 
 def main(argv=None):
@@ -62,11 +106,16 @@ def main(argv=None):
     failed = 0
     for cell in args.cells:
         try:
-            problems = compare(build / "netlist" / f"{cell}.spice", build / "gds" / f"{cell}.gds",
-                               build / "lef" / f"{cell}.lef", cell)
+            problems, inner = examine(build / "netlist" / f"{cell}.spice", build / "gds" / f"{cell}.gds",
+                                      build / "lef" / f"{cell}.lef", cell)
         except PortError as error:
             problems = [str(error)]
-        print(f"{cell}: {'ports agree' if not problems else 'FAIL ' + '; '.join(problems)}")
+        if problems:
+            print(f"{cell}: FAIL {'; '.join(problems)}")
+        elif inner:
+            print(f"{cell}: ports agree, inner labels {' '.join(inner)}")
+        else:
+            print(f"{cell}: ports agree")
         failed += bool(problems)
     return 1 if failed else 0
 

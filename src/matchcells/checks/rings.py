@@ -1,10 +1,28 @@
 # ============================================================================
 # rings.py                guard ring closure read from GDS
 # ============================================================================
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from matchcells.checks.layout import Line
 from matchcells.tech import get_tech
+
+
+@dataclass
+class Ring:
+    """A guard ring: its outer box, whether it closes, and the area it encloses.
+
+    The enclosed area of a closed ring is the loops that both Activ and Metal1 close,
+    and of an open ring its outer box.
+    """
+
+    box: db.Box
+    closed: bool
+    inside: db.Region
+
+    def place(self, dbu):
+        return f"({self.box.left * dbu:g}, {self.box.bottom * dbu:g})"
 
 
 def _ring_like(polygon):
@@ -36,8 +54,8 @@ def ring_places(units, openings):
     return places
 
 
-def check_rings(layout, cell, units, tech=None, openings=None):
-    """Lines on every ring; the openings of the closed ones are appended to openings."""
+def check_rings(layout, cell, units, tech=None, found=None):
+    """Lines on every ring; each ring is appended to found as a Ring."""
     tech = tech or get_tech()
     region = {}
     for name in ("Activ", "GatPoly", "Metal1"):
@@ -56,22 +74,22 @@ def check_rings(layout, cell, units, tech=None, openings=None):
         metal_closed = any(polygon.holes() > 0 for polygon in metal.each())
         hull = db.Region(tap.bbox())
         inside = [unit for unit in gates if hull.interacting(db.Region(unit.box)).count()]
-        box = tap.bbox()
-        text = (f"ring at ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}): Activ "
-                f"{'closed' if activ_closed else 'open'}, Metal1 {'closed' if metal_closed else 'open'}, "
-                f"{len(inside)} gates inside")
-        lines.append(Line("ring", text, activ_closed and metal_closed))
+        ring = Ring(tap.bbox(), activ_closed and metal_closed, hull)
+        text = (f"ring at {ring.place(layout.dbu)}: Activ {'closed' if activ_closed else 'open'}, "
+                f"Metal1 {'closed' if metal_closed else 'open'}, {len(inside)} gates inside")
+        lines.append(Line("ring", text, ring.closed))
 
         # A ring with tie bars stays closed where a side is cut between two bars, so a
         # gate counts as enclosed only inside a loop that both layers close.
-        if activ_closed and metal_closed:
-            closed.append(_openings([tap]) & _openings(metal.each()))
+        if ring.closed:
+            ring.inside = _openings([tap]) & _openings(metal.each())
+            closed.append(ring.inside)
+        if found is not None:
+            found.append(ring)
 
     # a ring cut in both layers leaves devices that no loop surrounds
     outside = [unit for unit in gates if not any(opening.interacting(db.Region(unit.box)).count()
                                                  for opening in closed)]
     if outside:
         lines.append(Line("ring", f"{len(outside)} gates lie in no closed guard ring", False))
-    if openings is not None:
-        openings.extend(closed)
     return lines

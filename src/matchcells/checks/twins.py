@@ -1,7 +1,7 @@
 # ============================================================================
 # twins.py                routed length of each OTA net and its twin
 # ============================================================================
-"""Routed Metal3 and Metal4 length of every net of the OTA's two signal halves.
+"""Routed Metal3 and Metal4 length of every net of a block's two signal halves.
 
 The plan asks for the two halves routed as mirror images, each net of one side
 with a twin of equal length and layer on the other. The grid router draws one
@@ -15,6 +15,9 @@ import klayout.db as db
 from matchcells.views.maze import LAYERS, WIRE
 
 TWINS = (("INP", "INM"), ("OUTP", "OUTM"), ("FP", "FM"), ("GAP", "GAM"), ("XSP", "XSM"), ("YSP", "YSM"))
+BIQUAD_TWINS = (("S1P", "S1M"), ("S2P", "S2M"), ("T121P", "T121M"), ("T222P", "T222M"), ("V1P", "V1M"),
+                ("OUTP", "OUTM"), ("INP", "INM"), ("BC1P", "BC1M"), ("BC2P", "BC2M"), ("BC3P", "BC3M"),
+                ("BC4P", "BC4M"))
 
 
 class TwinsError(RuntimeError):
@@ -62,14 +65,49 @@ def table(rows):
     return lines
 
 
+def capacitances(rows, measured):
+    """(P net, M net, P fF, M fF, difference fF) of each twin pair, from {net: fF}."""
+    found = []
+    for first, second, _, _ in rows:
+        missing = [net for net in (first, second) if net not in measured]
+        if missing:
+            raise TwinsError(f"no capacitance for {missing}")
+        a, b = measured[first], measured[second]
+        found.append((first, second, a, b, abs(a - b)))
+    return found
+
+
+def capacitance_table(found):
+    if not found:
+        raise TwinsError("no twin pairs to compare")
+    lines = [f"{'twins':11} {'P fF':>9} {'M fF':>9} {'diff fF':>8} {'diff %':>7}"]
+    for first, second, a, b, difference in found:
+        lines.append(f"{first + '/' + second:11} {a:9.2f} {b:9.2f} {difference:8.2f} "
+                     f"{100 * difference / max(a, b):7.2f}")
+    first, second, a, b, difference = max(found, key=lambda row: (row[4], row[0]))
+    lines.append(f"largest difference {difference:.2f} fF, {first}/{second}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m matchcells.checks.twins", description=__doc__)
-    parser.parse_args(argv)
-    from matchcells.blocks.ota import Ota
-    canvas = Ota().layout()
+    parser.add_argument("--cell", choices=("ota", "biquad"), default="ota")
+    parser.add_argument("--extracted", help="flat extracted netlist of the cell, for the twins' capacitance")
+    arguments = parser.parse_args(argv)
+    from matchcells.checks.netcap import NetcapError, extracted
+    if arguments.cell == "ota":
+        from matchcells.blocks.ota import Ota
+        routes, twins = Ota().layout().routes, TWINS
+    else:
+        from matchcells.blocks.biquad import Biquad
+        routes, twins = Biquad().layout().routes, BIQUAD_TWINS
     try:
-        print("\n".join(table(balance(canvas.routes))))
-    except TwinsError as error:
+        rows = balance(routes, twins)
+        print("\n".join(table(rows)))
+        if arguments.extracted:
+            nets = [net for pair in twins for net in pair]
+            print("\n".join(capacitance_table(capacitances(rows, extracted(arguments.extracted, nets)))))
+    except (TwinsError, NetcapError) as error:
         print(f"FAIL {error}")
         return 1
     return 0

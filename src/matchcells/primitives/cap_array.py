@@ -99,6 +99,7 @@ class CapArray(Cell):
     unit: float = 6.0
     groups: tuple = (("C", 4),)
     dummy_ring: int = 1
+    split_tracks: bool = False
     kit: str = "ihp-sg13g2"
 
     def __post_init__(self):
@@ -127,6 +128,8 @@ class CapArray(Cell):
                                  f"odd count cannot both sit point-symmetric about the array centre")
         object.__setattr__(self, "groups", tuple(tuple(group) for group in self.groups))
         check_integer("dummy_ring", self.dummy_ring, minimum=1, maximum=4)
+        if not isinstance(self.split_tracks, bool):
+            raise ValueError(f"split_tracks={self.split_tracks!r} is not True or False")
 
     # groups and sites
     def group_names(self):
@@ -134,6 +137,10 @@ class CapArray(Cell):
 
     def group_counts(self):
         return [count for _, count in self.groups for _ in "PM"]
+
+    def matched_groups(self):
+        """(set, {group: units}) of the array's one matched set."""
+        return [("units", dict(zip(self.group_names(), self.group_counts())))]
 
     def sites(self):
         """(column, row) -> group name, DUMMY or FILLER over the whole array, ring included."""
@@ -162,7 +169,7 @@ class CapArray(Cell):
     def name(self):
         # underscores within a group name are doubled, so no two group lists read alike
         groups = "_".join(f"{name.lower().replace('_', '__')}x{count}" for name, count in self.groups)
-        return f"cap_array_u{name_tag(self.unit)}_{groups}_d{self.dummy_ring}"
+        return f"cap_array_u{name_tag(self.unit)}_{groups}_d{self.dummy_ring}" + ("_st" if self.split_tracks else "")
 
     @property
     def ports(self):
@@ -188,8 +195,18 @@ class CapArray(Cell):
         each plate's track has its twin's neighbours, and VSS parts the two sides.
         The order is (P_B, P_T) of every group, VSS, then (M_T, M_B) of the groups
         backwards.
+
+        With split_tracks the top plates of both sides come first, the first group's
+        twins in the middle, and VSS parts them from the bottom plates, so no
+        top-plate track runs beside a bottom-plate track. Beside each other, a top plate and a bottom plate add an unswitched
+        capacitor in parallel with a branch, which moves every ratio of a filter.
         """
         names = [name for name, _ in self.groups]
+        if self.split_tracks:
+            order = [f"{name}P_T" for name in reversed(names)] + [f"{name}M_T" for name in names]
+            order += ["VSS"]
+            order += [f"{name}P_B" for name in names] + [f"{name}M_B" for name in reversed(names)]
+            return order
         order = [f"{name}P_{plate}" for name in names for plate in "BT"]
         order += ["VSS"]
         order += [f"{name}M_{plate}" for name in reversed(names) for plate in "TB"]

@@ -146,6 +146,12 @@ class CascodeMirror(Cell):
     def sizes(self):
         return [(self.w, self.l), (self.w_cascode, self.l_cascode)] * self.row_pairs
 
+    def matched_groups(self):
+        """(set, {group: units}) of each matched set, a unit being one finger as the matching checker reads it."""
+        fingers = [2 * ratio * self.unit_fingers for ratio in self.ratios]
+        return [("mirror row", {f"M{i}": count for i, count in enumerate(fingers)}),
+                ("cascode row", {f"C{i}": count for i, count in enumerate(fingers)})]
+
     def devices(self):
         model = MOS_MODELS[self.kind]
         lines = []

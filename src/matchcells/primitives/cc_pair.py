@@ -125,6 +125,10 @@ class CcPair(Cell):
         return [[dummy] * self.dummies + [units[ch] for ch in row] + [dummy] * self.dummies
                 for row in self._rows]
 
+    def matched_groups(self):
+        """(set, {group: units}) of each matched set, a unit being one finger as the matching checker reads it."""
+        return [("units", {"A": self.fingers, "B": self.fingers})]
+
     def devices(self):
         model = MOS_MODELS[self.kind]
         lines = []

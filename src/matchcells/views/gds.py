@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from matchcells.tech import GRID_NM, snap_up
+from matchcells.tech import GRID_NM, LOGIC_LAYER, LOGIC_TEXT, snap_up
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
@@ -49,6 +49,20 @@ class Canvas:
         self.top.shapes(self.index(metal, "pin")).insert(box)
         center = box.center()
         self.top.shapes(self.index(metal, "text")).insert(db.Text(text, db.Trans(center.x, center.y)))
+
+    def net_label(self, metal, box, text):
+        """An inner net's name: a text on the metal's text purpose at the box centre, no pin shape."""
+        if box.empty() or box.width() == 0 or box.height() == 0:
+            raise ValueError(f"empty {metal} box {box} for the label {text!r}")
+        if not isinstance(text, str) or not text.isidentifier():
+            raise ValueError(f"net label {text!r} is not an identifier")
+        center = box.center()
+        self.top.shapes(self.index(metal, "text")).insert(db.Text(text, db.Trans(center.x, center.y)))
+
+    def mark_logic(self, x, y):
+        """Mark the guard ring around (x, y) nm as unmatched logic for the matching checker."""
+        x, y = x // GRID_NM * GRID_NM, y // GRID_NM * GRID_NM
+        self.top.shapes(self.index(*LOGIC_LAYER)).insert(db.Text(LOGIC_TEXT, db.Trans(x, y)))
 
     def region(self, name, purpose="drawing"):
         return db.Region(self.top.begin_shapes_rec(self.index(name, purpose)))

@@ -5,6 +5,7 @@ import klayout.db as db
 
 from matchcells.views.gds import METALS
 
+COVER_CLEAR = 600
 GENERATED = "# Written by matchcells ({generator}); rebuild with make views, do not edit."
 
 
@@ -19,8 +20,29 @@ def _rects(region):
     return boxes
 
 
-def abstract(canvas, pins, generator):
-    """pins maps a port name to (metal, box) on its labelled metal."""
+def opening(box, outline, clear=COVER_CLEAR):
+    """A pin's box grown by clear and run out to the nearest side of the outline."""
+    grown = box.enlarged(clear, clear)
+    distances = {"left": box.left - outline.left, "right": outline.right - box.right,
+                 "bottom": box.bottom - outline.bottom, "top": outline.top - box.top}
+    side = min(distances, key=lambda key: (distances[key], key))
+    if side == "left":
+        return db.Box(outline.left, grown.bottom, grown.right, grown.top)
+    if side == "right":
+        return db.Box(grown.left, grown.bottom, outline.right, grown.top)
+    if side == "bottom":
+        return db.Box(grown.left, outline.bottom, grown.right, grown.top)
+    return db.Box(grown.left, grown.bottom, grown.right, outline.top)
+
+
+def abstract(canvas, pins, generator, cover=False):
+    """pins maps a port name to (metal, box) on its labelled metal.
+
+    With cover, each metal that holds any shape is obstructed over the whole outline
+    but for an opening from each of its pins to the edge, and the metal within an
+    opening is obstructed as drawn. A block of thousands of wires then reads in a few
+    dozen rectangles.
+    """
     bbox = canvas.top.bbox()
     if bbox.left or bbox.bottom:
         raise ValueError(f"{canvas.top.name}: layout must start at the origin, not {bbox.p1}")
@@ -59,6 +81,9 @@ def abstract(canvas, pins, generator):
         rest = canvas.region(metal) - pinned[metal]
         if rest.is_empty():
             continue
+        if cover:
+            openings = db.Region([opening(box, bbox) for pin_metal, box in pins.values() if pin_metal == metal])
+            rest = (db.Region(bbox) - openings) + (rest & openings)
         lines.append(f"    LAYER {metal} ;")
         for box in _rects(rest):
             lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")

@@ -40,8 +40,9 @@ class Pin:
 class Maze:
     """Routes nets one after another over the shapes already in canvas.top."""
 
-    def __init__(self, canvas, area):
+    def __init__(self, canvas, area, guided=False):
         self.canvas = canvas
+        self.guided = guided
         self.x0 = area.left
         self.y0 = area.bottom
         self.columns = area.width() // PITCH + 1
@@ -66,9 +67,16 @@ class Maze:
         region.merged_semantics = False
         return region
 
-    def _others(self, metal, own):
-        """Shapes of metal other than the pins themselves; a pad on a pin's track counts."""
-        shapes = self._shapes(metal)
+    def _others(self, metal, own, window=None):
+        """Shapes of metal other than the pins themselves; a pad on a pin's track counts.
+
+        With a window, only the shapes that touch it, which is all an access within it can meet.
+        """
+        if window is None:
+            shapes = self._shapes(metal)
+        else:
+            shapes = db.Region(self.canvas.top.begin_shapes_rec_touching(self.canvas.index(metal), window))
+            shapes.merged_semantics = False
         if own.is_empty():
             return shapes
         return shapes.not_inside(own)
@@ -121,7 +129,10 @@ class Maze:
         else:
             ys = [y]
         metals = sorted((METALS.index(pin.metal), METALS.index(LAYERS[landing])))
-        others = {metal: self._others(metal, own.get(metal, db.Region()))
+        # an access stays within a pitch and a pad of its pin, and meets shapes a spacing further
+        reach = 2 * PITCH + self.pad_half + self.spacing
+        window = pin.box.enlarged(reach, reach)
+        others = {metal: self._others(metal, own.get(metal, db.Region()), window)
                   for metal in METALS[metals[0]:metals[1] + 1]}
         i1 = max(0, -(-(pin.box.left + self.pad_half - self.x0) // PITCH))
         i2 = min(self.columns - 1, (pin.box.right - self.pad_half - self.x0) // PITCH)
@@ -252,12 +263,29 @@ class Maze:
         return paths
 
     def _search(self, sources, targets, blocked, single=()):
+        """Cheapest path from sources to targets; guided, it is steered by the distance left.
+
+        The guide is the grid distance to the targets' bounding box, which no path can
+        beat since every step costs at least STEP, so the path found is as cheap.
+        """
+        if self.guided:
+            i_low = min(i for _, i, _ in targets)
+            i_high = max(i for _, i, _ in targets)
+            j_low = min(j for _, _, j in targets)
+            j_high = max(j for _, _, j in targets)
+
+            def guide(i, j):
+                return STEP * (max(i_low - i, 0, i - i_high) + max(j_low - j, 0, j - j_high))
+        else:
+            def guide(i, j):
+                return 0
+
         cost = {node: 0 for node in sources}
         before = {}
-        queue = [(0, node) for node in sources]
+        queue = [(guide(node[1], node[2]), 0, node) for node in sources]
         heapq.heapify(queue)
         while queue:
-            distance, node = heapq.heappop(queue)
+            _, distance, node = heapq.heappop(queue)
             if node in targets:
                 path = [node]
                 while path[-1] in before:
@@ -281,7 +309,7 @@ class Maze:
                 if total < cost.get((k, a, b), 1 << 30):
                     cost[(k, a, b)] = total
                     before[(k, a, b)] = node
-                    heapq.heappush(queue, (total, (k, a, b)))
+                    heapq.heappush(queue, (total + guide(a, b), total, (k, a, b)))
         return None
 
     def _draw(self, paths, accesses):

@@ -16,7 +16,7 @@ The primitives built so far are listed below. Every parameter set that is signed
 | `CcPair`       | `cc_pair_*`        | two- or four-finger units in a 1-D ABBA or 2-D cross-coupled pattern, dummies at every row end, inside a guard ring |
 | `CascodeMirror`| `cascode_mirror_*` | mirror and cascode rows of two- or four-finger units in one, two or four row pairs, branches interdigitated as a palindrome or as an order and its reverse, dummies at row ends, inside a guard ring with a tie bar between row pairs |
 | `GuardRing`    | `guard_ring_*`     | closed ptap or ntap ring of Activ, implant, contacts and Metal1          |
-| `CapArray`     | `cap_array_*`      | cap_cmim units, every group point-symmetric about the array centre, full dummy ring on VSS |
+| `CapArray`     | `cap_array_*`      | cap_cmim units, every group point-symmetric about the array centre, full dummy ring on VSS; with `split_tracks` (`_st`) the top-plate tracks lie apart from the bottom-plate tracks behind a VSS track, as a filter's ratios need |
 | `CmosSwitch`   | `cmos_switch_*`, `nmos_switch_*` | transmission gate or NMOS switch with a half-width dummy on each side, driven by the opposite phase |
 
 ```python
@@ -54,8 +54,12 @@ count and amplitude) from it. The design, its floorplan, its layout and its figu
 `doc/ota_design.rst`.
 
 The SC biquad (`matchcells.blocks.biquad.Biquad`) places two OTAs, the clock generator, two
-capacitor arrays, the signal and summing-node switches and the bias mirrors. Only its netlist is
-written so far (`netlist/biquad.spice`), and signoff holds its rows to that schematic. Its benches
+capacitor arrays, the signal and summing-node switches and the bias mirrors, and `make views`
+draws it whole (`matchcells.blocks.biquad_layout`, Section 10 of `doc/biquad_design.rst`).
+`make signoff` runs signoff twice: first with the biquad's GDS and LEF named
+(`-D biquad_gds=... -D biquad_lef=...`, drc, lvs, pex, lef and rebuilt only), then whole, with the
+biquad's rows held to its schematic (`netlist/biquad.spice`) until its benches on the extraction
+fit the CI budget. Its benches
 are `biquad_response` (corner, output common mode, supply current, settling), `biquad_thd`,
 `biquad_psrr` and `biquad_noise`, all sharing `benches/biquad_supply.inc`, and their post scripts
 and command benches live in `matchcells.characterise` (`biquad_response`, `thd`, `biquad_psrr`,
@@ -72,12 +76,16 @@ environment in `.venv`. The two commands are:
 
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml` |
-| `make test` | runs pytest, builds every view, runs the matching checker, signoff whole, the OTA hand checks and the check of the first offset samples, and prints the pending list |
+| `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml`, first on the drawn biquad's views |
+| `make test` | runs pytest, builds every view, runs the matching checker, signoff on the drawn biquad and then whole, the OTA hand checks and the check of the first offset samples, and prints the pending list |
 
-`make check-matching` runs the matching checker on every built cell and on the OTA. It reads only
-the GDS and its port labels. Matched sets are sought within each guard ring, so two separate parts
-of a block never form one set. The report lines are listed below.
+`make check-matching` runs the matching checker on every built cell, on the OTA and on the clock
+generator. It reads only the GDS and its port labels. Matched sets are sought within each guard
+ring, so two separate parts of a block never form one set. A guard ring of logic gates is marked by
+the text `logic` on the kit's Exchange0.label layer (190/1) inside it. Every device in a marked ring
+is left out of the sets, pairs, arrays and switches, and the ring itself is still checked. The clock
+generator marks both of its rings inside its own cell, where the marks stay when the cell is placed
+in the biquad. The report lines are listed below.
 
 | Line     | What it reports, and when it fails |
 |----------|------------------------------------|
@@ -86,7 +94,14 @@ of a block never form one set. The report lines are listed below.
 | `switch` | each switch device with its two half-width dummies on the opposite phase; fails on a missing, wrong-width or wrong-phase dummy, both dummies on one side, or a dummy centroid over 5 nm off the main device |
 | `split`  | groups that would form a set but sit in different guard rings; always fails |
 | `pair`   | more than two lone groups on one net with no single pairing (cross-coupled pairs are resolved first); always fails |
+| `logic`  | each guard ring marked as logic, with the number of devices left out; fails on a marker in no guard ring or in a ring with no device, and on any other text on the marker layer |
 | `ring`   | each guard ring with the closure of its diffusion and Metal1, and the gates in no closed ring |
+
+A block's `matched()` lists the sets that its own parts place, each with the part's box in the
+block's layout and the units of its groups (`Ota` lists its pair, boosters, mirrors and CMFB
+array, and `ClockGen` none). `matchcells.checks.expected.missing_sets` compares such a list with the
+sets that the checker finds in the block's GDS and names every one that is not found, and its
+docstring describes the entries.
 
 `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
 
@@ -106,8 +121,10 @@ and prints its CPU seconds beside the instance count. `python -m matchcells.chec
 NETLIST` compares the capacitance that an extraction gives each port net of the OTA with a hand
 value from the drawn metal and field poly, using the area, perimeter and sidewall values of the
 kit's Magic extract tech; an extraction with wire resistance has its pieces of a net summed.
-`python -m matchcells.checks.twins` prints the routed Metal3 and Metal4 length of each OTA net
-beside its twin of the other half.
+`python -m matchcells.checks.twins [--cell biquad] [--extracted NETLIST]` prints the routed Metal3
+and Metal4 length of each OTA (or biquad) net beside its twin of the other half, and with an
+extracted netlist the capacitance of each. `python -m matchcells.characterise.floorplan --biquad`
+prints the drawn biquad's area by kind of part beside the plan's estimate.
 
 `make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
 CI corners and the eight crossings of the operating conditions, holds each figure to its locked
@@ -147,9 +164,9 @@ imports run: a module imports only from its own row and the rows above it, and
 | `cell.py` | the `Cell` base and the parameter checks |
 | `primitives/` | the five primitives, one module each |
 | `sizing/` | gm/ID tables and sizing from a specification to widths |
-| `blocks/` | the OTA and its layout, the clock generator, the biquad and its z-domain design model (`biquad_design.py`: charge equations, capacitor counts, unit capacitor) |
+| `blocks/` | the OTA and its layout, the clock generator, the biquad, its layout and its z-domain design model (`biquad_design.py`: charge equations, capacitor counts, unit capacitor) |
 | `catalog.py`, `build.py` | the parameter sets that are signed off, and the view builder |
-| `checks/` | checks that read drawn views back: matching (`layout`, `rings`, `switches`, `matching`), port labels, twin wire lengths, net capacitance |
+| `checks/` | checks that read drawn views back: matching (`layout`, `rings`, `logic`, `switches`, `matching`), a block's own matched sets against its GDS (`expected`), port labels, twin wire lengths, net capacitance |
 | `characterise/` | bench runners and post scripts (`benches`, the OTA and biquad benches), hand checks, the crossings and margins studies, the biquad's time-step model and committed reference, floorplan and cost reports |
 
 Outside `src/`, `benches/` holds the ngspice decks, `signoff/` the sign-off configuration, the
