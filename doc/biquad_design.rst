@@ -1,6 +1,6 @@
 .. ===========================================================================
 .. biquad_design.rst
-.. SC biquad design report at schematic level
+.. SC biquad design report, schematic and layout
 .. ===========================================================================
 
 =================================
@@ -51,8 +51,8 @@ Part                  Primitive or block (cell name)
 ====================  ==========================================================
 OTA1, OTA2            ``ota``
 Clock                 ``clockgen``
-CA, C1, C3            ``cap_array_u8p5_cax12_c1x2_c3x2_d1``
-CB, C2, C4            ``cap_array_u8p5_cbx10_c2x8_c4x6_d1``
+CA, C1, C3            ``cap_array_u8p5_cax12_c1x2_c3x2_d1_st``
+CB, C2, C4            ``cap_array_u8p5_cbx10_c2x8_c4x6_d1_st``
 C1, C3 bottom plates  ``cmos_switch_wn1_ln0p13_wp2_lp0p13``
 C2 bottom plates      ``cmos_switch_wn2p5_ln0p13_wp5_lp0p13``
 C4 bottom plates      ``cmos_switch_wn2_ln0p13_wp4_lp0p13``
@@ -289,8 +289,9 @@ out.
 
 The figures below were printed by ``signoff sim signoff/matchcells.toml
 biquad_response --schematic`` (2026-12-22, 20:56 UTC) and ``signoff sim
-signoff/matchcells.toml biquad_thd --schematic`` (21:07 UTC). They were not
-taken from the extracted biquad, which is not drawn yet.
+signoff/matchcells.toml biquad_thd --schematic`` (21:07 UTC). They were
+taken on the schematic; Section 10.7 gives the response at tt on the
+extraction.
 
 ====================  ============  ============  ============  ==================
 Figure                tt            slow          fast          Limit
@@ -413,12 +414,260 @@ signoff spec, every bench                 1,722 s
 signoff faults (four)                     191 s
 ========================================  ==========
 
-10 Open items
+10 Layout
+=========
+
+``Biquad.layout()`` (``matchcells.blocks.biquad_layout``) places every part as
+a subcell and joins them with the grid router of the OTA on Metal3 and Metal4.
+The parts stand in one row above a 14 µm clock channel. The clock generator and
+the bias mirrors (with the cascode diode, drawn in its own ntap ring) sit at
+the left end. OTA1 is drawn mirrored and OTA2 as drawn, both with their inputs
+towards the middle, and OTA2 is placed as the mirror image of OTA1 about the
+line between the two signal switch columns. Each array lies between its OTA
+and those columns, with its top-plate straps towards the OTA, and the four
+summing-node switches of each integrator stand in a row between the array and
+the OTA, turned so that their gates face the clock channel. The signal
+switches of each integrator form a column about the arrays' middle height,
+the P copies above and their M twins mirrored below.
+
+10.1 Routing
+------------
+
+The nets are routed one after another, in this order: the summing nodes
+S1P, S1M, S2P and S2M, so that they are shortest, then the top plates T121P/M
+and T222P/M, the eight clock lines and CLK, then the rest, with VCM, VCMI, VSS
+and VDD last. The router keeps these rules.
+
+- No net but an array's own crosses an array, and no top-level wire enters an
+  OTA beyond its edge pins.
+- The summing nodes and top plates keep out of the clock channel and of the
+  band between it and their switches' gates.
+- A clock keeps two tracks from the summing nodes and top plates, one inside a
+  switch, where a gate lies a track from its channel, and never crosses them.
+- A clock keeps a free track from another clock's parallel run.
+- The OTA outputs and the bias lines keep two tracks from a clock's parallel
+  run (one inside a switch) and may cross it.
+- An OTA's edge pad is reached through a Metal4 run four tracks out of the
+  OTA, because the pad carries the OTA's own cut stack.
+- An array's plate other than a summing node may be reached on any of its
+  tracks, which the array's straps join.
+
+The arrays are ``CapArray`` cells with ``split_tracks``: the top-plate tracks of
+both sides lie together, the integrating capacitor's twins in the middle, and a
+VSS track parts them from the bottom-plate tracks. The first layout used the
+arrays' twin order, in which a top-plate track lies beside a bottom-plate
+track. Its extraction put 134.6 fF between BC3P and T121P and 66.8 fF between
+BC1P and S1P, in parallel with 220 fF branches, and ``biquad_response`` read a
+corner error of +32.2 % at tt (``signoff sim`` of a scratch configuration,
+from 03:43 UTC on 2026-12-23). With the split order the largest top-to-bottom
+wiring capacitance is 8.0 fF (T222P to BC2P, against 880 fF of C2).
+
+10.2 Ports and labels
+---------------------
+
+Every port is a Metal4 pad on the block's edge, labelled with a pin shape in
+the top cell, and the LEF is written from the same port list. The LEF
+obstructs each metal over the whole outline but for an opening from each pin
+to the edge, so it holds 54 rectangles. The pins are listed below in um of the
+drawn outline, 729.98 × 188.18 µm.
+
+==========  ======  ==================
+Port        Edge    Pad centre (x, y)
+==========  ======  ==================
+VSS         left    (0.19, 13.99)
+IBIAS       left    (0.19, 16.39)
+CLK         left    (0.19, 18.79)
+VDD         left    (0.19, 21.19)
+VCMI        top     (416.59, 187.99)
+INP         top     (418.99, 187.99)
+INM         top     (421.39, 187.99)
+VCM         top     (423.79, 187.99)
+OUTM        right   (729.19, 183.79)
+OUTP        right   (729.19, 181.39)
+==========  ======  ==================
+
+The inner nets that the biquad's benches probe carry a text label in the top
+cell without a pin shape, on the longest routed box of the net, because under
+a layout fault the extraction keeps only labelled names (design review R22).
+The OTAs' nets take the flat name that the extraction gives them, on a copy of
+the OTA's own wire in the top cell. The OTA's own VCMFB label was shown first
+on the drawn OTA (OTA design report, Section 9). ``python -m
+matchcells.checks.ports build biquad`` accepts a text without a pin as an inner
+label when it names a net of the schematic that is not a port, or X_NET for a
+net of instance X.
+
+==================  ==============================================
+Label               Net
+==================  ==============================================
+S1P, S1M, S2P, S2M  summing nodes
+V1P, V1M            first integrator's outputs
+PH1, PH1E, PH2E     phases that the benches read their record on
+XOTA1_VCMFB         each OTA's CMFB node (and XOTA2_VCMFB)
+XOTA1_VBN           each OTA's NMOS bias gate (and XOTA2_VBN)
+==================  ==============================================
+
+A scratch configuration with one device (XSVC3M) taken out of the schematic
+failed lvs and extracted every one of these names, where 91 unlabelled nets
+took names such as ``net_427_23_143_7`` (the build of 04:34 UTC on 2026-12-23).
+
+10.3 Sign-off of the drawn block
+--------------------------------
+
+The configuration names no biquad layout, so the biquad's rows stay held to
+its schematic: one period on the extraction costs about 2.3 times the
+schematic's (Section 10.7), which the CI budget does not hold until its
+benches are shortened. ``make signoff`` first runs the configuration with the
+biquad's GDS and LEF named and only drc, lvs, pex, lef and rebuilt, then whole.
+On the build of 04:34 UTC the drawn checks gave the figures below
+(``signoff run`` of a scratch configuration with the biquad alone).
+
+=======  ============================================================
+Check    Result
+=======  ============================================================
+drc      no violation (17 s)
+lvs      704 devices and 10 ports match, pins and sizes (7 s)
+pex      7,942 fF of wiring, without resistance (6 s)
+lef      10 pins, 729.98 × 188.18 µm, no metal outside a PIN or OBS
+=======  ============================================================
+
+The OTAs inside the biquad are extracted without wire resistance
+(``parasitics = "c"``), against ``"rc"`` for the lone OTA.
+
+``make check-matching`` reads the biquad and the clock generator too. The
+clock generator's two guard rings carry the text ``logic`` on a documentation
+layer (Exchange0, 190/1), so its gates stay out of the matched sets and only
+their rings are checked. In the biquad the checker writes 24 set lines, among them
+the two arrays (8 × 8 and 9 × 9 sites with full dummy rings) and both OTAs'
+sets, and 64 switch lines, and passes. ``Biquad.matched()`` lists the 24 sets that its
+parts place (nine of each OTA, the two arrays and the two rows of each bias
+mirror), and a test fails when one of them is not found as a set in the GDS.
+
+10.4 Area
+---------
+
+``python -m matchcells.characterise.floorplan --biquad`` gives the drawn area by
+kind of part, below. The channels hold the clock channel, the routing between
+the parts and the space over the shorter parts of the row.
+
+=====================  =========  ===========  =====  ================
+Part                   Instances  Drawn µm²    Share  Plan estimate µm²
+=====================  =========  ===========  =====  ================
+OTAs                   2          32,905       24 %   10,000
+Capacitor arrays       2          29,820       22 %   7,800
+Signal switches        16         3,097        2 %
+Summing-node switches  8          472          0.3 %
+Clock generator        1          5,417        4 %
+Bias mirrors           2          2,476        2 %
+Switches, clock, bias             11,462       8 %    2,200
+Routing channels                  63,180       46 %   0
+Outline                           137,368      100 %  20,000
+=====================  =========  ===========  =====  ================
+
+The stretch row holds the filter to 20,000 µm², and the drawn outline is 6.9
+times that, so the row is printed as a miss (goal ``spec.area`` in the pending
+list). The OTAs are each 16,453 µm² against the 16,803 µm² goal of their own
+floorplan, and the arrays hold 110 fF units where the plan's 7,800 µm²
+assumed 85 fF, with their dummy rings, track bands and straps.
+
+10.5 Twin nets
+--------------
+
+``python -m matchcells.checks.twins --cell biquad --extracted NETLIST`` prints
+the routed Metal3 and Metal4 length of each net and its twin, and the
+capacitance that the extraction gives each. The router draws one net at a
+time and the arrays' pins are point-symmetric, not mirrored, so the halves are
+not drawn as exact mirror images. On the build of 04:34 UTC the figures were
+these.
+
+===========  =================  =================  ==================
+Twins        Metal3 µm          Metal4 µm          Capacitance fF
+===========  =================  =================  ==================
+S1P/S1M      64.8 / 75.5        15.4 / 19.7        266.3 / 292.6
+S2P/S2M      80.9 / 94.2        12.4 / 17.2        344.5 / 351.2
+T121P/T121M  33.6 / 49.7        50.3 / 39.5        121.7 / 174.7
+T222P/T222M  145.9 / 124.9      42.0 / 38.4        261.0 / 354.1
+V1P/V1M      320.9 / 340.7      160.6 / 126.3      435.3 / 365.5
+OUTP/OUTM    391.8 / 336.9      187.1 / 271.0      533.5 / 445.8
+INP/INM      9.4 / 11.2         97.7 / 91.1        18.5 / 16.6
+BC1P/BC1M    29.2 / 31.0        56.5 / 31.9        182.5 / 178.0
+BC2P/BC2M    77.9 / 48.4        25.3 / 33.1        330.4 / 326.9
+BC3P/BC3M    29.2 / 56.4        97.9 / 22.2        198.2 / 174.0
+BC4P/BC4M    27.8 / 20.7        44.0 / 23.5        240.8 / 237.9
+===========  =================  =================  ==================
+
+The largest length difference is 83.9 µm (OUTP/OUTM on Metal4) and the largest
+capacitance difference 93.1 fF (T222P/T222M). The top plates differ most
+because the M side's outer top-plate track lies beside the VSS track in every
+row and the P side's does not (80.1 fF from T121M to VSS). A top plate sits at
+VCMI or on a summing node, so its capacitance to VSS does not enter a ratio.
+The summing nodes differ by 26.3 fF (9 %) and 6.6 fF (2 %).
+
+10.6 Summing-node capacitance
+-----------------------------
+
+``python -m matchcells.checks.netcap build/gds/biquad.gds NETLIST --cell biquad
+--nets S1P,S1M,S2P,S2M --low 0.9 --high 1.1`` compares the extracted wiring
+capacitance of each summing node with an estimate from its drawn metal and
+field poly, using the area, perimeter and sidewall values of the kit's Magic
+extract tech. The band of ±10 % catches a doubled or missing array track,
+which carries about 35 fF with two neighbours at the minimum space (12 to
+14 % of a node), but not the top-level route alone, about 5 fF of Metal3 and
+Metal4 (2 %).
+
+======  ========  =========  =====
+Net     Hand fF   Extracted  Ratio
+======  ========  =========  =====
+S1P     258.19    266.33     1.03
+S1M     288.11    292.61     1.02
+S2P     354.79    344.52     0.97
+S2M     362.21    351.15     0.97
+======  ========  =========  =====
+
+10.7 Response on the extraction
+-------------------------------
+
+``biquad_response`` was run once on the extraction at tt (``signoff sim`` of a
+scratch configuration naming the build of 04:34 UTC, without wire resistance,
+from 04:34 UTC on 2026-12-23). It took 511 CPU s for 97 periods, 5.3 CPU s a
+period against 2.1 to 2.5 on the schematic. The figures are below, beside the
+schematic's at tt from Section 7.
+
+=================  ==============  ==========
+Figure             Extraction      Schematic
+=================  ==============  ==========
+corner_error_pct   −0.259          −0.005
+f3db_khz           101.49          101.75
+vocm_error_mv      −1.57           +0.32
+vcmi_error_mv      −1.54           +2.42
+idd_ua             137.97          129.5
+v1_peak_v          0.1076          0.1076
+settling_pct       0.807           0.045
+=================  ==============  ==========
+
+The supply current rises by 8.5 µA. The wiring of the eight clock lines
+holds 1.92 pF (105 to 376 fF each), which takes about 4.6 µA when each line
+is charged to 1.2 V once a period at 2 MHz. The rest was not broken down. The settling figure is the move in
+the last 25 ns of PH2 over the largest step, read at PH2E's falling crossing
+of VDD/2. On the extraction the slower PH2E edge has begun to open the
+top-plate switch of C2 before that crossing, and its charge reaches V1
+through C2, whose bottom plate PH2 still holds on V1. In period 41 V1 moved
+0.002 mV from 25 ns to 2 ns before the crossing and 0.26 mV in the last 2 ns.
+The settling goal therefore waits for the bench on the extraction to read
+before the edge (next issue).
+
+11 Open items
 =============
 
-The layout, the extraction and the moved-unit fault belong to the next
-issues. The items below remain open at schematic level.
+The benches on the extraction, within the CI budget, and the moved-unit
+fault belong to the next issue. The items below remain open.
 
+- The rows are held to the schematic, and the settling figure on the
+  extraction reads the top-plate switch's charge as PH2E crosses VDD/2
+  (Section 10.7).
+- The twin nets are not drawn as exact mirror images (Section 10.5), and the
+  area is 6.9 times the stretch row (Section 10.4).
+- The OTA's own CMFB array keeps the twin track order, in which a top-plate
+  track lies beside a bottom-plate track.
 - PSRR 46.2 dB and noise 269.5 µVrms miss their stretch rows.
 - The output common-mode error at fast (14.1 mV) comes from the clock
   generator's edges at the CMFB switches.

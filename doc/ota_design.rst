@@ -565,7 +565,11 @@ for the net, and no pin shape is placed under it. An extraction with an LVS
 fault keeps the schematic's names only for the nets that it matched, so without
 the label such a probe would find no node. ``python -m matchcells.checks.ports``
 accepts a text without a pin only when it names a net of the netlist that is
-not a port.
+not a port. With the label, ``signoff run --only lvs,pex,lef`` passed on the
+OTA (169 devices and 12 ports match). With XS4P taken out of a copy of the
+schematic, lvs failed and the extracted netlist still named the net
+``vcmfb``, where the same fault without the label gave it the name
+``net@(13.24,10.69)`` (runs of 2026-12-23 before the biquad layout).
 
 The router works on a 0.6 um grid on Metal3 (run horizontal) and Metal4 (run
 vertical), with 0.3 um wires and 0.38 um cut pads, so neighbouring tracks keep

@@ -113,3 +113,11 @@ def test_biquad_sets_answer_its_matched(build, biquad):
     entries = biquad.matched()
     assert len(entries) == 2 * 9 + 2 + 4
     assert missing_sets(entries, check(build / "gds" / "biquad.gds", "biquad").sets) == []
+
+
+# twins
+def test_every_biquad_twin_is_routed(biquad):
+    from matchcells.checks.twins import BIQUAD_TWINS, balance, table
+    rows = balance(biquad._routes, BIQUAD_TWINS)
+    assert [row[:2] for row in rows] == list(BIQUAD_TWINS)
+    assert table(rows)[-1].startswith("largest difference")

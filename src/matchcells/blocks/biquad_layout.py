@@ -49,6 +49,7 @@ class Part:
     trans: db.Trans
     box: db.Box
     pins: dict
+    tracks: dict
 
 
 def _nm(value_um):
@@ -66,6 +67,7 @@ class Library:
         self.cells = {}
         self.pins = {}
         self.routes = {}
+        self.tracks = {}
 
     def add(self, part):
         if part.name in self.cells:
@@ -78,6 +80,9 @@ class Library:
         self.cells[part.name] = cell
         self.pins[part.name] = part._pins
         self.routes[part.name] = getattr(built, "routes", {})
+        left, bottom = getattr(part, "_origin", (0, 0))
+        self.tracks[part.name] = {net: [box.moved(-left, -bottom) for box in boxes]
+                                  for net, boxes in getattr(built, "tracks", {}).items()}
         return cell
 
     def size(self, part):
@@ -114,7 +119,8 @@ def placed(library, name, part, x, y, mirror_x=False, mirror_y=False, align=None
     trans = db.Trans(rotation, dx, dy)
     library.canvas.top.insert(db.CellInstArray(cell.cell_index(), trans))
     pins = {port: (metal, pin.transformed(trans)) for port, (metal, pin) in library.pins[part.name].items()}
-    return Part(name, cell, trans, box.transformed(trans), pins)
+    tracks = {port: [track.transformed(trans) for track in found] for port, found in library.tracks[part.name].items()}
+    return Part(name, cell, trans, box.transformed(trans), pins, tracks)
 
 
 # ============================================================================
@@ -281,7 +287,10 @@ def _pins(canvas, parts, instances, diode_pins, pad_half):
             grow = pad_half - box.width() // 2
             if metal == "Metal4" and box.height() > box.width() and grow > 0:
                 box = box.enlarged(grow, 0)
-            pins.setdefault(net, []).append(Pin(net, metal, box))
+            # a plate's other tracks in the array, but for the summing nodes, whose
+            # lowest tracks face the OTA inputs
+            others = () if net in SUMMING else tuple(track for track in part.tracks.get(port, []) if track != box)
+            pins.setdefault(net, []).append(Pin(net, metal, box, others))
     for port, net in (("VCP", "PCG"), ("VDD", "VDD"), ("RING", "VDD")):
         metal, box = diode_pins[port]
         pins.setdefault(net, []).append(Pin(net, metal, box))

@@ -298,6 +298,7 @@ class CapArray(Cell):
         end = strap_x[nets[-1]] + WIRE // 2
         span = {}
         pins = {}
+        tracks = {}
         for r, names in enumerate(row_nets):
             for net in names:
                 y = origin_y + r * pitch_y + first_track - names.index(net) * TRACK
@@ -306,6 +307,10 @@ class CapArray(Cell):
                 low, high = span.get(net, (y, y))
                 span[net] = (min(low, y), max(high, y))
                 pins.setdefault(net, ("Metal4", box))
+                tracks.setdefault(net, []).append(box)
         for net, (low, high) in span.items():
             canvas.rect("Metal3", strap_x[net] - WIRE // 2, low - WIRE // 2, strap_x[net] + WIRE // 2, high + WIRE // 2)
+
+        # every track of each net, which a block's router may reach in place of the pin
+        canvas.tracks = tracks
         return pins

@@ -30,11 +30,20 @@ class RouteError(RuntimeError):
 
 @dataclass
 class Pin:
-    """A shape of a net on one metal, reached by a cut stack and a short jog to the grid."""
+    """A shape of a net on one metal, reached by a cut stack and a short jog to the grid.
+
+    alternatives are more shapes of the net on the same metal, already joined to box
+    inside its cell (the tracks of one net in a capacitor array, say), any of which
+    may take the access.
+    """
 
     net: str
     metal: str
     box: db.Box
+    alternatives: tuple = ()
+
+    def boxes(self):
+        return [self.box, *self.alternatives]
 
 
 class Maze:
@@ -121,6 +130,8 @@ class Maze:
 
     def _accesses(self, pin, own):
         """Landing grid points for a pin, each with the boxes that reach it."""
+        if pin.alternatives:
+            return [found for box in pin.boxes() for found in self._accesses(Pin(pin.net, pin.metal, box), own)]
         found = []
         landing = LAYERS.index(self._landing(pin))
         y = pin.box.center().y
@@ -159,7 +170,7 @@ class Maze:
         for net, pins in nets.items():
             own = {}
             for pin in pins:
-                own.setdefault(pin.metal, db.Region()).insert(pin.box)
+                own.setdefault(pin.metal, db.Region()).insert(pin.boxes())
             held = []
             for pin in pins:
                 choices = self._accesses(pin, own)
@@ -209,7 +220,7 @@ class Maze:
             raise RouteError(f"{net}: {len(pins)} pin, nothing to connect")
         own = {}
         for pin in pins:
-            own.setdefault(pin.metal, db.Region()).insert(pin.box)
+            own.setdefault(pin.metal, db.Region()).insert(pin.boxes())
         blocked = [self._blocked(self._shapes(metal)) for metal in LAYERS]
         if avoid is None:
             avoid = {}
