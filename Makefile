@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending check-matching check-hand check-samples crossings margins reference \
+.PHONY: all views signoff test pytest pending check-matching check-hand check-samples crossings margins reference offset \
         thd-long commit-views clean
 
 all: views signoff
@@ -54,6 +54,12 @@ crossings: $(VENV)/.installed
 
 margins: $(VENV)/.installed
 	$(PYTHON) -m matchcells.characterise.crossings margins
+
+# zero-input offset of the drawn biquad on its extraction and on its schematic at tt,
+# about 12 CPU minutes, not part of make test
+offset: views
+	signoff sim $(CONFIG) $(DRAWN) biquad_offset --corner tt --out $(BUILD)/signoff/offset-extracted
+	signoff sim $(CONFIG) biquad_offset --corner tt --schematic --out $(BUILD)/signoff/offset-schematic
 
 # z-domain corner and DC gain of the biquad's capacitor counts
 reference: $(VENV)/.installed

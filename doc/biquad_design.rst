@@ -444,7 +444,8 @@ and VDD last. The router keeps these rules.
   band between it and their switches' gates.
 - A clock keeps two tracks from the summing nodes and top plates, one inside a
   switch, where a gate lies a track from its channel, and never crosses them.
-- A clock keeps a free track from another clock's parallel run.
+- A clock keeps a free track from another clock's parallel run, and two
+  tracks from an array's edge, where the top-plate tracks end.
 - The OTA outputs and the bias lines keep two tracks from a clock's parallel
   run (one inside a switch) and may cross it.
 - An OTA's edge pad is reached through a Metal4 run four tracks out of the
@@ -453,14 +454,21 @@ and VDD last. The router keeps these rules.
   tracks, which the array's straps join.
 
 The arrays are ``CapArray`` cells with ``split_tracks``: the top-plate tracks of
-both sides lie together, the integrating capacitor's twins in the middle, and a
-VSS track parts them from the bottom-plate tracks. The first layout used the
+both sides lie together, the integrating capacitor's twins in the middle,
+between a VSS shield track above them and the VSS track that parts them from
+the bottom-plate tracks. The first layout used the
 arrays' twin order, in which a top-plate track lies beside a bottom-plate
 track. Its extraction put 134.6 fF between BC3P and T121P and 66.8 fF between
 BC1P and S1P, in parallel with 220 fF branches, and ``biquad_response`` read a
 corner error of +32.2 % at tt (``signoff sim`` of a scratch configuration,
 from 03:43 UTC on 2026-12-23). With the split order the largest top-to-bottom
-wiring capacitance is 8.0 fF (T222P to BC2P, against 880 fF of C2).
+wiring capacitance is 7.3 fF (T222M to BC2M, against 880 fF of C2). Without
+the shield track the outer M top plate of each row lay beside VSS and the P
+plate beside nothing, so T121M carried 80.1 fF to VSS against 28.2 fF on
+T121P, and T222M 152.7 fF against 55.6 fF. Each transfer then takes the
+summing node's common-mode error times that plate capacitance, which gave
++742.5 µV of differential output offset at zero input (Section 10.8). With the
+shield the plates carry 77.1 and 80.9 fF, and 152.9 and 156.3 fF.
 
 10.2 Ports and labels
 ---------------------
@@ -468,22 +476,22 @@ wiring capacitance is 8.0 fF (T222P to BC2P, against 880 fF of C2).
 Every port is a Metal4 pad on the block's edge, labelled with a pin shape in
 the top cell, and the LEF is written from the same port list. The LEF
 obstructs each metal over the whole outline but for an opening from each pin
-to the edge, so it holds 54 rectangles. The pins are listed below in um of the
-drawn outline, 729.98 × 188.18 µm.
+to the edge, so it holds 54 rectangles. The pins are listed below in µm of the
+drawn outline, 729.98 × 191.78 µm.
 
 ==========  ======  ==================
 Port        Edge    Pad centre (x, y)
 ==========  ======  ==================
-VSS         left    (0.19, 13.99)
-IBIAS       left    (0.19, 16.39)
-CLK         left    (0.19, 18.79)
-VDD         left    (0.19, 21.19)
-VCMI        top     (416.59, 187.99)
-INP         top     (418.99, 187.99)
-INM         top     (421.39, 187.99)
-VCM         top     (423.79, 187.99)
-OUTM        right   (729.19, 183.79)
-OUTP        right   (729.19, 181.39)
+VSS         left    (0.19, 14.59)
+IBIAS       left    (0.19, 16.99)
+CLK         left    (0.19, 19.39)
+VDD         left    (0.19, 21.79)
+VCMI        top     (416.59, 191.59)
+INP         top     (418.99, 191.59)
+INM         top     (421.39, 191.59)
+VCM         top     (423.79, 191.59)
+OUTM        right   (729.19, 187.39)
+OUTP        right   (729.19, 184.99)
 ==========  ======  ==================
 
 The inner nets that the biquad's benches probe carry a text label in the top
@@ -508,7 +516,8 @@ XOTA1_VBN           each OTA's NMOS bias gate (and XOTA2_VBN)
 
 A scratch configuration with one device (XSVC3M) taken out of the schematic
 failed lvs and extracted every one of these names, where 91 unlabelled nets
-took names such as ``net_427_23_143_7`` (the build of 04:34 UTC on 2026-12-23).
+took names such as ``net_702_41_106_6`` (the build of 05:33 UTC on 2026-12-23,
+whose labels and ports are those of the final build).
 
 10.3 Sign-off of the drawn block
 --------------------------------
@@ -518,16 +527,16 @@ its schematic: one period on the extraction costs about 2.3 times the
 schematic's (Section 10.7), which the CI budget does not hold until its
 benches are shortened. ``make signoff`` first runs the configuration with the
 biquad's GDS and LEF named and only drc, lvs, pex, lef and rebuilt, then whole.
-On the build of 04:34 UTC the drawn checks gave the figures below
+On the build of 05:50 UTC the drawn checks gave the figures below
 (``signoff run`` of a scratch configuration with the biquad alone).
 
 =======  ============================================================
 Check    Result
 =======  ============================================================
-drc      no violation (17 s)
-lvs      704 devices and 10 ports match, pins and sizes (7 s)
-pex      7,942 fF of wiring, without resistance (6 s)
-lef      10 pins, 729.98 × 188.18 µm, no metal outside a PIN or OBS
+drc      no violation (22 s)
+lvs      704 devices and 10 ports match, pins and sizes (9 s)
+pex      8,024 fF of wiring, without resistance (8 s)
+lef      10 pins, 729.98 × 191.78 µm, no metal outside a PIN or OBS
 =======  ============================================================
 
 The OTAs inside the biquad are extracted without wire resistance
@@ -553,17 +562,17 @@ the parts and the space over the shorter parts of the row.
 Part                   Instances  Drawn µm²    Share  Plan estimate µm²
 =====================  =========  ===========  =====  ================
 OTAs                   2          32,905       24 %   10,000
-Capacitor arrays       2          29,820       22 %   7,800
+Capacitor arrays       2          30,678       22 %   7,800
 Signal switches        16         3,097        2 %
 Summing-node switches  8          472          0.3 %
 Clock generator        1          5,417        4 %
 Bias mirrors           2          2,476        2 %
 Switches, clock, bias             11,462       8 %    2,200
-Routing channels                  63,180       46 %   0
-Outline                           137,368      100 %  20,000
+Routing channels                  64,950       46 %   0
+Outline                           139,996      100 %  20,000
 =====================  =========  ===========  =====  ================
 
-The stretch row holds the filter to 20,000 µm², and the drawn outline is 6.9
+The stretch row holds the filter to 20,000 µm², and the drawn outline is 7.0
 times that, so the row is printed as a miss (goal ``spec.area`` in the pending
 list). The OTAs are each 16,453 µm² against the 16,803 µm² goal of their own
 floorplan, and the arrays hold 110 fF units where the plan's 7,800 µm²
@@ -576,31 +585,29 @@ assumed 85 fF, with their dummy rings, track bands and straps.
 the routed Metal3 and Metal4 length of each net and its twin, and the
 capacitance that the extraction gives each. The router draws one net at a
 time and the arrays' pins are point-symmetric, not mirrored, so the halves are
-not drawn as exact mirror images. On the build of 04:34 UTC the figures were
+not drawn as exact mirror images. On the build of 05:50 UTC the figures were
 these.
 
 ===========  =================  =================  ==================
 Twins        Metal3 µm          Metal4 µm          Capacitance fF
 ===========  =================  =================  ==================
-S1P/S1M      64.8 / 75.5        15.4 / 19.7        266.3 / 292.6
-S2P/S2M      80.9 / 94.2        12.4 / 17.2        344.5 / 351.2
-T121P/T121M  33.6 / 49.7        50.3 / 39.5        121.7 / 174.7
-T222P/T222M  145.9 / 124.9      42.0 / 38.4        261.0 / 354.1
-V1P/V1M      320.9 / 340.7      160.6 / 126.3      435.3 / 365.5
-OUTP/OUTM    391.8 / 336.9      187.1 / 271.0      533.5 / 445.8
-INP/INM      9.4 / 11.2         97.7 / 91.1        18.5 / 16.6
-BC1P/BC1M    29.2 / 31.0        56.5 / 31.9        182.5 / 178.0
-BC2P/BC2M    77.9 / 48.4        25.3 / 33.1        330.4 / 326.9
-BC3P/BC3M    29.2 / 56.4        97.9 / 22.2        198.2 / 174.0
-BC4P/BC4M    27.8 / 20.7        44.0 / 23.5        240.8 / 237.9
+S1P/S1M      64.8 / 75.5        15.4 / 19.7        289.9 / 295.1
+S2P/S2M      80.9 / 94.2        12.4 / 17.2        346.0 / 352.7
+T121P/T121M  34.2 / 49.7        51.5 / 40.1        167.9 / 175.7
+T222P/T222M  145.9 / 124.9      42.6 / 39.0        347.8 / 356.0
+V1P/V1M      321.5 / 340.7      157.0 / 129.9      439.5 / 373.7
+OUTP/OUTM    334.5 / 316.7      184.6 / 270.4      494.8 / 406.4
+INP/INM      9.4 / 11.2         98.3 / 91.7        20.3 / 16.6
+BC1P/BC1M    29.2 / 32.2        57.7 / 33.1        184.1 / 178.8
+BC2P/BC2M    77.9 / 47.8        25.2 / 33.7        329.1 / 326.7
+BC3P/BC3M    53.8 / 28.0        78.7 / 32.5        189.2 / 175.1
+BC4P/BC4M    28.0 / 20.4        44.0 / 23.5        241.1 / 241.0
 ===========  =================  =================  ==================
 
-The largest length difference is 83.9 µm (OUTP/OUTM on Metal4) and the largest
-capacitance difference 93.1 fF (T222P/T222M). The top plates differ most
-because the M side's outer top-plate track lies beside the VSS track in every
-row and the P side's does not (80.1 fF from T121M to VSS). A top plate sits at
-VCMI or on a summing node, so its capacitance to VSS does not enter a ratio.
-The summing nodes differ by 26.3 fF (9 %) and 6.6 fF (2 %).
+The largest length difference is 85.8 µm (OUTP/OUTM on Metal4) and the largest
+capacitance difference 88.4 fF (OUTP/OUTM), on a net that an OTA drives. The
+summing nodes differ by 5.2 fF (1.8 %) and 6.8 fF (1.9 %), and the top plates
+by 7.8 fF (4.4 %) and 8.3 fF (2.3 %).
 
 10.6 Summing-node capacitance
 -----------------------------
@@ -617,41 +624,41 @@ Metal4 (2 %).
 ======  ========  =========  =====
 Net     Hand fF   Extracted  Ratio
 ======  ========  =========  =====
-S1P     258.19    266.33     1.03
-S1M     288.11    292.61     1.02
-S2P     354.79    344.52     0.97
-S2M     362.21    351.15     0.97
+S1P     287.77    289.93     1.01
+S1M     294.52    295.12     1.00
+S2P     366.40    346.00     0.94
+S2M     363.86    352.74     0.97
 ======  ========  =========  =====
 
 10.7 Response on the extraction
 -------------------------------
 
 ``biquad_response`` was run once on the extraction at tt (``signoff sim`` of a
-scratch configuration naming the build of 04:34 UTC, without wire resistance,
-from 04:34 UTC on 2026-12-23). It took 511 CPU s for 97 periods, 5.3 CPU s a
+scratch configuration naming the build of 05:33 UTC, without wire resistance,
+from 05:34 UTC on 2026-12-23). It took 506 CPU s for 97 periods, 5.2 CPU s a
 period against 2.1 to 2.5 on the schematic. The figures are below, beside the
 schematic's at tt from Section 7.
 
 =================  ==============  ==========
 Figure             Extraction      Schematic
 =================  ==============  ==========
-corner_error_pct   −0.259          −0.005
-f3db_khz           101.49          101.75
-vocm_error_mv      −1.57           +0.32
-vcmi_error_mv      −1.54           +2.42
-idd_ua             137.97          129.5
-v1_peak_v          0.1076          0.1076
-settling_pct       0.807           0.045
+corner_error_pct   −0.241          −0.005
+f3db_khz           101.51          101.75
+vocm_error_mv      −1.85           +0.32
+vcmi_error_mv      −1.70           +2.42
+idd_ua             137.94          129.5
+v1_peak_v          0.1078          0.1076
+settling_pct       0.866           0.045
 =================  ==============  ==========
 
-The supply current rises by 8.5 µA. The wiring of the eight clock lines
-holds 1.92 pF (105 to 376 fF each), which takes about 4.6 µA when each line
+The supply current rises by 8.4 µA. The wiring of the eight clock lines
+holds 1.89 pF (105 to 374 fF each), which takes about 4.5 µA when each line
 is charged to 1.2 V once a period at 2 MHz. The rest was not broken down. The settling figure is the move in
 the last 25 ns of PH2 over the largest step, read at PH2E's falling crossing
 of VDD/2. On the extraction the slower PH2E edge has begun to open the
 top-plate switch of C2 before that crossing, and its charge reaches V1
 through C2, whose bottom plate PH2 still holds on V1. In period 41 V1 moved
-0.002 mV from 25 ns to 2 ns before the crossing and 0.26 mV in the last 2 ns.
+0.002 mV from 25 ns to 2 ns before the crossing and 0.27 mV in the last 2 ns.
 The settling goal therefore waits for the bench on the extraction to read
 before the edge (next issue).
 
@@ -665,7 +672,7 @@ fault belong to the next issue. The items below remain open.
   extraction reads the top-plate switch's charge as PH2E crosses VDD/2
   (Section 10.7).
 - The twin nets are not drawn as exact mirror images (Section 10.5), and the
-  area is 6.9 times the stretch row (Section 10.4).
+  area is 7.0 times the stretch row (Section 10.4).
 - The OTA's own CMFB array keeps the twin track order, in which a top-plate
   track lies beside a bottom-plate track.
 - PSRR 46.2 dB and noise 269.5 µVrms miss their stretch rows.

@@ -392,16 +392,27 @@ def test_tracks_of_twins_alike(groups):
 # split tracks
 def test_split_track_order_two_groups():
     assert CapArray(groups=(("CC", 4), ("CS", 2)), split_tracks=True).track_order() == [
-        "CSP_T", "CCP_T", "CCM_T", "CSM_T", "VSS", "CCP_B", "CSP_B", "CSM_B", "CCM_B"]
+        "VSS_SHIELD", "CSP_T", "CCP_T", "CCM_T", "CSM_T", "VSS", "CCP_B", "CSP_B", "CSM_B", "CCM_B"]
 
 
 @pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
 def test_split_tracks_keep_top_plates_from_bottom_plates(groups):
     cell = CapArray(groups=groups, split_tracks=True)
-    assert sorted(cell.track_order()) == sorted(cell.ports)
+    assert sorted(cell.track_order()) == sorted(cell.ports + ["VSS_SHIELD"])
     for names in cell.row_tracks():
         for upper, lower in zip(names, names[1:]):
             assert {upper[-1], lower[-1]} != {"T", "B"}, (upper, lower)
+
+
+@pytest.mark.parametrize("groups", GROUP_LISTS, ids=label)
+def test_split_tracks_give_twin_top_plates_one_kind_of_neighbour(groups):
+    # each row's outer top plates, one a side, lie beside a VSS track
+    for names in CapArray(groups=groups, split_tracks=True).row_tracks():
+        tops = [net for net in names if net.endswith("_T")]
+        if tops:
+            first, last = names.index(tops[0]), names.index(tops[-1])
+            assert names[first - 1] == "VSS_SHIELD" and names[last + 1] == "VSS"
+            assert swapped(tops[0]) == tops[-1]
 
 
 def test_split_tracks_named_and_checked():

@@ -371,6 +371,9 @@ def _route(canvas, area, pins, quiet, parts):
             keep_out += arrays
         avoid = {layer: keep_out.dup() for layer in LAYERS}
         if net in CLOCKS or net == "CLK":
+            # the top-plate tracks end just inside the arrays' edges
+            for layer in LAYERS:
+                avoid[layer] += arrays.sized(CLOCK_KEEP_TRACKS * PITCH)
             near = db.Region()
             for other in sensitive:
                 for boxes in maze.drawn.get(other, {}).values():

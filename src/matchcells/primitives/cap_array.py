@@ -17,6 +17,7 @@ PLATE_GAP = 600
 ISLAND = 640
 TRACK_CLEAR = 450
 MAX_UNITS = 400
+SHIELD = "VSS_SHIELD"
 
 
 def _snap(value):
@@ -198,12 +199,17 @@ class CapArray(Cell):
 
         With split_tracks the top plates of both sides come first, the first group's
         twins in the middle, and VSS parts them from the bottom plates, so no
-        top-plate track runs beside a bottom-plate track. Beside each other, a top plate and a bottom plate add an unswitched
-        capacitor in parallel with a branch, which moves every ratio of a filter.
+        top-plate track runs beside a bottom-plate track. Beside each other, a top
+        plate and a bottom plate add an unswitched capacitor in parallel with a
+        branch, which moves every ratio of a filter. A second VSS track, SHIELD,
+        heads the top plates, so the outer top plate of each side lies beside VSS;
+        with VSS on one side only, the M plates carried ten to twenty times the P
+        plates' capacitance to VSS, which the summing nodes' common-mode error turns
+        into a differential charge.
         """
         names = [name for name, _ in self.groups]
         if self.split_tracks:
-            order = [f"{name}P_T" for name in reversed(names)] + [f"{name}M_T" for name in names]
+            order = [SHIELD] + [f"{name}P_T" for name in reversed(names)] + [f"{name}M_T" for name in names]
             order += ["VSS"]
             order += [f"{name}P_B" for name in names] + [f"{name}M_B" for name in reversed(names)]
             return order
@@ -230,6 +236,8 @@ class CapArray(Cell):
                 if group not in (DUMMY, FILLER):
                     groups.add(group[:-1])
             nets.update(f"{name}{side}_{plate}" for name in groups for side in "PM" for plate in "TB")
+            if self.split_tracks and groups:
+                nets.add(SHIELD)
             result.append([net for net in self.track_order() if net in nets])
         return result
 
@@ -292,8 +300,9 @@ class CapArray(Cell):
         # of a P and an M group, which a row holds together, are of one length, and each
         # crosses every strap once.
         right = origin_x + (columns - 1) * pitch_x + unit + rim + TRACK
-        nets = [net for net in self.track_order() if any(net in names for names in row_nets)]
+        nets = [net for net in self.track_order() if net != SHIELD and any(net in names for names in row_nets)]
         strap_x = {net: right + k * TRACK for k, net in enumerate(nets)}
+        strap_x[SHIELD] = strap_x["VSS"]
         left = origin_x + x_bottom - WIRE // 2
         end = strap_x[nets[-1]] + WIRE // 2
         span = {}
@@ -304,6 +313,8 @@ class CapArray(Cell):
                 y = origin_y + r * pitch_y + first_track - names.index(net) * TRACK
                 box = canvas.rect("Metal4", left, y - WIRE // 2, end, y + WIRE // 2)
                 canvas.via("Metal3", "Metal4", strap_x[net], y)
+                if net == SHIELD:
+                    continue
                 low, high = span.get(net, (y, y))
                 span[net] = (min(low, y), max(high, y))
                 pins.setdefault(net, ("Metal4", box))

@@ -124,7 +124,12 @@ kit's Magic extract tech; an extraction with wire resistance has its pieces of a
 `python -m matchcells.checks.twins [--cell biquad] [--extracted NETLIST]` prints the routed Metal3
 and Metal4 length of each OTA (or biquad) net beside its twin of the other half, and with an
 extracted netlist the capacitance of each. `python -m matchcells.characterise.floorplan --biquad`
-prints the drawn biquad's area by kind of part beside the plan's estimate.
+prints the drawn biquad's area by kind of part beside the plan's estimate. `make offset` runs the
+bench `biquad_offset` (zero input, tt) on the drawn biquad's extraction and on its schematic,
+`python -m matchcells.characterise.biquad_offset settle` prints the settle count that the loop's
+slowest pole asks for, and `python -m matchcells.characterise.biquad_coupling table --netlist FILE`
+prints each summing node's and top plate's extracted capacitance to each clock line with the
+offset that the steady-state charge balance gives for it.
 
 `make crossings` runs `ota_dc`, `ota_offset` (five mismatch seeds) and `ota_swing` at the three
 CI corners and the eight crossings of the operating conditions, holds each figure to its locked
