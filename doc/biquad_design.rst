@@ -466,8 +466,9 @@ wiring capacitance is 7.3 fF (T222M to BC2M, against 880 fF of C2). Without
 the shield track the outer M top plate of each row lay beside VSS and the P
 plate beside nothing, so T121M carried 80.1 fF to VSS against 28.2 fF on
 T121P, and T222M 152.7 fF against 55.6 fF. Each transfer then takes the
-summing node's common-mode error times that plate capacitance, which gave
-+742.5 µV of differential output offset at zero input (Section 10.8). With the
+summing node's common-mode error times that plate capacitance. On that layout
+the plates and the clock couplings gave +546 µV of the +742.5 µV differential
+output offset at zero input (Section 10.8). With the
 shield the plates carry 77.1 and 80.9 fF, and 152.9 and 156.3 fF.
 
 10.2 Ports and labels
@@ -634,33 +635,116 @@ S2M     363.86    352.74     0.97
 -------------------------------
 
 ``biquad_response`` was run once on the extraction at tt (``signoff sim`` of a
-scratch configuration naming the build of 05:33 UTC, without wire resistance,
-from 05:34 UTC on 2026-12-23). It took 506 CPU s for 97 periods, 5.2 CPU s a
+scratch configuration naming the build of 05:50 UTC, without wire resistance,
+from 05:51 UTC on 2026-12-23). It took 532 CPU s for 97 periods, 5.5 CPU s a
 period against 2.1 to 2.5 on the schematic. The figures are below, beside the
 schematic's at tt from Section 7.
 
 =================  ==============  ==========
 Figure             Extraction      Schematic
 =================  ==============  ==========
-corner_error_pct   −0.241          −0.005
-f3db_khz           101.51          101.75
-vocm_error_mv      −1.85           +0.32
-vcmi_error_mv      −1.70           +2.42
-idd_ua             137.94          129.5
-v1_peak_v          0.1078          0.1076
-settling_pct       0.866           0.045
+corner_error_pct   −0.254          −0.005
+f3db_khz           101.50          101.75
+vocm_error_mv      −5.30           +0.32
+vcmi_error_mv      −4.52           +2.42
+idd_ua             137.85          129.5
+v1_peak_v          0.1076          0.1076
+settling_pct       1.042           0.045
 =================  ==============  ==========
 
 The supply current rises by 8.4 µA. The wiring of the eight clock lines
-holds 1.89 pF (105 to 374 fF each), which takes about 4.5 µA when each line
+holds 1.82 pF (105 to 386 fF each), which takes about 4.4 µA when each line
 is charged to 1.2 V once a period at 2 MHz. The rest was not broken down. The settling figure is the move in
 the last 25 ns of PH2 over the largest step, read at PH2E's falling crossing
 of VDD/2. On the extraction the slower PH2E edge has begun to open the
 top-plate switch of C2 before that crossing, and its charge reaches V1
 through C2, whose bottom plate PH2 still holds on V1. In period 41 V1 moved
-0.002 mV from 25 ns to 2 ns before the crossing and 0.27 mV in the last 2 ns.
+0.003 mV from 25 ns to 2 ns before the crossing and 0.34 mV in the last 2 ns.
 The settling goal therefore waits for the bench on the extraction to read
 before the edge (next issue).
+
+10.8 Zero input: offset and clock coupling
+------------------------------------------
+
+``benches/biquad_offset.sp`` holds INP and INM at VCM and reads the outputs
+with ``matchcells.characterise.biquad_offset``, each as the mean over the 20 ns
+that end 5 ns before the fall of an early phase (PH2E for OUT, V1 and S2, PH1E
+for S1), because on the extraction PH2E falls from 90 % to 10 % in about
+1.4 ns against 0.15 ns on the schematic and kicks the outputs as it falls. The
+settle count follows from the loop's slowest pole: the poles of
+2z/(24z² − 37z + 15) have a magnitude of (15/24)^0.5 = 0.7906 a period, the
+summing-node common modes decay faster (0.75 and 0.42 a period), so a 50 mV
+start-up falls under 1 µV after 4.255·ln(5·10⁴) = 46.04 periods, and the bench
+settles 47 (``python -m matchcells.characterise.biquad_offset settle``). The
+bench runs at a reltol of 1e-4: at the default 1e-3 the extracted readings
+moved by up to 70 µV from one period to the next, and at 1e-5 they moved from
+those at 1e-4 by 9 µV or less (runs on an earlier layout).
+
+``make offset`` runs the bench both ways. The figures at tt with the mismatch
+models off are below, on the build of 05:50 UTC (runs from 05:51 UTC on
+2026-12-23), beside the extraction of the first split-track layout (04:10 UTC),
+which had neither the shield track nor the later routing rules.
+
+==============  =========  ==========  ================
+Figure          Schematic  Extraction  First split-track
+==============  =========  ==========  ================
+vod_uv          −0.008     +36.2       +742.5
+v1d_uv          +0.007     +112.4      −362.5
+vocm_error_mv   +0.041     −3.156      −6.166
+vcmi1_error_mv  +0.038     +1.425      +2.559
+vcmi2_error_mv  +0.056     −2.792      −4.211
+==============  =========  ==========  ================
+
+A run of 48 periods costs 676 CPU s on the extraction and 219 CPU s on the
+schematic.
+
+``python -m matchcells.characterise.biquad_coupling table`` reads the C lines
+of the extraction and gives, for each summing node and top plate, the
+capacitance to each clock line and the net charge that it moves each period.
+A summing node stays on its OTA input through both edges of every clock, so a
+coupling onto it adds and takes back the same charge. A top plate leaves VCMI
+when the other phase's early line falls and leaves its summing node when its
+own early line falls, so it gives the summing node C·(Vt − Vr), with Vt the
+clock's level while the plate sits on the summing node and Vr its level while
+the plate sits on VCMI. At DC the charge balance of OTA1 gives Vout = q1/C3
+and that of OTA2 V1 = −(q2 + C4·Vout)/C2, from the charge equations of the
+z-domain model at z = 1. The plates' own capacitance adds the summing node's
+common-mode error times the difference of the twin plates.
+
+========  =====  =====  =====  =====  =====  ========
+Net       PH1    PH1E   PH1EB  PH2E   PH2EB  q (aC)
+========  =====  =====  =====  =====  =====  ========
+S1P, S1M  0      0.10   0.14   0      0      0
+S2P, S2M  0      0      0      0.08   0.11   0
+T121P     0      0.014  0.152  0.016  0.153  −1.7
+T121M     0      0.038  0.153  0.019  0.151  +20.0
+T222P     0.096  0.027  0.159  0.039  0.154  −94.2
+T222M     0      0.024  0.135  0.038  0.131  +20.8
+========  =====  =====  =====  =====  =====  ========
+
+The couplings in fF are given above; PH1B, PH2 and PH2B reach none of these
+nets. The largest imbalance is PH1 to T222P, 0.096 fF, which T222M lacks. The
+couplings and plates predict −48 µV at the output and +193 µV at V1, against
++36 µV and +112 µV measured, so they give the sign and size of the V1 offset
+and leave about 80 µV of either figure to effects the calculation leaves out.
+Before the array-edge keep-out PH1 came 0.281 fF from T222P, and the
+extraction read +357 µV at V1 against +439 µV predicted (05:33 UTC build).
+
+Charge that reaches both summing nodes alike moves the OTAs' input common
+mode, by +15 µV at S1 and −19 µV at S2 by the same balance, against +1.4 mV
+and −2.8 mV measured. It does not move the output common mode, which each
+OTA's CMFB sets by its own charge balance (OTA design report, Section 9.2).
+The extraction's output common-mode shift of −3.2 mV is of the size that the
+lone OTA shows after extraction there, and the table above does not break it
+down.
+
+The calculation was compared once with a second method, on the schematic
+with bench-only capacitors of 5 fF added (``python -m
+matchcells.characterise.biquad_coupling probe``): PH1 to T222P moved V1 by
++6,798 µV against +6,818 µV predicted, and PH2 to T121P moved the output by
+−27,187 µV against −27,273 µV. A 5 fF probe from PH2E to T121P gave
+−26,359 µV, which supports counting an early line's own edge after its switch
+has opened.
 
 11 Open items
 =============
@@ -675,6 +759,11 @@ fault belong to the next issue. The items below remain open.
   area is 7.0 times the stretch row (Section 10.4).
 - The OTA's own CMFB array keeps the twin track order, in which a top-plate
   track lies beside a bottom-plate track.
+- PH2E falls in about 1.4 ns on the extraction (0.15 ns on the schematic), and
+  the clock generator's load has not been re-based on the drawn switches and
+  wiring (1.82 pF on the eight lines).
+- PH1 comes 0.096 fF from T222P and not from T222M, which the charge balance
+  puts at about +0.2 mV at V1.
 - PSRR 46.2 dB and noise 269.5 µVrms miss their stretch rows.
 - The output common-mode error at fast (14.1 mV) comes from the clock
   generator's edges at the CMFB switches.

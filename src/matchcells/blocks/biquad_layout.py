@@ -7,7 +7,7 @@ import klayout.db as db
 
 from matchcells.blocks.ota_layout import draw_diode, longest_segment
 from matchcells.tech import snap_up
-from matchcells.views.maze import LAYERS, PITCH, Maze, Pin, RouteError
+from matchcells.views.maze import LAYERS, PITCH, Maze, Pin
 
 # The filter is one row of parts above a clock channel. The clock generator and the
 # bias sit at the left end. OTA1 is drawn mirrored and OTA2 as drawn, so both face

@@ -136,12 +136,8 @@ def figures(data, params, needed=None):
 
 
 def post(folder):
-    folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise RecordError(f"no ngspice log {log}")
-    params = record.printed(log.read_text(errors="replace"), PARAMS)
-    return figures(record.read_data(folder / DATA), params)
+    data, params = record.read_run(folder, DATA, PARAMS)
+    return figures(data, params)
 
 
 # ============================================================================

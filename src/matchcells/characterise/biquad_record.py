@@ -64,6 +64,16 @@ def printed(text, names):
     return spicerun.figures(text, [name.lower() for name in names], RecordError)
 
 
+def read_run(folder, data, names):
+    """The written record and the printed bench parameters of one run folder."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise RecordError(f"no ngspice log {log}")
+    params = printed(log.read_text(errors="replace"), names)
+    return read_data(folder / data), params
+
+
 def vector(data, name):
     key = name.lower()
     if key not in data:

@@ -3,7 +3,6 @@
 # ============================================================================
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -112,12 +111,8 @@ def figures(data, params, reference=REFERENCE):
 
 
 def post(folder):
-    folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise RecordError(f"no ngspice log {log}")
-    params = record.printed(log.read_text(errors="replace"), PARAMS)
-    return figures(record.read_data(folder / DATA), params)
+    data, params = record.read_run(folder, DATA, PARAMS)
+    return figures(data, params)
 
 
 def main(argv=None):
