@@ -414,6 +414,24 @@ signoff spec, every bench                 1,722 s
 signoff faults (four)                     191 s
 ========================================  ==========
 
+With the drawn biquad, ``make views`` also draws it and ``make test`` adds
+the biquad to the matching checker and a signoff run of the drawn checks ahead
+of the whole run. Each planted fault's ``make views`` now draws the biquad
+too. The whole CI was run on a clean clone of commit f9c2a34 with an empty
+HOME under ``taskset -c 2,3`` on 2026-12-23 from 06:06 UTC, while a second CI
+of the commit before it ran on two other cores. It passed in 2,788 s. The
+parts below are the times that the log gives.
+
+========================================  ==========
+Part                                      Wall time
+========================================  ==========
+pytest (2,114 tests)                      173 s
+signoff drawn run, 28 cells with biquad   37 s
+signoff drc, pex and lvs of 27 cells      105 s
+signoff spec, every bench                 1,993 s
+signoff faults (four)                     481 s
+========================================  ==========
+
 10 Layout
 =========
 

@@ -13,7 +13,7 @@ from matchcells.views.maze import LAYERS, PITCH, Maze, Pin
 # bias sit at the left end. OTA1 is drawn mirrored and OTA2 as drawn, so both face
 # the centre with their inputs and are mirror images about the axis between the two
 # signal switch columns. Each array sits between its OTA and those switch columns,
-# with its top-plate straps towards the OTA and a column of summing-node switches
+# with its top-plate straps towards the OTA and a row of summing-node switches
 # between the two.
 CHANNEL_UM = 4.0
 WIDE_UM = 8.0
