@@ -786,4 +786,6 @@ fault belong to the next issue. The items below remain open.
 - The output common-mode error at fast (14.1 mV) comes from the clock
   generator's edges at the CMFB switches.
 - The C2 series switch time constant passes 15 ns with cap_wcs capacitance.
-- The biquad's benches have not run at the crossings.
+- The biquad fails the THD row at the slow cold crossing (mos_ss, 1.08 V,
+  −40 °C), where its signal switches' on-resistance peaks near mid-supply, and
+  its other benches have not run at the crossings.

@@ -205,7 +205,8 @@ biquad's rows.
        seeds and ``ota_swing`` at the three CI corners and eight crossings
        (table in the OTA design report). ``biquad_response`` and
        ``biquad_thd`` join it with the biquad.
-     - covered for the OTA, open for the biquad
+     - covered for the OTA; the biquad fails THD at the slow cold crossing
+       (ss, 1.08 V, -40 °C)
    * - R14
      - IBIAS flows into the NMOS diode of each OTA, but one NMOS 1:1:1 mirror
        in the biquad would sink current from both OTA ports, so neither OTA
