@@ -237,13 +237,13 @@ Wn (µm)  0.4 V     0.6 V     0.8 V
 4.0      1.75      8.54      0.79
 =======  ========  ========  ========
 
-Both devices are weakest near mid-supply. Of the three levels measured, 0.6 V
-gives the largest figure at every width. At 1.08 V, however, mid-supply is
-0.54 V, and the resistance peaks there, between the measured levels, so the
-table misses the peak. For Wn 1 µm the 0.6 V figure is 38.20 kΩ, against the
-37.7 kΩ given in the plan. Each switched capacitor takes the narrowest width
-whose 0.6 V resistance times its capacitance stays under 15 ns. The switch to
-VCM passes 0.6 V and takes the same width as the switch to the signal node.
+Both devices are weakest near mid-supply, which is 0.54 V at this crossing,
+so the resistance peaks between the measured levels and the table misses the
+peak. Of the three levels, 0.6 V gives the largest figure at every width. For
+Wn 1 µm it is 38.20 kΩ, against the 37.7 kΩ given in the plan. Each switched
+capacitor takes the narrowest width whose 0.6 V resistance times its
+capacitance stays under 15 ns. The switch to VCM passes 0.6 V and takes the
+same width as the switch to the signal node.
 
 =========  =====================  ===========  ===========  ==============
 Capacitor  Capacitance            Wn (µm)      Wp (µm)      R·C (ns)
