@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 BUILD  ?= build
 CONFIG := signoff/matchcells.toml
 
-.PHONY: all views signoff test pytest pending check-matching check-hand check-samples crossings margins reference offset \
+.PHONY: all views signoff test pytest pending check-matching check-latchup check-hand check-samples crossings margins reference offset \
         thd-long commit-views clean
 
 all: views signoff
@@ -29,6 +29,10 @@ views: $(VENV)/.installed
 # matched sets, dummy rings and guard rings of every built cell
 check-matching: views
 	$(PYTHON) -m matchcells.checks.matching --each $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
+
+# every part of the NMOS Activ within the kit's LU.b distance of a ptap
+check-latchup: views
+	$(PYTHON) -m matchcells.checks.latchup $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
 
 # The drawn biquad's views are named in a run of their own, of the drawn checks only;
 # the whole run after it holds the biquad's rows to its schematic (see the configuration).
@@ -76,7 +80,7 @@ pending:
 	@echo "---- signoff/pending: items not met or not built yet ----"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-test: pytest check-matching signoff check-hand check-samples pending
+test: pytest check-matching check-latchup signoff check-hand check-samples pending
 
 # copy freshly built netlists and LEFs over the committed ones
 commit-views: views

@@ -546,15 +546,15 @@ its schematic: one period on the extraction costs about 2.3 times the
 schematic's (Section 10.7), which the CI budget does not hold until its
 benches are shortened. ``make signoff`` first runs the configuration with the
 biquad's GDS and LEF named and only drc, lvs, pex, lef and rebuilt, then whole.
-On the build of 05:50 UTC the drawn checks gave the figures below
-(``signoff run`` of a scratch configuration with the biquad alone).
+On the build of 17:30 UTC on 2026-12-24 the drawn checks gave the figures
+below (``signoff run`` of a scratch configuration with the biquad alone).
 
 =======  ============================================================
 Check    Result
 =======  ============================================================
-drc      no violation (22 s)
-lvs      704 devices and 10 ports match, pins and sizes (9 s)
-pex      8,024 fF of wiring, without resistance (8 s)
+drc      no violation (14 s)
+lvs      704 devices and 10 ports match, pins and sizes (8 s)
+pex      8,030 fF of wiring, without resistance (8 s)
 lef      10 pins, 729.98 × 191.78 µm, no metal outside a PIN or OBS
 =======  ============================================================
 
@@ -584,10 +584,10 @@ OTAs                   2          32,905       24 %   10,000
 Capacitor arrays       2          30,678       22 %   7,800
 Signal switches        16         3,097        2 %
 Summing-node switches  8          472          0.3 %
-Clock generator        1          5,417        4 %
+Clock generator        1          5,506        4 %
 Bias mirrors           2          2,476        2 %
-Switches, clock, bias             11,462       8 %    2,200
-Routing channels                  64,950       46 %   0
+Switches, clock, bias             11,550       8 %    2,200
+Routing channels                  64,862       46 %   0
 Outline                           139,996      100 %  20,000
 =====================  =========  ===========  =====  ================
 
@@ -604,8 +604,8 @@ assumed 85 fF, with their dummy rings, track bands and straps.
 the routed Metal3 and Metal4 length of each net and its twin, and the
 capacitance that the extraction gives each. The router draws one net at a
 time and the arrays' pins are point-symmetric, not mirrored, so the halves are
-not drawn as exact mirror images. On the build of 05:50 UTC the figures were
-these.
+not drawn as exact mirror images. On the builds of 05:50 UTC on 2026-12-23
+and 17:30 UTC on 2026-12-24 the figures were these.
 
 ===========  =================  =================  ==================
 Twins        Metal3 µm          Metal4 µm          Capacitance fF
@@ -681,6 +681,14 @@ through C2, whose bottom plate PH2 still holds on V1. In period 41 V1 moved
 The settling goal therefore waits for the bench on the extraction to read
 before the edge (next issue).
 
+On the build of 17:30 UTC on 2026-12-24 the same command stops at tt without
+an operating point, because gmin stepping, source stepping and ngspice's
+transient operating point all fail (runs from 17:05 and 17:09 UTC, on an
+extraction identical to that build's). With a 1 TΩ shunt on every node, source
+stepping did converge, but on a state with all four OTA outputs near 4.7 mV
+and the summing nodes near −0.30 V, not on the settled one. The table above is
+from the build of 05:50 UTC on 2026-12-23.
+
 10.8 Zero input: offset and clock coupling
 ------------------------------------------
 
@@ -714,7 +722,11 @@ vcmi2_error_mv  +0.056     −2.792      −4.211
 ==============  =========  ==========  ================
 
 A run of 48 periods costs 676 CPU s on the extraction and 219 CPU s on the
-schematic.
+schematic. On an extraction identical to that of the build of 17:30 UTC on
+2026-12-24, gmin and source stepping failed, and signoff stopped the extracted
+run after 30 minutes in ngspice's transient operating point (run from 17:05
+UTC), as with ``biquad_response`` in Section 10.7. The table above is from the
+build of 05:50 UTC on 2026-12-23.
 
 ``python -m matchcells.characterise.biquad_coupling table`` reads the C lines
 of the extraction and gives, for each summing node and top plate, the
@@ -786,6 +798,9 @@ fault belong to the next issue. The items below remain open.
 - The output common-mode error at fast (14.1 mV) comes from the clock
   generator's edges at the CMFB switches.
 - The C2 series switch time constant passes 15 ns with cap_wcs capacitance.
+- On the extraction of the current layout neither ``biquad_response`` nor
+  ``biquad_offset`` finds an operating point at tt (Sections 10.7 and 10.8),
+  so the extracted run of ``make offset`` does not finish.
 - The biquad fails the THD row at the slow cold crossing (mos_ss, 1.08 V,
   −40 °C), where its signal switches' on-resistance peaks near mid-supply, and
   its other benches have not run at the crossings.

@@ -98,7 +98,7 @@ Phase drivers                               3.0        6.0        0.13
 
 The delay devices are wide as well as long, so that their own gate capacitance
 and not the wiring sets the delay, and the schematic alone meets every goal
-(Section 5). The phase drivers give 10 to 90 % edges of 0.70 ns into the
+(Section 5). The phase drivers give 10 to 90 % edges of 0.71 ns into the
 150 fF load at the slow corner, against a bound of 1 ns.
 
 4 Layout
@@ -109,12 +109,15 @@ and the PMOS devices in one delay row and two short rows inside an ntap ring
 in its own NWell. Each phase has its own short rows. Every net runs on a
 Metal3 track in the channel of each row that it reaches, and the tracks of a
 net in different channels are joined by a vertical Metal4 strap at the right.
-The VSS and VDD tracks are tied to their ring at its left side. A tie bar of
-the ntap ring runs between the two short PMOS rows, because the lower row
-would otherwise lie beyond the kit's latch-up distance (LU.a) from the ring.
+The VSS and VDD tracks are tied to their ring at its left side. Each ring has
+a tie bar between its two short rows, so that every part of every device's
+Activ lies within the kit's latch-up distance of 20 um from a tap (LU.a for
+the PMOS rows, LU.b for the NMOS rows). On the build of 17:30 UTC on
+2026-12-24, ``make check-latchup`` put the farthest part of the NMOS rows
+10.04 um from a ptap.
 
 Every port is labelled on its Metal4 strap in the top cell, and the LEF pins
-are the same boxes. The cell is 48.96 um by 110.65 um (5,417 um²).
+are the same boxes. The cell is 48.96 um by 112.45 um (5,506 um²).
 
 The cell is extracted without wire resistance (parasitics "c"). The longest
 wire of a phase line, about 45 um of Metal3 and 100 um of Metal4 at 88 mΩ per
@@ -131,30 +134,31 @@ two edges' offsets from the complement at 50 %, and ``early_gap_ns`` is the
 shorter time from a phase falling to the other early phase rising.
 
 The extracted figures come from ``signoff sim signoff/matchcells.toml
-clock_phases``, run on 2026-12-22 at 06:46 UTC, and the schematic figures from
-the same command with ``--schematic`` at 06:47 UTC. The table gives the
+clock_phases``, run on 2026-12-24 at 17:05 UTC, and the schematic figures from
+the same command with ``--schematic`` at 17:15 UTC. The table gives the
 extracted and the schematic figure at each corner.
 
 =================  ===============  ===============  ===============  ============
 Figure (ns, uA)    tt               slow             fast             Goal
 =================  ===============  ===============  ===============  ============
 nonoverlap_12_ns   11.91 / 5.54     18.43 / 8.15     7.90 / 3.84      2 or more
-nonoverlap_21_ns   11.97 / 5.54     18.50 / 8.15     7.94 / 3.84      2 or more
-lead_1e_ns         4.86 / 2.04      7.54 / 3.06      3.19 / 1.39      1 or more
-lead_2e_ns         4.75 / 2.05      7.35 / 3.06      3.12 / 1.39      1 or more
-edge_ns            0.484 / 0.276    0.704 / 0.395    0.350 / 0.202    1 or less
-skew_ph1_ns        0.071 / 0.008    0.177 / 0.016    0.031 / 0.009
-skew_ph2_ns        0.023 / 0.007    0.099 / 0.011    0.005 / 0.010
-skew_ph1e_ns       0.171 / 0.064    0.284 / 0.112    0.106 / 0.042
-skew_ph2e_ns       0.120 / 0.069    0.196 / 0.108    0.074 / 0.050
-early_gap_ns       6.62 / 2.85      10.48 / 4.35     4.31 / 1.91
-idd_ua             8.16 / 4.19      7.19 / 3.64      9.23 / 4.82
+nonoverlap_21_ns   11.98 / 5.54     18.53 / 8.15     7.95 / 3.84      2 or more
+lead_1e_ns         4.87 / 2.04      7.55 / 3.06      3.19 / 1.39      1 or more
+lead_2e_ns         4.74 / 2.05      7.34 / 3.06      3.12 / 1.39      1 or more
+edge_ns            0.486 / 0.276    0.705 / 0.395    0.351 / 0.202    1 or less
+skew_ph1_ns        0.070 / 0.008    0.176 / 0.016    0.028 / 0.009
+skew_ph2_ns        0.025 / 0.007    0.102 / 0.011    0.003 / 0.010
+skew_ph1e_ns       0.172 / 0.064    0.285 / 0.112    0.106 / 0.042
+skew_ph2e_ns       0.121 / 0.069    0.197 / 0.108    0.074 / 0.050
+early_gap_ns       6.63 / 2.85      10.50 / 4.35     4.32 / 1.91
+idd_ua             8.17 / 4.19      7.20 / 3.64      9.25 / 4.82
 =================  ===============  ===============  ===============  ============
 
 An earlier form of the bench read two periods with a largest step of 50 ps
-(243 CPU s for the three extracted corners, against 141 CPU s now). Its
-figures differed from those above by 0.02 ns or less in the edge times and by
-0.03 ns or less in the edges; the CI budget takes the shorter form.
+(243 CPU s for the three extracted corners, against 141 CPU s for the
+shorter form). On one extraction the two forms differed by 0.02 ns or less in
+the edge times and by 0.03 ns or less in the edges, and the CI budget takes
+the shorter form.
 
 The extracted cell is about twice as slow as the schematic. The Metal4 straps
 lie side by side at 0.6 um pitch over up to 100 um, so neighbouring signal

@@ -47,7 +47,7 @@ def test_clockgen_rings_are_logic(build):
     assert report.ok, [str(line) for line in report.lines if not line.ok]
     assert [line.text for line in lines_of(report, "logic")] == [
         "60 devices in the ring at (0.24, 0.03) um, not matched",
-        "60 devices in the ring at (0.24, 52.27) um, not matched"]
+        "60 devices in the ring at (0.24, 54.07) um, not matched"]
     assert not any(lines_of(report, what) for what in ("set", "pair", "array", "switch", "split"))
     assert len(lines_of(report, "ring")) == 2
     assert not report.sets
@@ -74,7 +74,7 @@ def test_marker_read_in_a_subcell(build, tmp_path, tech):
     assert report.ok
     assert [line.text for line in lines_of(report, "logic")] == [
         "60 devices in the ring at (10.24, 20.03) um, not matched",
-        "60 devices in the ring at (10.24, 72.27) um, not matched"]
+        "60 devices in the ring at (10.24, 74.07) um, not matched"]
 
 
 # marked primitives

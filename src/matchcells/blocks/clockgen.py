@@ -23,6 +23,11 @@ ROWS = (("nmos", False, 1), ("nmos", False, 2), ("nmos", True, None),
         ("pmos", True, None), ("pmos", False, 1), ("pmos", False, 2))
 RINGS = (("nmos", "ptap", "VSS"), ("pmos", "ntap", "VDD"))
 
+# rows with a tie bar of their ring below them, one between the short rows of
+# each kind, so that no part of a row lies beyond the kit's latch-up distance
+# (LU.a, LU.b) from a tap
+BAR_ROWS = (1, 5)
+
 
 @dataclass(frozen=True)
 class Gate:
@@ -199,10 +204,6 @@ class ClockGen(Cell):
         start = ring + RING_MARGIN
         devices = self.mos()
 
-        # A tie bar of the ntap ring runs between the two short PMOS rows, because the
-        # lower one lies beyond the kit's latch-up distance LU.a from the ring without it.
-        bar_row = len(ROWS) - 1
-
         # short and delay rows of each kind, the delay rows facing each other
         rows = []
         for index, (kind, delay, phase) in enumerate(ROWS):
@@ -211,7 +212,7 @@ class ClockGen(Cell):
                           and phase in (None, device.phase))
             length = nm(self.delay_l) if delay else nm(self.tech.limit_um(f"{kind}_minL"))
             gap = 2 * (RING_MARGIN + ring) + RING_SPACE if index == len(ROWS) // 2 else 0
-            if index == bar_row:
+            if index in BAR_ROWS:
                 gap = ring + 2 * TRACK
             rows.append(Row(0, length, units, kind, gap, fingers=1 if delay else 2))
         router = MosRows(canvas, "nmos", rows)
@@ -230,8 +231,8 @@ class ClockGen(Cell):
             # logic marker in the ring's first row, clear of any tie bar
             canvas.mark_logic(inner.center().x, sum(router.spans[first]) // 2)
 
-            if first <= bar_row - 1 < last:
-                draw_bars(canvas, tap, inner, ring, [router.spans[bar_row - 1][1] + TRACK])
+            bars = [router.spans[index - 1][1] + TRACK for index in BAR_ROWS if first < index <= last]
+            draw_bars(canvas, tap, inner, ring, bars)
         ring_x = ring_centre(ring)
         for track in router.tracks:
             inner = rings.get(track.net)

@@ -77,7 +77,7 @@ environment in `.venv`. The two commands are:
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every view into `build/` and runs `signoff run signoff/matchcells.toml`, first on the drawn biquad's views |
-| `make test` | runs pytest, builds every view, runs the matching checker, signoff on the drawn biquad and then whole, the OTA hand checks and the check of the first offset samples, and prints the pending list |
+| `make test` | runs pytest, builds every view, runs the matching checker and the latch-up check, signoff on the drawn biquad and then whole, the OTA hand checks and the check of the first offset samples, and prints the pending list |
 
 `make check-matching` runs the matching checker on every built cell, on the OTA and on the clock
 generator. It reads only the GDS and its port labels. Matched sets are sought within each guard
@@ -102,6 +102,12 @@ block's layout and the units of its groups (`Ota` lists its pair, boosters, mirr
 array, and `ClockGen` none). `matchcells.checks.expected.missing_sets` compares such a list with the
 sets that the checker finds in the block's GDS and names every one that is not found, and its
 docstring describes the entries.
+
+`make check-latchup` holds every part of the N+Activ outside NWell, in every built cell, within
+the kit's latch-up distance LU.b (20 µm) of a ptap. The ptap is grown in octagons, as the kit's
+KLayout deck grows it, to the nearest 10 nm, and each cell's farthest distance is printed with its
+place. The deck marks an N+Activ shape only when no part of it comes within the distance, so
+signoff's drc passes a row whose far end lies beyond it.
 
 `make gmid` rewrites the gm/ID tables in `src/matchcells/sizing/tables`.
 
@@ -171,7 +177,7 @@ imports run: a module imports only from its own row and the rows above it, and
 | `sizing/` | gm/ID tables and sizing from a specification to widths |
 | `blocks/` | the OTA and its layout, the clock generator, the biquad, its layout and its z-domain design model (`biquad_design.py`: charge equations, capacitor counts, unit capacitor) |
 | `catalog.py`, `build.py` | the parameter sets that are signed off, and the view builder |
-| `checks/` | checks that read drawn views back: matching (`layout`, `rings`, `logic`, `switches`, `matching`), a block's own matched sets against its GDS (`expected`), port labels, twin wire lengths, net capacitance |
+| `checks/` | checks that read drawn views back: matching (`layout`, `rings`, `logic`, `switches`, `matching`), a block's own matched sets against its GDS (`expected`), port labels, twin wire lengths, net capacitance, NMOS distance to a substrate tie (`latchup`) |
 | `characterise/` | bench runners and post scripts (`benches`, the OTA and biquad benches), hand checks, the crossings and margins studies, the biquad's time-step model and committed reference, floorplan and cost reports |
 
 Outside `src/`, `benches/` holds the ngspice decks, `signoff/` the sign-off configuration, the
