@@ -2,12 +2,13 @@
 # latchup.py              distance from NMOS Activ to a substrate tie
 # ============================================================================
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.checks.layout import CheckError, load
+from matchcells.checks.layout import CheckError, drawn, load
 from matchcells.tech import get_tech
 
 STEP_NM = 10
@@ -54,14 +55,9 @@ class Distance:
 def regions(layout, cell, tech=None):
     """(N+Activ outside NWell, ptap), by the derivations of the kit's KLayout deck."""
     tech = tech or get_tech()
-
-    def drawn(name, purpose="drawing"):
-        index = layout.find_layer(*tech.layer(name, purpose))
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-    activ, psd = drawn("Activ"), drawn("pSD")
-    pwell = db.Region(cell.bbox()) - drawn("PWell", "block") - drawn("NWell")
-    nactiv = activ - (psd + drawn("nSD", "block"))
+    activ, psd = drawn(layout, cell, tech, "Activ"), drawn(layout, cell, tech, "pSD")
+    pwell = db.Region(cell.bbox()) - drawn(layout, cell, tech, "PWell", "block") - drawn(layout, cell, tech, "NWell")
+    nactiv = activ - (psd + drawn(layout, cell, tech, "nSD", "block"))
     return nactiv & pwell, activ & psd & pwell
 
 
@@ -82,9 +78,9 @@ def farthest(devices, ties, limit_nm, step_nm=STEP_NM):
     def left(steps):
         return devices - ties.sized(steps * step_nm, OCTAGON)
 
-    low, high = 0, 1
-    while not left(high).is_empty():
-        low, high = high, 2 * high
+    # growth by the diagonal of both bounding boxes together covers every device
+    reach = devices.bbox() + ties.bbox()
+    low, high = 0, math.ceil(math.hypot(reach.width(), reach.height()) / step_nm)
     while high - low > 1:
         middle = (low + high) // 2
         if left(middle).is_empty():

@@ -74,6 +74,12 @@ def load(path, cell_name=None):
     return read_cell(path, cell_name, CheckError)
 
 
+def drawn(layout, cell, tech, name, purpose="drawing"):
+    """Merged shapes of one layer under cell; empty when the layout lacks the layer."""
+    index = layout.find_layer(*tech.layer(name, purpose))
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
 def _index(layout, tech, name, purpose="drawing"):
     layer, datatype = tech.layer(name, purpose)
     index = layout.find_layer(layer, datatype)

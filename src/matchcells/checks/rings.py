@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from matchcells.checks.layout import Line
+from matchcells.checks.layout import Line, drawn
 from matchcells.tech import get_tech
 
 
@@ -57,10 +57,7 @@ def ring_places(units, openings):
 def check_rings(layout, cell, units, tech=None, found=None):
     """Lines on every ring; each ring is appended to found as a Ring."""
     tech = tech or get_tech()
-    region = {}
-    for name in ("Activ", "GatPoly", "Metal1"):
-        index = layout.find_layer(*tech.layer(name))
-        region[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    region = {name: drawn(layout, cell, tech, name) for name in ("Activ", "GatPoly", "Metal1")}
     taps = region["Activ"].not_interacting(region["GatPoly"])
     gates = [unit for unit in units if unit.kind != "cap"]
 
